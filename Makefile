@@ -1,0 +1,43 @@
+# zinjectdramclock build
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := bias pfd cp opamp lfrc vco phbuf div
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlists lock test dev-header clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf as a subcircuit and drop xschem's closing .end, so that
+# the file can be included in a larger deck.
+build/cells/%.spice: cells/%.sch | build/cells
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/cells -N $*.raw.spice $< > build/cells/$*.log 2>&1
+	@test -s build/cells/$*.raw.spice || { cat build/cells/$*.log; exit 1; }
+	sed '/^\.end$$/d' build/cells/$*.raw.spice > $@
+	@rm -f build/cells/$*.raw.spice
+
+build/cells:
+	mkdir -p $@
+
+# Model header for development decks outside signoff, typical corner
+dev-header: build/dev/tt.spice
+
+build/dev/tt.spice: benches/dev_header.py
+	@mkdir -p build/dev
+	$(PYTHON) benches/dev_header.py tt > $@
+
+lock: netlists
+	signoff sim signoff/pll.toml lock --corner tt
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

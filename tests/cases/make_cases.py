@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+"""Synthetic lock-bench waveforms with known answers."""
+import json
+import os
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+VDD = 1.8
+RAMP = 50e-12
+NAMES = ["ref", "fb", "clk0", "ivdd", "vcp", "vcn", "perr"]
+
+
+def clock_points(rises, period_high):
+    """PWL points of a 0/VDD clock whose rising edges cross VDD/2 at the given times."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        fall = rise + period_high
+        points += [(rise - RAMP / 2, 0.0), (rise + RAMP / 2, VDD),
+                   (fall - RAMP / 2, VDD), (fall + RAMP / 2, 0.0)]
+    return points
+
+
+def write_case(name, signals, stop, answers):
+    """Sample every PWL signal on the union of breakpoints, in ngspice wrdata layout."""
+    grid = set([0.0, stop])
+    for points in signals.values():
+        grid.update(t for t, _ in points if 0 <= t <= stop)
+    grid = np.array(sorted(grid))
+    columns = []
+    for name_ in NAMES:
+        t, v = zip(*signals[name_])
+        columns += [grid, np.interp(grid, t, v)]
+    np.savetxt(os.path.join(HERE, f"{name}.dat"), np.column_stack(columns), fmt="%.9e")
+    with open(os.path.join(HERE, f"{name}.json"), "w") as handle:
+        json.dump(answers, handle, indent=1, sort_keys=True)
+        handle.write("\n")
+
+
+def lock_case(name, decay, settled_error, clock_hz, dj_amplitude):
+    """REF at 100 MHz, FB with a decaying error, CLK0 with a sine timing error."""
+    enable = 39e-9
+    stop = enable + 400e-9
+    refs = 1e-9 + 10e-9 * np.arange(64)
+    refs = refs[refs < stop - 2e-9]
+    after = refs > enable
+    k = np.cumsum(after) - 1
+    error = np.where(after, -1e-9 * decay ** np.maximum(k, 0) + settled_error, 0.0)
+    fbs = refs + error
+
+    # CLK0: its own frequency, timing error 2*dj_amplitude peak to peak over every 8 edges
+    count = int((stop - 2e-9) * clock_hz)
+    index = np.arange(1, count)
+    phase = 2 * np.pi * index / 8
+    clk = index / clock_hz + dj_amplitude * np.sin(phase)
+
+    # supply: 5 mA drawn, with a 1 mA square ripple at the REF rate
+    ripple = clock_points(refs, 5e-9)
+    ivdd = [(t, -5e-3 - 1e-3 * (v / VDD - 0.5) * 2) for t, v in ripple]
+
+    perr = [(0, 0), (enable + 5e-9, 0), (enable + 5e-9 + RAMP, VDD),
+            (enable + 15e-9, VDD), (enable + 15e-9 + RAMP, 0), (stop, 0)]
+    signals = {
+        "ref": clock_points(refs, 5e-9),
+        "fb": clock_points(fbs, 5e-9),
+        "clk0": clock_points(clk, 0.5 / clock_hz),
+        "ivdd": ivdd,
+        "vcp": [(0, 0.95), (stop, 0.95)],
+        "vcn": [(0, 0.85), (stop, 0.85)],
+        "perr": perr,
+    }
+
+    # known answers, worked from the construction
+    errors = error[after]
+    window = 60e-12
+    outside = np.nonzero(np.abs(errors) > window)[0]
+    if outside.size == 0:
+        settle = refs[after][0] - enable
+    elif outside[-1] == errors.size - 1:
+        settle = None
+    else:
+        settle = refs[after][outside[-1] + 1] - enable
+    last = errors[-20:]
+    locked = bool(np.all(np.abs(last) <= window) and abs(clock_hz / 800e6 - 1) <= 1e-3)
+    # over any 10 REF cycles the sine is sampled at all eight phases
+    dj = dj_amplitude * (np.sin(2 * np.pi * 2 / 8) - np.sin(2 * np.pi * 6 / 8))
+    answers = {
+        "enable_s": enable,
+        "locked": int(locked),
+        "settle_ns": None if settle is None else settle * 1e9,
+        "phase_err_ps": float(np.mean(last)) * 1e12,
+        "freq_mhz": clock_hz / 1e6,
+        "dj_pp_ps": dj * 1e12,
+        "power_mw": 5e-3 * VDD * 1e3,
+        "perr_at_step": 1,
+        "perr_in_lock": 0,
+        "first_err_ps": errors[0] * 1e12,
+    }
+    write_case(name, signals, stop, answers)
+
+
+def garbled_case():
+    """A data file cut off in the middle of a row."""
+    with open(os.path.join(HERE, "lock_locked.dat")) as handle:
+        lines = handle.readlines()[:40]
+    lines[-1] = lines[-1][: len(lines[-1]) // 2] + "\n"
+    lines.insert(20, "Error: timestep too small\n")
+    with open(os.path.join(HERE, "garbled.dat"), "w") as handle:
+        handle.writelines(lines)
+
+
+if __name__ == "__main__":
+    print("writing lock_locked: settles from -1 ns to 0, 800 MHz, 10 ps of timing error")
+    lock_case("lock_locked", decay=0.8, settled_error=0.0, clock_hz=800e6, dj_amplitude=5e-12)
+    print("writing lock_offset: settles to +80 ps, 801 MHz, 20 ps of timing error")
+    lock_case("lock_offset", decay=0.7, settled_error=80e-12, clock_hz=801e6, dj_amplitude=10e-12)
+    print("writing garbled")
+    garbled_case()
