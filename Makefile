@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias pfd cp opamp lfrc vco phbuf div
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists lock test dev-header clean
+.PHONY: all netlists lock lock-plot test dev-header clean
 
 all: netlists
 
@@ -35,6 +35,11 @@ build/dev/tt.spice: benches/dev_header.py
 
 lock: netlists
 	signoff sim signoff/pll.toml lock --corner tt
+
+# Redraw the lock plot from the last make lock
+lock-plot:
+	$(PYTHON) benches/plot_lock.py build/signoff/pll.sim.lock/spec/lock/tt/lock_trace.txt \
+	    --run "signoff sim signoff/pll.toml lock --corner tt"
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 1240 300 0 0 {name=l37 lab=NB_BUF}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l38 lab=VSS}
 C {devices/lab_pin.sym} 1280 270 0 0 {name=l39 lab=A}
 C {devices/lab_pin.sym} 1280 330 0 0 {name=l40 lab=t0}
-T {trim 1 unit, ~2.5 uA} 1320 240 0 0 0.2 0.2 {}
+T {trim 1 unit, ~3 uA} 1320 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 300 0 0 {name=M11
 L=0.15
 W=0.42

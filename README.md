@@ -24,10 +24,43 @@ Every row of the specification, with its limit. "Schematic" figures come from tr
 schematics with junction areas and estimated wire loads; nothing has been extracted yet. A row
 marked pending is not met or not built, and stands in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+| row | limit | figure | source | run |
+|---|---|---|---|---|
+| Closed loop locks at tt (`lock_typical`) | locked = 1 | 1: settles in 253 ns from a 1 ns step, settled phase error +3.6 ps | schematic | lock bench at tt, `make lock` (`signoff sim signoff/pll.toml lock --corner tt`), 2026-12-21 |
+| Closed loop locks at every corner (`lock_every_corner`) | locked = 1 | 1 at tt, slow and fast; settling 253, 173 and 283 ns; settled phase error +3.6, +5.0 and +4.7 ps | schematic | lock bench at each corner, tt by `make lock`; slow and fast by `benches/pll.py` outside signoff with the kit's models at the same corners (ss, 1.71 V, 105 °C, high R and C; ff, 1.89 V, −40 °C, low R and C), 2026-12-21 |
+| Power at 800 MHz, tt (`power`) | ≤ 12 mW | 4.38 mW | schematic | lock bench at tt, `make lock` (`signoff sim signoff/pll.toml lock --corner tt`), 2026-12-21 |
+| Reference-induced jitter at 800 MHz, slow (`reference_jitter`) | ≤ 18 ps p-p, after extraction | 0.55 ps p-p, deterministic jitter of a noiseless run | schematic; the extracted ring is pending (`ring_layout`) | lock bench at slow, tt by `make lock`; slow and fast by `benches/pll.py` outside signoff with the kit's models at the same corners (ss, 1.71 V, 105 °C, high R and C; ff, 1.89 V, −40 °C, low R and C), 2026-12-21 |
+| PERR flags the 1 ns step (`lock_perr_step`, project row) | 1 | 1 at tt, slow and fast | schematic | lock bench, tt by `make lock`; slow and fast by `benches/pll.py` outside signoff with the kit's models at the same corners (ss, 1.71 V, 105 °C, high R and C; ff, 1.89 V, −40 °C, low R and C), 2026-12-21 |
+| PERR low in lock (`lock_perr_settled`, project row) | 0 | 0 at tt, slow and fast | schematic | lock bench, tt by `make lock`; slow and fast by `benches/pll.py` outside signoff with the kit's models at the same corners (ss, 1.71 V, 105 °C, high R and C; ff, 1.89 V, −40 °C, low R and C), 2026-12-21 |
+| Band bottom (`band_low`) | ≤ 600 MHz | pending: the ring bench is not built | | |
+| Band top (`band_high`) | ≥ 800 MHz | pending: the ring bench is not built | | |
+| Band overlap (`band_overlap`) | ≥ 10 % | pending: the ring bench is not built | | |
+| Loop bandwidth, each ratio (`loop_bandwidth`) | 3 to 8 MHz | pending: the model is not built | | |
+| Phase margin, each ratio (`phase_margin`) | ≥ 50° | pending: the model is not built | | |
+| Random jitter, 10 kHz to 50 MHz, slow (`random_jitter`) | ≤ 8 ps rms (estimate) | pending: the model is not built | | |
+| Random jitter, stretch (`random_jitter_stretch`) | ≤ 6 ps rms (estimate) | pending: the model is not built; gates nothing | | |
+| Static phase error, 3σ (`static_phase_error`) | ±40 ps | pending: the pfdcp bench is not built | | |
+| Quadrature spacing error, 3σ (`quadrature`) | ±12 ps | pending: the phases bench is not built | | |
+| Duty cycle, 3σ (`duty_cycle`) | 47 to 53 % | pending: the phases bench is not built | | |
+| Lock from reset, each ratio (`lock_time`) | ≤ 5 µs | pending: the model is not built | | |
+| Model against transistors (`model_agreement`) | ≤ 20 % | pending: the model is not built | | |
+| Pump headroom (`pump_headroom`) | ≥ 2 | pending: the cpfilter bench is not built | | |
+| Pump minimum pulse (`pump_min_pulse`) | ≤ 150 ps | pending: the cpfilter bench is not built | | |
+| Pump symmetry (`pump_symmetry`) | ≤ 2 % | pending: the cpfilter bench is not built | | |
+| Logic bench failures (`logic_bench`) | 0 | pending: the logic is not written | | |
+| Unknown outputs after reset (`logic_reset`) | 0 | pending: the logic is not written | | |
+| Setup slack, slow and fast (`flow_setup`) | ≥ 0 ns | pending: the logic is not through the flow | | |
+| Hold slack, slow and fast (`flow_hold`) | ≥ 0 ns | pending: the logic is not through the flow | | |
+| Routing violations (`flow_routing`) | 0 | pending: the logic is not through the flow | | |
 
-Block figures measured so far on each block's development deck are in `docs/failures.md` and
-`docs/review.md`; the plan's review findings and their status are in `docs/review.md`.
+The lock transient at tt, from the `make lock` run above (`make lock-plot` redraws it):
+
+![Lock at tt](docs/img/lock_tt.png)
+
+At slow and fast the same runs drew 4.13 and 4.70 mW. The band nearest 800 MHz at Vd = 0 was band 2
+at tt (832 MHz, Kvco 662 MHz/V) and slow (813 MHz, 592 MHz/V), and band 1 at fast (716 MHz, 708 MHz/V).
+The plan's review findings and their status are in `docs/review.md`, and each design failure met
+on the way is in `docs/failures.md`.
 
 ## Running it
 

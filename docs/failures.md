@@ -110,3 +110,25 @@ mirrored back as I1 − I2, which also cancels the tails (Gm = 2/Rdeg).
 **Bands compressed.** With the starving sources at 7× the summing diode, band steps ran from 40 %
 down to 5.5 %. Fix, in part: sources at 6.5×, larger inverters; steps still run from 32 % to 6 %,
 because frequency rises more slowly than current at the top (about I^0.55 at code 7).
+
+## phbuf and div
+
+**Comparator output stuck high.** The buffer's first output node was pulled up by a mirror against a
+fixed NB_BUF sink; it peaked at 1.36 V, duty read 27 %, and at an input CM of 0.6 V the tail ran out
+of headroom and the output never switched. Fix: both sides of the pair are mirrored onto that node,
+so its balance is ratiometric.
+
+**Duty trim sign had no effect.** Steering the sign through a PMOS switch onto a node at 0.6 to 1.1 V
+hardly conducted, so every code gave about +1.4 %. Fix: two's-complement trim with an NMOS switch
+for each bit (D3 weighs −8).
+
+**Runt pulses on OE.** A latch clocked from the output closed after the NOR had passed the edge,
+giving pulses down to 13 % wide. Fix: a TSPC flop samples OE on the phase's falling edge. An OE edge
+within about ±0.1 ps of the sampling instant still gives a partial pulse (open); a second flop
+stage would close that window.
+
+**Divider miscounted above 2 GHz.** A TSPC flop's output dipped at each CK rise, so /6 counted 7.
+Fix: a stronger evaluate stack than output stack; /6 now works to 2.6 GHz at tt.
+
+**Leakage with the bias off (not fixed).** At ff and −40 °C with NB_BUF at 0 V, a flop node floats
+near 1.0 V and the buffer draws 15 µA (7 nA at tt). Keepers on that node would fix it.
