@@ -1,14 +1,14 @@
 dev_bias: beta-multiplier bias cell, lines, VCM, start-up, settle, noise
-* Run from /work/main: ngspice -b benches/dev_bias.spice
+* Run from the project root: ngspice -b benches/dev_bias.spice
 * Three copies of the cell: A starts from a 1 us supply ramp (EN, FAST tied to VDD),
 * B sees EN rise at 200 ns with FAST = 1 until 520 ns and EN fall at 4.5 us,
 * C is on (EN = 1, FAST = 0) at a DC supply, for the operating point, .ac and .noise.
 
 * models and cell
-.include /work/main/build/dev/tt.spice
-.include /work/main/build/cells/bias.spice
+.include build/dev/tt.spice
+.include build/cells/bias.spice
 
-* consumer loads on each line (the brief's estimate); drains at 0.9 V
+* consumer loads on each line (estimated); drains at 0.9 V
 * NB_OA: 4 gates W=2..8 (one is the measuring consumer outside), NB_BUF: 8 gates W=4,
 * NB_VI: 3 gates W=2..16 (one outside), VCM: 4 CMFB input gates W=4 L=0.5
 .subckt loads NB_OA NB_VI NB_BUF VCM VD VS VSS

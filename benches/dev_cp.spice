@@ -1,5 +1,5 @@
 dev_cp: charge pump (cp) and loop filter network (lfrc) around an ideal op-amp stand-in, tt
-* Run from /work/main:  ngspice -b benches/dev_cp.spice   (writes nothing but the log)
+* Run from the project root:  ngspice -b benches/dev_cp.spice   (writes nothing but the log)
 
 * models and cells
 .include build/dev/tt.spice

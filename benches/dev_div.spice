@@ -1,8 +1,8 @@
 * dev_div: div (TSPC divide by 6, 7, 8) at tt: ratios, reset, top frequency, supply current, CK input capacitance
-* run from /work/main: ngspice -b benches/dev_div.spice (needs build/cells/div.spice, build/dev/tt.spice)
-.include /work/main/build/dev/tt.spice
+* run from the project root: ngspice -b benches/dev_div.spice (needs build/cells/div.spice, build/dev/tt.spice)
+.include build/dev/tt.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/build/cells/div.spice
+.include build/cells/div.spice
 
 * supplies: VDD feeds the divider alone (its current is the figure), VDDL the kit cells around it
 VDD VDD 0 {vdd}

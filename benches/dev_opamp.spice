@@ -1,12 +1,12 @@
 * dev_opamp: opamp (fully differential two-stage Miller, CMFB) in its loop-filter loop, tt
-* Run from /work/main: ngspice -b benches/dev_opamp.spice
+* Run from the project root: ngspice -b benches/dev_opamp.spice
 * Every copy of the op-amp has its own supply source so that currents read apart.
 * Load per output: vco V-to-I gates 50 fF (cell adds its own 30 fF wire).
 * Pump estimate per input: 40 fF (pump drains + wire), ideal current pulses with 50 ps edges,
 * and the pump's own CM loop as an ideal 10 uS pull of the input CM to VCM (C1, C2 block DC).
 
-.include /work/main/build/dev/tt.spice
-.include /work/main/build/cells/opamp.spice
+.include build/dev/tt.spice
+.include build/cells/opamp.spice
 
 .param vdd_lo=1.71 gcm=10u cvco=50f cpump=40f
 

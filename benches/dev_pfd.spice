@@ -1,6 +1,6 @@
-* dev_pfd: tri-state PFD (cells/pfd.sch) at tt, run from /work/main
-.include /work/main/build/dev/tt.spice
-.include /work/main/build/cells/pfd.spice
+* dev_pfd: tri-state PFD (cells/pfd.sch) at tt, run from the project root
+.include build/dev/tt.spice
+.include build/cells/pfd.spice
 
 * REF edge k at 5 ns + k*10 ns; FB source edge at tfb + k*pfb (pfb < 10 ns sweeps the offset)
 .param tfb=6n pfb=9.9n

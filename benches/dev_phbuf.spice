@@ -1,8 +1,8 @@
 * dev_phbuf: phbuf at tt, duty and trim, delay, glitch-free enable, supply current, input capacitance
-* run from /work/main: ngspice -b benches/dev_phbuf.spice (needs build/cells/phbuf.spice, build/dev/tt.spice)
-.include /work/main/build/dev/tt.spice
+* run from the project root: ngspice -b benches/dev_phbuf.spice (needs build/cells/phbuf.spice, build/dev/tt.spice)
+.include build/dev/tt.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/build/cells/phbuf.spice
+.include build/cells/phbuf.spice
 
 * supplies: VDD feeds the buffer alone (its current is the figure), VDDL feeds the load cell
 VDD VDD 0 {vdd}

@@ -1,10 +1,10 @@
 dev_vco: tuning curves, IREP, swing, start-up and supply current of the vco at tt
-* Run from /work/main: ngspice -b benches/dev_vco.spice
+* Run from the project root: ngspice -b benches/dev_vco.spice
 * (needs build/dev/tt.spice, build/cells/vco.spice and build/cells/phbuf.spice)
 * Models and cells
-.include /work/main/build/dev/tt.spice
-.include /work/main/build/cells/vco.spice
-.include /work/main/build/cells/phbuf.spice
+.include build/dev/tt.spice
+.include build/cells/vco.spice
+.include build/cells/phbuf.spice
 
 * Supplies: VDD feeds the vco alone (its current is the figure), VDDB the phase buffers and
 * the reference currents

@@ -164,7 +164,7 @@ def read_wrdata(path, names):
     return wave
 
 
-def pin_sources(pins, vdd):
+def pin_sources(pins):
     """Control pins, each from a source through 50 ohm."""
     lines = []
     for pin, level in pins.items():
@@ -220,7 +220,7 @@ def deck_text(setup, name, stop, code_steps, vd, pfden_at, ref_start, probes):
         "D0": "0", "D1": "0", "D2": "0", "D3": "0", "OE": f"{vdd}",
     }
     pins.update(bits)
-    lines += pin_sources(pins, vdd)
+    lines += pin_sources(pins)
 
     lines.append("* the IP")
     lines.append("xpll REF EN FAST LOOPEN PFDEN B0 B1 B2 R6 R7 R8 RSTN D0 D1 D2 D3 OE")
@@ -356,13 +356,18 @@ def closed_loop(setup, code, vd, open_wave):
     return wave, enable
 
 
+def phase_trace(wave, enable, vdd):
+    """REF edge times after enable and the phase error at each, at the PFD's pins."""
+    ref_edges = crossings(wave["time"], wave["ref"], vdd / 2)
+    fb_edges = crossings(wave["time"], wave["fb"], vdd / 2)
+    return phase_errors(ref_edges, fb_edges, enable)
+
+
 def figures(wave, enable, vdd):
     """Lock figures of one closed-loop run."""
     period = 1 / REF_HZ
-    ref_edges = crossings(wave["time"], wave["ref"], vdd / 2)
-    fb_edges = crossings(wave["time"], wave["fb"], vdd / 2)
     clk_edges = crossings(wave["time"], wave["clk0"], vdd / 2)
-    times, errors = phase_errors(ref_edges, fb_edges, enable)
+    times, errors = phase_trace(wave, enable, vdd)
     if times.size < LOCK_CYCLES + 2:
         raise BenchError("run too short for the lock window")
     end = times[-1]
@@ -392,9 +397,7 @@ def figures(wave, enable, vdd):
 
 def write_trace(path, wave, enable, vdd):
     """Phase error and Vd against time, for the lock plot."""
-    ref_edges = crossings(wave["time"], wave["ref"], vdd / 2)
-    fb_edges = crossings(wave["time"], wave["fb"], vdd / 2)
-    times, errors = phase_errors(ref_edges, fb_edges, enable)
+    times, errors = phase_trace(wave, enable, vdd)
     vd = np.interp(times, wave["time"], wave["vcp"] - wave["vcn"])
     np.savetxt(path, np.column_stack([(times - enable) * 1e9, errors * 1e12, vd]),
                header="time_ns phase_error_ps vd_v", fmt="%.6g")
@@ -443,7 +446,13 @@ def main():
     print(f"vd_preset_v = {vd:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        if isinstance(value, float) and np.isnan(value):
+            print(f"lock bench: {name} has no value, the error never stayed within the window",
+                  file=sys.stderr)
+        elif isinstance(value, float):
+            print(f"{name} = {value:.6g}")
+        else:
+            print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -26,12 +26,12 @@ marked pending is not met or not built, and stands in `signoff/pending` with its
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| Closed loop locks at tt (`lock_typical`) | locked = 1 | 1: settles in 253 ns from a 1 ns step, settled phase error +3.6 ps | schematic | lock bench at tt, `make lock` (`signoff sim signoff/pll.toml lock --corner tt`), 2026-12-21 |
-| Closed loop locks at every corner (`lock_every_corner`) | locked = 1 | 1 at tt, slow and fast; settling 253, 173 and 283 ns; settled phase error +3.6, +5.0 and +4.7 ps | schematic | lock bench at each corner, tt by `make lock`; slow and fast by `benches/pll.py` outside signoff with the kit's models at the same corners (ss, 1.71 V, 105 °C, high R and C; ff, 1.89 V, −40 °C, low R and C), 2026-12-21 |
-| Power at 800 MHz, tt (`power`) | ≤ 12 mW | 4.38 mW | schematic | lock bench at tt, `make lock` (`signoff sim signoff/pll.toml lock --corner tt`), 2026-12-21 |
-| Reference-induced jitter at 800 MHz, slow (`reference_jitter`) | ≤ 18 ps p-p, after extraction | 0.55 ps p-p, deterministic jitter of a noiseless run | schematic; the extracted ring is pending (`ring_layout`) | lock bench at slow, tt by `make lock`; slow and fast by `benches/pll.py` outside signoff with the kit's models at the same corners (ss, 1.71 V, 105 °C, high R and C; ff, 1.89 V, −40 °C, low R and C), 2026-12-21 |
-| PERR flags the 1 ns step (`lock_perr_step`, project row) | 1 | 1 at tt, slow and fast | schematic | lock bench, tt by `make lock`; slow and fast by `benches/pll.py` outside signoff with the kit's models at the same corners (ss, 1.71 V, 105 °C, high R and C; ff, 1.89 V, −40 °C, low R and C), 2026-12-21 |
-| PERR low in lock (`lock_perr_settled`, project row) | 0 | 0 at tt, slow and fast | schematic | lock bench, tt by `make lock`; slow and fast by `benches/pll.py` outside signoff with the kit's models at the same corners (ss, 1.71 V, 105 °C, high R and C; ff, 1.89 V, −40 °C, low R and C), 2026-12-21 |
+| Closed loop locks at tt (`lock_typical`) | locked = 1 | 1: settles in 253 ns from a 1 ns step, settled phase error +3.6 ps | schematic | run 1 |
+| Closed loop locks at every corner (`lock_every_corner`) | locked = 1 | 1 at tt, slow and fast; settling 253, 173 and 283 ns; settled phase error +3.6, +4.9 and +4.7 ps | schematic | run 1 |
+| Power at 800 MHz, tt (`power`) | ≤ 12 mW | 4.38 mW | schematic | run 1 |
+| Reference-induced jitter at 800 MHz, slow (`reference_jitter`) | ≤ 18 ps p-p, after extraction | 0.58 ps p-p, deterministic jitter of a noiseless run | schematic; the extracted ring is pending (`ring_layout`) | run 1 |
+| PERR flags the 1 ns step (`lock_perr_step`, project row) | 1 | 1 at tt, slow and fast | schematic | run 1 |
+| PERR low in lock (`lock_perr_settled`, project row) | 0 | 0 at tt, slow and fast | schematic | run 1 |
 | Band bottom (`band_low`) | ≤ 600 MHz | pending: the ring bench is not built | | |
 | Band top (`band_high`) | ≥ 800 MHz | pending: the ring bench is not built | | |
 | Band overlap (`band_overlap`) | ≥ 10 % | pending: the ring bench is not built | | |
@@ -53,12 +53,22 @@ marked pending is not met or not built, and stands in `signoff/pending` with its
 | Hold slack, slow and fast (`flow_hold`) | ≥ 0 ns | pending: the logic is not through the flow | | |
 | Routing violations (`flow_routing`) | 0 | pending: the logic is not through the flow | | |
 
-The lock transient at tt, from the `make lock` run above (`make lock-plot` redraws it):
+Runs, both of 2026-12-21 and both noiseless transients of the whole transistor deck:
+
+1. `.ci/run` on a clean clone of commit 7050a6f, that is `signoff run signoff/pll.toml`. Its
+   lock bench ran at tt (1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C, high R and C) and fast (ff,
+   1.89 V, −40 °C, low R and C), and it ended SIGNOFF OPEN with every failing row in
+   `signoff/pending`.
+2. `make lock`, that is `signoff sim signoff/pll.toml lock --corner tt`, which gave the same tt
+   figures and the plot below.
+
+The lock transient at tt, from run 2 (`make lock-plot` redraws it after `make lock`):
 
 ![Lock at tt](docs/img/lock_tt.png)
 
-At slow and fast the same runs drew 4.13 and 4.70 mW. The band nearest 800 MHz at Vd = 0 was band 2
-at tt (832 MHz, Kvco 662 MHz/V) and slow (813 MHz, 592 MHz/V), and band 1 at fast (716 MHz, 708 MHz/V).
+At slow and fast, run 1 drew 4.13 and 4.70 mW. The band nearest 800 MHz at Vd = 0 was band 2 at
+tt (832 MHz, Kvco 662 MHz/V) and slow (813 MHz, 592 MHz/V), and band 1 at fast (715 MHz,
+707 MHz/V).
 The plan's review findings and their status are in `docs/review.md`, and each design failure met
 on the way is in `docs/failures.md`.
 

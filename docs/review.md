@@ -18,5 +18,5 @@ stands in `signoff/pending`.
 | R8 | The PFD had a receiver on REF only | static phase error | Identical receivers on REF and FB | pfdcp bench at every corner | Matched receivers built in `pfd`. pfdcp bench not built (pending) |
 | R9 | The first paper's pump-headroom measure reads the op-amp's swing on this filter | wrong figure | Transient measure with alternating full-width pulses, CM held within 0.5 % | cpfilter bench | Not built (pending) |
 | R10 | Bias noise on the ring current missing from the jitter budget | jitter over its row | Ring line RC-filtered near 0.3 MHz with FAST bypass; band switches on the drain side | Model jitter by source at slow, from `.noise` of bias and vco | Filter built in `bias` (320 kHz at tt, dev_bias), drain-side switches in `vco`. Model not built (pending) |
-| S1 | Calibrated at −40 °C and warmed to 105 °C on one band, the ring current moves far more than the 4 % that the reach rule allows, Vd needs more than ±0.5 V, and no row judges it | lock lost in use | A gated row for fixed-band drift over temperature and supply, the supply term in the reach rule, and a ring current that meets it | Ring bench fixed-band drift, as a row of the project's own | Confirmed for the plan by the bias cell alone: its line current moves from 8.0 to 12.0 µA between −40 and 105 °C at tt (dev_bias operating points), ±20 %. Ring bench not built (pending, `ring_drift`) |
-| S2 | LOCK depends on PERR, which no transistor bench checked: a PERR stuck at 1 or 0 passes every row | LOCK never set, or set falsely | The lock run also requires PERR = 1 during the 1 ns step and PERR = 0 over the last 20 cycles | Lock bench `perr_at_step` and `perr_in_lock`, rows `lock_perr_step` and `lock_perr_settled` | Built (see the results table for the run) |
+| S1 | Calibrated at −40 °C and warmed to 105 °C on one band, the ring current moves far more than the 4 % that the reach rule allows, Vd needs more than ±0.5 V, and no row judges it | lock lost in use | A gated row for fixed-band drift over temperature and supply, the supply term in the reach rule, and a ring current that meets it | Ring bench fixed-band drift, as a row of the project's own | Holds for the plan, though smaller than the case's factor of 2 here: the bias cell's line current moves from 8.0 to 12.0 µA between −40 and 105 °C at tt (dev_bias operating points), about ±20 %, five times the 4 % allowed. Ring bench not built (pending, `ring_drift`) |
+| S2 | LOCK depends on PERR, which no transistor bench checked: a PERR stuck at 1 or 0 passes every row | LOCK never set, or set falsely | The lock run also requires PERR = 1 during the 1 ns step and PERR = 0 over the last 20 cycles | Lock bench `perr_at_step` and `perr_in_lock`, rows `lock_perr_step` and `lock_perr_settled` | Built: 1 and 0 at tt, slow and fast (README, run 1). The PERR window itself moves with corner: the pfd deck puts its threshold at 0.49 to 0.52 ns at tt, about 0.67 to 0.74 ns at ss and 0.35 to 0.39 ns at ff, against lock pulses of 171 to 266 ps; the model will take it per corner (pending) |
