@@ -32,6 +32,10 @@ VD_LIMIT_V = 0.4
 PRESET_TRIES = 3
 PRESET_TOLERANCE = 0.01
 
+# REF: 100 ps edges, first edge at OPEN_REF_START_S in the open-loop runs
+REF_EDGE_S = 100e-12
+OPEN_REF_START_S = 5e-9
+
 # closed loop: the PFD is enabled 2 ns before the first FB edge after this time
 ENABLE_AFTER_S = 40e-9
 SETTLE_RUN_S = 1.0e-6
@@ -206,7 +210,8 @@ def deck_text(setup, name, stop, code_steps, vd, pfden_at, ref_start, probes):
 
     lines.append("* reference: 50 ohm and 100 ps edges")
     half = 0.5 / REF_HZ
-    lines.append(f"vrefs REF_drv 0 pulse(0 {vdd} {ref_start:.6e} 100p 100p {half - 100e-12:.6e} {1 / REF_HZ:.6e})")
+    lines.append(f"vrefs REF_drv 0 pulse(0 {vdd} {ref_start:.6e} {REF_EDGE_S:.3e} {REF_EDGE_S:.3e} "
+                 f"{half - REF_EDGE_S:.6e} {1 / REF_HZ:.6e})")
     lines.append("rref REF_drv REF 50")
 
     lines.append("* control pins")
@@ -262,7 +267,7 @@ def deck_text(setup, name, stop, code_steps, vd, pfden_at, ref_start, probes):
     return "\n".join(lines) + "\n", data
 
 
-def simulate(setup, name, stop, code_steps, vd, pfden_at=None, ref_start=5e-9,
+def simulate(setup, name, stop, code_steps, vd, pfden_at=None, ref_start=OPEN_REF_START_S,
              probes=("ref", "fb", "clk0")):
     """Run one deck in the run folder and return its waveforms."""
     text, data = deck_text(setup, name, stop, code_steps, vd, pfden_at, ref_start, probes)
@@ -344,10 +349,10 @@ def closed_loop(setup, code, vd, open_wave):
     if later.size == 0:
         raise BenchError("no FB edge after the enable time in the open-loop run")
     first_fb = later[0]
-    # the driver's delay to the PFD pin, from the open-loop run's REF at 5 ns
-    ref_delay = ref_edges[0] - 5e-9 - 50e-12
+    # the driver's delay from the source's mid-edge to the PFD pin, from the open-loop run
+    ref_delay = ref_edges[0] - OPEN_REF_START_S - REF_EDGE_S / 2
     first_ref = first_fb + STEP_S
-    ref_start = (first_ref - ref_delay - 50e-12) % (1 / REF_HZ)
+    ref_start = (first_ref - ref_delay - REF_EDGE_S / 2) % (1 / REF_HZ)
     enable = first_fb - 2e-9
     stop = enable + SETTLE_RUN_S
     setup.say(f"closed loop: PFD enabled at {enable * 1e9:.2f} ns, first FB at {first_fb * 1e9:.2f} ns")

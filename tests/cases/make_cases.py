@@ -85,6 +85,7 @@ def lock_case(name, decay, settled_error, clock_hz, dj_amplitude):
     # over any 10 REF cycles the sine is sampled at all eight phases
     dj = dj_amplitude * (np.sin(2 * np.pi * 2 / 8) - np.sin(2 * np.pi * 6 / 8))
     answers = {
+        "generated_by": "tests/cases/make_cases.py",
         "enable_s": enable,
         "locked": int(locked),
         "settle_ns": None if settle is None else settle * 1e9,
