@@ -2,15 +2,12 @@
 """PLL lock bench."""
 import argparse
 import os
-import subprocess
 import sys
-from dataclasses import dataclass, field
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LEVELS = ["spice/cpfilter.spice", "spice/pll_analog.spice", "spice/pll.spice"]
-CELLS = ["bias", "pfd", "cp", "opamp", "lfrc", "vco", "phbuf", "div"]
+from ngbench import (CELLS, LEVELS, ROOT, BenchError, Run, crossings, level_pwl,
+                     mean_frequency, pin_sources, read_wrdata, run_ngspice)
 
 REF_HZ = 100e6
 RATIO = 8
@@ -41,6 +38,9 @@ ENABLE_AFTER_S = 40e-9
 SETTLE_RUN_S = 1.0e-6
 RESET_RELEASE_S = 5e-9
 
+# development only: cells taken from benches/behavioural.spice
+BEHAVIOURAL = []
+
 # probes at the PFD's inputs, the output, the supply and the filter
 PROBES = {
     "ref": "v(ref)",
@@ -51,32 +51,6 @@ PROBES = {
     "vcn": "v(xpll.xana.vcn)",
     "perr": "v(perr)",
 }
-
-
-class BenchError(RuntimeError):
-    """A simulation or measurement that cannot give a figure."""
-
-
-# ---------------------------------------------------------------- measurement
-
-def crossings(time, value, level, rising=True):
-    """Times at which value crosses level, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise BenchError("waveform needs matching time and value vectors of two points or more")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
-        raise BenchError("waveform holds a value that is not a number")
-    if np.any(np.diff(time) < 0):
-        raise BenchError("waveform time runs backwards")
-    below = value < level
-    if rising:
-        index = np.nonzero(below[:-1] & ~below[1:])[0]
-    else:
-        index = np.nonzero(~below[:-1] & below[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def phase_errors(ref_edges, fb_edges, start):
@@ -105,15 +79,6 @@ def settling_time(times, errors, window, start):
     return times[last + 1] - start
 
 
-def mean_frequency(edges, t_from, t_to):
-    """Average frequency of the edges that lie in [t_from, t_to]."""
-    edges = np.asarray(edges, dtype=float)
-    inside = edges[(edges >= t_from) & (edges <= t_to)]
-    if inside.size < 3:
-        raise BenchError("too few edges to measure a frequency")
-    return (inside.size - 1) / (inside[-1] - inside[0])
-
-
 def timing_error_pp(edges):
     """Peak-to-peak departure of edge times from their best-fit straight line."""
     edges = np.asarray(edges, dtype=float)
@@ -140,69 +105,12 @@ def average_power(time, current, vdd, t_from, t_to):
 
 # ---------------------------------------------------------------- running
 
-@dataclass
-class Setup:
-    header: str
-    netlists: list
-    run_dir: str
-    vdd: float
-    corner: str
-    behavioural: list = field(default_factory=list)
-    log: list = field(default_factory=list)
-
-    def say(self, text):
-        print(f"[lock {self.corner}] {text}", flush=True)
-
-
-def read_wrdata(path, names):
-    """Read an ngspice wrdata file: a time column before each vector."""
-    try:
-        data = np.loadtxt(path, comments=None)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read simulation data {path}: {error}") from error
-    if data.ndim != 2 or data.shape[1] != 2 * len(names) or data.shape[0] < 2:
-        raise BenchError(f"simulation data {path} has shape {data.shape}, not {2 * len(names)} columns")
-    wave = {"time": data[:, 0]}
-    for index, name in enumerate(names):
-        wave[name] = data[:, 2 * index + 1]
-    return wave
-
-
-def pin_sources(pins):
-    """Control pins, each from a source through 50 ohm."""
-    lines = []
-    for pin, level in pins.items():
-        lines.append(f"v{pin.lower()} {pin}_drv 0 {level}")
-        lines.append(f"r{pin.lower()} {pin}_drv {pin} 50")
-    return lines
-
-
-def level_pwl(steps, vdd, edge=100e-12):
-    """PWL text for a logic pin given (time, 0 or 1) steps."""
-    points = []
-    level = steps[0][1]
-    points.append(f"0 {vdd * level:g}")
-    for time, new in steps[1:]:
-        if new == level:
-            continue
-        points.append(f"{time:.6e} {vdd * level:g}")
-        points.append(f"{time + edge:.6e} {vdd * new:g}")
-        level = new
-    return "pwl(" + " ".join(points) + ")"
-
-
 def deck_text(setup, name, stop, code_steps, vd, pfden_at, ref_start, probes):
     """One whole-transistor (or development) deck of the PLL on its loads."""
     vdd = setup.vdd
     vcm = vdd / 2
     lines = [f"* zinjectdramclock lock bench, {name}"]
-    lines.append(f".include {setup.header}")
-    for path in setup.netlists:
-        lines.append(f".include {path}")
-    for level in LEVELS:
-        lines.append(f".include {os.path.join(ROOT, level)}")
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    lines.append(f".include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    lines += setup.includes(LEVELS, load_cells=True)
 
     lines.append("* supplies: the IP's own, and one for the output loads")
     lines.append(f"vdd VDD 0 {vdd}")
@@ -246,7 +154,7 @@ def deck_text(setup, name, stop, code_steps, vd, pfden_at, ref_start, probes):
     lines.append(f"vpreout preout xpll.xana.vcn dc {vd:.5f}")
     lines.append("sprein xpll.xana.xcpf.inp prein preset 0 preset_switch")
     lines.append("vprein prein xpll.xana.xcpf.inn dc 0")
-    if "vco" not in setup.behavioural:
+    if "vco" not in BEHAVIOURAL:
         lines.append(f".ic v(xpll.xana.s1p)={vdd} v(xpll.xana.s1n)=0")
 
     step = 1 / (TARGET_HZ * STEPS_PER_CYCLE)
@@ -271,24 +179,8 @@ def simulate(setup, name, stop, code_steps, vd, pfden_at=None, ref_start=OPEN_RE
              probes=("ref", "fb", "clk0")):
     """Run one deck in the run folder and return its waveforms."""
     text, data = deck_text(setup, name, stop, code_steps, vd, pfden_at, ref_start, probes)
-    deck = os.path.join(setup.run_dir, f"{name}.spice")
-    log = os.path.join(setup.run_dir, f"{name}.log")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    if os.path.exists(data):
-        os.remove(data)
-    setup.say(f"{name}: ngspice, {stop * 1e9:.0f} ns")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=setup.run_dir,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    failed = [line for line in text.splitlines()
-              if line.lower().startswith("error") or "simulation interrupted" in line.lower()
-              or "timestep too small" in line.lower()]
-    if result.returncode != 0 or failed or not os.path.exists(data):
-        raise BenchError(f"ngspice failed in {name} (exit {result.returncode}): "
-                         + ("; ".join(failed[:3]) or f"see {log}"))
+    setup.say(f"{name}: {stop * 1e9:.0f} ns")
+    run_ngspice(setup, name, text, outputs=[os.path.basename(data)])
     return read_wrdata(data, list(probes))
 
 
@@ -420,23 +312,18 @@ def main():
     unknown = set(behavioural) - set(CELLS)
     if unknown:
         sys.exit(f"unknown cells: {sorted(unknown)}")
+    BEHAVIOURAL[:] = behavioural
+    netlists = None
+    if behavioural or args.header:
+        netlists = [os.path.join(ROOT, "build/cells", f"{cell}.spice")
+                    for cell in CELLS if cell not in behavioural]
+        if behavioural:
+            netlists.append(os.path.join(ROOT, "benches/behavioural.spice"))
     try:
-        header = args.header or os.environ["SIGNOFF_HEADER"]
-        run_dir = args.dir or os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-        corner = os.environ.get("SIGNOFF_CORNER", "dev")
-        if behavioural or args.header:
-            netlists = [os.path.join(ROOT, "build/cells", f"{cell}.spice")
-                        for cell in CELLS if cell not in behavioural]
-            if behavioural:
-                netlists.append(os.path.join(ROOT, "benches/behavioural.spice"))
-        else:
-            netlists = [os.environ["SIGNOFF_NETLIST"]]
-    except KeyError as missing:
-        sys.exit(f"lock bench: {missing} is not set")
-    os.makedirs(run_dir, exist_ok=True)
-    setup = Setup(header=os.path.abspath(header), netlists=[os.path.abspath(n) for n in netlists],
-                  run_dir=os.path.abspath(run_dir), vdd=vdd, corner=corner, behavioural=behavioural)
+        setup = Run.from_env("lock", header=args.header, netlists=netlists, run_dir=args.dir)
+    except BenchError as error:
+        sys.exit(f"lock bench: {error}")
+    vdd = setup.vdd
 
     try:
         code, vd, kvco, open_wave = preset(setup)

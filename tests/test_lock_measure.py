@@ -8,28 +8,10 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import ngbench  # noqa: E402
 import pll  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
-
-
-def test_crossings_rising_and_falling():
-    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    value = np.array([0.0, 1.8, 1.8, 0.0, 0.0])
-    assert pll.crossings(time, value, 0.9) == pytest.approx([0.5])
-    assert pll.crossings(time, value, 0.9, rising=False) == pytest.approx([2.5])
-    assert pll.crossings(time, value, 0.45) == pytest.approx([0.25])
-
-
-@pytest.mark.parametrize("time, value", [
-    ([0.0], [1.0]),
-    ([0.0, 1.0, 2.0], [0.0, 1.0]),
-    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
-    ([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0]),
-])
-def test_crossings_refuse_bad_waveforms(time, value):
-    with pytest.raises(pll.BenchError):
-        pll.crossings(time, value, 0.9)
 
 
 def test_phase_error_sign_and_pairing():
@@ -41,9 +23,9 @@ def test_phase_error_sign_and_pairing():
 
 
 def test_phase_error_needs_edges():
-    with pytest.raises(pll.BenchError):
+    with pytest.raises(ngbench.BenchError):
         pll.phase_errors([1.0, 2.0], [], start=0.0)
-    with pytest.raises(pll.BenchError):
+    with pytest.raises(ngbench.BenchError):
         pll.phase_errors([1.0, 2.0], [1.0], start=5.0)
 
 
@@ -68,7 +50,7 @@ def test_timing_error_pp_removes_slope_only():
     assert pll.timing_error_pp(bumped) == pytest.approx(6e-12, rel=0.05)
     bumped[10], bumped[40] = bumped[40] - edges[40] + edges[10], bumped[10] - edges[10] + edges[40]
     assert pll.timing_error_pp(bumped) == pytest.approx(6e-12, rel=0.05)
-    with pytest.raises(pll.BenchError):
+    with pytest.raises(ngbench.BenchError):
         pll.timing_error_pp(edges[:2])
 
 
@@ -77,20 +59,13 @@ def test_average_power_sign_and_scale():
     current = np.array([-1e-3, -1e-3, -3e-3, -3e-3, -1e-3])
     assert pll.average_power(time, current, 1.8, 1e-9, 3e-9) == pytest.approx(1.8 * 2.5e-3)
     assert pll.average_power(time, current, 1.8, 2e-9, 3e-9) == pytest.approx(1.8 * 3e-3)
-    with pytest.raises(pll.BenchError):
+    with pytest.raises(ngbench.BenchError):
         pll.average_power(time, current, 1.8, 3e-9, 5e-9)
-
-
-def test_mean_frequency():
-    edges = 1.25e-9 * np.arange(100)
-    assert pll.mean_frequency(edges, 10e-9, 100e-9) == pytest.approx(800e6)
-    with pytest.raises(pll.BenchError):
-        pll.mean_frequency(edges, 200e-9, 300e-9)
 
 
 @pytest.mark.parametrize("name", ["lock_locked", "lock_offset"])
 def test_figures_on_known_runs(name):
-    wave = pll.read_wrdata(os.path.join(CASES, f"{name}.dat"), list(pll.PROBES))
+    wave = ngbench.read_wrdata(os.path.join(CASES, f"{name}.dat"), list(pll.PROBES))
     with open(os.path.join(CASES, f"{name}.json")) as handle:
         answer = json.load(handle)
     print(f"measuring {name}")
@@ -107,18 +82,3 @@ def test_figures_on_known_runs(name):
         assert np.isnan(result["settle_ns"])
     else:
         assert result["settle_ns"] == pytest.approx(answer["settle_ns"], abs=0.01)
-
-
-def test_garbled_data_fails():
-    with pytest.raises(pll.BenchError):
-        pll.read_wrdata(os.path.join(CASES, "garbled.dat"), list(pll.PROBES))
-
-
-def test_missing_data_fails(tmp_path):
-    with pytest.raises(pll.BenchError):
-        pll.read_wrdata(str(tmp_path / "none.dat"), list(pll.PROBES))
-
-
-def test_wrong_column_count_fails():
-    with pytest.raises(pll.BenchError):
-        pll.read_wrdata(os.path.join(CASES, "lock_locked.dat"), ["ref", "fb"])

@@ -1,0 +1,195 @@
+"""Bench helpers: decks, ngspice runs and edges."""
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+CELLS = ["bias", "pfd", "cp", "opamp", "lfrc", "vco", "phbuf", "div"]
+LEVELS = ["spice/cpfilter.spice", "spice/pll_analog.spice", "spice/pll.spice"]
+LOAD_CELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(RuntimeError):
+    """A simulation or measurement that cannot give a figure."""
+
+
+# ---------------------------------------------------------------- edges
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise BenchError("waveform needs matching time and value vectors of two points or more")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise BenchError("waveform holds a value that is not a number")
+    if np.any(np.diff(time) < 0):
+        raise BenchError("waveform time runs backwards")
+    below = value < level
+    if rising:
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def mean_frequency(edges, t_from, t_to):
+    """Average frequency of the edges that lie in [t_from, t_to]."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= t_from) & (edges <= t_to)]
+    if inside.size < 3:
+        raise BenchError("too few edges to measure a frequency")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+# ---------------------------------------------------------------- decks
+
+@dataclass
+class Run:
+    """One bench run: its models, cells, folder and corner."""
+    bench: str
+    header: str
+    netlists: list
+    run_dir: str
+    vdd: float
+    temp: float
+    corner: str
+    seed: str = ""
+    log: list = field(default_factory=list)
+
+    @classmethod
+    def from_env(cls, bench, header=None, netlists=None, run_dir=None):
+        """The run that signoff describes in its environment; arguments override it."""
+        try:
+            header = header or os.environ["SIGNOFF_HEADER"]
+            run_dir = run_dir or os.environ["SIGNOFF_DIR"]
+            if netlists is None:
+                netlists = [os.environ["SIGNOFF_NETLIST"]]
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set; run the bench through signoff") from None
+        os.makedirs(run_dir, exist_ok=True)
+        return cls(bench=bench, header=os.path.abspath(header),
+                   netlists=[os.path.abspath(path) for path in netlists],
+                   run_dir=os.path.abspath(run_dir),
+                   vdd=float(os.environ.get("SIGNOFF_VDD", "1.8")),
+                   temp=float(os.environ.get("SIGNOFF_TEMP", "27")),
+                   corner=os.environ.get("SIGNOFF_CORNER", "dev"),
+                   seed=os.environ.get("SIGNOFF_SEED", ""))
+
+    def say(self, text):
+        sample = f" sample {self.seed}" if self.seed else ""
+        print(f"[{self.bench} {self.corner}{sample}] {text}", flush=True)
+
+    def includes(self, levels=(), load_cells=False):
+        """Include lines: models, cells, the levels above and the kit's logic cells."""
+        lines = [f".include {self.header}"]
+        lines += [f".include {path}" for path in self.netlists]
+        lines += [f".include {os.path.join(ROOT, level)}" for level in levels]
+        if load_cells:
+            lines.append(f".include {LOAD_CELLS}")
+        return lines
+
+
+def level_pwl(steps, vdd, edge=100e-12):
+    """PWL text for a logic pin given (time, 0 or 1) steps."""
+    points = []
+    level = steps[0][1]
+    points.append(f"0 {vdd * level:g}")
+    for time, new in steps[1:]:
+        if new == level:
+            continue
+        points.append(f"{time:.6e} {vdd * level:g}")
+        points.append(f"{time + edge:.6e} {vdd * new:g}")
+        level = new
+    return "pwl(" + " ".join(points) + ")"
+
+
+def pin_sources(pins, resistance=50):
+    """Control pins, each from a source through a 50 ohm driver."""
+    lines = []
+    for pin, level in pins.items():
+        lines.append(f"v{pin.lower()} {pin}_drv 0 {level}")
+        lines.append(f"r{pin.lower()} {pin}_drv {pin} {resistance}")
+    return lines
+
+
+# ---------------------------------------------------------------- ngspice
+
+FAILURE_MARKS = ("simulation interrupted", "timestep too small", "no convergence",
+                 "singular matrix", "could not find a valid modelname")
+
+
+def run_ngspice(run, name, text, outputs=()):
+    """Write a deck into the run folder, run ngspice on it and return its log.
+
+    Any error line, a non-zero exit or a missing output file fails the run."""
+    deck = os.path.join(run.run_dir, f"{name}.spice")
+    log_path = os.path.join(run.run_dir, f"{name}.log")
+    outputs = [os.path.join(run.run_dir, path) for path in outputs]
+    for path in outputs:
+        if os.path.exists(path):
+            os.remove(path)
+    with open(deck, "w") as handle:
+        handle.write(text)
+    run.say(f"{name}: ngspice")
+    with open(log_path, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=run.run_dir,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    with open(log_path) as handle:
+        log = handle.read()
+    failed = [line for line in log.splitlines()
+              if line.lower().lstrip().startswith("error")
+              or any(mark in line.lower() for mark in FAILURE_MARKS)]
+    missing = [path for path in outputs if not os.path.exists(path)]
+    if result.returncode != 0 or failed or missing:
+        detail = "; ".join(failed[:3]) or (f"no {missing[0]}" if missing else f"see {log_path}")
+        raise BenchError(f"ngspice failed in {name} (exit {result.returncode}): {detail}")
+    run.log.append(log_path)
+    return log
+
+
+def log_values(log, names):
+    """Values printed as 'name = number' in an ngspice log, one for each name asked.
+
+    A name printed twice keeps its last value; a missing or unparsed one fails."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})", log,
+                           re.MULTILINE | re.IGNORECASE)
+        if not found:
+            raise BenchError(f"ngspice printed no value for {name}")
+        values[name] = float(found[-1])
+    return values
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file: a time column before each vector."""
+    try:
+        data = np.loadtxt(path, comments=None)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read simulation data {path}: {error}") from error
+    if data.ndim != 2 or data.shape[1] != 2 * len(names) or data.shape[0] < 2:
+        raise BenchError(f"simulation data {path} has shape {data.shape}, not {2 * len(names)} columns")
+    wave = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        wave[name] = data[:, 2 * index + 1]
+    return wave
+
+
+def print_figures(figures, stream=None):
+    """Print figures as signoff reads them; a value that is not finite fails."""
+    for name, value in figures.items():
+        if isinstance(value, (float, np.floating)):
+            if not np.isfinite(value):
+                raise BenchError(f"{name} has no finite value")
+            print(f"{name} = {value:.6g}", file=stream, flush=True)
+        else:
+            print(f"{name} = {value}", file=stream, flush=True)
