@@ -5,8 +5,9 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias pfd cp opamp lfrc vco phbuf div
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+DRAWN := vco bias div
 
-.PHONY: all netlists lock lock-plot test dev-header clean
+.PHONY: all netlists draw lock lock-plot test dev-header clean
 
 all: netlists
 
@@ -25,6 +26,10 @@ build/cells/%.spice: cells/%.sch | build/cells
 
 build/cells:
 	mkdir -p $@
+
+# Rewrite the schematics that are drawn by script
+draw:
+	for cell in $(DRAWN); do $(PYTHON) cells/draw/$$cell.py sch > cells/$$cell.sch; done
 
 # Model header for development decks outside signoff, typical corner
 dev-header: build/dev/tt.spice

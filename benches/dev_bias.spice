@@ -10,8 +10,9 @@ dev_bias: beta-multiplier bias cell, lines, VCM, start-up, settle, noise
 
 * consumer loads on each line (estimated); drains at 0.9 V
 * NB_OA: 4 gates W=2..8 (one is the measuring consumer outside), NB_BUF: 8 gates W=4,
-* NB_VI: 3 gates W=2..16 (one outside), VCM: 4 CMFB input gates W=4 L=0.5
-.subckt loads NB_OA NB_VI NB_BUF VCM VD VS VSS
+* NB_VI: the vco's 266 unit gates (nfet W=2 L=1, drains near 0.3 V behind cascodes; one more
+* outside), VCM: 4 CMFB input gates W=4 L=0.5
+.subckt loads NB_OA NB_VI NB_BUF VCM VD VS VU VSS
 XOA1 VD NB_OA VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 XOA2 VD NB_OA VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2
 XOA3 VD NB_OA VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2
@@ -23,8 +24,7 @@ XBF5 VD NB_BUF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 XBF6 VD NB_BUF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 XBF7 VD NB_BUF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 XBF8 VD NB_BUF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
-XVI1 VD NB_VI VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4
-XVI2 VD NB_VI VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2
+XVI1 VU NB_VI VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=266 m=266
 XCM1 VD VCM VS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1
 XCM2 VD VCM VS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1
 XCM3 VD VCM VS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1
@@ -44,13 +44,14 @@ XCBF dbf NB_BUF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
 * bench supplies for the consumers (not counted in the cell's supply current)
 VD09 vd09 0 0.9
 VCMS vcms 0 0.35
+VU03 vu03 0 0.3
 
 * copy A: supply ramp 0 to 1.8 V in 1 us, EN and FAST follow VDD through 50 ohm
 VDDA vdda 0 PWL(0 0 1u {vdd})
 RENA vdda ena 50
 RFSA vdda fsa 50
 XA ena fsa oaa via bfa vcma vdda 0 bias
-XLA oaa via bfa vcma vd09 vcms 0 loads
+XLA oaa via bfa vcma vd09 vcms vu03 0 loads
 XMA oaa via bfa vd09 0 meter
 
 * copy B: EN rises at 200 ns (100 ps edge, 50 ohm), FAST = 1 until 520 ns, EN falls at 4.5 us
@@ -60,7 +61,7 @@ RENB enbs enb 50
 VFSB fsbs 0 PULSE({vdd} 0 520n 100p 100p 10u 20u)
 RFSB fsbs fsb 50
 XB enb fsb oab vib bfb vcmb vddb 0 bias
-XLB oab vib bfb vcmb vd09 vcms 0 loads
+XLB oab vib bfb vcmb vd09 vcms vu03 0 loads
 XMB oab vib bfb vd09 0 meter
 
 * copy C: on, FAST = 0, DC supply with an AC unit for .ac and .noise
@@ -68,7 +69,7 @@ VDDC vddc 0 {vdd} AC 1
 VENC enc 0 {vdd}
 VFSC fsc 0 0
 XC enc fsc oac vic bfc vcmc vddc 0 bias
-XLC oac vic bfc vcmc vd09 vcms 0 loads
+XLC oac vic bfc vcmc vd09 vcms vu03 0 loads
 XMC oac vic bfc vd09 0 meter
 
 .option method=trap
@@ -103,7 +104,7 @@ echo "p_bias_mw = $&p_bias"
 echo "i_startup_kick = $&i_kick"
 echo "i_startup_sense = $&i_sense"
 echo "gm_vi_consumer = $&gm_vi"
-print v(xc.nbc) v(xc.pb) v(xc.ns) v(xc.x) v(xc.nvr)
+print v(xc.nbc) v(xc.pb) v(xc.ns) v(xc.x) v(xc.nvr) v(xc.pbr) v(xc.nbr)
 
 * step 2: NB_VI filter corner, NB_VI over its unfiltered node (FAST = 0)
 ac dec 20 1k 100meg
@@ -140,7 +141,7 @@ let ia_vi = -i(v.xma.vmvi)
 meas dc i_vi_dc_171 find ia_vi at=1.71
 meas dc i_vi_dc_189 find ia_vi at=1.89
 meas dc i_vi_dc_150 find ia_vi at=1.5
-meas dc vdd_half_on when ia_vi=5e-6 cross=1
+meas dc vdd_half_on when ia_vi=0.9e-6 cross=1
 
 * step 5: transient, supply ramp (A) and EN step (B)
 tran 0.2n 5u
@@ -197,5 +198,14 @@ let i_supply_peak_ua = -1e6*ipk_b
 echo "i_supply_on_ua = $&i_supply_on_ua"
 echo "i_supply_off_na = $&i_supply_off_na"
 echo "i_supply_peak_ua = $&i_supply_peak_ua"
+
+* step 6: NB_VI unit current over temperature (the ring core's mix of resistors), on copy C
+setplot const
+foreach tc -40 105
+  set temp = $tc
+  op
+  let ivi = -1e6*i(v.xmc.vmvi)
+  echo "i_vi_ua_at_$tc = $&ivi"
+end
 .endc
 .end

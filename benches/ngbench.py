@@ -193,3 +193,98 @@ def print_figures(figures, stream=None):
             print(f"{name} = {value:.6g}", file=stream, flush=True)
         else:
             print(f"{name} = {value}", file=stream, flush=True)
+
+
+# ---------------------------------------------------------------- waveform windows and PWL points
+
+def window_mean(time, value, t_from, t_to):
+    """Time average of a waveform over [t_from, t_to], trapezoidal on its own samples."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise BenchError("waveform needs matching time and value vectors of two points or more")
+    if t_to <= t_from or t_from < time[0] or t_to > time[-1]:
+        raise BenchError(f"window {t_from:.3e} to {t_to:.3e} s lies outside the run")
+    inside = (time > t_from) & (time < t_to)
+    t = np.concatenate(([t_from], time[inside], [t_to]))
+    v = np.interp(t, time, value)
+    return np.trapezoid(v, t) / (t_to - t_from)
+
+
+def pulse_points(start, width, high, edge=100e-12):
+    """PWL points of one pulse from 0 to high whose 50 % crossings are width apart.
+
+    A pulse no longer than the edge is a triangle that rises and falls at the edge's slope."""
+    if width <= 0:
+        raise BenchError("a pulse needs a positive width")
+    if width > edge:
+        return [(start, 0.0), (start + edge, high), (start + width, high),
+                (start + width + edge, 0.0)]
+    peak = high * (0.5 + width / (2 * edge))
+    return [(start, 0.0), (start + (edge + width) / 2, peak), (start + edge + width, 0.0)]
+
+
+def pwl_text(points, high, invert=False):
+    """PWL source text from 0 V at time 0 through (time, level) points; invert gives high - level."""
+    out = [f"0 {high if invert else 0.0:g}"]
+    last = 0.0
+    for time, level in points:
+        if time <= last:
+            raise BenchError("PWL points must follow one another in time")
+        last = time
+        out.append(f"{time:.6e} {high - level if invert else level:.6g}")
+    return "pwl(" + " ".join(out) + ")"
+
+
+# ---------------------------------------------------------------- raw files
+
+def read_raw(path):
+    """Every vector of an ngspice ASCII raw file (set filetype=ascii; write FILE), by name.
+
+    Complex values keep their real part only when every imaginary part is zero."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read raw file {path}: {error}") from error
+    header = {}
+    index = 0
+    while index < len(lines) and not lines[index].startswith("Variables:"):
+        if ":" in lines[index]:
+            key, _, value = lines[index].partition(":")
+            header[key.strip()] = value.strip()
+        index += 1
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise BenchError(f"raw file {path} has no variable or point count") from None
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        fields = line.split()
+        if len(fields) < 2:
+            raise BenchError(f"raw file {path} has a garbled variable line: {line!r}")
+        names.append(fields[1])
+    values_at = index + 1 + count
+    if len(names) != count or values_at >= len(lines) or not lines[values_at].startswith("Values:"):
+        raise BenchError(f"raw file {path} has no values after its {count} variables")
+    numbers = " ".join(lines[values_at + 1:]).split()
+    complex_data = "complex" in header.get("Flags", "")
+    width = count + 1
+    if len(numbers) != points * width:
+        raise BenchError(f"raw file {path} holds {len(numbers)} numbers, not {points * width}")
+    table = np.array(numbers, dtype=object).reshape(points, width)[:, 1:]
+    vectors = {}
+    for column, name in enumerate(names):
+        try:
+            if complex_data:
+                pairs = [complex(*map(float, item.split(","))) for item in table[:, column]]
+                vector = np.array(pairs)
+                if np.all(vector.imag == 0):
+                    vector = vector.real
+            else:
+                vector = table[:, column].astype(float)
+        except ValueError:
+            raise BenchError(f"raw file {path} holds a value that is not a number") from None
+        vectors[name] = vector
+    return vectors

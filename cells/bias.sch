@@ -4,16 +4,18 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=EN}
-C {devices/ipin.sym} -400 -380 0 0 {name=p2 lab=FAST}
-C {devices/opin.sym} -400 -360 0 0 {name=p3 lab=NB_OA}
-C {devices/opin.sym} -400 -340 0 0 {name=p4 lab=NB_VI}
-C {devices/opin.sym} -400 -320 0 0 {name=p5 lab=NB_BUF}
-C {devices/opin.sym} -400 -300 0 0 {name=p6 lab=VCM}
-C {devices/iopin.sym} -400 -280 0 0 {name=p7 lab=VDD}
-C {devices/iopin.sym} -400 -260 0 0 {name=p8 lab=VSS}
-T {bias: beta-multiplier reference, start-up, NB lines, VCM} -400 -520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MI1
+T {bias: beta-multiplier references, start-up, NB lines, VCM} -600 -1400 0 0 0.6 0.6 {}
+T {Written by cells/draw/bias.py: edit that script and rerun make draw} -600 -1340 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -600 -1300 0 0 {name=p1 lab=EN}
+C {devices/ipin.sym} -600 -1280 0 0 {name=p2 lab=FAST}
+C {devices/opin.sym} -600 -1260 0 0 {name=p3 lab=NB_OA}
+C {devices/opin.sym} -600 -1240 0 0 {name=p4 lab=NB_VI}
+C {devices/opin.sym} -600 -1220 0 0 {name=p5 lab=NB_BUF}
+C {devices/opin.sym} -600 -1200 0 0 {name=p6 lab=VCM}
+C {devices/iopin.sym} -600 -1180 0 0 {name=p7 lab=VDD}
+C {devices/iopin.sym} -600 -1160 0 0 {name=p8 lab=VSS}
+T {enable and FAST} -200 -1060 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -940 0 0 {name=MI1
 L=0.15
 W=1
 nf=1
@@ -27,12 +29,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -430 0 0 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=EN}
-C {devices/lab_pin.sym} 20 -370 0 0 {name=l3 lab=ENB}
-C {devices/lab_pin.sym} 20 -400 0 0 {name=l4 lab=VDD}
-T {EN inverter} 50 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MI2
+C {devices/lab_pin.sym} 20 -910 0 0 {name=l1 lab=ENB}
+C {devices/lab_pin.sym} -20 -940 0 0 {name=l2 lab=EN}
+C {devices/lab_pin.sym} 20 -970 0 0 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 20 -940 0 0 {name=l4 lab=VDD}
+T {EN inverter} 60 -1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -940 0 0 {name=MI2
 L=0.15
 W=0.5
 nf=1
@@ -46,12 +48,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -330 0 0 {name=l5 lab=ENB}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l6 lab=EN}
-C {devices/lab_pin.sym} 20 -270 0 0 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 20 -300 0 0 {name=l8 lab=VSS}
-T {small, static off} 50 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MI3
+C {devices/lab_pin.sym} 440 -970 0 0 {name=l5 lab=ENB}
+C {devices/lab_pin.sym} 400 -940 0 0 {name=l6 lab=EN}
+C {devices/lab_pin.sym} 440 -910 0 0 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 440 -940 0 0 {name=l8 lab=VSS}
+T {small, static off} 480 -1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 -940 0 0 {name=MI3
 L=0.15
 W=1
 nf=1
@@ -65,12 +67,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -430 0 0 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} 180 -400 0 0 {name=l10 lab=FAST}
-C {devices/lab_pin.sym} 220 -370 0 0 {name=l11 lab=FASTB}
-C {devices/lab_pin.sym} 220 -400 0 0 {name=l12 lab=VDD}
-T {FAST inverter} 250 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=MI4
+C {devices/lab_pin.sym} 860 -910 0 0 {name=l9 lab=FASTB}
+C {devices/lab_pin.sym} 820 -940 0 0 {name=l10 lab=FAST}
+C {devices/lab_pin.sym} 860 -970 0 0 {name=l11 lab=VDD}
+C {devices/lab_pin.sym} 860 -940 0 0 {name=l12 lab=VDD}
+T {FAST inverter} 900 -1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -940 0 0 {name=MI4
 L=0.15
 W=0.5
 nf=1
@@ -84,12 +86,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -330 0 0 {name=l13 lab=FASTB}
-C {devices/lab_pin.sym} 180 -300 0 0 {name=l14 lab=FAST}
-C {devices/lab_pin.sym} 220 -270 0 0 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 220 -300 0 0 {name=l16 lab=VSS}
-T {small, static off} 250 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3
+C {devices/lab_pin.sym} 1280 -970 0 0 {name=l13 lab=FASTB}
+C {devices/lab_pin.sym} 1240 -940 0 0 {name=l14 lab=FAST}
+C {devices/lab_pin.sym} 1280 -910 0 0 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 1280 -940 0 0 {name=l16 lab=VSS}
+T {small, static off} 1320 -1000 0 0 0.2 0.2 {}
+T {main core: 10 uA, NB_OA, NB_BUF, VCM} -200 -720 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M3
 L=2
 W=16
 nf=4
@@ -103,12 +106,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l17 lab=VDD}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l18 lab=PB}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l19 lab=PB}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l20 lab=VDD}
-T {core diode; L=2 for CLM} 50 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M4
+C {devices/lab_pin.sym} 20 -570 0 0 {name=l17 lab=PB}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l18 lab=PB}
+C {devices/lab_pin.sym} 20 -630 0 0 {name=l19 lab=VDD}
+C {devices/lab_pin.sym} 20 -600 0 0 {name=l20 lab=VDD}
+T {core diode; L=2 for CLM} 60 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -600 0 0 {name=M4
 L=2
 W=16
 nf=4
@@ -122,12 +125,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l21 lab=VDD}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l22 lab=PB}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l23 lab=NBC}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l24 lab=VDD}
-T {1:1 mirror; 1.2 V VSG} 250 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M2
+C {devices/lab_pin.sym} 440 -570 0 0 {name=l21 lab=NBC}
+C {devices/lab_pin.sym} 400 -600 0 0 {name=l22 lab=PB}
+C {devices/lab_pin.sym} 440 -630 0 0 {name=l23 lab=VDD}
+C {devices/lab_pin.sym} 440 -600 0 0 {name=l24 lab=VDD}
+T {1:1 mirror; 1.2 V VSG} 480 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -600 0 0 {name=M2
 L=2
 W=16
 nf=4
@@ -141,12 +144,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 120 0 0 {name=l25 lab=PB}
-C {devices/lab_pin.sym} -20 150 0 0 {name=l26 lab=NBC}
-C {devices/lab_pin.sym} 20 180 0 0 {name=l27 lab=NS}
-C {devices/lab_pin.sym} 20 150 0 0 {name=l28 lab=VSS}
-T {K=4 vs M1} 50 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=M1
+C {devices/lab_pin.sym} 860 -630 0 0 {name=l25 lab=PB}
+C {devices/lab_pin.sym} 820 -600 0 0 {name=l26 lab=NBC}
+C {devices/lab_pin.sym} 860 -570 0 0 {name=l27 lab=NS}
+C {devices/lab_pin.sym} 860 -600 0 0 {name=l28 lab=VSS}
+T {K=4 vs M1} 900 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -600 0 0 {name=M1
 L=2
 W=4
 nf=1
@@ -160,23 +163,22 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 120 0 0 {name=l29 lab=NBC}
-C {devices/lab_pin.sym} 180 150 0 0 {name=l30 lab=NBC}
-C {devices/lab_pin.sym} 220 180 0 0 {name=l31 lab=VSS}
-C {devices/lab_pin.sym} 220 150 0 0 {name=l32 lab=VSS}
-T {4x area of W=2 L=1: flicker} 250 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R1
+C {devices/lab_pin.sym} 1280 -630 0 0 {name=l29 lab=NBC}
+C {devices/lab_pin.sym} 1240 -600 0 0 {name=l30 lab=NBC}
+C {devices/lab_pin.sym} 1280 -570 0 0 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 1280 -600 0 0 {name=l32 lab=VSS}
+T {4x area of W=2 L=1: flicker} 1320 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 -600 0 0 {name=R1
 W=0.69
 L=17.35
 model=res_high_po
 spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l33 lab=NS}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l34 lab=VSS}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l35 lab=VSS}
-T {8.7 kohm sets 10 uA} 30 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M5
+mult=1}
+C {devices/lab_pin.sym} 1680 -570 0 0 {name=l33 lab=VSS}
+C {devices/lab_pin.sym} 1680 -630 0 0 {name=l34 lab=NS}
+C {devices/lab_pin.sym} 1660 -600 0 0 {name=l35 lab=VSS}
+T {8.7 kohm sets 10 uA} 1740 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -600 0 0 {name=M5
 L=2
 W=16
 nf=4
@@ -190,12 +192,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l36 lab=VDD}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l37 lab=PB}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l38 lab=NB_OA}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l39 lab=VDD}
-T {10 uA to OA line} 450 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M8
+C {devices/lab_pin.sym} 2120 -570 0 0 {name=l36 lab=NB_OA}
+C {devices/lab_pin.sym} 2080 -600 0 0 {name=l37 lab=PB}
+C {devices/lab_pin.sym} 2120 -630 0 0 {name=l38 lab=VDD}
+C {devices/lab_pin.sym} 2120 -600 0 0 {name=l39 lab=VDD}
+T {10 uA to OA line} 2160 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 -600 0 0 {name=M8
 L=1
 W=2
 nf=1
@@ -209,12 +211,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 120 0 0 {name=l40 lab=NB_OA}
-C {devices/lab_pin.sym} 380 150 0 0 {name=l41 lab=NB_OA}
-C {devices/lab_pin.sym} 420 180 0 0 {name=l42 lab=VSS}
-C {devices/lab_pin.sym} 420 150 0 0 {name=l43 lab=VSS}
-T {line diode W=2 L=1} 450 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M6
+C {devices/lab_pin.sym} 2540 -630 0 0 {name=l40 lab=NB_OA}
+C {devices/lab_pin.sym} 2500 -600 0 0 {name=l41 lab=NB_OA}
+C {devices/lab_pin.sym} 2540 -570 0 0 {name=l42 lab=VSS}
+C {devices/lab_pin.sym} 2540 -600 0 0 {name=l43 lab=VSS}
+T {line diode W=2 L=1} 2580 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 -600 0 0 {name=M6
 L=2
 W=16
 nf=4
@@ -228,12 +230,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l44 lab=VDD}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l45 lab=PB}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l46 lab=NB_BUF}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l47 lab=VDD}
-T {10 uA to BUF line} 650 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=M9
+C {devices/lab_pin.sym} 2960 -570 0 0 {name=l44 lab=NB_BUF}
+C {devices/lab_pin.sym} 2920 -600 0 0 {name=l45 lab=PB}
+C {devices/lab_pin.sym} 2960 -630 0 0 {name=l46 lab=VDD}
+C {devices/lab_pin.sym} 2960 -600 0 0 {name=l47 lab=VDD}
+T {10 uA to BUF line} 3000 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -380 0 0 {name=M9
 L=1
 W=2
 nf=1
@@ -247,80 +249,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 120 0 0 {name=l48 lab=NB_BUF}
-C {devices/lab_pin.sym} 580 150 0 0 {name=l49 lab=NB_BUF}
-C {devices/lab_pin.sym} 620 180 0 0 {name=l50 lab=VSS}
-C {devices/lab_pin.sym} 620 150 0 0 {name=l51 lab=VSS}
-T {line diode W=2 L=1} 650 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M7
-L=2
-W=32
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l52 lab=VDD}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l53 lab=PB}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l54 lab=NVR}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l55 lab=VDD}
-T {2x: 20 uA, settle and noise} 850 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=M10
-L=1
-W=4
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 120 0 0 {name=l56 lab=NVR}
-C {devices/lab_pin.sym} 780 150 0 0 {name=l57 lab=NVR}
-C {devices/lab_pin.sym} 820 180 0 0 {name=l58 lab=VSS}
-C {devices/lab_pin.sym} 820 150 0 0 {name=l59 lab=VSS}
-T {2x W=2 L=1, same Vgs} 850 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=RF
-W=0.35
-L=196
-model=res_high_po
-spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 1000 -30 0 0 {name=l60 lab=NVR}
-C {devices/lab_pin.sym} 1000 30 0 0 {name=l61 lab=NB_VI}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l62 lab=VSS}
-T {196 kohm: 0.3 MHz with MC1} 1030 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=MT1
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1020 120 0 0 {name=l63 lab=NVR}
-C {devices/lab_pin.sym} 980 150 0 0 {name=l64 lab=FAST}
-C {devices/lab_pin.sym} 1020 180 0 0 {name=l65 lab=NB_VI}
-C {devices/lab_pin.sym} 1020 150 0 0 {name=l66 lab=VSS}
-T {bypass, FAST=1} 1050 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 150 0 0 {name=MT2
+C {devices/lab_pin.sym} 20 -410 0 0 {name=l48 lab=NB_BUF}
+C {devices/lab_pin.sym} -20 -380 0 0 {name=l49 lab=NB_BUF}
+C {devices/lab_pin.sym} 20 -350 0 0 {name=l50 lab=VSS}
+C {devices/lab_pin.sym} 20 -380 0 0 {name=l51 lab=VSS}
+T {line diode W=2 L=1} 60 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -380 0 0 {name=MP1
 L=0.15
 W=1
 nf=1
@@ -334,50 +268,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 120 0 0 {name=l67 lab=NVR}
-C {devices/lab_pin.sym} 1180 150 0 0 {name=l68 lab=FASTB}
-C {devices/lab_pin.sym} 1220 180 0 0 {name=l69 lab=NB_VI}
-C {devices/lab_pin.sym} 1220 150 0 0 {name=l70 lab=VDD}
-T {TG partner} 1250 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MC1
-L=16
-W=20
-nf=5
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 270 0 0 {name=l71 lab=VSS}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l72 lab=NB_VI}
-C {devices/lab_pin.sym} 1220 330 0 0 {name=l73 lab=VSS}
-C {devices/lab_pin.sym} 1220 300 0 0 {name=l74 lab=VSS}
-T {MOS cap, about 2.7 pF} 1250 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MP1
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l75 lab=VDD}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l76 lab=EN}
-C {devices/lab_pin.sym} 20 530 0 0 {name=l77 lab=PB}
-C {devices/lab_pin.sym} 20 500 0 0 {name=l78 lab=VDD}
-T {off: PB to VDD} 50 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MP2
+C {devices/lab_pin.sym} 440 -350 0 0 {name=l52 lab=PB}
+C {devices/lab_pin.sym} 400 -380 0 0 {name=l53 lab=EN}
+C {devices/lab_pin.sym} 440 -410 0 0 {name=l54 lab=VDD}
+C {devices/lab_pin.sym} 440 -380 0 0 {name=l55 lab=VDD}
+T {off: PB to VDD} 480 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -380 0 0 {name=MP2
 L=0.15
 W=1
 nf=1
@@ -391,12 +287,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 470 0 0 {name=l79 lab=NBC}
-C {devices/lab_pin.sym} 180 500 0 0 {name=l80 lab=ENB}
-C {devices/lab_pin.sym} 220 530 0 0 {name=l81 lab=VSS}
-C {devices/lab_pin.sym} 220 500 0 0 {name=l82 lab=VSS}
-T {off: core gate low} 250 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MP3
+C {devices/lab_pin.sym} 860 -410 0 0 {name=l56 lab=NBC}
+C {devices/lab_pin.sym} 820 -380 0 0 {name=l57 lab=ENB}
+C {devices/lab_pin.sym} 860 -350 0 0 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 860 -380 0 0 {name=l59 lab=VSS}
+T {off: core gate low} 900 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -380 0 0 {name=MP3
 L=0.15
 W=1
 nf=1
@@ -410,12 +306,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 470 0 0 {name=l83 lab=NB_OA}
-C {devices/lab_pin.sym} 380 500 0 0 {name=l84 lab=ENB}
-C {devices/lab_pin.sym} 420 530 0 0 {name=l85 lab=VSS}
-C {devices/lab_pin.sym} 420 500 0 0 {name=l86 lab=VSS}
-T {off: line low} 450 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MP4
+C {devices/lab_pin.sym} 1280 -410 0 0 {name=l60 lab=NB_OA}
+C {devices/lab_pin.sym} 1240 -380 0 0 {name=l61 lab=ENB}
+C {devices/lab_pin.sym} 1280 -350 0 0 {name=l62 lab=VSS}
+C {devices/lab_pin.sym} 1280 -380 0 0 {name=l63 lab=VSS}
+T {off: line low} 1320 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -380 0 0 {name=MP4
 L=0.15
 W=1
 nf=1
@@ -429,31 +325,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 470 0 0 {name=l87 lab=NB_BUF}
-C {devices/lab_pin.sym} 580 500 0 0 {name=l88 lab=ENB}
-C {devices/lab_pin.sym} 620 530 0 0 {name=l89 lab=VSS}
-C {devices/lab_pin.sym} 620 500 0 0 {name=l90 lab=VSS}
-T {off: line low} 650 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=MP5
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 470 0 0 {name=l91 lab=NB_VI}
-C {devices/lab_pin.sym} 780 500 0 0 {name=l92 lab=ENB}
-C {devices/lab_pin.sym} 820 530 0 0 {name=l93 lab=VSS}
-C {devices/lab_pin.sym} 820 500 0 0 {name=l94 lab=VSS}
-T {off: line low} 850 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MS1
+C {devices/lab_pin.sym} 1700 -410 0 0 {name=l64 lab=NB_BUF}
+C {devices/lab_pin.sym} 1660 -380 0 0 {name=l65 lab=ENB}
+C {devices/lab_pin.sym} 1700 -350 0 0 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 1700 -380 0 0 {name=l67 lab=VSS}
+T {off: line low} 1740 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -380 0 0 {name=MS1
 L=0.15
 W=0.42
 nf=1
@@ -467,12 +344,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 670 0 0 {name=l95 lab=VDD}
-C {devices/lab_pin.sym} -20 700 0 0 {name=l96 lab=ENB}
-C {devices/lab_pin.sym} 20 730 0 0 {name=l97 lab=LK}
-C {devices/lab_pin.sym} 20 700 0 0 {name=l98 lab=VDD}
-T {off when EN=0} 50 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MS2
+C {devices/lab_pin.sym} 2120 -350 0 0 {name=l68 lab=LK}
+C {devices/lab_pin.sym} 2080 -380 0 0 {name=l69 lab=ENB}
+C {devices/lab_pin.sym} 2120 -410 0 0 {name=l70 lab=VDD}
+C {devices/lab_pin.sym} 2120 -380 0 0 {name=l71 lab=VDD}
+T {off when EN=0} 2160 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 -380 0 0 {name=MS2
 L=2
 W=0.42
 nf=1
@@ -486,12 +363,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 770 0 0 {name=l99 lab=LK}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l100 lab=NBC}
-C {devices/lab_pin.sym} 20 830 0 0 {name=l101 lab=X}
-C {devices/lab_pin.sym} 20 800 0 0 {name=l102 lab=VDD}
-T {weak pull-up, dies at NBC} 50 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MS3
+C {devices/lab_pin.sym} 2540 -350 0 0 {name=l72 lab=X}
+C {devices/lab_pin.sym} 2500 -380 0 0 {name=l73 lab=NBC}
+C {devices/lab_pin.sym} 2540 -410 0 0 {name=l74 lab=LK}
+C {devices/lab_pin.sym} 2540 -380 0 0 {name=l75 lab=VDD}
+T {weak pull-up, dies at NBC} 2580 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 -380 0 0 {name=MS3
 L=0.5
 W=1
 nf=1
@@ -505,12 +382,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 770 0 0 {name=l103 lab=X}
-C {devices/lab_pin.sym} 180 800 0 0 {name=l104 lab=NBC}
-C {devices/lab_pin.sym} 220 830 0 0 {name=l105 lab=VSS}
-C {devices/lab_pin.sym} 220 800 0 0 {name=l106 lab=VSS}
-T {senses core on} 250 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MS4
+C {devices/lab_pin.sym} 2960 -410 0 0 {name=l76 lab=X}
+C {devices/lab_pin.sym} 2920 -380 0 0 {name=l77 lab=NBC}
+C {devices/lab_pin.sym} 2960 -350 0 0 {name=l78 lab=VSS}
+C {devices/lab_pin.sym} 2960 -380 0 0 {name=l79 lab=VSS}
+T {senses core on} 3000 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=MS4
 L=0.15
 W=0.42
 nf=1
@@ -524,12 +401,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 770 0 0 {name=l107 lab=X}
-C {devices/lab_pin.sym} 380 800 0 0 {name=l108 lab=ENB}
-C {devices/lab_pin.sym} 420 830 0 0 {name=l109 lab=VSS}
-C {devices/lab_pin.sym} 420 800 0 0 {name=l110 lab=VSS}
-T {X low when off} 450 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MS5
+C {devices/lab_pin.sym} 20 -190 0 0 {name=l80 lab=X}
+C {devices/lab_pin.sym} -20 -160 0 0 {name=l81 lab=ENB}
+C {devices/lab_pin.sym} 20 -130 0 0 {name=l82 lab=VSS}
+C {devices/lab_pin.sym} 20 -160 0 0 {name=l83 lab=VSS}
+T {X low when off} 60 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -160 0 0 {name=MS5
 L=1
 W=0.42
 nf=1
@@ -543,15 +420,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 770 0 0 {name=l111 lab=PB}
-C {devices/lab_pin.sym} 580 800 0 0 {name=l112 lab=X}
-C {devices/lab_pin.sym} 620 830 0 0 {name=l113 lab=VSS}
-C {devices/lab_pin.sym} 620 800 0 0 {name=l114 lab=VSS}
-T {kick: limits to tens uA} 650 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=MV1
-L=0.15
-W=4
-nf=1
+C {devices/lab_pin.sym} 440 -190 0 0 {name=l84 lab=PB}
+C {devices/lab_pin.sym} 400 -160 0 0 {name=l85 lab=X}
+C {devices/lab_pin.sym} 440 -130 0 0 {name=l86 lab=VSS}
+C {devices/lab_pin.sym} 440 -160 0 0 {name=l87 lab=VSS}
+T {kick: limits to tens uA} 480 -220 0 0 0.2 0.2 {}
+T {ring core: NB_VI, temperature coefficient set by the resistor mix} -200 60 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 180 0 0 {name=MR3
+L=2
+W=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -562,34 +440,135 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 470 0 0 {name=l115 lab=VDD}
-C {devices/lab_pin.sym} 980 500 0 0 {name=l116 lab=ENB}
-C {devices/lab_pin.sym} 1020 530 0 0 {name=l117 lab=VT}
-C {devices/lab_pin.sym} 1020 500 0 0 {name=l118 lab=VDD}
-T {switch, Ron near MV2} 1050 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 600 0 0 {name=RV1
+C {devices/lab_pin.sym} 20 210 0 0 {name=l88 lab=PBR}
+C {devices/lab_pin.sym} -20 180 0 0 {name=l89 lab=PBR}
+C {devices/lab_pin.sym} 20 150 0 0 {name=l90 lab=VDD}
+C {devices/lab_pin.sym} 20 180 0 0 {name=l91 lab=VDD}
+T {as M3} 60 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 180 0 0 {name=MR4
+L=2
+W=16
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 210 0 0 {name=l92 lab=NBR}
+C {devices/lab_pin.sym} 400 180 0 0 {name=l93 lab=PBR}
+C {devices/lab_pin.sym} 440 150 0 0 {name=l94 lab=VDD}
+C {devices/lab_pin.sym} 440 180 0 0 {name=l95 lab=VDD}
+T {as M4} 480 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 180 0 0 {name=MR2
+L=2
+W=16
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 150 0 0 {name=l96 lab=PBR}
+C {devices/lab_pin.sym} 820 180 0 0 {name=l97 lab=NBR}
+C {devices/lab_pin.sym} 860 210 0 0 {name=l98 lab=NSR}
+C {devices/lab_pin.sym} 860 180 0 0 {name=l99 lab=VSS}
+T {as M2} 900 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 180 0 0 {name=MR1
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 150 0 0 {name=l100 lab=NBR}
+C {devices/lab_pin.sym} 1240 180 0 0 {name=l101 lab=NBR}
+C {devices/lab_pin.sym} 1280 210 0 0 {name=l102 lab=VSS}
+C {devices/lab_pin.sym} 1280 180 0 0 {name=l103 lab=VSS}
+T {as M1} 1320 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 1680 180 0 0 {name=RR1
+W=1
+L=40.5
+model=res_generic_nd
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1680 210 0 0 {name=l104 lab=NSR1}
+C {devices/lab_pin.sym} 1680 150 0 0 {name=l105 lab=NSR}
+C {devices/lab_pin.sym} 1660 180 0 0 {name=l106 lab=VSS}
+C {sky130_fd_pr/res_iso_pw.sym} 2100 180 0 0 {name=RR2
+W=2.65
+L=1.9
+model=res_iso_pw
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2100 210 0 0 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 2100 150 0 0 {name=l108 lab=NSR1}
+C {devices/lab_pin.sym} 2080 180 0 0 {name=l109 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 180 0 0 {name=MR7
+L=2
+W=32
+nf=8
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2540 210 0 0 {name=l110 lab=NVR}
+C {devices/lab_pin.sym} 2500 180 0 0 {name=l111 lab=PBR}
+C {devices/lab_pin.sym} 2540 150 0 0 {name=l112 lab=VDD}
+C {devices/lab_pin.sym} 2540 180 0 0 {name=l113 lab=VDD}
+T {6x: 60 uA charges the line in FAST} 2580 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 180 0 0 {name=MR10
+L=1
+W=2
+nf=1
+mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2960 150 0 0 {name=l114 lab=NVR}
+C {devices/lab_pin.sym} 2920 180 0 0 {name=l115 lab=NVR}
+C {devices/lab_pin.sym} 2960 210 0 0 {name=l116 lab=VSS}
+C {devices/lab_pin.sym} 2960 180 0 0 {name=l117 lab=VSS}
+T {line diode, the vco's unit} 3000 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RF
 W=0.35
-L=100
+L=196
 model=res_high_po
 spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 1000 570 0 0 {name=l119 lab=VT}
-C {devices/lab_pin.sym} 1000 630 0 0 {name=l120 lab=VCM}
-C {devices/lab_pin.sym} 980 600 0 0 {name=l121 lab=VSS}
-T {about 9 uA total} 1030 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 700 0 0 {name=RV2
-W=0.35
-L=100
-model=res_high_po
-spiceprefix=X
-mult=1
-}
-C {devices/lab_pin.sym} 1000 670 0 0 {name=l122 lab=VCM}
-C {devices/lab_pin.sym} 1000 730 0 0 {name=l123 lab=VB}
-C {devices/lab_pin.sym} 980 700 0 0 {name=l124 lab=VSS}
-T {matched to RV1} 1030 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MV2
+mult=1}
+C {devices/lab_pin.sym} 0 430 0 0 {name=l118 lab=NB_VI}
+C {devices/lab_pin.sym} 0 370 0 0 {name=l119 lab=NVR}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l120 lab=VSS}
+T {filter with the line's gates} 60 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 400 0 0 {name=MT1
 L=0.15
 W=1
 nf=1
@@ -603,12 +582,162 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 770 0 0 {name=l125 lab=VB}
-C {devices/lab_pin.sym} 980 800 0 0 {name=l126 lab=EN}
-C {devices/lab_pin.sym} 1020 830 0 0 {name=l127 lab=VSS}
-C {devices/lab_pin.sym} 1020 800 0 0 {name=l128 lab=VSS}
-T {switch, Ron near MV1} 1050 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MV3
+C {devices/lab_pin.sym} 440 370 0 0 {name=l121 lab=NVR}
+C {devices/lab_pin.sym} 400 400 0 0 {name=l122 lab=FAST}
+C {devices/lab_pin.sym} 440 430 0 0 {name=l123 lab=NB_VI}
+C {devices/lab_pin.sym} 440 400 0 0 {name=l124 lab=VSS}
+T {bypass, FAST=1} 480 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 400 0 0 {name=MT2
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 430 0 0 {name=l125 lab=NB_VI}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l126 lab=FASTB}
+C {devices/lab_pin.sym} 860 370 0 0 {name=l127 lab=NVR}
+C {devices/lab_pin.sym} 860 400 0 0 {name=l128 lab=VDD}
+T {TG partner} 900 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 400 0 0 {name=MRP1
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 430 0 0 {name=l129 lab=PBR}
+C {devices/lab_pin.sym} 1240 400 0 0 {name=l130 lab=EN}
+C {devices/lab_pin.sym} 1280 370 0 0 {name=l131 lab=VDD}
+C {devices/lab_pin.sym} 1280 400 0 0 {name=l132 lab=VDD}
+T {off: PBR to VDD} 1320 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 400 0 0 {name=MRP2
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 370 0 0 {name=l133 lab=NBR}
+C {devices/lab_pin.sym} 1660 400 0 0 {name=l134 lab=ENB}
+C {devices/lab_pin.sym} 1700 430 0 0 {name=l135 lab=VSS}
+C {devices/lab_pin.sym} 1700 400 0 0 {name=l136 lab=VSS}
+T {off: core gate low} 1740 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MP5
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 370 0 0 {name=l137 lab=NB_VI}
+C {devices/lab_pin.sym} 2080 400 0 0 {name=l138 lab=ENB}
+C {devices/lab_pin.sym} 2120 430 0 0 {name=l139 lab=VSS}
+C {devices/lab_pin.sym} 2120 400 0 0 {name=l140 lab=VSS}
+T {off: line low} 2160 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 400 0 0 {name=MRP3
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2540 370 0 0 {name=l141 lab=NVR}
+C {devices/lab_pin.sym} 2500 400 0 0 {name=l142 lab=ENB}
+C {devices/lab_pin.sym} 2540 430 0 0 {name=l143 lab=VSS}
+C {devices/lab_pin.sym} 2540 400 0 0 {name=l144 lab=VSS}
+T {off: line low} 2580 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 400 0 0 {name=MRS1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2960 430 0 0 {name=l145 lab=LKR}
+C {devices/lab_pin.sym} 2920 400 0 0 {name=l146 lab=ENB}
+C {devices/lab_pin.sym} 2960 370 0 0 {name=l147 lab=VDD}
+C {devices/lab_pin.sym} 2960 400 0 0 {name=l148 lab=VDD}
+T {start-up, as MS1-MS5} 3000 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 620 0 0 {name=MRS2
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 650 0 0 {name=l149 lab=XR}
+C {devices/lab_pin.sym} -20 620 0 0 {name=l150 lab=NBR}
+C {devices/lab_pin.sym} 20 590 0 0 {name=l151 lab=LKR}
+C {devices/lab_pin.sym} 20 620 0 0 {name=l152 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 420 620 0 0 {name=MRS3
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 590 0 0 {name=l153 lab=XR}
+C {devices/lab_pin.sym} 400 620 0 0 {name=l154 lab=NBR}
+C {devices/lab_pin.sym} 440 650 0 0 {name=l155 lab=VSS}
+C {devices/lab_pin.sym} 440 620 0 0 {name=l156 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 840 620 0 0 {name=MRS4
 L=0.15
 W=0.42
 nf=1
@@ -622,12 +751,107 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 770 0 0 {name=l129 lab=VCM}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l130 lab=ENB}
-C {devices/lab_pin.sym} 1220 830 0 0 {name=l131 lab=VSS}
-C {devices/lab_pin.sym} 1220 800 0 0 {name=l132 lab=VSS}
-T {off: VCM low} 1250 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MC2
+C {devices/lab_pin.sym} 860 590 0 0 {name=l157 lab=XR}
+C {devices/lab_pin.sym} 820 620 0 0 {name=l158 lab=ENB}
+C {devices/lab_pin.sym} 860 650 0 0 {name=l159 lab=VSS}
+C {devices/lab_pin.sym} 860 620 0 0 {name=l160 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 620 0 0 {name=MRS5
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 590 0 0 {name=l161 lab=PBR}
+C {devices/lab_pin.sym} 1240 620 0 0 {name=l162 lab=XR}
+C {devices/lab_pin.sym} 1280 650 0 0 {name=l163 lab=VSS}
+C {devices/lab_pin.sym} 1280 620 0 0 {name=l164 lab=VSS}
+T {VCM = VDD/2} -200 840 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=MV1
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 990 0 0 {name=l165 lab=VT}
+C {devices/lab_pin.sym} -20 960 0 0 {name=l166 lab=ENB}
+C {devices/lab_pin.sym} 20 930 0 0 {name=l167 lab=VDD}
+C {devices/lab_pin.sym} 20 960 0 0 {name=l168 lab=VDD}
+T {switch, Ron near MV2} 60 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 960 0 0 {name=RV1
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 420 990 0 0 {name=l169 lab=VCM}
+C {devices/lab_pin.sym} 420 930 0 0 {name=l170 lab=VT}
+C {devices/lab_pin.sym} 400 960 0 0 {name=l171 lab=VSS}
+T {about 9 uA total} 480 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 960 0 0 {name=RV2
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 840 990 0 0 {name=l172 lab=VB}
+C {devices/lab_pin.sym} 840 930 0 0 {name=l173 lab=VCM}
+C {devices/lab_pin.sym} 820 960 0 0 {name=l174 lab=VSS}
+T {matched to RV1} 900 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 960 0 0 {name=MV2
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 930 0 0 {name=l175 lab=VB}
+C {devices/lab_pin.sym} 1240 960 0 0 {name=l176 lab=EN}
+C {devices/lab_pin.sym} 1280 990 0 0 {name=l177 lab=VSS}
+C {devices/lab_pin.sym} 1280 960 0 0 {name=l178 lab=VSS}
+T {switch, Ron near MV1} 1320 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 960 0 0 {name=MV3
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 930 0 0 {name=l179 lab=VCM}
+C {devices/lab_pin.sym} 1660 960 0 0 {name=l180 lab=ENB}
+C {devices/lab_pin.sym} 1700 990 0 0 {name=l181 lab=VSS}
+C {devices/lab_pin.sym} 1700 960 0 0 {name=l182 lab=VSS}
+T {off: VCM low} 1740 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 960 0 0 {name=MC2
 L=8
 W=8
 nf=2
@@ -641,36 +865,41 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 570 0 0 {name=l133 lab=VSS}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l134 lab=VCM}
-C {devices/lab_pin.sym} 1220 630 0 0 {name=l135 lab=VSS}
-C {devices/lab_pin.sym} 1220 600 0 0 {name=l136 lab=VSS}
-T {MOS cap 0.5 pF, kickback} 1250 550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 0 0 0 {name=Cwire1
+C {devices/lab_pin.sym} 2120 930 0 0 {name=l183 lab=VSS}
+C {devices/lab_pin.sym} 2080 960 0 0 {name=l184 lab=VCM}
+C {devices/lab_pin.sym} 2120 990 0 0 {name=l185 lab=VSS}
+C {devices/lab_pin.sym} 2120 960 0 0 {name=l186 lab=VSS}
+T {MOS cap 0.5 pF, kickback} 2160 900 0 0 0.2 0.2 {}
+T {wire} -200 1180 0 0 0.5 0.5 {}
+C {devices/capa.sym} 0 1300 0 0 {name=Cwire1
 m=1
 value=50f
-}
-C {devices/lab_pin.sym} 1400 -30 0 0 {name=l137 lab=NB_OA}
-C {devices/lab_pin.sym} 1400 30 0 0 {name=l138 lab=VSS}
-T {wire} 1430 -20 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 0 0 0 {name=Cwire2
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 0 1270 0 0 {name=l187 lab=NB_OA}
+C {devices/lab_pin.sym} 0 1330 0 0 {name=l188 lab=VSS}
+T {wire} 60 1240 0 0 0.2 0.2 {}
+C {devices/capa.sym} 420 1300 0 0 {name=Cwire2
 m=1
 value=100f
-}
-C {devices/lab_pin.sym} 1500 -30 0 0 {name=l139 lab=NB_BUF}
-C {devices/lab_pin.sym} 1500 30 0 0 {name=l140 lab=VSS}
-T {wire} 1530 -20 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 0 0 0 {name=Cwire3
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 420 1270 0 0 {name=l189 lab=NB_BUF}
+C {devices/lab_pin.sym} 420 1330 0 0 {name=l190 lab=VSS}
+T {wire} 480 1240 0 0 0.2 0.2 {}
+C {devices/capa.sym} 840 1300 0 0 {name=Cwire3
 m=1
 value=50f
-}
-C {devices/lab_pin.sym} 1600 -30 0 0 {name=l141 lab=NB_VI}
-C {devices/lab_pin.sym} 1600 30 0 0 {name=l142 lab=VSS}
-T {wire} 1630 -20 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 0 0 0 {name=Cwire4
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 840 1270 0 0 {name=l191 lab=NB_VI}
+C {devices/lab_pin.sym} 840 1330 0 0 {name=l192 lab=VSS}
+T {wire} 900 1240 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1260 1300 0 0 {name=Cwire4
 m=1
 value=50f
-}
-C {devices/lab_pin.sym} 1700 -30 0 0 {name=l143 lab=VCM}
-C {devices/lab_pin.sym} 1700 30 0 0 {name=l144 lab=VSS}
-T {wire} 1730 -20 0 0 0.2 0.2 {}
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1260 1270 0 0 {name=l193 lab=VCM}
+C {devices/lab_pin.sym} 1260 1330 0 0 {name=l194 lab=VSS}
+T {wire} 1320 1240 0 0 0.2 0.2 {}

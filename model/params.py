@@ -24,13 +24,14 @@ class LoopParams:
     r3_ohm: float                 # zero resistor, each side
     c1_f: float                   # ripple capacitor, each side
     c2_f: float                   # integrating capacitor, each side
-    loop_delay_s: float           # PFD sampling delay plus the pump's response
+    loop_delay_s: float           # PFD edge to the pump's current in the filter (PFD, pump, op-amp)
     vco_pole_hz: float            # V-to-I pole
     reset_pulse_s: float          # PFD reset pulse with the inputs aligned
     perr_window_s: float          # PERR threshold on an UP or DN pulse
     vd_limit_v: float             # |Vd| at which the op-amp's outputs limit
     fref_hz: float = 100e6
-    bias_settle_s: float = 300e-9  # bias settled after EN with FAST = 1
+    bias_settle_s: float = 300e-9  # bias settled to 1 % after EN with FAST = 1
+    ring_filter_s: float = 0.5e-6  # time constant of the ring line's filter with FAST = 0
     source: dict = field(default_factory=dict)  # what measured each figure, by field name
 
     def __post_init__(self):
@@ -50,6 +51,9 @@ class LoopParams:
                     raise ParamError(f"{item.name} = {value!r} is not a positive number")
         if any(high <= low for low, high in zip(self.band_hz, self.band_hz[1:])):
             raise ParamError("band frequencies do not rise with the band code")
+        for band, (frequency, gain) in enumerate(zip(self.band_hz, self.kvco_hz_per_v)):
+            if frequency - gain * self.vd_limit_v <= 0:
+                raise ParamError(f"band {band} stops at Vd = -{self.vd_limit_v} V")
 
     def to_json(self):
         return json.dumps(asdict(self), indent=1, sort_keys=True) + "\n"

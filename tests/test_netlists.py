@@ -2,6 +2,7 @@
 import glob
 import os
 import re
+import sys
 
 import pytest
 
@@ -50,3 +51,14 @@ def test_levels_name_every_cell():
     text = "".join(open(path).read() for path in LEVELS)
     for cell in CELLS:
         assert re.search(rf"\s{cell}\s*$", text, re.MULTILINE), f"{cell} is not instantiated"
+
+
+@pytest.mark.parametrize("cell", ["vco", "bias", "div"])
+def test_drawn_schematics_match_their_scripts(cell):
+    import subprocess
+    print(f"drawing {cell}")
+    script = os.path.join(ROOT, "cells", "draw", f"{cell}.py")
+    drawn = subprocess.run([sys.executable, script, "sch"], check=True, capture_output=True,
+                           text=True).stdout
+    with open(os.path.join(ROOT, "cells", f"{cell}.sch")) as handle:
+        assert handle.read() == drawn, f"cells/{cell}.sch differs from cells/draw/{cell}.py: run make draw"

@@ -89,7 +89,7 @@ def lock_case(name, decay, settled_error, clock_hz, dj_amplitude):
         "enable_s": enable,
         "locked": int(locked),
         "settle_ns": None if settle is None else settle * 1e9,
-        "phase_err_ps": float(np.mean(last)) * 1e12,
+        "settling_residue_ps": float(np.mean(last)) * 1e12,
         "freq_mhz": clock_hz / 1e6,
         "dj_pp_ps": dj * 1e12,
         "power_mw": 5e-3 * VDD * 1e3,
@@ -110,6 +110,24 @@ def garbled_case():
         handle.writelines(lines)
 
 
+def plant_case():
+    """A loop parameter set with round, first-loop-like values for the plant's tests."""
+    bands = [505e6, 667e6, 832e6, 975e6, 1090e6, 1180e6, 1255e6, 1320e6]
+    params = {
+        "corner": "test", "band_hz": bands,
+        "kvco_hz_per_v": [round(f * 662 / 832 / 1e5) * 1e5 for f in bands],
+        "icp_a": 14.1e-6, "r3_ohm": 12593.0, "c1_f": 1.05e-12, "c2_f": 15.8e-12,
+        "loop_delay_s": 0.5e-9, "vco_pole_hz": 150e6, "reset_pulse_s": 212e-12,
+        "perr_window_s": 0.5e-9, "vd_limit_v": 0.5, "fref_hz": 100e6, "bias_settle_s": 172e-9,
+        "ring_filter_s": 0.5e-6,
+        "source": {"generated_by": "tests/cases/make_cases.py",
+                   "note": "round values after the first loop's figures, for tests only"},
+    }
+    with open(os.path.join(HERE, "model_plant.json"), "w") as handle:
+        json.dump(params, handle, indent=1, sort_keys=True)
+        handle.write("\n")
+
+
 if __name__ == "__main__":
     print("writing lock_locked: settles from -1 ns to 0, 800 MHz, 10 ps of timing error")
     lock_case("lock_locked", decay=0.8, settled_error=0.0, clock_hz=800e6, dj_amplitude=5e-12)
@@ -117,3 +135,5 @@ if __name__ == "__main__":
     lock_case("lock_offset", decay=0.7, settled_error=80e-12, clock_hz=801e6, dj_amplitude=10e-12)
     print("writing garbled")
     garbled_case()
+    print("writing model_plant: loop parameters for the plant's tests")
+    plant_case()

@@ -1,0 +1,528 @@
+"""Phase-domain loop model"""
+import dataclasses
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model import loop  # noqa: E402
+from model.params import LoopParams, ParamError  # noqa: E402
+
+
+def known(**changes):
+    """A filter and loop with round values."""
+    values = dict(corner="test", band_hz=[500e6 + 50e6 * k for k in range(8)],
+                  kvco_hz_per_v=[500e6] * 8, icp_a=10e-6, r3_ohm=10e3, c1_f=1e-12, c2_f=10e-12,
+                  loop_delay_s=0.5e-9, vco_pole_hz=200e6, reset_pulse_s=200e-12,
+                  perr_window_s=0.5e-9, vd_limit_v=0.5)
+    values.update(changes)
+    return LoopParams(**values)
+
+
+def test_impedance_of_a_known_filter():
+    p = known()
+    b, tau2 = loop.filter_constants(p)
+    assert b == pytest.approx(11.0)
+    assert tau2 == pytest.approx(100e-9, abs=0)
+    for f in (1e4, 1e6, 3e7, 1e9):
+        s = 2j * math.pi * f
+        branch = p.r3_ohm + 1 / (s * p.c2_f)
+        direct = 1 / (s * p.c1_f + 1 / branch)
+        assert loop.impedance(p, s) == pytest.approx(direct, rel=1e-9)
+
+
+def test_loop_gain_of_known_values():
+    p = known()
+    # 2 * 10 uA * 500 MHz/V * 10 kohm / 8
+    assert loop.loop_gain(p, 3, 8) == pytest.approx(1.25e7)
+    assert loop.loop_gain(p, 3, 6) == pytest.approx(1.25e7 * 8 / 6)
+
+
+def test_closed_loop_matches_g_over_one_plus_g():
+    p = known(vco_pole_hz=1e15)
+    h = loop.closed_loop(p, 3, 8)
+    worst = 0.0
+    for f in np.logspace(4, 9, 60):
+        s = 2j * math.pi * f
+        g = loop.open_loop(p, 3, 8, np.array([s]))[0]
+        eq7 = complex(h(s))
+        worst = max(worst, abs(eq7 - g / (1 + g)) / abs(g / (1 + g)))
+    print(f"largest departure of eq. (7) from G/(1+G): {worst:.2e}")
+    assert worst < 0.01
+
+
+def second_order(k, tau2):
+    """-3 dB bandwidth and phase margin of K (1 + s tau2) / (s^2 tau2), worked without the model."""
+    wn = math.sqrt(k / tau2)
+    zeta = k / (2 * wn)
+    w3 = wn * math.sqrt(1 + 2 * zeta ** 2 + math.sqrt((1 + 2 * zeta ** 2) ** 2 + 1))
+    wc = brentq(lambda w: k * math.hypot(1, w * tau2) - w ** 2 * tau2, 1, 1e12)
+    return w3 / (2 * math.pi) / 1e6, math.degrees(math.atan(wc * tau2))
+
+
+def test_bandwidth_and_margin_of_a_second_order_loop():
+    # C1 tiny, the V-to-I pole and the REF rate far away: a second-order type-2 loop
+    p = known(c1_f=1e-16, vco_pole_hz=1e15, fref_hz=1e14, loop_delay_s=1e-18)
+    for ratio in (6, 8):
+        bandwidth, margin = second_order(loop.loop_gain(p, 3, ratio), p.r3_ohm * p.c2_f)
+        result = loop.figures(p, 3, ratio)
+        print(f"/{ratio}: bw {result['bw_mhz']:.4f} MHz against {bandwidth:.4f}, "
+              f"PM {result['pm_deg']:.3f} against {margin:.3f} deg")
+        assert result["bw_mhz"] == pytest.approx(bandwidth, rel=1e-3)
+        assert result["pm_deg"] == pytest.approx(margin, abs=0.05)
+
+
+def test_delay_costs_its_phase_at_crossover():
+    p = known(fref_hz=1e14)
+    base = loop.figures(p, 3, 8)
+    later = loop.figures(dataclasses.replace(p, loop_delay_s=p.loop_delay_s + 2e-9), 3, 8)
+    lost = 360 * base["fc_mhz"] * 1e6 * 2e-9
+    assert base["pm_deg"] - later["pm_deg"] == pytest.approx(lost, rel=0.02)
+    assert later["delay_ns"] - base["delay_ns"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_sampling_delay_is_small_against_half_a_cycle():
+    p = known(loop_delay_s=1e-18, vco_pole_hz=1e15)
+    delay = loop.loop_delay(p, 3, 8)
+    print(f"sampling delay {delay * 1e9:.3f} ns")
+    assert 0.1e-9 < delay < 1.5e-9
+
+
+@pytest.mark.parametrize("first, second", [(6, 8), (8, 6)])
+def test_bandwidth_falls_with_the_ratio(first, second):
+    p = known()
+    a, b = loop.figures(p, 3, first), loop.figures(p, 3, second)
+    assert (a["bw_mhz"] > b["bw_mhz"]) == (first < second)
+
+
+def test_twice_the_pump_current_moves_the_bandwidth():
+    p = known()
+    base = loop.figures(p, 3, 8)["bw_mhz"]
+    doubled = loop.figures(dataclasses.replace(p, icp_a=2 * p.icp_a), 3, 8)["bw_mhz"]
+    assert 1.5 < doubled / base < 2.2
+
+
+def test_step_response_sign_and_end():
+    p = known()
+    times = np.arange(0, 2000) * 1e-8
+    error = loop.phase_step_response(p, 3, 8, 1e-9, times)
+    assert error[0] == pytest.approx(-1e-9, rel=0.05, abs=0)
+    assert abs(error[-1]) < 1e-12
+    assert loop.phase_step_response(p, 3, 8, -1e-9, times[:5])[0] > 0
+    with pytest.raises(ValueError):
+        loop.phase_step_response(p, 3, 8, 1e-9, [-1e-8, 0.0])
+
+
+@pytest.mark.parametrize("band, ratio", [(8, 8), (-1, 8), (3, 5), (3, 9)])
+def test_figures_refuse_a_band_or_ratio_out_of_range(band, ratio):
+    with pytest.raises(ValueError):
+        loop.figures(known(), band, ratio)
+
+
+@pytest.mark.parametrize("text", [
+    '{"corner": "tt"',
+    '{"corner": "tt", "colour": 1}',
+    '{"corner": "tt", "band_hz": [1, 2]}',
+])
+def test_garbled_parameters_are_refused(text):
+    with pytest.raises(ParamError):
+        LoopParams.from_json(text)
+
+
+def test_parameters_out_of_range_are_refused():
+    with pytest.raises(ParamError):
+        known(icp_a=-1e-6)
+    with pytest.raises(ParamError):
+        known(band_hz=[500e6] * 8)
+    with pytest.raises(ParamError):
+        known(kvco_hz_per_v=[2e9] * 8)
+    text = known().to_json()
+    assert LoopParams.from_json(text) == known()
+
+
+# ---------------------------------------------------------------- the model bench's measurements
+
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import loop as bench  # noqa: E402
+from ngbench import BenchError  # noqa: E402
+
+
+def ring_wave(f_plus, f_minus, f_zero, tau, irep=16e-6, step=2e-12):
+    """S1P and S1N of a ring whose frequency steps as the gain run's Vd does."""
+    time = np.arange(0, bench.RING_BACK[1] + step, step)
+    frequency = np.full(time.shape, f_plus)
+    for at, old, new in ((bench.RING_MINUS_AT, f_plus, f_minus),
+                         (bench.RING_BACK_AT, f_minus, f_zero)):
+        after = time >= at
+        frequency[after] = old + (new - old) * (1 - np.exp(-(time[after] - at) / tau))
+    phase = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * step)))
+    swing = 0.9 * np.sin(2 * np.pi * (phase + 0.3))
+    return {"time": time, "s1p": 0.9 + swing, "s1n": 0.9 - swing,
+            "irep": np.full(time.shape, irep)}
+
+
+@pytest.mark.parametrize("f_plus, f_minus", [(860e6, 740e6), (740e6, 860e6)])
+def test_ring_gain_of_a_known_ring(f_plus, f_minus):
+    wave = ring_wave(f_plus, f_minus, 800e6, 1.5e-9)
+    result = bench.ring_gain(wave)
+    print(f"Kvco {result['kvco'] / 1e6:.2f} MHz/V, response {result['step_tau'] * 1e9:.3f} ns")
+    assert result["f_zero"] == pytest.approx(800e6, rel=1e-4)
+    assert result["kvco"] == pytest.approx((f_plus - f_minus) / (2 * bench.RING_PROBE_V), rel=2e-3)
+    assert result["step_tau"] == pytest.approx(1.5e-9, rel=0.05, abs=0)
+    assert result["irep"] == pytest.approx(16e-6)
+
+
+def test_ring_gain_refuses_a_stopped_ring():
+    wave = ring_wave(860e6, 740e6, 800e6, 1e-9)
+    stopped = dict(wave, s1p=np.full(wave["time"].shape, 1.2), s1n=np.full(wave["time"].shape, 0.6))
+    with pytest.raises(BenchError):
+        bench.ring_gain(stopped)
+
+
+def test_window_mean_and_its_window():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 2.0, 2.0, 0.0])
+    assert bench.window_mean(time, value, 1.0, 2.0) == pytest.approx(2.0)
+    assert bench.window_mean(time, value, 0.0, 3.0) == pytest.approx(4.0 / 3)
+    with pytest.raises(BenchError):
+        bench.window_mean(time, value, 2.0, 4.0)
+
+
+def test_filter_fit_of_known_values():
+    f = bench.FILTER_FREQUENCIES_HZ
+    s = 2j * np.pi * f
+    admittance = s * 1.05e-12 + 1 / (12.6e3 + 1 / (s * 15.8e-12))
+    r3, c1, c2, worst = bench.fit_filter(f, admittance)
+    assert (r3, c1, c2) == pytest.approx((12.6e3, 1.05e-12, 15.8e-12), rel=1e-5, abs=0)
+    assert worst < 1e-6
+
+
+@pytest.mark.parametrize("admittance", [
+    lambda s: np.full(s.shape, 1 / 12.6e3, dtype=complex),
+    lambda s: np.where(np.abs(s) > 1e8, np.nan, s * 1e-12),
+    lambda s: (s * 1.05e-12 + 1 / (12.6e3 + 1 / (s * 15.8e-12)))[:-1],
+])
+def test_filter_fit_refuses_what_is_not_the_network(admittance):
+    f = bench.FILTER_FREQUENCIES_HZ
+    with pytest.raises(BenchError):
+        bench.fit_filter(f, admittance(2j * np.pi * f))
+
+
+def test_perr_window_in_any_order():
+    widths = np.array([0.40, 0.45, 0.50, 0.55, 0.60]) * 1e-9
+    flags = np.array([0, 0, 0, 1, 1])
+    assert bench.perr_window(widths, flags) == pytest.approx(0.525e-9, abs=1e-15)
+    order = np.array([3, 0, 4, 2, 1])
+    assert bench.perr_window(widths[order], flags[order]) == pytest.approx(0.525e-9, abs=1e-15)
+    for bad in ([0, 1, 0, 1, 1], [0, 0, 0, 0, 0], [1, 1, 1, 1, 1]):
+        with pytest.raises(BenchError):
+            bench.perr_window(widths, np.array(bad))
+
+
+def pfd_wave(reset, delay, window, step=2e-12):
+    """REF, UP, DN and PERR of an ideal PFD for the pfd run's schedule."""
+    ref, fb, cases, stop = bench.pfd_schedule()
+    time = np.arange(0, stop, step)
+    up = np.zeros(time.shape)
+    down = np.zeros(time.shape)
+    ref_wave = np.zeros(time.shape)
+    perr = np.zeros(time.shape)
+    level = 0.0
+    for r, f in zip(ref, fb):
+        ref_wave[(time >= r) & (time < r + 2e-9)] = 1.8
+        end = max(r, f) + delay + reset
+        up[(time >= r + delay) & (time < end)] = 1.8
+        down[(time >= f + delay) & (time < end)] = 1.8
+        longest = end - (min(r, f) + delay)
+        level = 1.8 if longest > window else 0.0
+        perr[time >= end + 100e-12] = level
+    # REF crosses half its swing half a time step after each edge
+    return {"time": time, "ref": ref_wave, "up": up, "dn": down, "perr": perr}, cases
+
+
+def test_pfd_figures_of_an_ideal_detector():
+    wave, cases = pfd_wave(reset=180e-12, delay=300e-12, window=0.5e-9)
+    result = bench.pfd_figures(wave, cases, 1.8)
+    print({name: value * 1e12 for name, value in result.items()})
+    assert result["reset_pulse_s"] == pytest.approx(180e-12, abs=3e-12)
+    assert result["pfd_delay_s"] == pytest.approx(300e-12, abs=3e-12)
+    # the threshold lies half-way between the swept widths on either side of the window
+    widths = bench.PFD_OFFSETS_S + 180e-12
+    expected = (widths[widths <= 0.5e-9].max() + widths[widths > 0.5e-9].min()) / 2
+    assert result["perr_window_up_s"] == pytest.approx(expected, abs=3e-12)
+    assert result["perr_window_down_s"] == pytest.approx(expected, abs=3e-12)
+
+
+def test_pfd_figures_refuse_a_missing_pulse():
+    wave, cases = pfd_wave(reset=180e-12, delay=300e-12, window=0.5e-9)
+    wave["dn"][:] = 0.0
+    with pytest.raises(BenchError):
+        bench.pfd_figures(wave, cases, 1.8)
+
+
+def test_output_limit_of_a_known_swing():
+    gain, swing = 400e3, 1.7
+    current = np.linspace(0, 12e-6, 400)
+    vd = swing * np.tanh(gain * current / swing)
+    # the slope falls to half where tanh reaches 1/sqrt(2)
+    assert bench.output_limit(current, vd, gain) == pytest.approx(swing / math.sqrt(2), rel=0.01)
+    assert bench.output_limit(-current, -vd, gain) == pytest.approx(swing / math.sqrt(2), rel=0.01)
+    with pytest.raises(BenchError):
+        bench.output_limit(current, vd / 2, gain)
+    with pytest.raises(BenchError):
+        bench.output_limit(current[::-1], vd[::-1], gain)
+    with pytest.raises(BenchError):
+        bench.output_limit(current[:100], vd[:100], gain)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_excess_delay_of_a_known_lag(sign):
+    r3, c1, c2 = 12.6e3, 1.05e-12, 15.8e-12
+    f = np.logspace(4, 9, 101)
+    s = 2j * np.pi * f
+    ideal = 1 / (s * c1 + 1 / (r3 + 1 / (s * c2)))
+    measured = sign * ideal * np.exp(-s * 0.8e-9)
+    delay, gain = bench.excess_delay(f, measured, r3, c1, c2, 5e6)
+    assert delay == pytest.approx(0.8e-9, rel=1e-3, abs=0)
+    assert gain == pytest.approx(1.0)
+    with pytest.raises(BenchError):
+        bench.excess_delay(f, 2 * measured, r3, c1, c2, 5e6)
+    with pytest.raises(BenchError):
+        bench.excess_delay(f, measured, r3, c1, c2, 5e9)
+
+
+def test_model_error_takes_the_largest_difference():
+    times = np.array([0.0, 1e-8, 2e-8, 3e-8])
+    errors = np.array([-1e-9, -0.5e-9, 0.1e-9, 0.0])
+    assert bench.model_error(times, errors, np.array([-1e-9, -0.6e-9, 0.1e-9, 0.0])) == \
+        pytest.approx(0.1)
+    assert bench.model_error(times, errors, np.array([-1e-9, -0.5e-9, 0.1e-9, 0.3e-9])) == \
+        pytest.approx(0.3)
+    with pytest.raises(BenchError):
+        bench.model_error(times, np.zeros(4), np.zeros(4))
+    with pytest.raises(BenchError):
+        bench.model_error(times, errors, errors[:3])
+
+
+def test_nearest_band():
+    bands = [520e6, 690e6, 830e6, 960e6, 1080e6, 1170e6, 1260e6, 1330e6]
+    assert bench.nearest_band(bands, 800e6) == 2
+    assert bench.nearest_band(bands, 700e6) == 1
+    assert bench.nearest_band(bands, 600e6) == 0
+
+
+# ---------------------------------------------------------------- noise
+
+from model import noise  # noqa: E402
+
+
+def test_integral_of_known_spectra():
+    f = np.logspace(3, 9, 61)
+    assert noise.integrated_phase(f, np.full(f.shape, 2e-12), 1e4, 5e7) == \
+        pytest.approx(2e-12 * (5e7 - 1e4), rel=1e-9)
+    assert noise.integrated_phase(f, 3.0 / f ** 2, 1e4, 5e7) == \
+        pytest.approx(3.0 * (1 / 1e4 - 1 / 5e7), rel=1e-9)
+    assert noise.integrated_phase(f, 5.0 / f, 1e4, 5e7) == \
+        pytest.approx(5.0 * math.log(5e7 / 1e4), rel=1e-9)
+    # 1 ps rms at 800 MHz is (2 pi 800e6 1e-12)^2 rad^2 over the band
+    flat = (2 * math.pi * 800e6 * 1e-12) ** 2 / (5e7 - 1e4)
+    assert noise.rms_jitter(f, np.full(f.shape, flat), 1e4, 5e7, 800e6) == \
+        pytest.approx(1e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("bad", [
+    lambda f: (f, -np.ones(f.shape), 1e4, 5e7),
+    lambda f: (f, np.ones(f.shape), 1e2, 5e7),
+    lambda f: (f[::-1], np.ones(f.shape), 1e4, 5e7),
+    lambda f: (f, np.ones(f.size - 1), 1e4, 5e7),
+    lambda f: (f, np.full(f.shape, np.nan), 1e4, 5e7),
+])
+def test_integral_refuses_garbled_spectra(bad):
+    with pytest.raises(ValueError):
+        noise.integrated_phase(*bad(np.logspace(3, 9, 61)))
+
+
+def test_noise_transfers_at_their_limits():
+    p = known(vco_pole_hz=1e15)
+    f = np.array([1e3, 1e9])
+    parts = noise.output_phase(p, 3, 8, f, pump_a2=np.ones(2), control_v2=np.ones(2),
+                               ring_fm_hz2=np.ones(2), ring_phase_rad2=np.ones(2))
+    # inside the loop the pump is referred to the reference and multiplied by N
+    assert parts["pump"][0] == pytest.approx((8 * 2 * math.pi / p.icp_a) ** 2, rel=1e-3)
+    # far outside it the ring's own noise passes and the pump's is gone
+    assert parts["ring_phase"][1] == pytest.approx(1.0, rel=1e-2)
+    assert parts["pump"][1] < 1e-3 * parts["pump"][0]
+    # a control voltage far outside the loop moves the phase by Kvco / f
+    assert parts["control"][1] == pytest.approx((p.kvco_hz_per_v[3] / 1e9) ** 2, rel=2e-2)
+    # inside the loop the ring's frequency noise is high-passed by E
+    assert parts["ring_fm"][0] < 1e-3 * (1 / 1e3) ** 2
+
+
+def test_noise_refuses_a_garbled_spectrum():
+    p = known()
+    f = np.logspace(4, 7, 10)
+    with pytest.raises(ValueError):
+        noise.output_phase(p, 3, 8, f, pump_a2=np.ones(9))
+    with pytest.raises(ValueError):
+        noise.output_phase(p, 3, 8, f, control_v2=-np.ones(10))
+
+
+def test_ring_phase_of_a_known_sensitivity():
+    f = np.array([1e6])
+    theta = np.linspace(0, 2 * np.pi, 16, endpoint=False)
+    sensitivity = 1e13 * np.sin(theta)
+    white = np.full(16, 4e-24)
+    parts = noise.ring_phase(f, sensitivity, white, np.zeros((1, 16)), nodes=8)
+    # mean of sin^2 is 1/2
+    assert parts["white"][0] == pytest.approx(8 * 0.5e26 * 4e-24 / (2 * np.pi * 1e6) ** 2, rel=1e-9)
+    assert parts["flicker"][0] == 0.0
+    # flicker that is constant over the cycle meets the sine's zero mean and cancels
+    flat = noise.ring_phase(f, sensitivity, white, np.full((1, 16), 1e-16), nodes=8)
+    assert flat["flicker"][0] == pytest.approx(0.0, abs=1e-30)
+    # flicker only in the sine's positive half does not
+    half = np.where(np.sin(theta) > 0, 1e-16, 0.0)[None, :]
+    one = noise.ring_phase(f, sensitivity, white, half, nodes=1)["flicker"][0]
+    mean = np.mean(sensitivity * np.sqrt(half[0]))
+    assert one == pytest.approx(mean ** 2 / 1e6 / (2 * np.pi * 1e6) ** 2, rel=1e-9)
+    with pytest.raises(ValueError):
+        noise.ring_phase(f, sensitivity, -white, half, nodes=1)
+
+
+# ---------------------------------------------------------------- the noise bench's measurements
+
+def noise_vectors():
+    """A noise1 plot of two transistors and a resistor, with known totals."""
+    f = np.array([1e3, 1e6])
+    vectors = {"frequency": f,
+               "onoise.m.xoa.xm1.msky130_fd_pr__nfet_01v8": np.sqrt([5e-16, 2e-17]),
+               "onoise.m.xoa.xm1.msky130_fd_pr__nfet_01v8.1overf": np.sqrt([4.9e-16, 1e-17]),
+               "onoise.m.xoa.xm1.msky130_fd_pr__nfet_01v8.id": np.sqrt([1e-17, 1e-17]),
+               "onoise.m.xbias.xm2.msky130_fd_pr__pfet_01v8": np.sqrt([1e-16, 1e-16]),
+               "onoise_r.xrc.xr3p.rbody": np.sqrt([2e-16, 2e-16]),
+               "onoise_r.xrc.xr3p.rbody_thermal": np.sqrt([2e-16, 2e-16]),
+               "onoise_r.rdcp": np.sqrt([3e-18, 3e-18])}
+    vectors["onoise_spectrum"] = np.sqrt([5e-16 + 1e-16 + 2e-16 + 3e-18,
+                                          2e-17 + 1e-16 + 2e-16 + 3e-18])
+    return vectors
+
+
+def test_noise_parts_by_device_and_group():
+    f, devices, flicker = bench.noise_parts(noise_vectors())
+    assert sorted(devices) == ["m.xbias.xm2.msky130_fd_pr__pfet_01v8",
+                               "m.xoa.xm1.msky130_fd_pr__nfet_01v8", "r.rdcp", "r.xrc.xr3p.rbody"]
+    assert flicker["m.xoa.xm1.msky130_fd_pr__nfet_01v8"] == pytest.approx([4.9e-16, 1e-17], abs=0)
+    groups = {"op-amp": lambda path: bench.instance(path) == "xoa",
+              "R3": lambda path: bench.instance(path) == "xrc"}
+    total, slow = bench.grouped(devices, flicker, groups)
+    assert total["op-amp"] == pytest.approx([5e-16, 2e-17], abs=0)
+    assert total["R3"] == pytest.approx([2e-16, 2e-16], abs=0)
+    assert slow["R3"] == 0.0
+    assert bench.instance("r.rdcp") == "bench"
+
+
+def test_noise_parts_refuse_what_does_not_add_up():
+    vectors = noise_vectors()
+    vectors["onoise_spectrum"] = np.sqrt([1e-15, 1e-15])
+    with pytest.raises(BenchError):
+        bench.noise_parts(vectors)
+    with pytest.raises(BenchError):
+        bench.noise_parts({"frequency": np.ones(2)})
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_fm_sensitivity_solves_the_coupled_nodes(order):
+    nodes = ["a", "b"]
+    gains = np.array([-3e9, 2e9])
+    base = (800e6, {"a": 0.9, "b": 0.6})
+    # a current into a moves both nodes, one into b moves b alone
+    moves = [np.array([0.004, 0.003]), np.array([0.0, 0.002])]
+    runs = [(800e6 + gains @ moves[k], {"a": 0.9 + moves[k][0], "b": 0.6 + moves[k][1]})
+            for k in range(2)]
+    got = bench.fm_sensitivity(base, [runs[k] for k in order], nodes)
+    # the runs' order does not matter to the solution
+    assert got == pytest.approx(gains, rel=1e-9)
+    with pytest.raises(BenchError):
+        bench.fm_sensitivity(base, [runs[0], runs[0]], nodes)
+
+
+def test_kick_response_of_known_shifts():
+    period, kicks = 1.25e-9, 12
+    times = bench.kick_times(10e-9, period, kicks, bench.KICK_SPACING)
+    # each kick delays every later edge by lag(k), the ring drifting slowly as well
+    lags = 3e-12 * np.sin(2 * np.pi * np.arange(kicks) / kicks)
+    edges, t, k = [], 5e-9, 0
+    while t < times[-1] + 10 * period:
+        while k < kicks and times[k] < t - 0.5 * period:
+            t += lags[k]
+            k += 1
+        edges.append(t)
+        t += period * (1 + 1e-5 * t / 1e-7)
+    phases, shifts = bench.kick_response(np.array(edges), times, period, 0.0)
+    assert shifts == pytest.approx(-2 * np.pi * lags / period, abs=2e-4)
+    assert np.diff(np.sort(phases)) == pytest.approx(np.full(kicks - 1, 1 / kicks), abs=0.01)
+
+
+def test_periodic_interpolation_wraps_the_cycle():
+    phases = np.array([0.75, 0.25])
+    values = np.array([3.0, 1.0])
+    assert bench.periodic_interp(phases, values, [0.5, 0.0, 0.99]) == pytest.approx(
+        [2.0, 2.0, 3.0 - 0.24 * 4])
+
+
+def test_ring_gain_refuses_a_wandering_ring():
+    wave = ring_wave(860e6, 740e6, 800e6, 1.5e-9)
+    time = wave["time"]
+    # an 8 % frequency modulation at a tenth of the ring's rate
+    phase = np.cumsum(800e6 * (1 + 0.08 * np.sin(2 * np.pi * 80e6 * time))) * (time[1] - time[0])
+    swing = 0.25 * np.sin(2 * np.pi * phase)
+    wandering = dict(wave, s1p=1.5 + swing, s1n=1.5 - swing)
+    with pytest.raises(BenchError, match="steadily"):
+        bench.ring_gain(wandering)
+
+
+def test_edge_bands_are_taken_as_if_used_at_the_target():
+    bands = [750e6 * 1.16 ** k for k in range(8)]
+    p = known(band_hz=bands, kvco_hz_per_v=[0.8 * f for f in bands])
+
+    class Quiet:
+        def say(self, text):
+            print(text)
+
+    extra = {"used": {6: 0, 7: 0, 8: 0}, "icp_a": [p.icp_a] * 8}
+    figures = bench.model_figures(Quiet(), p, extra)
+    gains = {(ratio, band): result["k_per_s"] for ratio, band, _, result in figures}
+    # with Kvco/f the same on every band, K = 2 Icp (Kvco/f) fref R3 on band 7 at every ratio
+    expected = 2 * p.icp_a * 0.8 * 100e6 * p.r3_ohm
+    for ratio in (6, 7, 8):
+        assert gains[(ratio, 7)] == pytest.approx(expected, rel=1e-9)
+    # the band used keeps its own Kvco, so its gain falls as 1/N
+    assert gains[(6, 0)] / gains[(8, 0)] == pytest.approx(8 / 6, rel=1e-9)
+
+
+def test_interpolated_gains_keep_kvco_over_f_between_measured_bands():
+    bands = [700e6, 800e6, 900e6, 1000e6]
+    gains = bench.interpolated_gains(bands, {0: 0.9 * 700e6, 3: 0.6 * 1000e6})
+    assert gains[0] == pytest.approx(630e6) and gains[3] == pytest.approx(600e6)
+    assert gains[1] == pytest.approx(0.8 * 800e6)
+    assert gains[2] == pytest.approx(0.7 * 900e6)
+    assert bench.interpolated_gains(bands, {0: 1.0, 1: 2.0, 2: 3.0, 3: 4.0}) == [1.0, 2.0, 3.0, 4.0]
+    with pytest.raises(BenchError):
+        bench.interpolated_gains(bands, {1: 1.0, 3: 1.0})
+
+
+def test_digest_follows_the_included_cells(tmp_path):
+    cell = tmp_path / "vco.spice"
+    cell.write_text(".subckt vco a b\n.ends\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f'* cells\n.include "{cell}"\n')
+    before = bench.digest(str(netlist))
+    cell.write_text(".subckt vco a b c\n.ends\n")
+    assert bench.digest(str(netlist)) != before
+    cell.unlink()
+    with pytest.raises(OSError):
+        bench.digest(str(netlist))

@@ -1,0 +1,124 @@
+"""Static phase error bench measurements"""
+import json
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import ngbench  # noqa: E402
+import pfdcp  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def test_known_case_gives_its_answers():
+    folder = os.path.join(CASES, "pfdcp_known")
+    with open(os.path.join(folder, "answers.json")) as handle:
+        answers = json.load(handle)
+    wave = ngbench.read_wrdata(os.path.join(folder, "offsets.dat"), pfdcp.NAMES)
+    figures = pfdcp.measure(wave, answers["pfden_at"], answers["vdd"], say=lambda text: None)
+    for name in ("spe_ps", "pfd_extra_pulses", "reset_ps", "gain_ratio", "c2_over_c1",
+                 "gain_uv_per_ps"):
+        print(f"{name}: {figures[name]:.6g} against {answers[name]}")
+        assert figures[name] == pytest.approx(answers[name], rel=1e-3, abs=1e-9), name
+
+
+def test_garbled_data_fails():
+    with pytest.raises(ngbench.BenchError):
+        ngbench.read_wrdata(os.path.join(CASES, "pfdcp_garbled", "offsets.dat"), pfdcp.NAMES)
+
+
+def test_too_few_edges_fail():
+    folder = os.path.join(CASES, "pfdcp_known")
+    wave = ngbench.read_wrdata(os.path.join(folder, "offsets.dat"), pfdcp.NAMES)
+    with pytest.raises(ngbench.BenchError):
+        pfdcp.measure(wave, 60e-9, 1.8, say=lambda text: None)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_zero_charge_offset_of_a_line(sign):
+    offsets = np.array([-40e-12, -15e-12, 15e-12, 40e-12])[::sign]
+    charges = 3e7 * (offsets - 6e-12)
+    zero, slope, residual = pfdcp.zero_charge_offset(offsets, charges)
+    assert zero == pytest.approx(6e-12)
+    assert slope == pytest.approx(3e7)
+    assert residual == pytest.approx(0.0, abs=1e-12)
+
+
+def test_zero_charge_offset_refuses_a_falling_line_and_too_few_points():
+    offsets = np.array([-40e-12, 0.0, 40e-12])
+    with pytest.raises(ngbench.BenchError):
+        pfdcp.zero_charge_offset(offsets, -3e7 * offsets)
+    with pytest.raises(ngbench.BenchError):
+        pfdcp.zero_charge_offset(offsets[:2], 3e7 * offsets[:2])
+    with pytest.raises(ngbench.BenchError):
+        pfdcp.zero_charge_offset(np.zeros(3), np.array([1.0, 2.0, 3.0]))
+
+
+def test_long_gain():
+    assert pfdcp.long_gain([1e-9, 2e-9], [12e-3, 24e-3]) == pytest.approx(1.2e7)
+    with pytest.raises(ngbench.BenchError):
+        pfdcp.long_gain([1e-9, 2e-9], [24e-3, 12e-3])
+    with pytest.raises(ngbench.BenchError):
+        pfdcp.long_gain([1e-9], [12e-3])
+
+
+def test_predict_fb_needs_regular_edges():
+    edges = np.array([5e-9, 15e-9, 25e-9])
+    assert pfdcp.predict_fb(edges, 2) == pytest.approx([35e-9, 45e-9])
+    with pytest.raises(ngbench.BenchError):
+        pfdcp.predict_fb(np.array([5e-9, 15e-9, 24e-9]), 2)
+    with pytest.raises(ngbench.BenchError):
+        pfdcp.predict_fb(np.array([5e-9]), 2)
+
+
+def test_charge_state_counts_both_capacitors():
+    wave = {"inp": np.array([0.9]), "inn": np.array([0.9]), "vcp": np.array([0.91]),
+            "vcn": np.array([0.89]), "midp": np.array([0.895]), "midn": np.array([0.905])}
+    state = pfdcp.charge_state(wave, 15.0)
+    assert state == pytest.approx([0.02 + 15 * 0.01])
+
+
+def test_capacitor_ratio_from_a_decay_and_its_range():
+    time = np.linspace(0.0, 10e-9, 501)
+    v1 = 1e-3 * np.exp(-time / 12e-9)
+    zero = np.zeros_like(time)
+    wave = {"time": time, "inp": zero + 0.9, "inn": zero + 0.9, "vcp": 0.9 + zero,
+            "vcn": 0.9 - v1, "midp": 0.9 - v1 + (1e-3 - v1) / 15, "midn": zero + 0.9}
+    assert pfdcp.capacitor_ratio(wave, [(1e-9, 9e-9)]) == pytest.approx(15.0, rel=1e-6)
+    wave["midp"] = 0.9 - v1 + (1e-3 - v1) / 80
+    with pytest.raises(ngbench.BenchError):
+        pfdcp.capacitor_ratio(wave, [(1e-9, 9e-9)])
+
+
+def test_fb_off_its_planned_phase_fails():
+    folder = os.path.join(CASES, "pfdcp_known")
+    wave = ngbench.read_wrdata(os.path.join(folder, "offsets.dat"), pfdcp.NAMES)
+    wave["fb"] = np.interp(wave["time"] - 1.25e-9, wave["time"], wave["fb"])
+    with pytest.raises(ngbench.BenchError):
+        pfdcp.measure(wave, 15e-9, 1.8, say=lambda text: None)
+
+
+def test_a_spurious_up_pulse_is_counted():
+    folder = os.path.join(CASES, "pfdcp_known")
+    wave = ngbench.read_wrdata(os.path.join(folder, "offsets.dat"), pfdcp.NAMES)
+    assert pfdcp.extra_pulses(wave, 1.8, 15e-9, 100e-9) == 0
+    time = wave["time"]
+    wave["up"] = wave["up"] + 1.8 * ((time > 83e-9) & (time < 84e-9))
+    assert pfdcp.extra_pulses(wave, 1.8, 15e-9, 100e-9) == 1
+    wave["dn"] = np.zeros_like(time)
+    assert pfdcp.extra_pulses(wave, 1.8, 15e-9, 100e-9) > 1
+
+
+def test_pulse_width_and_a_pulse_that_never_ends():
+    time = np.linspace(0.0, 10e-9, 1001)
+    wave = {"time": time, "up": 1.8 * ((time > 2e-9) & (time < 2.2e-9)),
+            "dn": 1.8 * (time > 5e-9)}
+    assert pfdcp.pulse_width(wave, "up", 1.8, 1e-9) == pytest.approx(200e-12, abs=11e-12)
+    with pytest.raises(ngbench.BenchError):
+        pfdcp.pulse_width(wave, "dn", 1.8, 1e-9)
+    with pytest.raises(ngbench.BenchError):
+        pfdcp.pulse_width(wave, "up", 1.8, 3e-9)

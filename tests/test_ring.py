@@ -1,0 +1,246 @@
+"""Ring bench measures"""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import ring  # noqa: E402
+from ngbench import BenchError  # noqa: E402
+
+VG = 1.2
+
+
+def differential(segments, step_s=1e-12):
+    """A differential sine whose frequency is held over each (duration, Hz) segment."""
+    time, phase, values = [0.0], 0.0, [0.0]
+    for duration, frequency in segments:
+        count = int(round(duration / step_s))
+        for _ in range(count):
+            phase += 2 * np.pi * frequency * step_s
+            time.append(time[-1] + step_s)
+            values.append(0.5 * np.sin(phase))
+    return np.array(time), np.array(values)
+
+
+def linear_band(f0, vd_points=(-0.4, -0.2, 0.0, 0.2, 0.4), vg=VG):
+    return {vd: f0 * (1 + vd / vg) for vd in vd_points}
+
+
+def point(centres, scale=1.0):
+    """Frequencies {(band, vd): Hz} of bands with Vd = 0 centres, all moved by scale."""
+    return {(band, vd): f for band, f0 in enumerate(centres)
+            for vd, f in linear_band(f0 * scale).items()}
+
+
+def test_vd_major_moves_one_step_at_a_time():
+    steps = ring.vd_major((0, 1, 2), ring.VD_LEVELS, 1.8)
+    print(steps)
+    measured = [(s.band, s.vd) for s in steps if s.measure]
+    assert len(measured) == 9 and len(set(measured)) == 9
+    for before, after in zip(steps[:-1], steps[1:]):
+        moved = (before.band != after.band) + (before.vd != after.vd)
+        assert moved <= 1
+        if before.vd != after.vd:
+            assert not after.measure and after.length == ring.VD_DWELL_S
+
+
+def test_step_frequencies_known_answer():
+    steps = [ring.Step(0, 0.0, 1.8), ring.Step(1, 0.0, 1.8, measure=False),
+             ring.Step(1, 0.0, 1.89), ring.Step(1, 0.2, 1.89)]
+    start = 5e-9
+    time, diff = differential([(start, 700e6), (10e-9, 700e6), (10e-9, 750e6), (10e-9, 800e6),
+                               (10e-9, 933e6)])
+    found, spread = ring.step_frequencies(time, diff, steps, start)
+    print(found, spread)
+    assert set(found) == {(0, 0.0, 1.8), (1, 0.0, 1.89), (1, 0.2, 1.89)}
+    assert found[(0, 0.0, 1.8)] == pytest.approx(700e6, rel=2e-3)
+    assert found[(1, 0.0, 1.89)] == pytest.approx(800e6, rel=2e-3)
+    assert found[(1, 0.2, 1.89)] == pytest.approx(933e6, rel=2e-3)
+    assert spread < 0.01
+
+
+def test_step_frequencies_flags_period_spread():
+    # half-periods of 600 and 700 ps in turn: whole periods of 1.3 ns, no spread; then every
+    # other whole period 200 ps longer: spread 200/1400
+    time, values, t, sign = [0.0], [0.0], 0.0, 1.0
+    for index in range(60):
+        half = 600e-12 if index % 2 else 700e-12
+        for k in range(1, 11):
+            time.append(t + half * k / 10)
+            values.append(sign * 0.5 * np.sin(np.pi * k / 10))
+        t += half
+        sign = -sign
+    found, spread = ring.step_frequencies(np.array(time), np.array(values), [ring.Step(0, 0.0, 1.8)],
+                                          20e-9)
+    print(found, spread)
+    assert found[(0, 0.0, 1.8)] == pytest.approx(1 / 1.3e-9, rel=1e-2)
+    assert spread < 0.01
+    time, values, t, sign = [0.0], [0.0], 0.0, 1.0
+    for index in range(60):
+        half = 650e-12 + (100e-12 if index % 4 in (0, 1) else 0.0)
+        for k in range(1, 11):
+            time.append(t + half * k / 10)
+            values.append(sign * 0.5 * np.sin(np.pi * k / 10))
+        t += half
+        sign = -sign
+    _, spread = ring.step_frequencies(np.array(time), np.array(values), [ring.Step(0, 0.0, 1.8)], 30e-9)
+    assert spread == pytest.approx(200 / 1400, rel=0.05)
+
+
+def test_step_frequencies_refuse_a_dead_ring():
+    time = np.linspace(0, 30e-9, 3001)
+    with pytest.raises(BenchError):
+        ring.step_frequencies(time, np.zeros_like(time), [ring.Step(0, 0.0, 1.8)], 10e-9)
+
+
+def divided(ring_hz, ratios, length, vdd=1.8, step_s=2e-12):
+    """A ring sine and an FB square wave that toggles every ratio/2 ring periods; ratios
+    change every length, and an extra ring period can be slipped into one FB period."""
+    time = np.arange(0, length * len(ratios), step_s)
+    diff = np.sin(2 * np.pi * ring_hz * time)
+    rises = (np.arange(1, int(ring_hz * time[-1]) + 1) + 0.25) / ring_hz
+    fb_rises, count = [], 0
+    for edge in rises:
+        ratio = ratios[min(int(edge // length), len(ratios) - 1)]
+        count += 1
+        if count >= ratio:
+            fb_rises.append(edge + 50e-12)
+            count = 0
+    fb = np.zeros_like(time)
+    for first, second in zip(fb_rises[:-1], fb_rises[1:]):
+        fb[(time >= first) & (time < (first + second) / 2)] = vdd
+    dck = np.where(np.sin(2 * np.pi * ring_hz * (time - 30e-12)) > 0, vdd, 0.0)
+    return time, diff, fb, dck
+
+
+def test_division_counts_each_ratio():
+    steps = [ring.Step(7, 0.4, 1.8, ratio, length=ring.RATIO_STEP_S) for ratio in (8, 6, 7)]
+    time, diff, fb, dck = divided(2e9, (8, 6, 7), ring.RATIO_STEP_S)
+    errors, checked, lost = ring.division_errors(time, diff, fb, dck, steps, 0.0, 1.8)
+    print(errors, checked, lost)
+    assert errors == 0 and checked >= 9 and lost == 0
+    wrong = [ring.Step(7, 0.4, 1.8, ratio, length=ring.RATIO_STEP_S) for ratio in (8, 8, 7)]
+    errors, checked, lost = ring.division_errors(time, diff, fb, dck, wrong, 0.0, 1.8)
+    assert errors >= 3
+
+
+def test_division_reports_a_dead_divider():
+    time, diff, _, dck = divided(2e9, (8,), ring.STEP_S)
+    errors, checked, lost = ring.division_errors(time, diff, np.zeros_like(time), dck,
+                                                 [ring.Step(7, 0.4, 1.8)], 0.0, 1.8)
+    assert (errors, checked) == (0, 0)
+
+
+def test_division_finds_a_buffer_that_drops_edges():
+    steps = [ring.Step(7, 0.4, 1.8, 8, length=ring.RATIO_STEP_S)]
+    time, diff, fb, dck = divided(2e9, (8,), ring.RATIO_STEP_S)
+    half_rate = np.where(np.sin(np.pi * 2e9 * time) > 0, 1.8, 0.0)
+    _, _, lost = ring.division_errors(time, diff, fb, half_rate, steps, 0.0, 1.8)
+    assert lost == 1
+
+
+def test_pin_follows_the_supply():
+    supply = [(0.0, 1.71), (100e-9, 1.89)]
+    text = ring.on_supply([(0.0, 0), (10e-9, 1)], supply)
+    values = [float(x) for x in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert np.interp(5e-9, times, levels) == pytest.approx(0.0)
+    assert np.interp(50e-9, times, levels) == pytest.approx(1.71)
+    assert np.interp(100e-9 + ring.SUPPLY_EDGE_S / 2, times, levels) == pytest.approx(1.80)
+    assert np.interp(200e-9, times, levels) == pytest.approx(1.89)
+
+
+def test_overlap_known_answer_both_orders():
+    # bands 0-1 overlap by 50 of a 100 MHz span, bands 1-2 by 20 of 100
+    low = [500e6, 550e6, 630e6]
+    high = [600e6, 650e6, 730e6]
+    assert ring.overlap_pct(low, high) == pytest.approx(20.0)
+    low_r = [500e6, 580e6, 630e6]
+    high_r = [600e6, 680e6, 730e6]
+    assert ring.overlap_pct(low_r, high_r) == pytest.approx(20.0)
+    assert ring.overlap_pct([500e6, 700e6], [600e6, 800e6]) == pytest.approx(-100.0)
+
+
+@pytest.mark.parametrize("low, high", [([500e6], [600e6]), ([500e6, 550e6], [600e6]),
+                                       ([500e6, 650e6], [600e6, 640e6])])
+def test_overlap_refuses_garbled_bands(low, high):
+    with pytest.raises(BenchError):
+        ring.overlap_pct(low, high)
+
+
+def test_vd_for_interpolates_and_extends():
+    band = [(vd, f) for vd, f in linear_band(800e6, (-0.4, 0.0, 0.4)).items()]
+    assert ring.vd_for(band, 800e6) == pytest.approx(0.0, abs=1e-9)
+    assert ring.vd_for(band, 900e6) == pytest.approx(0.15)
+    assert ring.vd_for(band, 500e6) == pytest.approx(-0.45)
+    assert ring.vd_for(band, 1200e6) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("band", [[(0.0, 800e6)], [(-0.4, 800e6), (0.0, 700e6), (0.4, 900e6)]])
+def test_vd_for_refuses_garbled_curves(band):
+    with pytest.raises(BenchError):
+        ring.vd_for(band, 800e6)
+
+
+def test_chosen_band_is_the_nearest():
+    frequencies = point([600e6, 700e6, 800e6])
+    assert ring.chosen_band(frequencies, 640e6) == 0
+    assert ring.chosen_band(frequencies, 660e6) == 1
+    assert ring.chosen_band(frequencies, 790e6) == 2
+    with pytest.raises(BenchError):
+        ring.chosen_band(frequencies, 850e6)
+
+
+def test_drift_known_answer_both_orders():
+    centres = [600e6, 700e6, 800e6]
+    cold, hot = (-40.0, 1.8), (105.0, 1.8)
+    # the ring runs 10 % faster hot: calibrated cold on 800 MHz at Vd = 0, held hot it needs
+    # 800 = 880 (1 + Vd / 1.2), Vd = -0.109 V; calibrated hot on 800 MHz band 2 at 880 MHz...
+    points = {cold: point(centres), hot: point(centres, 1.1)}
+    worst, case, residual = ring.drift(points, [cold, hot], targets=(800e6,))
+    print(worst, case, residual)
+    # hot, 800 MHz is nearest band 1 (770): cold it needs 800 = 700 (1 + Vd/1.2), Vd = 0.1714
+    assert worst == pytest.approx(0.2 * 1.2 * 5 / 7, rel=1e-6)
+    assert case == (hot, 800e6, 1, cold)
+    assert residual == pytest.approx(100 * 30 / 800)
+    swapped = {cold: point(centres, 1.1), hot: point(centres)}
+    worst_s, case_s, _ = ring.drift(swapped, [cold, hot], targets=(800e6,))
+    assert worst_s == pytest.approx(worst)
+    assert case_s == (cold, 800e6, 1, hot)
+
+
+def test_drift_refuses_a_missing_band():
+    points = {(-40.0, 1.8): point([600e6, 700e6, 800e6]), (105.0, 1.8): point([600e6, 700e6])}
+    with pytest.raises(BenchError):
+        ring.drift(points, [(-40.0, 1.8)], targets=(800e6,))
+
+
+def test_pushing_and_temperature_drift_known_answers():
+    points = {(27.0, 1.71): point([800e6]), (27.0, 1.89): point([800e6], 1.02),
+              (-40.0, 1.8): point([800e6]), (105.0, 1.8): point([800e6], 0.9)}
+    push = ring.pushing(points, 0, 27.0)
+    assert push == pytest.approx((16 / 808) / (0.18 / 1.8))
+    assert ring.temperature_drift_pct(points, 0, 1.8) == pytest.approx(-10.0)
+    reverse = {(27.0, 1.71): point([800e6], 1.02), (27.0, 1.89): point([800e6])}
+    assert ring.pushing(reverse, 0, 27.0) == pytest.approx(-push)
+
+
+def test_started_needs_a_swing_near_the_band():
+    time, diff = differential([(180e-9, 800e6)], step_s=5e-12)
+    stop = time[-1]
+    assert ring.started(time, diff, stop, 800e6)
+    assert ring.started(time, diff, stop, 1400e6)
+    assert not ring.started(time, diff, stop, 2400e6)
+    assert not ring.started(time, diff, stop, 400e6)
+    assert not ring.started(time, 0.05 * diff, stop, 800e6)
+    assert not ring.started(time, np.zeros_like(diff), stop, 800e6)
+
+
+def test_first_swing():
+    time = np.linspace(0, 100e-9, 1001)
+    diff = np.where(time > 60e-9, 0.5 * np.sin(2 * np.pi * 1e9 * time), 0.0)
+    assert ring.first_swing(time, diff) == pytest.approx(60e-9, abs=0.5e-9)
+    assert np.isnan(ring.first_swing(time, np.zeros_like(time)))
