@@ -31,7 +31,7 @@ BURST_JUDGED = 30
 CM_WINDOW = 0.005
 
 # pump current sweep for the headroom: IREP replica scaled, one run each
-SCALES = [1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0]
+SCALES = [1.0, 1.5, 2.0, 2.25, 2.5, 3.0, 3.5, 4.0]
 
 # UP then DN pulse of each width, each followed by 12 time constants of R3 C1 C2/(C1+C2)
 WIDTHS_S = [50e-12, 75e-12, 100e-12, 125e-12, 150e-12, 200e-12, 300e-12, 500e-12,

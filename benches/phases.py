@@ -8,32 +8,38 @@ import sys
 
 import numpy as np
 
-from ngbench import (BenchError, Run, crossings, level_pwl, mean_frequency, pin_sources,
-                     print_figures, read_wrdata, run_ngspice)
+from ngbench import (NUMBER, BenchError, Run, crossings, level_pwl, log_values, mean_frequency,
+                     pin_sources, print_figures, read_wrdata, run_ngspice)
 
 TARGET_HZ = 800e6
 BANDS = 8
 VD_LIMIT_V = 0.4
 
-# band search: one band every SEARCH_SEGMENT_S at Vd = 0, frequency over its last SEARCH_MEASURE_S;
-# the low bands first, the rest only when the target lies above them
-SEARCH_BLOCKS = ((0, 1, 2, 3), (4, 5, 6, 7))
-SEARCH_SEGMENT_S = 5e-9
-SEARCH_MEASURE_S = 3.5e-9
-SEARCH_STEP_S = 25e-12
+# band search at Vd = 0: each band for SEARCH_RUN_S, its frequency from SEARCH_FROM_S on; the
+# middle bands first, then those beyond when the target lies outside them
+SEARCH_FIRST = (2, 3, 4)
+SEARCH_BELOW = (1, 0)
+SEARCH_ABOVE = (5, 6, 7)
+SEARCH_RUN_S = 4.5e-9
+SEARCH_FROM_S = 1.2e-9
+SEARCH_STEP_S = 40e-12
+# OE off and on again on the chosen band (the flops take two cycles each way)
+OE_OFF_S = 3.5e-9
+OE_ON_S = 7.5e-9
+OE_RUN_S = 11.5e-9
+RUNT_SHARE = 0.4
 
 # first Vd from df/f = Vd / Vg, then a secant through the measured points
 GAIN_VOLTAGE_V = 1.2
 FREQ_TOLERANCE = 0.02
 MEASURE_TRIES = 3
 
-# measuring run: 200 steps a cycle, OE off and on again while the ring settles
+# measuring run: 200 steps a cycle, the ring started by a short current pulse into S1P (a
+# symmetric operating point, so every buffer's coupling capacitors start balanced)
 STEPS_PER_CYCLE = 200
-SETTLE_S = 10e-9
-MEASURE_CYCLES = 12
-OE_OFF_S = 3.07e-9
-OE_ON_S = 6.91e-9
-RUNT_SHARE = 0.4
+SETTLE_S = 6e-9
+MEASURE_CYCLES = 8
+KICK = "pulse(0 20u 0.1n 50p 50p 200p 1)"
 
 # Vd as the loop applies it: each op-amp output is a source at VCM +- Vd/2 behind its output
 # resistance, with C1 of the filter to the virtual ground
@@ -173,28 +179,25 @@ def fingerprint_devices(netlists, cells=("vco", "phbuf")):
     return found
 
 
-def deck_text(run, name, bands, vd, fast, oe, stop, step, probes, fingerprints):
+def circuit(run):
     """Bias, vco on its eight buffers, divider and output loads, as the analog core has them."""
     vdd = run.vdd
-    data = os.path.join(run.run_dir, f"{name}.dat")
-    lines = [f"* zinjectdramclock phases bench, {name}"]
-    lines += run.includes(load_cells=True)
+    lines = run.includes(load_cells=True)
 
     lines.append("* supplies: the IP's own, the four output buffers' and the output loads'")
     lines += [f"vdd VDD 0 {vdd}", f"vddb VDDB 0 {vdd}", f"vddl VDDL 0 {vdd}"]
 
-    lines.append("* control pins")
-    pins = {"EN": f"{vdd}", "FAST": f"{vdd * fast}", "R6": "0", "R7": "0", "R8": f"{vdd}",
+    lines.append("* control pins; the run sets B0-B2 and OE")
+    pins = {"EN": f"{vdd}", "FAST": "0", "R6": "0", "R7": "0", "R8": f"{vdd}",
             "RSTN": level_pwl([(0, 0), (2e-9, 1)], vdd),
-            "D0": "0", "D1": "0", "D2": "0", "D3": "0", "OE": oe}
-    for bit in range(3):
-        pins[f"B{bit}"] = level_pwl([(t, (code >> bit) & 1) for t, code in bands], vdd)
+            "D0": "0", "D1": "0", "D2": "0", "D3": "0", "OE": f"{vdd}",
+            "B0": "0", "B1": "0", "B2": "0"}
     lines += pin_sources(pins)
 
     lines.append("* bias, and Vd about the bias cell's VCM as the op-amp outputs drive it")
     lines.append("xbias EN FAST NB_OA NB_VI NB_BUF VCM VDD 0 bias")
-    for side, sign in (("VCP", 1), ("VCN", -1)):
-        lines.append(f"vvd{side.lower()} {side}_src VCM dc {sign * vd / 2:.6f}")
+    for side in ("VCP", "VCN"):
+        lines.append(f"vvd{side.lower()} {side}_src VCM dc 0")
         lines.append(f"rvd{side.lower()} {side}_src {side} {VD_SOURCE_OHM}")
         lines.append(f"cvd{side.lower()} {side} 0 {VD_SOURCE_FARAD:g}")
 
@@ -219,122 +222,196 @@ def deck_text(run, name, bands, vd, fast, oe, stop, step, probes, fingerprints):
         lines.append(f"xload{clock} {clock.upper()} 0 0 VDDL VDDL {clock.upper()}_L "
                      "sky130_fd_sc_hd__clkbuf_8")
         lines.append(f"cwire{clock} {clock.upper()} 0 30f")
-    lines.append(f".ic v(s1p)={vdd} v(s1n)=0")
-
-    names = {"ivddb": "i(vddb)"}
-    vectors = " ".join(names.get(p, f"v({p})") for p in probes)
-    lines += [".options method=trap wnflag=1", ".control", "set num_threads=1"]
-    for index, (cell, (device, model)) in enumerate(sorted(fingerprints.items())):
-        instance = "xvco" if cell == "vco" else "xclk0"
-        lines.append(f"let fingerprint = @m.{instance}.{device}.m{model}[delvto]")
-        lines.append(f"echo fingerprint{index} = $&fingerprint")
-    lines += [f"save {vectors}", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-              "set wr_singlescale=false", f"wrdata {data} {vectors}", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", data
+    lines.append("* start the ring: 20 uA for 200 ps out of S1P")
+    lines.append(f"ikick S1P 0 {KICK}")
+    return lines
 
 
-class Sample:
-    """The ngspice runs of one sample, which must all see the same mismatch draw."""
-
-    def __init__(self, run):
-        self.run = run
-        self.fingerprints = fingerprint_devices(run.netlists)
-        self.draw = None
-
-    def simulate(self, name, bands, vd, fast, oe, stop, step, probes):
-        text, data = deck_text(self.run, name, bands, vd, fast, oe, stop, step, probes,
-                               self.fingerprints)
-        log = run_ngspice(self.run, name, text, outputs=[os.path.basename(data)])
-        draw = re.findall(r"^fingerprint\d+ = (\S+)", log, re.MULTILINE)
-        if len(draw) != len(self.fingerprints):
-            raise BenchError(f"{name}: the mismatch fingerprint was not printed")
-        if self.draw is None:
-            self.draw = draw
-        elif draw != self.draw:
-            raise BenchError(f"{name}: the mismatch draw differs from the first run's "
-                             f"({draw} against {self.draw})")
-        return read_wrdata(data, list(probes))
+def set_band(code, vdd):
+    """Control lines that put a band code on B0-B2."""
+    return [f"alter @vb{bit}[dc] = {vdd * ((code >> bit) & 1):g}" for bit in range(3)]
 
 
-def search_bands(sample, codes):
-    """Frequency of each band at Vd = 0, one band after another in one run."""
-    run = sample.run
-    bands = [(index * SEARCH_SEGMENT_S, code) for index, code in enumerate(codes)]
-    stop = len(codes) * SEARCH_SEGMENT_S
-    run.say(f"band search: bands {list(codes)}, {SEARCH_SEGMENT_S * 1e9:.0f} ns each")
-    wave = sample.simulate(f"search{codes[0]}", bands, 0.0, 0, f"{run.vdd}", stop, SEARCH_STEP_S,
-                           ("s1p", "s1n"))
-    # both directions of the differential crossing: a band's window holds as little as two periods
-    difference = wave["s1p"] - wave["s1n"]
-    edges = np.sort(np.concatenate([crossings(wave["time"], difference, 0),
-                                    crossings(wave["time"], difference, 0, rising=False)]))
-    frequencies = {}
-    for index, code in enumerate(codes):
-        end = (index + 1) * SEARCH_SEGMENT_S
-        frequencies[code] = mean_frequency(edges, end - SEARCH_MEASURE_S, end) / 2
-        run.say(f"band {code}: {frequencies[code] / 1e6:.1f} MHz")
-    return frequencies
+def search_lines(run, code):
+    """One band at Vd = 0: a short transient, its data, its frequency and the nearest so far.
+
+    Values that outlive a transient are shell variables (set): a vector (let) belongs to the plot
+    of the analysis that made it."""
+    data = os.path.join(run.run_dir, f"search_{code}.dat")
+    return set_band(code, run.vdd) + [
+        f"tran {SEARCH_STEP_S:.4e} {SEARCH_RUN_S:.4e} 0 {SEARCH_STEP_S:.4e}",
+        f"wrdata {data} v(s1p) v(s1n)",
+        f"meas tran first when v(s1p)=v(s1n) cross=1 td={SEARCH_FROM_S:.4e}",
+        f"meas tran third when v(s1p)=v(s1n) cross=3 td={SEARCH_FROM_S:.4e}",
+        "let frequency = 1 / (third - first)",
+        f"echo band_{code}_hz = $&frequency",
+        f'set f{code} = "$&frequency"',
+        f"let cost = abs(ln(frequency / {TARGET_HZ:g}))",
+        "if cost < $best_cost",
+        '  set best_cost = "$&cost"',
+        '  set best_hz = "$&frequency"',
+        f"  set best_band = {code}",
+        "end",
+    ]
 
 
-def choose_band(sample):
-    """The band nearest the target at Vd = 0, searching the higher bands only when needed."""
-    frequencies = {}
-    for codes in SEARCH_BLOCKS:
-        frequencies.update(search_bands(sample, codes))
-        if frequencies[codes[-1]] >= TARGET_HZ:
-            break
-    band = min(frequencies, key=lambda code: abs(np.log(frequencies[code] / TARGET_HZ)))
-    return band, frequencies[band]
+def control_lines(run, fingerprints, enable):
+    """The whole run: band search, Vd, the OE toggle and the measuring runs, in one ngspice
+    process, so that every transient sees the same mismatch draw.
 
-
-def next_vd(points):
-    """Vd for the target from measured (Vd, frequency) points: a secant through the two nearest."""
-    if len(points) == 1:
-        vd0, f0 = points[0]
-        return vd0 + GAIN_VOLTAGE_V * (TARGET_HZ / f0 - 1)
-    (v0, f0), (v1, f1) = sorted(points, key=lambda p: abs(p[1] - TARGET_HZ))[:2]
-    if f1 == f0 or v1 == v0:
-        raise BenchError("the frequency does not move with Vd")
-    return v0 + (TARGET_HZ - f0) * (v1 - v0) / (f1 - f0)
-
-
-def measure(sample, band, f_zero):
-    """The measuring run at the band, with Vd searched to the target."""
-    run = sample.run
+    ngspice picks the band and Vd as the Python below would; the script checks each choice
+    again from the data."""
+    vdd = run.vdd
     period = 1 / TARGET_HZ
     step = period / STEPS_PER_CYCLE
     stop = SETTLE_S + (MEASURE_CYCLES + 1) * period
-    oe = level_pwl([(0, 1), (OE_OFF_S, 0), (OE_ON_S, 1)], run.vdd)
-    points = [(0.0, f_zero)]
+    vectors = " ".join("i(vddb)" if p == "ivddb" else f"v({p})" for p in PROBES)
+    lines = [".control", "set num_threads=1", "set wr_singlescale=false", f"save {vectors}"]
+
+    def fingerprint(tag):
+        out = []
+        for index, (cell, (device, model)) in enumerate(sorted(fingerprints.items())):
+            instance = "xvco" if cell == "vco" else "xclk0"
+            out.append(f"let fingerprint = @m.{instance}.{device}.m{model}[delvto]")
+            out.append(f"echo fingerprint_{tag}{index} = $&fingerprint")
+        return out
+
+    lines += fingerprint("start")
+    lines += ["set best_cost = 1e9", "set best_hz = 0", "set best_band = -1"]
+    for code in SEARCH_FIRST:
+        lines += search_lines(run, code)
+    lines.append(f"if $f{SEARCH_FIRST[0]} > {TARGET_HZ:g}")
+    for code in SEARCH_BELOW:
+        lines += ["  " + line for line in search_lines(run, code)]
+    lines.append("end")
+    lines.append(f"if $f{SEARCH_FIRST[-1]} < {TARGET_HZ:g}")
+    for code in SEARCH_ABOVE:
+        lines += ["  " + line for line in search_lines(run, code)]
+    lines.append("end")
+    lines.append("echo best_band = $best_band")
+
+    lines.append("* the chosen band, and Vd from df/f = dVd / Vg")
+    lines += ["let b2 = floor($best_band / 4)", "let b1 = floor($best_band / 2) - 2 * b2",
+              "let b0 = $best_band - 4 * b2 - 2 * b1"]
+    lines += [f"alter @vb{bit}[dc] = $&b{bit} * {vdd:g}" for bit in range(3)]
+    lines += [f"let vd = {GAIN_VOLTAGE_V:g} * ({TARGET_HZ:g} / $best_hz - 1)", 'set vd = "$&vd"']
+
+    if enable:
+        data = os.path.join(run.run_dir, "enable.dat")
+        clocks = " ".join(f"v({p})" for p in PHASES)
+        lines.append("* OE off and on again on the chosen band")
+        lines += ["alter @vvdvcp[dc] = $vd / 2", "alter @vvdvcn[dc] = -$vd / 2"]
+        lines.append(f"alter @voe[pwl] = [ 0 {vdd:g} {OE_OFF_S:.4e} {vdd:g} "
+                     f"{OE_OFF_S + 100e-12:.4e} 0 {OE_ON_S:.4e} 0 {OE_ON_S + 100e-12:.4e} {vdd:g} ]")
+        lines += [f"tran {SEARCH_STEP_S:.4e} {OE_RUN_S:.4e} 0 {SEARCH_STEP_S:.4e}",
+                  f"wrdata {data} {clocks}",
+                  f"alter @voe[pwl] = [ 0 {vdd:g} 1 {vdd:g} ]"]
+
+    lines.append("* measuring runs: Vd moved by df/f = dVd / Vg until the frequency is in tolerance")
+    lines.append("set done = 0")
     for attempt in range(MEASURE_TRIES):
-        vd = next_vd(points)
-        if abs(vd) > VD_LIMIT_V:
-            raise BenchError(f"band {band} needs Vd = {vd:+.3f} V, beyond the control's reach")
-        run.say(f"measuring run {attempt}: band {band}, Vd = {vd:+.4f} V")
-        wave = sample.simulate(f"measure{attempt}", [(0, band)], vd, 0, oe, stop, step, PROBES)
-        figures = phase_figures(wave, run.vdd, SETTLE_S, stop)
-        frequency = figures["freq_mhz"] * 1e6
-        run.say(f"{frequency / 1e6:.2f} MHz")
-        if abs(frequency / TARGET_HZ - 1) <= FREQ_TOLERANCE:
-            return wave, figures, vd
-        points.append((vd, frequency))
-    raise BenchError(f"no Vd within {FREQ_TOLERANCE:.1%} of {TARGET_HZ / 1e6:.0f} MHz "
-                     f"after {MEASURE_TRIES} runs")
+        data = os.path.join(run.run_dir, f"measure_{attempt}.dat")
+        lines += [
+            "if $done = 0",
+            f"  if abs($vd) > {VD_LIMIT_V:g}",
+            "    echo vd_beyond_reach = $vd",
+            "    set done = 2",
+            "  end",
+            "end",
+            "if $done = 0",
+            "  alter @vvdvcp[dc] = $vd / 2",
+            "  alter @vvdvcn[dc] = -$vd / 2",
+            f"  tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+            f"  wrdata {data} {vectors}",
+            f"  meas tran first when v(s1p)=v(s1n) rise=1 td={SETTLE_S:.4e}",
+            f"  meas tran last when v(s1p)=v(s1n) rise={MEASURE_CYCLES + 1} td={SETTLE_S:.4e}",
+            f"  let frequency = {MEASURE_CYCLES} / (last - first)",
+            f"  echo measure_{attempt}_vd = $vd",
+            f"  echo measure_{attempt}_hz = $&frequency",
+            f"  if abs(frequency / {TARGET_HZ:g} - 1) > {FREQ_TOLERANCE:g}",
+            f"    let vd = $vd + {GAIN_VOLTAGE_V:g} * ({TARGET_HZ:g} / frequency - 1)",
+            '    set vd = "$&vd"',
+            "  else",
+            "    set done = 1",
+            "  end",
+            "end",
+        ]
+    lines += fingerprint("end")
+    lines += ["quit", ".endc", ".end"]
+    return lines
 
 
-def enable_figures(wave, vdd, period):
-    """oe_runt: 1 when a pulse narrower than RUNT_SHARE of a period follows OE off or on."""
+def simulate(run, enable=True):
+    """Run the one deck; return its log and the names of the data it wrote."""
+    fingerprints = fingerprint_devices(run.netlists)
+    lines = [f"* zinjectdramclock phases bench, corner {run.corner}"]
+    lines += circuit(run)
+    # reltol 3e-3 moved no spacing or duty by 0.002 ps or 0.001 % against 1e-3 (tt, one sample);
+    # gmin 1e-11 lets the operating point converge without source stepping
+    lines.append(".options method=trap wnflag=1 reltol=3e-3 gmin=1e-11")
+    lines += control_lines(run, fingerprints, enable)
+    run.say("one ngspice run: band search, OE toggle, measuring runs")
+    log = run_ngspice(run, "phases", "\n".join(lines) + "\n")
+    starts = re.findall(r"^fingerprint_start\d+ = (\S+)", log, re.MULTILINE)
+    ends = re.findall(r"^fingerprint_end\d+ = (\S+)", log, re.MULTILINE)
+    if len(starts) != len(fingerprints) or starts != ends:
+        raise BenchError(f"the mismatch fingerprint changed or is missing ({starts} and {ends})")
+    return log
+
+
+def band_frequency(path):
+    """Frequency of S1 in a search run, from both directions of its differential crossing."""
+    wave = read_wrdata(path, ["s1p", "s1n"])
+    difference = wave["s1p"] - wave["s1n"]
+    edges = np.sort(np.concatenate([crossings(wave["time"], difference, 0),
+                                    crossings(wave["time"], difference, 0, rising=False)]))
+    return mean_frequency(edges, SEARCH_FROM_S, SEARCH_RUN_S) / 2
+
+
+def results(run, log):
+    """The band, Vd and waves that the run chose, each choice checked again here."""
+    searched = {int(code): float(value) for code, value in
+                re.findall(rf"^band_(\d)_hz = ({NUMBER})", log, re.MULTILINE)}
+    if not searched:
+        raise BenchError("the band search printed no frequency")
+    frequencies = {}
+    for code, printed in sorted(searched.items()):
+        frequencies[code] = band_frequency(os.path.join(run.run_dir, f"search_{code}.dat"))
+        run.say(f"band {code}: {frequencies[code] / 1e6:.1f} MHz")
+        if abs(frequencies[code] / printed - 1) > 0.01:
+            raise BenchError(f"band {code}: ngspice read {printed / 1e6:.1f} MHz, "
+                             f"the data give {frequencies[code] / 1e6:.1f} MHz")
+    band = min(frequencies, key=lambda code: abs(np.log(frequencies[code] / TARGET_HZ)))
+    chosen = log_values(log, ["best_band"])["best_band"]
+    if chosen != band:
+        raise BenchError(f"ngspice chose band {chosen:g}, the data band {band}")
+    if re.search(r"^vd_beyond_reach", log, re.MULTILINE):
+        raise BenchError(f"band {band} needs Vd beyond the control's reach of {VD_LIMIT_V} V")
+    attempts = [int(k) for k in re.findall(r"^measure_(\d)_hz", log, re.MULTILINE)]
+    if not attempts:
+        raise BenchError("no measuring run")
+    last = max(attempts)
+    values = log_values(log, [f"measure_{last}_hz", f"measure_{last}_vd"])
+    wave = read_wrdata(os.path.join(run.run_dir, f"measure_{last}.dat"), list(PROBES))
+    return band, values[f"measure_{last}_vd"], wave, last + 1
+
+
+def enable_figures(wave, vdd, oe_off, oe_on, period):
+    """oe_runt: 1 when a pulse narrower than RUNT_SHARE of a period follows OE off or on;
+    oe_off_max_v: the highest output while OE has been off for three periods."""
     time = wave["time"]
     narrowest = []
     for phase in PHASES:
-        width = narrowest_pulse(time, wave[phase], vdd, OE_OFF_S - period, OE_ON_S + 3 * period)
+        width = narrowest_pulse(time, wave[phase], vdd, oe_off - period, oe_on + 4 * period)
         if width is not None:
             narrowest.append(width)
     if not narrowest:
         raise BenchError("no output pulse around the OE toggle")
-    low = [np.max(wave[p][(time > OE_OFF_S + 2 * period) & (time < OE_ON_S)]) for p in PHASES]
+    held = (time > oe_off + 3 * period) & (time < oe_on)
+    if not np.any(held):
+        raise BenchError("OE is off for too short a time to see the outputs held")
     return {"oe_runt": int(min(narrowest) < RUNT_SHARE * period),
-            "oe_off_max_v": float(max(low))}
+            "oe_off_max_v": float(max(np.max(wave[p][held]) for p in PHASES))}
 
 
 def buffer_power(wave, vdd, t_from, t_to):
@@ -351,17 +428,27 @@ def main():
     parser.add_argument("--netlist", action="append",
                         help="development only: cell netlists instead of $SIGNOFF_NETLIST")
     parser.add_argument("--dir", help="development only: run folder instead of $SIGNOFF_DIR")
+    parser.add_argument("--no-enable", action="store_true",
+                        help="development only: leave out the OE toggle")
     args = parser.parse_args()
     try:
         run = Run.from_env("phases", header=args.header, netlists=args.netlist, run_dir=args.dir)
-        sample = Sample(run)
-        band, f_zero = choose_band(sample)
-        wave, figures, vd = measure(sample, band, f_zero)
+        log = simulate(run, enable=not args.no_enable)
+        band, vd, wave, runs = results(run, log)
         stop = wave["time"][-1]
-        figures.update(enable_figures(wave, run.vdd, 1 / TARGET_HZ))
+        figures = phase_figures(wave, run.vdd, SETTLE_S, stop)
+        frequency = figures["freq_mhz"] * 1e6
+        if abs(frequency / TARGET_HZ - 1) > FREQ_TOLERANCE:
+            raise BenchError(f"{runs} measuring runs ended at {frequency / 1e6:.2f} MHz, "
+                             f"outside {FREQ_TOLERANCE:.0%} of the target")
+        run.say(f"band {band}, Vd = {vd:+.4f} V, {frequency / 1e6:.2f} MHz after {runs} runs")
+        if not args.no_enable:
+            enable = read_wrdata(os.path.join(run.run_dir, "enable.dat"), list(PHASES))
+            figures.update(enable_figures(enable, run.vdd, OE_OFF_S, OE_ON_S, 1 / TARGET_HZ))
         figures["phbuf_mw"] = buffer_power(wave, run.vdd, SETTLE_S, stop) * 1e3
         figures["band"] = band
         figures["vd_v"] = vd
+        figures["measuring_runs"] = runs
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     except BenchError as error:

@@ -16,9 +16,12 @@ pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs 
 # RSTN release to loop closing: 1.7 cycles of synchroniser, 32 of bias, 4 band counts of 40
 CLOSED_US = (1.7 + 32 + 160) * 0.01
 
+# fixed loop parameters written by tests/cases/make_cases.py: band 2 sits 4 % above 800 MHz
+PARAMS = ROOT / "tests" / "cases" / "model_plant.json"
+
 
 def test_typical_divide_by_8(tmp_path):
-    times = lock_time(ROOT / "model" / "corners" / "tt.json", 8, tmp_path)
+    times = lock_time(PARAMS, 8, tmp_path)
     assert CLOSED_US + 0.32 <= times["lock_us"] <= 5.0
     assert CLOSED_US < times["settle_us"] <= 5.0
     assert times["lock_time_us"] == max(times["lock_us"], times["settle_us"])
@@ -26,7 +29,7 @@ def test_typical_divide_by_8(tmp_path):
 
 
 def test_no_band_fits_fails(tmp_path):
-    params = json.loads((ROOT / "model" / "corners" / "tt.json").read_text())
+    params = json.loads((PARAMS).read_text())
     params["band_hz"] = [f * 2.5 for f in params["band_hz"]]
     path = tmp_path / "high.json"
     path.write_text(json.dumps(params))
@@ -48,4 +51,4 @@ def test_missing_parameters_fail(tmp_path):
 
 def test_bad_ratio_fails(tmp_path):
     with pytest.raises(LockTimeError):
-        lock_time(ROOT / "model" / "corners" / "tt.json", 5, tmp_path)
+        lock_time(PARAMS, 5, tmp_path)

@@ -16,8 +16,8 @@ HANDOVER_V = 0.5e-3
 HANDOVER_CM_V = 1.0e-3
 GAINS = {50e-12: 0.2, 75e-12: 0.5, 100e-12: 0.85, 125e-12: 0.92}
 DN_ERROR = {500e-12: 0.015, 300e-12: 0.005}
-CURRENTS = [10e-6, 10e-6, 15e-6, 20e-6, 25e-6, 30e-6, 35e-6, 40e-6]
-CM_ERRORS = [0.001, 0.002, 0.003, 0.0045, 0.006, 0.004, 0.003]
+CURRENTS = [10e-6, 10e-6, 15e-6, 20e-6, 22.5e-6, 25e-6, 30e-6, 35e-6, 40e-6]
+CM_ERRORS = [0.001, 0.002, 0.003, 0.004, 0.0045, 0.006, 0.004, 0.003]
 WORST_CYCLE = 0.0055
 
 
@@ -83,12 +83,12 @@ def main():
     os.makedirs(folder, exist_ok=True)
     pulses_case(folder)
     for index, scale in enumerate(cpfilter.SCALES):
-        worst = WORST_CYCLE if index == 3 else None
+        worst = WORST_CYCLE if index == 4 else None
         burst_case(folder, scale, CM_ERRORS[index], worst)
     with open(os.path.join(folder, "cpfilter.log"), "w") as handle:
         handle.write(log_text())
     answers = {
-        "imax_ratio": CURRENTS[3] / CURRENTS[1],
+        "imax_ratio": CURRENTS[4] / CURRENTS[1],
         "min_pulse_ps": 125.0,
         "sym_pct": 100 * DN_ERROR[500e-12],
         "handover_mv": 1e3 * HANDOVER_V,
