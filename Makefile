@@ -7,7 +7,7 @@ CELLS := bias pfd cp opamp lfrc vco phbuf div
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 DRAWN := vco bias div
 
-.PHONY: all netlists draw lock lock-plot test dev-header clean
+.PHONY: all netlists draw bench lock lock-plot noise-plot tuning-plot logic test dev-header clean
 
 all: netlists
 
@@ -38,13 +38,34 @@ build/dev/tt.spice: benches/dev_header.py
 	@mkdir -p build/dev
 	$(PYTHON) benches/dev_header.py tt > $@
 
+# One bench at one corner, e.g. make bench BENCH=phases CORNER=slow SAMPLES=12
+BENCH ?= ring
+CORNER ?= tt
+SAMPLES ?=
+JOBS ?= 2
+bench: netlists
+	signoff sim signoff/pll.toml $(BENCH) --corner $(CORNER) -j $(JOBS) $(if $(SAMPLES),--samples $(SAMPLES))
+
 lock: netlists
 	signoff sim signoff/pll.toml lock --corner tt
+
+# The control logic's self-checking bench (Icarus, cocotb)
+logic:
+	$(PYTHON) tb/run_logic.py
 
 # Redraw the lock plot from the last make lock
 lock-plot:
 	$(PYTHON) benches/plot_lock.py build/signoff/pll.sim.lock/spec/lock/tt/lock_trace.txt \
 	    --run "signoff sim signoff/pll.toml lock --corner tt"
+
+# Phase noise by source at slow, from the last make bench BENCH=model CORNER=slow
+noise-plot:
+	$(PYTHON) benches/plot_noise.py build/signoff/pll.sim.model/spec/model/slow/phase_noise.txt \
+	    --run "signoff sim signoff/pll.toml model --corner slow"
+
+# Tuning curves from the ring bench's run folders at tt, slow and fast
+tuning-plot:
+	$(PYTHON) benches/plot_tuning.py
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

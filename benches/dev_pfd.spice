@@ -58,6 +58,15 @@ let skew_rise_ps = (t_up - t_upb)*1e12
 let skew_fall_ps = (t_upf - t_upbr)*1e12
 print up_en0 dn_en0 reset_ps updn_ps ref_to_up_ps skew_rise_ps skew_fall_ps perr_aligned
 
+* REF 40 ps ahead: DN is the later pulse; with one flop already set the reset comes sooner
+alterparam lag=40p
+reset
+tran 2p 60n
+meas tran dn_w40 trig v(dn) val=$&half rise=2 targ v(dn) val=$&half fall=2
+meas tran up_w40 trig v(up) val=$&half rise=2 targ v(up) val=$&half fall=2
+let later40_ps = dn_w40*1e12
+print later40_ps
+
 * REF 200 ps ahead: PERR stays low; 1 ns ahead: PERR high
 alterparam lag=200p
 reset

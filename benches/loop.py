@@ -5,6 +5,7 @@ import dataclasses
 import hashlib
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -21,6 +22,13 @@ from model.params import BANDS, RATIOS, LoopParams, ParamError  # noqa: E402
 REF_HZ = 100e6
 REF_EDGE_S = 100e-12
 TARGETS_HZ = {8: 800e6, 7: 700e6, 6: 600e6}
+
+# At -40 C the ring deck on the phase buffers of 04:55 found no operating point by gmin or
+# source stepping and its pseudo-transient start ran for over 14 minutes; 1 Tohm from every
+# node let it converge (tool notes). It is a conductance on the matrix diagonal, no noise
+# source: the ring's node noise came out the same to four digits with it, and its sixteen
+# operating points took 88 s instead of 249 s. On the whole loop it moved FB by 3 ps in 100 ns.
+DECK_OPTIONS = ".options method=trap wnflag=1 rshunt=1e12"
 
 # ring decks: each band from its own operating point (times in s from the band's start).
 # The ring starts from the operating point and its currents settle over about 8 ns. The
@@ -61,8 +69,9 @@ NOISE_FREQUENCIES_HZ = (1e3, 1e9)
 NOISE_POINTS = 20
 JITTER_BAND_HZ = (10e3, 50e6)
 
-# the vco's shared bias nodes, which together set every ring stage's tail and load: their
-# noise is FM (the filtered ring line, the V-to-I line, the cascode gates and the load gates)
+# the vco's shared bias nodes, which every ring stage sees: their noise is FM (the filtered
+# ring line, the V-to-I line, the cascode gates, the DAC's sum diode with the heads' gates and
+# the tails' gates; ring3.md, NEW RING READY)
 SHARED_NODES = ["NB_VI", "xvco.VBV", "xvco.VCG", "xvco.VPL"]
 FM_INJECTION_A = 200e-9
 
@@ -105,6 +114,9 @@ PRESET_TOLERANCE = 0.01
 OPEN_REF_START_S = 5e-9
 ENABLE_AFTER_S = 40e-9
 SETTLE_RUN_S = 0.6e-6
+SETTLE_RUN_MIN_S = 0.4e-6
+SETTLE_MARGIN_CYCLES = 3
+LOCK_PROBE_GROUP = 4
 RESET_RELEASE_S = 5e-9
 
 # probes at the PFD's inputs, the output, the supply and the filter
@@ -257,13 +269,13 @@ def perr_window(widths, flags):
 
 # ---------------------------------------------------------------- decks
 
-def deck(setup, name, body, analysis, vectors):
+def deck(setup, name, body, analysis, vectors, options=DECK_OPTIONS):
     """A deck of the run's models and cells with one analysis that writes its vectors."""
     data = os.path.join(setup.run_dir, f"{name}.dat")
     lines = [f"* zinjectdramclock loop bench, {name}"]
     lines += setup.includes(load_cells=True)
     lines += body
-    lines += [".options method=trap wnflag=1", ".control", "set num_threads=1",
+    lines += [options, ".control", "set num_threads=1",
               "set wr_singlescale=false"]
     lines += analysis(data, " ".join(vectors))
     lines += ["quit", ".endc", ".end"]
@@ -275,13 +287,16 @@ def supplies(vdd):
             f"vdd VDD 0 {vdd}", f"vddl VDDL 0 {vdd}"]
 
 
-def ring_body(setup, vd_steps, code=0):
-    """Bias, vco on its eight buffers and the divider, pump as IREP's load; Vd from sources."""
+def ring_body(setup, vd_steps, code=0, fast=True):
+    """Bias, vco on its eight buffers and the divider, pump as IREP's load; Vd from sources.
+
+    FAST = 1 bypasses the ring line's filter for the transients; the noise decks take
+    FAST = 0, as in lock, so that the filter is in the noise path."""
     vdd = setup.vdd
     half = vdd / 2
     lines = supplies(vdd)
     lines += pin_sources({
-        "EN": f"{vdd}", "FAST": f"{vdd}", "LOOPEN": f"{vdd}",
+        "EN": f"{vdd}", "FAST": f"{vdd * int(fast)}", "LOOPEN": f"{vdd}",
         "B0": f"dc {vdd * (code & 1)}", "B1": f"dc {vdd * ((code >> 1) & 1)}",
         "B2": f"dc {vdd * ((code >> 2) & 1)}",
         "R6": "0", "R7": "0", "R8": f"{vdd}", "RSTN": f"{vdd}",
@@ -800,9 +815,58 @@ def fm_sensitivity(base, runs, nodes):
     return np.linalg.solve(moves, shifts)
 
 
+def netlist_lines(path):
+    """A netlist's lines with its includes read in place and continuations joined."""
+    lines = []
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            line = line.rstrip("\n")
+            if line.lower().startswith(".include"):
+                lines += netlist_lines(line.split(None, 1)[1].strip().strip('"'))
+            elif line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    return lines
+
+
+def subcircuit_nodes(paths, name):
+    """The ports and inner nodes of subcircuit `name` (lower case), from its netlists."""
+    nodes, inside = set(), False
+    for path in paths:
+        for line in netlist_lines(path):
+            fields = re.sub(r"'[^']*'", "", line).split()
+            if not fields or fields[0].startswith("*"):
+                continue
+            keyword = fields[0].lower()
+            if keyword == ".subckt":
+                inside = len(fields) > 1 and fields[1].lower() == name
+                if inside:
+                    nodes.update(field.lower() for field in fields[2:] if "=" not in field)
+            elif keyword == ".ends":
+                inside = False
+            elif inside and not keyword.startswith("."):
+                # every plain field after the element's name: nodes, and the model or value
+                nodes.update(field.lower() for field in fields[1:] if "=" not in field)
+    if not nodes:
+        raise BenchError(f"no subcircuit {name} in the netlists")
+    return nodes
+
+
+def check_shared_nodes(paths, nodes, top=("nb_vi",)):
+    """Each shared node must be a node of the deck: one of `top`, or xvco.NODE of the vco."""
+    inner = subcircuit_nodes(paths, "vco")
+    missing = [node for node in nodes if node.lower() not in top and not (
+        node.lower().startswith("xvco.") and node.lower()[5:] in inner)]
+    if missing:
+        raise BenchError(f"shared nodes {', '.join(missing)} are not nodes of the vco: "
+                         "SHARED_NODES must follow the vco's node names")
+
+
 def fm_run(setup, code, vd, frequency):
     """The ring's Hz per ampere into each shared node, then the noise those nodes carry."""
     nodes = SHARED_NODES
+    check_shared_nodes(setup.netlists, nodes)
     body = ring_body(setup, [(0.0, vd)], code)
     body += [f"iinj{k} 0 {node} dc 0" for k, node in enumerate(nodes)]
     vectors = ["v(s1p)", "v(s1n)"] + [f"v({node})" for node in nodes]
@@ -835,7 +899,7 @@ def fm_run(setup, code, vd, frequency):
                   f"{gains[k] / 1e6:+.1f} MHz/V")
 
     # the same deck at its operating point, the shared nodes read through their sensitivities
-    noise_body = ring_body(setup, [(0.0, vd)], code)
+    noise_body = ring_body(setup, [(0.0, vd)], code, fast=False)
     terms = " ".join(f"{node} 0" for node in nodes)
     noise_body += [f"efm FM 0 poly({len(nodes)}) {terms} 0 " + " ".join(f"{g:.6e}" for g in gains)]
     noise_body += NOISE_INPUT
@@ -1081,7 +1145,7 @@ def pll_deck(setup, name, stop, code, vd, pfden_at, ref_start, probes):
     data = os.path.join(setup.run_dir, f"{name}.dat")
     vectors = " ".join(PROBES[p] for p in probes)
     lines += [
-        ".options method=trap wnflag=1",
+        DECK_OPTIONS,
         ".control",
         "set num_threads=1",
         f"save {vectors}",
@@ -1119,7 +1183,7 @@ def preset(setup, code, f_zero, kvco):
         frequency = mean_frequency(edges, stop - 15e-9, stop)
         setup.say(f"preset Vd = {vd:+.4f} V gives {frequency / 1e6:.2f} MHz")
         if abs(frequency / LOCK_TARGET_HZ - 1) <= PRESET_TOLERANCE:
-            return vd, wave
+            return vd, wave, frequency
         points.append((vd, frequency))
         (v0, f0), (v1, f1) = sorted(points, key=lambda p: abs(p[1] - LOCK_TARGET_HZ))[:2]
         slope = (f1 - f0) / (v1 - v0) if v1 != v0 else kvco
@@ -1127,7 +1191,23 @@ def preset(setup, code, f_zero, kvco):
     raise BenchError(f"no preset Vd within {PRESET_TOLERANCE:.0%} of the target at band {code}")
 
 
-def closed_loop(setup, code, vd, open_wave):
+def closed_run_length(params, code):
+    """The closed run's length after the PFD is enabled: the model's settling into the lock
+    window, then the window's REF cycles and a margin, between the shortest and longest runs.
+
+    The model settled later than the transistors in every lock run so far (it overshoots
+    more), so its settling time leaves the lock window inside the run."""
+    period = 1 / REF_HZ
+    times = np.arange(int(round(SETTLE_RUN_S / period))) * period
+    predicted = phase_model.phase_step_response(params, code, 8, STEP_S, times)
+    settle = settling_time(times, predicted, LOCK_WINDOW_S, 0.0)
+    if settle is None:
+        return SETTLE_RUN_S
+    length = settle + (LOCK_CYCLES + SETTLE_MARGIN_CYCLES) * period
+    return float(np.clip(length, SETTLE_RUN_MIN_S, SETTLE_RUN_S))
+
+
+def closed_loop(setup, code, vd, open_wave, length=SETTLE_RUN_S):
     """The whole loop from the preset, with a 1 ns phase step at the first compare."""
     vdd = setup.vdd
     fb_edges = crossings(open_wave["time"], open_wave["fb"], vdd / 2)
@@ -1141,7 +1221,7 @@ def closed_loop(setup, code, vd, open_wave):
     first_ref = first_fb + STEP_S
     ref_start = (first_ref - ref_delay - REF_EDGE_S / 2) % (1 / REF_HZ)
     enable = first_fb - 2e-9
-    stop = enable + SETTLE_RUN_S
+    stop = enable + length
     setup.say(f"closed loop: PFD enabled at {enable * 1e9:.2f} ns, first FB at {first_fb * 1e9:.2f} ns")
     wave = simulate(setup, "closed", stop, code, vd, pfden_at=enable, ref_start=ref_start,
                     probes=tuple(PROBES))
@@ -1196,13 +1276,17 @@ def write_trace(path, times, errors, predicted, vd):
 def lock_params(setup):
     """The model's parameters on the band that the lock run uses, measured again here."""
     bands = {}
-    for code in range(BANDS):
-        setup.say(f"lock band search: band {code} at Vd = 0")
-        wave = ring_deck(setup, f"band{code}", [(code, RING_ZERO[1], RING_TOP_HZ * RING_COARSE)],
-                         [(0.0, 0.0)])[code]
-        bands[code] = ring_zero(wave)
-        setup.say(f"band {code}: {bands[code]['f_zero'] / 1e6:.1f} MHz")
-        if bands[code]["f_zero"] >= LOCK_TARGET_HZ:
+    # bands probed upward a group a deck, each deck's set-up costing as much as two bands
+    for first in range(0, BANDS, LOCK_PROBE_GROUP):
+        codes = list(range(first, min(first + LOCK_PROBE_GROUP, BANDS)))
+        setup.say(f"lock band search: bands {codes[0]} to {codes[-1]} at Vd = 0")
+        waves = ring_deck(setup, f"bands{first}",
+                          [(code, RING_ZERO[1], RING_TOP_HZ * RING_COARSE) for code in codes],
+                          [(0.0, 0.0)])
+        for code in codes:
+            bands[code] = ring_zero(waves[code])
+            setup.say(f"band {code}: {bands[code]['f_zero'] / 1e6:.1f} MHz")
+        if max(bands[code]["f_zero"] for code in codes) >= LOCK_TARGET_HZ:
             break
     probed = sorted(bands)
     code = probed[nearest_band([bands[c]["f_zero"] for c in probed], LOCK_TARGET_HZ)]
@@ -1232,21 +1316,29 @@ def lock(setup):
     code, gain, params = lock_params(setup)
     setup.say(f"lock band {code}: {gain['f_zero'] / 1e6:.1f} MHz, Kvco {gain['kvco'] / 1e6:.1f} "
               f"MHz/V, Icp {params.icp_a * 1e6:.2f} uA")
-    vd, open_wave = preset(setup, code, gain["f_zero"], gain["kvco"])
-    wave, enable = closed_loop(setup, code, vd, open_wave)
+    vd, open_wave, open_hz = preset(setup, code, gain["f_zero"], gain["kvco"])
+    # the preset leaves the ring a little off the target; the model starts from the same offset
+    offset = open_hz / LOCK_TARGET_HZ - 1
+    length = closed_run_length(params, code)
+    setup.say(f"closed run: {length * 1e9:.0f} ns, the model's settling within "
+              f"{LOCK_WINDOW_S * 1e12:.0f} ps and {LOCK_CYCLES} REF cycles of lock window after it")
+    wave, enable = closed_loop(setup, code, vd, open_wave, length)
     result = lock_figures(wave, enable, vdd)
 
     times, errors = phase_trace(wave, enable, vdd)
     since = times - times[0]
-    predicted = phase_model.phase_step_response(params, code, 8, -errors[0], since)
+    predicted = phase_model.phase_step_response(params, code, 8, -errors[0], since, offset=offset)
     error = model_error(since, errors, predicted)
     figures = phase_model.figures(params, code, 8)
     vd_trace = np.interp(times, wave["time"], wave["vcp"] - wave["vcn"])
     write_trace(os.path.join(setup.run_dir, "lock_trace.txt"), since, errors, predicted, vd_trace)
+    with open(os.path.join(setup.run_dir, "lock_params.json"), "w") as handle:
+        handle.write(params.to_json())
     setup.say(f"model: bw {figures['bw_mhz']:.2f} MHz, PM {figures['pm_deg']:.1f} deg; largest "
               f"difference from the transistors {error:.1%} of the step")
 
-    print_figures({"band": code, "vd_preset_v": vd, "kvco_mhz_per_v": gain["kvco"] / 1e6,
+    print_figures({"band": code, "vd_preset_v": vd, "preset_offset_pct": 100 * offset,
+                   "kvco_mhz_per_v": gain["kvco"] / 1e6,
                    "icp_ua": params.icp_a * 1e6, "model_bw_mhz": figures["bw_mhz"],
                    "model_pm_deg": figures["pm_deg"]})
     settle = result.pop("settle_ns")

@@ -15,31 +15,36 @@ TARGET_HZ = 800e6
 BANDS = 8
 VD_LIMIT_V = 0.4
 
-# band search at Vd = 0: each band for SEARCH_RUN_S, its frequency from SEARCH_FROM_S on; the
-# middle bands first, then those beyond when the target lies outside them
-SEARCH_FIRST = (2, 3, 4)
-SEARCH_BELOW = (1, 0)
-SEARCH_ABOVE = (5, 6, 7)
-SEARCH_RUN_S = 4.5e-9
-SEARCH_FROM_S = 1.2e-9
+# every run starts from an operating point with the ring nodes held as a wave front
+# (S1, S2 one sign, S3, S4 the other) and released at t = 0: the ring has a common-mode latch
+# as a DC state, and from its EN it starts only after its bias lines charge (tens of ns)
+RING_START = {"s1p": 1, "s1n": 0, "s2p": 1, "s2n": 0, "s3p": 0, "s3n": 1, "s4p": 0, "s4n": 1}
+
+# band search at Vd = 0: a coarse run of each band, its frequency over one period from
+# SEARCH_FROM_S, when the release has settled to about 0.5 %; from the corner's start band one
+# band at a time towards the target until it is passed
+START_BAND = {"tt": 5, "slow": 7, "ss": 7, "fast": 3, "ff": 3}
+SEARCH_RUN_S = 8.6e-9
+SEARCH_FROM_S = 6.0e-9
 SEARCH_STEP_S = 40e-12
-# OE off and on again on the chosen band (the flops take two cycles each way)
-OE_OFF_S = 3.5e-9
-OE_ON_S = 7.5e-9
-OE_RUN_S = 11.5e-9
-RUNT_SHARE = 0.4
 
-# first Vd from df/f = Vd / Vg, then a secant through the measured points
-GAIN_VOLTAGE_V = 1.2
+# Vd from df/f = Vd / Vg (Vg of the corner, from the ring's Vd gain near 800 MHz), then, if the
+# measuring run misses FREQ_TOLERANCE, by secant through the band's point and the measuring
+# run's, in at most MEASURE_TRIES measuring runs
+GAIN_VOLTAGE_V = {"tt": 2.6, "slow": 2.6, "ss": 2.6, "fast": 1.45, "ff": 1.45}
 FREQ_TOLERANCE = 0.02
-MEASURE_TRIES = 3
+MEASURE_TRIES = 2
 
-# measuring run: 200 steps a cycle, the ring started by a short current pulse into S1P (a
-# symmetric operating point, so every buffer's coupling capacitors start balanced)
+# measuring run at 200 steps a cycle throughout: OE off and on again while the release settles
+# (the flops take two cycles each way; the outputs run again about 7.4 ns in), then
+# MEASURE_CYCLES measured from SETTLE_S (spacings from 9 and from 10 ns agree within 0.03 ps;
+# from 8 ns they differ by up to 0.8 ps)
+SETTLE_S = 9e-9
+MEASURE_CYCLES = 4
 STEPS_PER_CYCLE = 200
-SETTLE_S = 6e-9
-MEASURE_CYCLES = 8
-KICK = "pulse(0 20u 0.1n 50p 50p 200p 1)"
+OE_OFF_S = 0.8e-9
+OE_ON_S = 5.0e-9
+RUNT_SHARE = 0.4
 
 # Vd as the loop applies it: each op-amp output is a source at VCM +- Vd/2 behind its output
 # resistance, with C1 of the filter to the virtual ground
@@ -48,6 +53,8 @@ VD_SOURCE_FARAD = 1e-12
 
 PHASES = ("clk0", "clk90", "clk180", "clk270")
 RING_PHASES = (("s1p", "s1n"), ("s3p", "s3n"), ("s1n", "s1p"), ("s3n", "s3p"))
+# the ring node whose fall through VDD/2 starts each output's rise (the buffer's input inverter)
+RING_FALLS = ("s1n", "s3n", "s1p", "s3p")
 PROBES = ("clk0", "clk90", "clk180", "clk270", "s1p", "s1n", "s3p", "s3n", "ivddb")
 
 
@@ -130,7 +137,9 @@ def narrowest_pulse(time, wave, vdd, t_from, t_to):
 
 
 def phase_figures(wave, vdd, t_from, t_to):
-    """Quadrature, duty and frequency of the four outputs, and the ring's own spacing."""
+    """Quadrature, duty and frequency of the four outputs, and the ring's own spacing: at the
+    differential crossings, and at the single-ended falls through VDD/2 that start each output's
+    rise."""
     time = wave["time"]
     rises = [edges_between(time, wave[p], vdd / 2, t_from, t_to) for p in PHASES]
     falls = [edges_between(time, wave[p], vdd / 2, t_from, t_to, rising=False) for p in PHASES]
@@ -140,11 +149,15 @@ def phase_figures(wave, vdd, t_from, t_to):
     duties = np.array([duty_cycle(r, f) for r, f in zip(rises, falls)]) * 100
     ring = [edges_between(time, wave[p] - wave[n], 0, t_from, t_to) for p, n in RING_PHASES]
     ring_errors = spacing_errors(ring, 1 / mean_frequency(ring[0], t_from, t_to))
+    falls_se = [edges_between(time, wave[node], vdd / 2, t_from, t_to, rising=False)
+                for node in RING_FALLS]
+    node_errors = spacing_errors(falls_se, 1 / mean_frequency(falls_se[0], t_from, t_to))
     figures = {
         "quad_err_ps": farthest(errors, 0) * 1e12,
         "duty_pct": farthest(duties, 50),
         "freq_mhz": frequency / 1e6,
         "ring_quad_err_ps": farthest(ring_errors, 0) * 1e12,
+        "ring_node_quad_err_ps": farthest(node_errors, 0) * 1e12,
     }
     for name, error, ring_error in zip(("0_90", "90_180", "180_270", "270_0"), errors, ring_errors):
         figures[f"spacing_{name}_ps"] = error * 1e12
@@ -156,12 +169,33 @@ def phase_figures(wave, vdd, t_from, t_to):
 
 # ---------------------------------------------------------------- decks
 
+def netlist_text(path, depth=0):
+    """A netlist's text with its .include files read in place (signoff's cell list includes)."""
+    if depth > 4:
+        raise BenchError(f"includes nest too deep at {path}")
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read netlist {path}: {error}") from error
+    out = []
+    for line in lines:
+        match = re.match(r'^\.include\s+"?([^"\s]+)"?', line.strip(), re.IGNORECASE)
+        if match:
+            included = match.group(1)
+            if not os.path.isabs(included):
+                included = os.path.join(os.path.dirname(path), included)
+            out.append(netlist_text(included, depth + 1))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
 def fingerprint_devices(netlists, cells=("vco", "phbuf")):
     """One kit transistor in each named subcircuit, as an ngspice path to its threshold shift."""
     found = {}
     for path in netlists:
-        with open(path) as handle:
-            text = handle.read()
+        text = netlist_text(path)
         for cell in cells:
             if cell in found:
                 continue
@@ -201,7 +235,8 @@ def circuit(run):
         lines.append(f"rvd{side.lower()} {side}_src {side} {VD_SOURCE_OHM}")
         lines.append(f"cvd{side.lower()} {side} 0 {VD_SOURCE_FARAD:g}")
 
-    lines.append("* ring; IREP into a pump-like input diode")
+    lines.append("* ring, released from a wave front; IREP into a pump-like input diode")
+    lines.append(".ic " + " ".join(f"v({node})={vdd * level:g}" for node, level in RING_START.items()))
     lines.append("xvco VCP VCN B0 B1 B2 EN NB_VI IREP S1P S1N S2P S2N S3P S3N S4P S4N VDD 0 vco")
     lines.append("xirep IREP IREP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10")
 
@@ -222,9 +257,13 @@ def circuit(run):
         lines.append(f"xload{clock} {clock.upper()} 0 0 VDDL VDDL {clock.upper()}_L "
                      "sky130_fd_sc_hd__clkbuf_8")
         lines.append(f"cwire{clock} {clock.upper()} 0 30f")
-    lines.append("* start the ring: 20 uA for 200 ps out of S1P")
-    lines.append(f"ikick S1P 0 {KICK}")
     return lines
+
+
+def measuring_window():
+    """Start and stop of the measured cycles, and the measuring run's time step."""
+    period = 1 / TARGET_HZ
+    return SETTLE_S, SETTLE_S + (MEASURE_CYCLES + 1) * period, period / STEPS_PER_CYCLE
 
 
 def set_band(code, vdd):
@@ -232,39 +271,106 @@ def set_band(code, vdd):
     return [f"alter @vb{bit}[dc] = {vdd * ((code >> bit) & 1):g}" for bit in range(3)]
 
 
+def coarse_frequency_lines(data, vectors="v(s1p) v(s1n)"):
+    """A coarse run from the released wave front, its data and its frequency as `frequency`."""
+    return [
+        f"tran {SEARCH_STEP_S:.4e} {SEARCH_RUN_S:.4e} 0 {SEARCH_STEP_S:.4e}",
+        f"wrdata {data} {vectors}",
+        f"meas tran first when v(s1p)=v(s1n) cross=1 td={SEARCH_FROM_S:.4e}",
+        f"meas tran third when v(s1p)=v(s1n) cross=3 td={SEARCH_FROM_S:.4e}",
+        "let frequency = 1 / (third - first)",
+    ]
+
+
 def search_lines(run, code):
-    """One band at Vd = 0: a short transient, its data, its frequency and the nearest so far.
+    """One band at Vd = 0: its frequency, and the nearest to the target so far.
 
     Values that outlive a transient are shell variables (set): a vector (let) belongs to the plot
     of the analysis that made it."""
     data = os.path.join(run.run_dir, f"search_{code}.dat")
-    return set_band(code, run.vdd) + [
-        f"tran {SEARCH_STEP_S:.4e} {SEARCH_RUN_S:.4e} 0 {SEARCH_STEP_S:.4e}",
-        f"wrdata {data} v(s1p) v(s1n)",
-        f"meas tran first when v(s1p)=v(s1n) cross=1 td={SEARCH_FROM_S:.4e}",
-        f"meas tran third when v(s1p)=v(s1n) cross=3 td={SEARCH_FROM_S:.4e}",
-        "let frequency = 1 / (third - first)",
+    return set_band(code, run.vdd) + coarse_frequency_lines(data) + [
         f"echo band_{code}_hz = $&frequency",
-        f'set f{code} = "$&frequency"',
         f"let cost = abs(ln(frequency / {TARGET_HZ:g}))",
         "if cost < $best_cost",
         '  set best_cost = "$&cost"',
         '  set best_hz = "$&frequency"',
         f"  set best_band = {code}",
         "end",
+        f"let above = frequency gt {TARGET_HZ:g}",
+        'set above = "$&above"',
     ]
 
 
-def control_lines(run, fingerprints, enable):
-    """The whole run: band search, Vd, the OE toggle and the measuring runs, in one ngspice
+def gain_voltage(run):
+    """The corner's Vg in df/f = Vd / Vg."""
+    return GAIN_VOLTAGE_V.get(run.corner, 2.0)
+
+
+def start_band(run):
+    """The corner's first band to search."""
+    return START_BAND.get(run.corner, 4)
+
+
+def band_walk(run, code, direction=0, depth=0):
+    """Search code, then step down while the bands are above the target, or up while below."""
+    pad = "  " * depth
+    lines = [pad + line for line in search_lines(run, code)]
+    if direction == 0:
+        lines += ([pad + "if $above = 1"] + walk_step(run, code, -1, depth) + [pad + "else"]
+                  + walk_step(run, code, 1, depth) + [pad + "end"])
+    elif 0 <= code + direction < BANDS:
+        lines += ([pad + ("if $above = 1" if direction < 0 else "if $above = 0")]
+                  + walk_step(run, code, direction, depth) + [pad + "end"])
+    return lines
+
+
+def walk_step(run, code, direction, depth):
+    """The next band in direction, if there is one."""
+    following = code + direction
+    if not 0 <= following < BANDS:
+        return []
+    return band_walk(run, following, direction, depth + 1)
+
+
+def measure_lines(run, attempt, vectors):
+    """One measuring run at $vd, with OE off and on while the release settles; its frequency
+    over the measured cycles, and a secant Vd for the next attempt when it is off."""
+    vdd = run.vdd
+    start, stop, step = measuring_window()
+    data = os.path.join(run.run_dir, f"measure_{attempt}.dat")
+    return [
+        "alter @vvdvcp[dc] = $vd / 2",
+        "alter @vvdvcn[dc] = -$vd / 2",
+        f"alter @voe[pwl] = [ 0 {vdd:g} {OE_OFF_S:.4e} {vdd:g} {OE_OFF_S + 100e-12:.4e} 0 "
+        f"{OE_ON_S:.4e} 0 {OE_ON_S + 100e-12:.4e} {vdd:g} ]",
+        f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+        f"wrdata {data} {vectors}",
+        f"meas tran first when v(s1p)=v(s1n) rise=1 td={start:.4e}",
+        f"meas tran last when v(s1p)=v(s1n) rise={MEASURE_CYCLES} td={start:.4e}",
+        f"let frequency = {MEASURE_CYCLES - 1} / (last - first)",
+        f"echo measure_{attempt}_vd = $vd",
+        f"echo measure_{attempt}_hz = $&frequency",
+        f"if abs(frequency / {TARGET_HZ:g} - 1) > {FREQ_TOLERANCE:g}",
+        "  let slope = (frequency - $best_hz) / $vd",
+        f"  let fallback = {TARGET_HZ:g} / {gain_voltage(run):g}",
+        "  if slope < 0.1 * fallback",
+        "    let slope = fallback",
+        "  end",
+        f"  let vd = $vd + ({TARGET_HZ:g} - frequency) / slope",
+        '  set vd = "$&vd"',
+        "else",
+        "  set done = 1",
+        "end",
+    ]
+
+
+def control_lines(run, fingerprints):
+    """The whole run: band search, Vd and the measuring run with its OE toggle, in one ngspice
     process, so that every transient sees the same mismatch draw.
 
     ngspice picks the band and Vd as the Python below would; the script checks each choice
     again from the data."""
     vdd = run.vdd
-    period = 1 / TARGET_HZ
-    step = period / STEPS_PER_CYCLE
-    stop = SETTLE_S + (MEASURE_CYCLES + 1) * period
     vectors = " ".join("i(vddb)" if p == "ivddb" else f"v({p})" for p in PROBES)
     lines = [".control", "set num_threads=1", "set wr_singlescale=false", f"save {vectors}"]
 
@@ -278,79 +384,83 @@ def control_lines(run, fingerprints, enable):
 
     lines += fingerprint("start")
     lines += ["set best_cost = 1e9", "set best_hz = 0", "set best_band = -1"]
-    for code in SEARCH_FIRST:
-        lines += search_lines(run, code)
-    lines.append(f"if $f{SEARCH_FIRST[0]} > {TARGET_HZ:g}")
-    for code in SEARCH_BELOW:
-        lines += ["  " + line for line in search_lines(run, code)]
-    lines.append("end")
-    lines.append(f"if $f{SEARCH_FIRST[-1]} < {TARGET_HZ:g}")
-    for code in SEARCH_ABOVE:
-        lines += ["  " + line for line in search_lines(run, code)]
-    lines.append("end")
+    lines += band_walk(run, start_band(run))
     lines.append("echo best_band = $best_band")
 
-    lines.append("* the chosen band, and Vd from df/f = dVd / Vg")
+    lines.append("* the chosen band, and Vd from df/f = Vd / Vg")
     lines += ["let b2 = floor($best_band / 4)", "let b1 = floor($best_band / 2) - 2 * b2",
               "let b0 = $best_band - 4 * b2 - 2 * b1"]
     lines += [f"alter @vb{bit}[dc] = $&b{bit} * {vdd:g}" for bit in range(3)]
-    lines += [f"let vd = {GAIN_VOLTAGE_V:g} * ({TARGET_HZ:g} / $best_hz - 1)", 'set vd = "$&vd"']
-
-    if enable:
-        data = os.path.join(run.run_dir, "enable.dat")
-        clocks = " ".join(f"v({p})" for p in PHASES)
-        lines.append("* OE off and on again on the chosen band")
-        lines += ["alter @vvdvcp[dc] = $vd / 2", "alter @vvdvcn[dc] = -$vd / 2"]
-        lines.append(f"alter @voe[pwl] = [ 0 {vdd:g} {OE_OFF_S:.4e} {vdd:g} "
-                     f"{OE_OFF_S + 100e-12:.4e} 0 {OE_ON_S:.4e} 0 {OE_ON_S + 100e-12:.4e} {vdd:g} ]")
-        lines += [f"tran {SEARCH_STEP_S:.4e} {OE_RUN_S:.4e} 0 {SEARCH_STEP_S:.4e}",
-                  f"wrdata {data} {clocks}",
-                  f"alter @voe[pwl] = [ 0 {vdd:g} 1 {vdd:g} ]"]
-
-    lines.append("* measuring runs: Vd moved by df/f = dVd / Vg until the frequency is in tolerance")
-    lines.append("set done = 0")
+    lines += [f"let vd = {gain_voltage(run):g} * ({TARGET_HZ:g} / $best_hz - 1)", 'set vd = "$&vd"',
+              "set done = 0"]
     for attempt in range(MEASURE_TRIES):
-        data = os.path.join(run.run_dir, f"measure_{attempt}.dat")
-        lines += [
-            "if $done = 0",
-            f"  if abs($vd) > {VD_LIMIT_V:g}",
-            "    echo vd_beyond_reach = $vd",
-            "    set done = 2",
-            "  end",
-            "end",
-            "if $done = 0",
-            "  alter @vvdvcp[dc] = $vd / 2",
-            "  alter @vvdvcn[dc] = -$vd / 2",
-            f"  tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-            f"  wrdata {data} {vectors}",
-            f"  meas tran first when v(s1p)=v(s1n) rise=1 td={SETTLE_S:.4e}",
-            f"  meas tran last when v(s1p)=v(s1n) rise={MEASURE_CYCLES + 1} td={SETTLE_S:.4e}",
-            f"  let frequency = {MEASURE_CYCLES} / (last - first)",
-            f"  echo measure_{attempt}_vd = $vd",
-            f"  echo measure_{attempt}_hz = $&frequency",
-            f"  if abs(frequency / {TARGET_HZ:g} - 1) > {FREQ_TOLERANCE:g}",
-            f"    let vd = $vd + {GAIN_VOLTAGE_V:g} * ({TARGET_HZ:g} / frequency - 1)",
-            '    set vd = "$&vd"',
-            "  else",
-            "    set done = 1",
-            "  end",
-            "end",
-        ]
+        lines += ["if $done = 0",
+                  f"  if abs($vd) > {VD_LIMIT_V:g}",
+                  "    echo vd_beyond_reach = $vd",
+                  "    set done = 2",
+                  "  end",
+                  "end",
+                  "if $done = 0"]
+        lines += ["  " + line for line in measure_lines(run, attempt, vectors)]
+        lines.append("end")
+    lines.append("echo done = $done")
     lines += fingerprint("end")
     lines += ["quit", ".endc", ".end"]
     return lines
 
 
-def simulate(run, enable=True):
-    """Run the one deck; return its log and the names of the data it wrote."""
+BUFFERS = ("xclk0", "xclk180", "xclk90", "xclk270", "xdivbuf", "xdum2", "xdum4p", "xdum4n")
+
+
+def buffer_devices(netlists):
+    """Every kit transistor of the phbuf subcircuit, as (instance, model)."""
+    for path in netlists:
+        match = re.search(r"^\.subckt\s+phbuf\s.*?^\.ends", netlist_text(path),
+                          re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if match:
+            devices = re.findall(r"^(x\S+)\s.*?(sky130_fd_pr__[np]fet_01v8)\s",
+                                 match.group(0), re.MULTILINE | re.IGNORECASE)
+            if devices:
+                return [(name.lower(), model.lower()) for name, model in devices]
+    raise BenchError("no phbuf subcircuit with kit transistors in the netlists")
+
+
+def matched_buffer_lines(run):
+    """Development only: alter lines that give every phbuf transistor its threshold without
+    mismatch, read from the same circuit under the header with MC_MM_SWITCH=0."""
+    with open(run.header) as handle:
+        header = handle.read()
+    if not re.search(r"MC_MM_SWITCH\s*=\s*1", header):
+        raise BenchError("the header has no MC_MM_SWITCH=1 to turn off")
+    nominal = os.path.join(run.run_dir, "header_nominal.spice")
+    with open(nominal, "w") as handle:
+        handle.write(re.sub(r"MC_MM_SWITCH\s*=\s*1", "MC_MM_SWITCH=0", header))
+    devices = buffer_devices(run.netlists)
+    lines = [f"* phbuf thresholds without mismatch"] + circuit(run)
+    lines[1] = f".include {nominal}"
+    lines += [".control", "set num_threads=1", "op"]
+    for index, (device, model) in enumerate(devices):
+        lines.append(f"let value = @m.xclk0.{device}.m{model}[delvto]")
+        lines.append(f"echo nominal_{index} = $&value")
+    lines += ["quit", ".endc", ".end"]
+    log = run_ngspice(run, "nominal", "\n".join(lines) + "\n")
+    values = log_values(log, [f"nominal_{index}" for index in range(len(devices))])
+    return [f"alter @m.{buffer}.{device}.m{model}[delvto] = {values[f'nominal_{index}']:.6e}"
+            for buffer in BUFFERS for index, (device, model) in enumerate(devices)]
+
+
+def simulate(run, matched=False):
+    """Run the one deck; return its log."""
     fingerprints = fingerprint_devices(run.netlists)
+    alters = matched_buffer_lines(run) if matched else []
     lines = [f"* zinjectdramclock phases bench, corner {run.corner}"]
     lines += circuit(run)
     # reltol 3e-3 moved no spacing or duty by 0.002 ps or 0.001 % against 1e-3 (tt, one sample);
     # gmin 1e-11 lets the operating point converge without source stepping
     lines.append(".options method=trap wnflag=1 reltol=3e-3 gmin=1e-11")
-    lines += control_lines(run, fingerprints, enable)
-    run.say("one ngspice run: band search, OE toggle, measuring runs")
+    control = control_lines(run, fingerprints)
+    lines += control[:2] + alters + control[2:]
+    run.say("one ngspice run: band search, Vd, measuring run with an OE toggle")
     log = run_ngspice(run, "phases", "\n".join(lines) + "\n")
     starts = re.findall(r"^fingerprint_start\d+ = (\S+)", log, re.MULTILINE)
     ends = re.findall(r"^fingerprint_end\d+ = (\S+)", log, re.MULTILINE)
@@ -391,9 +501,12 @@ def results(run, log):
     if not attempts:
         raise BenchError("no measuring run")
     last = max(attempts)
-    values = log_values(log, [f"measure_{last}_hz", f"measure_{last}_vd"])
+    if log_values(log, ["done"])["done"] != 1:
+        raise BenchError(f"{len(attempts)} measuring runs did not land within "
+                         f"{FREQ_TOLERANCE:.0%} of the target")
+    vd = log_values(log, [f"measure_{last}_vd"])[f"measure_{last}_vd"]
     wave = read_wrdata(os.path.join(run.run_dir, f"measure_{last}.dat"), list(PROBES))
-    return band, values[f"measure_{last}_vd"], wave, last + 1
+    return band, vd, wave, len(attempts)
 
 
 def enable_figures(wave, vdd, oe_off, oe_on, period):
@@ -428,24 +541,23 @@ def main():
     parser.add_argument("--netlist", action="append",
                         help="development only: cell netlists instead of $SIGNOFF_NETLIST")
     parser.add_argument("--dir", help="development only: run folder instead of $SIGNOFF_DIR")
-    parser.add_argument("--no-enable", action="store_true",
-                        help="development only: leave out the OE toggle")
+    parser.add_argument("--matched-buffers", action="store_true",
+                        help="development only: the buffers' transistors without mismatch")
     args = parser.parse_args()
     try:
         run = Run.from_env("phases", header=args.header, netlists=args.netlist, run_dir=args.dir)
-        log = simulate(run, enable=not args.no_enable)
+        log = simulate(run, matched=args.matched_buffers)
         band, vd, wave, runs = results(run, log)
-        stop = wave["time"][-1]
-        figures = phase_figures(wave, run.vdd, SETTLE_S, stop)
+        start, stop, _ = measuring_window()
+        figures = phase_figures(wave, run.vdd, start, stop)
         frequency = figures["freq_mhz"] * 1e6
         if abs(frequency / TARGET_HZ - 1) > FREQ_TOLERANCE:
-            raise BenchError(f"{runs} measuring runs ended at {frequency / 1e6:.2f} MHz, "
+            raise BenchError(f"the measuring run ran at {frequency / 1e6:.2f} MHz, "
                              f"outside {FREQ_TOLERANCE:.0%} of the target")
-        run.say(f"band {band}, Vd = {vd:+.4f} V, {frequency / 1e6:.2f} MHz after {runs} runs")
-        if not args.no_enable:
-            enable = read_wrdata(os.path.join(run.run_dir, "enable.dat"), list(PHASES))
-            figures.update(enable_figures(enable, run.vdd, OE_OFF_S, OE_ON_S, 1 / TARGET_HZ))
-        figures["phbuf_mw"] = buffer_power(wave, run.vdd, SETTLE_S, stop) * 1e3
+        run.say(f"band {band}, Vd = {vd:+.4f} V, {frequency / 1e6:.2f} MHz "
+                f"in measuring run {runs}")
+        figures.update(enable_figures(wave, run.vdd, OE_OFF_S, OE_ON_S, 1 / TARGET_HZ))
+        figures["phbuf_mw"] = buffer_power(wave, run.vdd, start, stop) * 1e3
         figures["band"] = band
         figures["vd_v"] = vd
         figures["measuring_runs"] = runs

@@ -125,11 +125,14 @@ def figures(p: LoopParams, band, ratio):
     }
 
 
-def phase_step_response(p: LoopParams, band, ratio, step_s, times, pade_order=6):
-    """FB minus REF at REF edges, times from the first compare, after REF moves by step_s.
+def phase_step_response(p: LoopParams, band, ratio, step_s, times, pade_order=6, offset=0.0):
+    """FB minus REF at REF edges, times from the first compare, after REF moves by step_s,
+    with the ring `offset` (a fraction) above its locked frequency at the first compare.
 
     The pump's first charge stands for the whole first REF cycle, so the errors at REF
-    edges follow the continuous response half a REF cycle ahead."""
+    edges follow the continuous response half a REF cycle ahead. Open, the offset moves FB
+    ahead by offset seconds a second from the first compare; closed, that ramp passes through
+    the same 1/(1 + G) and returns to zero."""
     _check(band, ratio)
     delay = loop_delay(p, band, ratio)
     b, tau2 = filter_constants(p)
@@ -149,7 +152,14 @@ def phase_step_response(p: LoopParams, band, ratio, step_s, times, pade_order=6)
     times = np.asarray(times, dtype=float) / unit
     if times.size == 0 or not np.all(np.isfinite(times)) or np.any(times < 0):
         raise ValueError("step response times must be finite and not negative")
+    if not math.isfinite(offset):
+        raise ValueError("the frequency offset must be finite")
     times = times + 0.5
     grid = np.linspace(0.0, times.max() + 1.0, int(20 * (times.max() + 1.0)) + 2)
     _, response = control.step_response(error, T=grid)
-    return -step_s * np.interp(times, grid, np.asarray(response))
+    result = -step_s * np.interp(times, grid, np.asarray(response))
+    if offset != 0.0:
+        # the drift starts at the first compare, so the ramp takes no half-cycle lead
+        _, ramp = control.step_response(error / s, T=grid)
+        result = result - offset * unit * np.interp(times - 0.5, grid, np.asarray(ramp))
+    return result

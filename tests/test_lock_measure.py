@@ -1,4 +1,5 @@
 """Lock bench measurements"""
+import dataclasses
 import json
 import os
 import sys
@@ -82,3 +83,75 @@ def test_figures_on_known_runs(name):
         assert np.isnan(result["settle_ns"])
     else:
         assert result["settle_ns"] == pytest.approx(answer["settle_ns"], abs=0.01)
+
+
+def plant_params(**changes):
+    """The plant's test parameters, with changes."""
+    from model.params import LoopParams
+    with open(os.path.join(CASES, "model_plant.json")) as handle:
+        params = LoopParams.from_json(handle.read())
+    return dataclasses.replace(params, **changes)
+
+
+def test_closed_run_length_is_the_model_settling_and_the_window():
+    # the plant's parameters on band 2 at /8 settle within 60 ps of a 1 ns step at 280 ns
+    params = plant_params()
+    period = 1 / loop.REF_HZ
+    times = np.arange(60) * period
+    predicted = loop.phase_model.phase_step_response(params, 2, 8, loop.STEP_S, times)
+    assert loop.settling_time(times, predicted, loop.LOCK_WINDOW_S, 0.0) == pytest.approx(
+        280e-9, abs=1e-12)
+    expected = 280e-9 + (loop.LOCK_CYCLES + loop.SETTLE_MARGIN_CYCLES) * period
+    assert loop.closed_run_length(params, 2) == pytest.approx(expected, abs=1e-12)
+
+
+def test_closed_run_length_held_between_its_bounds():
+    # a tenth of the pump current settles slowly: the longest run
+    slow = plant_params(icp_a=plant_params().icp_a / 10)
+    assert loop.closed_run_length(slow, 2) == pytest.approx(loop.SETTLE_RUN_S, abs=1e-12)
+    # half the zero's time constant settles within 70 ns: the shortest run
+    base = plant_params()
+    quick = plant_params(r3_ohm=base.r3_ohm * 3, c2_f=base.c2_f / 6, c1_f=base.c1_f / 6)
+    assert loop.closed_run_length(quick, 2) == pytest.approx(loop.SETTLE_RUN_MIN_S, abs=1e-12)
+
+
+VCO_TOP = """* cells
+.include "{inner}"
+"""
+VCO_INNER = """.subckt vco VCP VCN B0 B1 B2 EN NB_VI IREP S1P S1N VDD VSS
+XMHEAD S1P VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4
++ nf=1 ad='int((nf+1)/2) * W/nf * 0.29' mult=1
+XMVI VBV VCP VSS VSS
++ sky130_fd_pr__nfet_01v8 L=2 W=2
+.ends
+.subckt other A VBX
+R1 A VBX 1k
+.ends
+"""
+
+
+def test_shared_nodes_found_through_includes_and_continuations(tmp_path):
+    inner = tmp_path / "vco.spice"
+    inner.write_text(VCO_INNER)
+    top = tmp_path / "cells.spice"
+    top.write_text(VCO_TOP.format(inner=inner))
+    nodes = loop.subcircuit_nodes([str(top)], "vco")
+    assert {"vbp", "vbv", "s1p", "nb_vi"} <= nodes
+    assert "vbx" not in nodes
+    assert not {"*", "w/nf", "(w/nf"} & nodes
+    loop.check_shared_nodes([str(top)], ["NB_VI", "xvco.VBP", "xvco.VBV"])
+
+
+@pytest.mark.parametrize("nodes", [["xvco.VBX"], ["VBP"], ["NB_VI", "xvco.VPL"]])
+def test_shared_nodes_not_in_the_vco_fail(tmp_path, nodes):
+    inner = tmp_path / "vco.spice"
+    inner.write_text(VCO_INNER)
+    with pytest.raises(ngbench.BenchError):
+        loop.check_shared_nodes([str(inner)], nodes)
+
+
+def test_shared_nodes_need_a_vco(tmp_path):
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt other A B\nR1 A B 1k\n.ends\n")
+    with pytest.raises(ngbench.BenchError):
+        loop.subcircuit_nodes([str(other)], "vco")

@@ -526,3 +526,20 @@ def test_digest_follows_the_included_cells(tmp_path):
     cell.unlink()
     with pytest.raises(OSError):
         bench.digest(str(netlist))
+
+
+def test_frequency_offset_leads_then_returns():
+    # a ring 0.4 % fast moves FB ahead 40 ps in the first REF cycle, then the loop takes it out
+    p = known()
+    times = np.arange(0, 2000) * 1e-8
+    plain = loop.phase_step_response(p, 3, 8, 1e-9, times)
+    fast = loop.phase_step_response(p, 3, 8, 1e-9, times, offset=0.004)
+    drift = fast - plain
+    assert drift[0] == pytest.approx(0.0, abs=1e-15)
+    assert drift[1] == pytest.approx(-40e-12, rel=0.1)
+    assert drift.min() < -100e-12
+    assert abs(drift[-1]) < 1e-12
+    slow = loop.phase_step_response(p, 3, 8, 1e-9, times, offset=-0.002)
+    assert slow - plain == pytest.approx(-drift / 2, rel=1e-6, abs=1e-16)
+    with pytest.raises(ValueError):
+        loop.phase_step_response(p, 3, 8, 1e-9, times, offset=float("nan"))

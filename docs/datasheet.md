@@ -1,60 +1,123 @@
-# zinjectdramclock datasheet (first cut)
+# zinjectdramclock datasheet
 
 The IP multiplies a 100 MHz reference by 6, 7 or 8 and gives four phases of the result, CLK0,
-CLK90, CLK180 and CLK270. It runs from one 1.8 V supply (1.71 to 1.89 V) over −40 to 105 °C. Every
-figure below comes from the transistor schematic with junction areas and estimated wire loads, in
-ngspice 45 with the kit's models; nothing has been extracted yet. Random jitter and phase noise have
-not been estimated yet. The rows of the specification and their status are in the README.
+CLK90, CLK180 and CLK270, a quarter cycle apart, for the clock and strobe of a DRAM interface PHY.
+It runs from one 1.8 V supply (1.71 to 1.89 V) over −40 to 105 °C on SKY130. It is two parts: the
+analog macro (`spice/pll.spice`, transistor schematics in `cells/`) and the control logic (`rtl/`,
+SystemVerilog, clocked by REF), which the chip team synthesises with its own logic for now; the
+stock-flow run of the logic is not done yet (`flow_*` in `signoff/pending`).
+
+Every figure below names the run that made it and whether it comes from the model, the transistor
+schematic (with junction areas and estimated wire loads, in ngspice 45 with the kit's models) or
+the extracted layout. Nothing has been extracted yet: the drawn ring is the next piece of work
+(`ring_layout` in `signoff/pending`). Random jitter and phase noise are estimates of the model and
+are labelled so. The specification's rows and their state are in the README's results table.
 
 ## Pins
 
-The control pins are ports of `spice/pll.spice` until the control logic joins it.
+### At the IP's boundary (control logic and analog macro together)
 
-| pin | direction | function |
+| pin | dir | function |
 |---|---|---|
-| REF | in | 100 MHz reference, CMOS levels |
-| EN | in | bias and ring enable (1 = on) |
-| FAST | in | 1 bypasses the ring bias filter while the bias settles |
-| LOOPEN | in | 1 closes the loop; 0 shorts C1 and C2 (Vd = 0) and parks the pump's CM loop |
-| PFDEN | in | 1 enables the phase detector; 0 holds UP = DN = 0 |
-| B0, B1, B2 | in | ring current band, binary, B2 the MSB |
-| R6, R7, R8 | in | ratio, one-hot; the divider divides by 7 unless R6 or R8 is 1 |
-| RSTN | in | divider reset, active low |
-| D0 to D3 | in | duty trim of the four outputs, two's complement (D3 weighs −8); 0000 is no trim |
-| OE | in | output enable, applied on each phase's own low level |
-| CLK0, CLK90, CLK180, CLK270 | out | CMOS clocks, each for a `sky130_fd_sc_hd__clkbuf_8` and 30 fF of wire |
-| FB | out | divider output as seen by the phase detector (test point) |
-| PERR | out | 1 for a cycle whose UP or DN pulse outlasted the detector's window |
+| REF | in | 100 MHz reference, CMOS levels; also PCLK of the register port |
+| RSTN | in | reset, active low, asserted asynchronously, released on REF |
+| PSEL, PENABLE, PWRITE, PADDR[3:0], PWDATA[31:0] | in | APB3 register port (byte addresses) |
+| PRDATA[31:0], PREADY, PSLVERR | out | APB3; PREADY is always 1; PSLVERR on a refused transfer |
+| CLK0, CLK90, CLK180, CLK270 | out | CMOS clocks, each for a `sky130_fd_sc_hd__clkbuf_8` and 30 fF of wire; gated low until LOCK unless OE_FORCE |
+| LOCK | out | lock flag for the PHY, equal to STATUS.LOCK |
 | VDD, VSS | supply | 1.8 V and ground |
 
-## Closed loop
+### Between the control logic and the analog macro
 
-At tt, ÷8, from a 1 ns phase step (run 1 of the README): settled in 253 ns to within ±60 ps, static
-phase error +3.6 ps, 4.38 mW from VDD with the outputs on their loads, 0.55 ps peak-to-peak
-deterministic jitter on CLK0 in a noiseless run. At slow and fast the loop also locked in the same run, settling in 173 and 283 ns and drawing 4.13 and 4.70 mW.
-
-## Blocks
-
-Each figure is from the block's development deck in `benches/` at tt (27 °C, 1.8 V), with its
-inputs driven through a real source impedance and its outputs on their next stage or a stated
-estimate. No deck has run mismatch, noise or the extracted layout.
-
-| block | figure at tt | deck |
+| pin | from | function |
 |---|---|---|
-| bias | 9.95 µA a line into a W=2 L=1 consumer; VCM 0.900 V; settles to 1 % in 150 to 172 ns after EN with FAST = 1; 0.12 mW; ring line filtered at 320 kHz; about ±20 % current from −40 to 105 °C | `dev_bias.spice` |
-| pfd | reset pulses 207 ps (UP) and 217 ps (DN) with inputs aligned; complement skew 3.8 ps or less; net charge zero at +8 ps REF lead; PERR threshold 0.49 to 0.52 ns; 67 µW | `dev_pfd.spice` |
-| cp | Icp = 0.9998 × IREP; charge within 4.2 % of Icp·t at 150 ps; up and down within 0.008 % (nominal schematic); input CM within 0.52 mV of VCM; 0.18 mW at 14 µA | `dev_cp.spice` |
-| opamp | 66.7 dB, 222 MHz GBW, 84.6° phase margin in the filter loop, 67.6° as a follower; linear for Vd = ±0.5 V at 1.71 V; 0.40 mW | `dev_opamp.spice` |
-| lfrc | R3 12.59 kΩ, C2 15.80 pF, C1 1.050 pF per side (b = 16) | `dev_cp.spice` |
-| vco | band 2 at 812 MHz at Vd = 0 with 551 MHz/V; ±0.3 V moves it +20 % and −23 %; IREP 14.1 µA at 800 MHz; 1.40 mW; bands from 505 to 1320 MHz at Vd = 0 | `dev_vco.spice` |
-| phbuf | duty 49.5 % at 800 MHz untrimmed, 43.0 to 56.3 % over the trim; delay 0.34 ns; 0.32 mW at 800 MHz | `dev_phbuf.spice` |
-| div | ÷6, ÷7, ÷8 exact at 800 MHz; works to 2.6 GHz (÷6) at tt and 2.0 GHz at ss; first FB edge on the third CK edge after RSTN rises; 0.06 mW | `dev_div.spice` |
+| EN | logic | bias and ring enable (1 = on) |
+| FAST | logic | 1 bypasses the ring line's filter while the bias settles |
+| LOOPEN | logic | 1 closes the loop; 0 shorts C1 and C2 (Vd = 0) and parks the pump's CM loop |
+| PFDEN | logic | 1 enables the phase detector; 0 holds UP = DN = 0 |
+| B0, B1, B2 | logic | ring band, binary, B2 the MSB |
+| R6, R7, R8 | logic | ratio, one-hot |
+| D0 to D3 | logic | duty trim of the four outputs, two's complement (D3 weighs −8); 0000 is no trim |
+| OE | logic | output enable, applied on each phase's own low level |
+| FB | macro | divider output as seen by the phase detector |
+| PERR | macro | 1 for a cycle whose UP or DN pulse outlasted the detector's window |
 
-## Known limits of this first cut
+## Registers
 
-- The vco's band steps shrink from 32 % at code 0 to 6 % at code 7, because its frequency rises
-  more slowly than its current at the top; the reach rule holds only near 800 MHz at tt.
-- An OE edge within about ±0.1 ps of a phase buffer's sampling instant can give one partial pulse.
-- With the bias off at ff and −40 °C a phase buffer leaks 15 µA.
-- The pump's common-mode loop acts only during UP and DN pulses, so it corrects slowly in lock
-  (about 3 µs).
+Every register is 32 bits wide; unlisted bits read 0 and ignore writes. A transfer to an address
+whose two low bits are not zero is refused with PSLVERR.
+
+| addr | register | bits | field | reset | access |
+|---|---|---|---|---|---|
+| 0x0 | CTRL | 0 | EN | 1 | rw |
+| | | 2:1 | RATIO: 0 = ÷6, 1 = ÷7, 2 = ÷8 | 2 | rw |
+| | | 3 | RESTART | 0 | w, self-clearing, reads 0 |
+| | | 4 | AUTO_RELOCK | 1 | rw |
+| | | 5 | OE_FORCE | 0 | rw |
+| 0x4 | BAND | 2:0 | BAND, used instead of the search when OVERRIDE = 1 | 0 | rw |
+| | | 4 | OVERRIDE | 0 | rw |
+| 0x8 | DUTY | 3:0 | TRIM, two's complement, to all four phase buffers | 0 | rw |
+| 0xC | STATUS | 0 | LOCK | 0 | r |
+| | | 1 | FAIL | 0 | r |
+| | | 3:2 | CAUSE: 0 = lock lost after two relocks, 1 = band low, 2 = band high, 3 = no FB | 0 | r |
+| | | 4 | LOL, sticky | 0 | r, write 1 to clear |
+| | | 5 | REFLOST, sticky, cleared with LOL | 0 | r |
+| | | 10:8 | BAND_NOW (the band in use) | 4 | r |
+| | | 14:12 | STATE: 0 off, 1 bias, 2 search, 3 acquire, 4 locked, 5 holdover, 6 fail, 7 retry | 1 | r |
+
+A CTRL write with RATIO = 3 is refused as a whole: PSLVERR is set and CTRL keeps its old value. A
+CTRL write restarts the sequence when it sets RESTART, changes RATIO or sets EN from 0; any BAND
+write restarts it. EN = 0 holds everything off.
+
+## Start-up sequence
+
+Lock time runs from RSTN release; EN resets to 1, so no write is needed at ÷8. At ÷6 or ÷7 write
+CTRL.RATIO, which restarts the sequence. Times are REF cycles of 10 ns.
+
+| step | cycles | what happens |
+|---|---|---|
+| reset release | 1 to 2 | the synchroniser releases on the second REF edge after RSTN rises |
+| bias | 32 | EN = 1, FAST = 1, B = 4, loop open |
+| search | 3 × 40 | binary search over B: per step 8 cycles to settle and a 32-cycle count of FB against 32 |
+| neighbour | 40 | the band on the other side of the target is counted too, and the band nearer 32 is kept |
+| reach | 0 | a kept band counting more than 8 from 32 fails with its cause, loop open, outputs gated |
+| close | 1 | LOOPEN = 1, PFDEN one cycle later |
+| lock | 32 + 3 | LOCK after 32 consecutive cycles with PERR = 0 and the FB − REF edge count within ±1 |
+
+At ÷8 the loop closes 1.94 µs after RSTN release. Loss of lock is a cycle slip (the FB − REF count
+reaching ±2) or PERR on 64 consecutive REF edges; a shorter PERR burst, as the loop makes while it
+corrects a phase step of a whole output cycle, keeps LOCK. With AUTO_RELOCK the search runs again,
+at most twice; the next loss fails with CAUSE = 0. With no FB edge in a search window the sequencer
+drops EN for 4 cycles (FAST = 1), biases again and recounts once before it fails with CAUSE = 3. If
+REF stops while locked, a watchdog clocked by FB drops PFDEN and LOCK within 7 FB edges so that the
+integrator holds Vd; when REF returns the loop resumes on the same band (STATUS shows LOL and
+REFLOST). `rtl/README.md` has the state table and the clock crossings for synthesis.
+
+@FIGURES
+
+## The model, for the chip team
+
+The phase-domain model is the Python package `model/` (numpy, scipy, control). Its parameters for a
+corner are one JSON file (`model/corners/tt.json`, `slow.json`, `fast.json`), written by the model
+bench from transistor measurements at that corner (`benches/loop.py model --write-params FILE`;
+each file's `source` field names the run). It holds Z(s) of the active filter with b and τ2, the
+loop gain K = 2·Icp·Kvco·R3/N, the third-order closed-loop H(s) with the PFD's sampling delay and the
+V-to-I pole, the noise by source, and an event-driven plant (`model/plant.py`) that the logic bench
+closes its loop around.
+
+In Python, from the project's root (the parameter file of a corner, a band and a ratio):
+
+    from model.params import LoopParams
+    from model.loop import figures, phase_step_response
+    p = LoopParams.from_json(open("model/corners/tt.json").read())
+    print(figures(p, band=1, ratio=8))    # K, b, fz, fp, crossover, delay, bw_mhz, pm_deg, peaking
+
+With `model/corners/tt.json` as committed (written by the model bench at tt on the CML ring, the
+run its `source` field names) this prints bw 7.88 / 6.74 / 5.87 MHz and PM 54.8 / 56.4 / 57.3° on
+band 1 at ÷6 / ÷7 / ÷8 (each ratio taken on band 1 here to show the call; the bench takes each
+ratio on the band that the search would keep). `phase_step_response` gives the loop's answer to a
+phase step at REF edges, `model/noise.py` the phase noise by source, and
+`python3 tb/locktime.py model/corners/tt.json FOLDER 6 7 8` runs the control logic in Icarus around
+the event-driven plant and prints the lock time at each ratio. To measure the parameters again on
+the transistors at a corner: `make bench BENCH=model CORNER=slow` (it writes them with
+`--write-params`).

@@ -1,8 +1,9 @@
 # Design failures
 
 Each failure met while designing, with its cause and fix. Block figures are from the block's
-development deck in `benches/` at tt unless a corner is named; loop figures are from
-`benches/pll.py` runs.
+development deck in `benches/` at tt unless a corner is named; loop figures are from runs of the
+lock bench (then benches/pll.py, now benches/loop.py lock). Later notes name their bench or deck and
+corner; "signoff" runs are `signoff sim signoff/pll.toml BENCH`, schematic.
 
 ## Closing the loop
 
@@ -25,6 +26,157 @@ jumped by 0.7 V and the inputs fell to 0 V, where the input pair is off. Fix: Vd
 floating sources across the outputs (Vd) and across the inputs (0 V), switched off at 100 ps, so each
 common mode is set by its own loop.
 
+## model and lock bench
+
+**The plant ran past events scheduled inside an advance** (logic bench, tt, /7, band 1): the loop
+railed at Vd = +0.5 V with FB at 133 MHz and only UP pulses, and 11 logic checks missed (loops that
+never locked or relocked). An FB edge found while advancing to the next REF edge scheduled the PFD
+reset and the pump change, but the advance went on to its old target, so the next FB edge met DN
+still set and was lost. Fix: the advance returns after each FB edge and the run re-reads its events.
+Test: one pulse must deliver Icp times the edge difference (the old plant gave 63 fC for 14 fC).
+
+**Vd ran past its limit** (plant tests) once that fix made segments start at the limit with the
+current turning outward: the crossing was looked for only from inside. Fix: such a segment takes the
+limit at once.
+
+**Plant tests passed anything.** `pytest.approx` with its default absolute tolerance of 1e-12 was
+used on values of 1e-15 (fC) and 1e-12 F. Fix: every small-valued comparison gives `abs=`.
+
+**The pfd deck's PERR sweep missed the slow corner's window** (model bench, slow): widths up to
+0.63 ns never set PERR; the window is about 0.75 ns there (PERR on between 0.73 and 0.78 ns in a
+wider sweep), not the plan's 0.5 ns. Fix: offsets from 0.15 to 0.95 ns in 50 ps steps (widths to
+about 1.2 ns).
+
+**The op-amp range read half its gain** (model bench, signoff, tt): a DC sweep with 20 kΩ feedback
+jumped to another operating point at one step and loaded the second stage. Fix: 200 kΩ feedback and
+a slow transient ramp, each limit read on the ramp out from zero.
+
+**The pfd deck stopped on "timestep too small"** (model bench, 10 ps steps) with the pump's outputs
+held by ideal sources. Fix: 10 Ω between each pump output and its holding source.
+
+**The pfd deck found no pulse in its first cycle at fast** (development run, first-cut vco, ff,
+1.89 V, −40 °C): the operating point left UP and DN at 1.09 V. Fix: the first aligned cycle only
+settles the flip-flops and is not measured.
+
+**Band and Kvco windows too short at the bottom band** (model bench, tt): a 6 ns window held two
+edges at 448 MHz. Fix: 7 ns windows, after the ring's start-up settling (about 8 ns).
+
+**Kvco about 3 % low at slow** (model bench, slow, CML vco with bands n = 12..45): the ring's
+frequency after each Vd step still moves about 1 MHz a cycle at the end of the 7 ns windows (a fast
+part of about 1.5 ns, a slow one of 5 ns or more). Open.
+
+**ISF read a constant lag at every phase** (model bench, first try, tt): the ring's frequency was
+still settling from its start at 15 ns, so lines extrapolated over 8 cycles drifted apart. Fix:
+kicks from 25 ns, lines fitted before and after each kick and compared at the kick.
+
+**ISF kicks too large for the CML ring** (model bench, signoff, slow): 2 fC moved S1P by about a
+quarter of its 0.5 V swing, gave a lag of one sign at every phase (mean −40.8, rms 45.0 rad/pC) and
+stalled the kicks' walk through the cycle (phases 0.15 to 0.43 only). Fix: 0.25 fC (a full cycle,
+rms 42.5, mean +14.0 rad/pC; 0.5 fC gives the same shape within a few rad/pC). The mean grows as the
+settle between kicks shrinks (+3.5 to +14.4 rad/pC), so kicks are 7 cycles apart, 4 of settle.
+
+**The parameter files' netlist digest was the same for every run**: it hashed signoff's include list
+only. Fix: it hashes the included cells too (test added).
+
+**Loop bandwidth over 8 MHz on band 7** (model bench, signoff, tt): on the first-cut cells 2 of 8
+were over (/6 band 7 9.60 MHz, /7 band 7 8.31 MHz); on the CML ring band 7 at its own Kvco, a band
+no ratio locks to at 800 MHz, gave 11.8 to 14.7 MHz. Since then bands 0 and 7 are taken as if used
+(their own Kvco/f times the ratio's target, their own Icp): band 7 gives 4.93 MHz at tt. This is
+the reading of U2 the project takes: a band is judged at the frequency it would be used at. (Fast, where every ratio used band 0: see vco, bottom band.)
+
+**The lock deck's virtual grounds started at 0.16 V** (lock bench, signoff, slow): locked 0,
+model_err_pct 102.8 %, residue −394 ps. INP/INN sat at 0.156/0.154 V in the operating point with the
+op-amp's NMOS pair off, so the filter did not integrate: the deck has LOOPEN = 1 from t = 0, so only
+the pump's CM loop sets the inputs' common mode. Fix (bench): the preset also holds INP at VDD/2
+until 100 ps; rerun at slow: locked 1, model_err_pct 11.67 %. The IP starts with LOOPEN = 0.
+
+**Random jitter at slow** (model bench, signoff, slow; an estimate against the 8 ps row): CML vco,
+bands n = 14..45: 62.2 ps (2 fC kicks) and 60.3 ps; n = 12..45: 53.95 and 54.16 ps, and 61.09 ps
+with the later phase buffers. By source in the last run: vco's shared bias and V-to-I 49.4,
+bias line 32.3, ring white 14.9, ring flicker 3.7, R3 2.4, op-amp 1.6, pump 0.8 ps; the ring's own
+white noise alone is over the row. These are runs on changing cells, none aimed at this row. Not
+met; the CML ring is being replaced (see vco).
+
+**Model bench over its CPU budget** (10 core-minutes at slow, 5 at tt and fast).
+Attempt 1 (CML vco, bands n = 14..45): slow 12.2 min wall.
+Attempt 2 (Kvco only on bands 0, 7 and the bands used, 20 kicks 7 cycles apart, upward band probe,
+700 ns closed run): slow 7.0, tt 3.6, fast 4.6 (exited 1 on /6), then 5.3 core-min (three lock-time
+runs; now one for the three ratios).
+Attempt 3 (bands n = 12..45, slow 13.2; bands at 0.35 of the top step rate, Kvco alone (no step
+back) off /8's band, fm steps from 800 MHz, kicks from 15 ns at 70 then 60 steps a cycle): slow 12.4
+(load average 5 to 6), then 7.5; tt 5.6 under load, then 4.6; fast 6.4. Met at tt and slow; not met
+at fast.
+
+**Lock bench over its CPU budget at fast** (12 core-minutes a corner; tt 14.6 min wall, then 10.5
+and 8.9 core-min, slow 11.4 then 8.6: met).
+Attempt 1 (1 µs closed run, CML vco with bands n = 14..45): 735 s (12.25 core-min).
+Attempt 2: 700 then 600 ns closed run and an upward band probe instead of the 8-band scan.
+Attempt 3 (bands n = 12..45, later phase buffers): 1484 s (24.7 core-min); the 643 ns closed run
+took 18.5 min for 29545 points (about 38 ms a point against 15 ms at tt), the 65 ns preset 2.5 min.
+The new bias cell's res_iso_pw and diffusion resistors carry diodes that ngspice warns about at
+−40 °C; not shown to be the cause.
+Attempt 4 (ngspice options on the fast closed deck: itl4, reltol, trtol, klu, vntol, abstol): 10 %
+saved at most, and the looser ones moved FB edges by 13 to 18 ps, so none was taken; bypass = 1
+stopped the ring. The time step is set by ngspice's accuracy control, not the 25 ps ceiling. Per
+simulated ns fast costs 1.35 × tt at no load (the earlier 2.5 × was mostly machine load); the
+closed run now lasts the model's settling plus 23 REF cycles (400 to 600 ns) and bands are probed
+four to a deck. Not met as far as measured; the figure of the final sign-off run is in the README.
+
+**The bias line's noise was read with its filter bypassed** (model bench, slow, development run on
+the CML cells): the deck held FAST = 1, so the line's RC filter was out. With FAST = 0, as in lock,
+rj_ps is 48.1 ps instead of 61.1 ps (estimates), the bias line's part 13.4 ps instead of 32.3 ps.
+Fixed in benches/loop.py.
+
+**The preset's frequency offset was counted as model error** (lock bench, slow, development run):
+the preset left the ring 0.38 % off 800 MHz, which moves FB 38 ps a REF cycle; the model started
+from zero offset, so model_err_pct read 18.65 %. Fix: the model starts from the offset measured in
+the preset run (printed as preset_offset_pct): 8.05 % replayed on the same trace.
+
+**A development run without a step limit** (`optran` with a 200 µs span on the model bench's deck)
+ran 91 CPU-minutes before it was stopped; development runs now carry the same count limits as the
+benches.
+
+## control logic
+
+Logic bench (tb/run_logic.py), model/corners/tt.json unless named.
+
+**LOCK one cycle ahead of STATE.** The detector's flag rose at the REF edge where the sequencer was
+still in acquire, so STATUS could read LOCK = 1 with STATE = 3 for one cycle (every lock case). Fix:
+LOCK is the detector's flag gated by the locked state, one REF cycle later.
+
+**Override band glitched to 4 on a relock** (band_override case): one cycle of search with B = 4
+before the loop closed on the written band. Fix: every path that loads the first trial band loads
+the override band when OVERRIDE = 1.
+
+**FAST low during the no-FB retry** (fb_dead case): with EN low for the retry, FAST was 0, so the
+ring line discharged through the filter rather than the bypass. Fix: FAST = 1 in the retry state
+too, so the line starts as at a cold start.
+
+**The bench lost every second FB edge.** The harness lowered FB at the next event after a rise; when
+that was the next FB rise, fall and rise fell in one time step and Icarus saw no edge, so every band
+counted low and the search ended on band 7. Fix: an FB fall is put half-way between two rises that
+no other event separates.
+
+**The bench cost 3 s a case in imports**: one simulation a case paid the embedded interpreter's
+scipy import (3.7 s, 0.7 s in a plain python3) 29 times, 132 s CPU. Fix: the reset case runs alone
+(every register starts unknown), the other 28 share one simulation, each from its own RSTN: 13 to
+17 s CPU in all.
+
+**The holdover check on Vd read the filter's own settling**: Vd moved 62 mV from 20 ns after PFDEN
+fell, as R3 and C1 share charge with C2 over about 12 ns. Fix: the check starts 100 ns after PFDEN
+falls (0.1 mV then). Before the watchdog acts (7 FB edges) the PFD holds DN and Vd falls about
+150 mV: that is the plan's 4-FB-cycle rule with its synchroniser.
+
+**Loops that never locked or relocked** (11 checks in lock_tt_7, lock_fast_6, lock_fast_7, ref_lost,
+kick_6, perr_held, band_override): the plant's event bug (model and lock bench, first note); 30 of
+30 cases pass with its fix.
+
+**The /8 lock-time test expects band 2** (tests/test_logic_locktime.py, test_typical_divide_by_8):
+model/corners/tt.json now holds the model bench's measurement, where the search keeps band 1
+(784 MHz at Vd = 0), so the test failed in CI on a measurement it had not chosen. Fix: the test
+runs on the fixed parameter file tests/cases/model_plant.json (written by tests/cases/make_cases.py),
+whose band 2 sits 4 % above 800 MHz.
+
 ## bias
 
 **Runs aborted on multi-finger devices.** nfet W=4 nf=2 L=1 stopped ngspice with "Dsub negative":
@@ -37,6 +189,11 @@ Fix: a 20 µA branch, 2.7 pF and 196 kΩ (172 ns at tt, 212 ns at ss).
 
 **Reference current 14 % low.** R1 sized by the square law gave 8.6 µA; the core runs in moderate
 inversion with body effect. Fix: R1 = 8.7 kΩ.
+
+**The ring bias line slewed at start.** The first NB_VI branch, 20 µA into a 12-unit line diode,
+slewed the 4.6 pF line and took 235 ns alone. Fix: MR7 40 µA into 24 units, RF 196 kΩ with the vco's
+gate load and no MC1 (ring decks st_*): within 0.3 % of final 200 ns after EN at tt, slow and fast,
+−0.2 % step when FAST falls.
 
 ## pfd
 
@@ -57,6 +214,46 @@ inverter resized against the gate (4 ps at tt, 9.4 ps at ss).
 threshold at different delays. Fix, in part: a low-threshold first stage; 7 ps remain, so FB's driver
 edge should match REF's.
 
+**PFD drivers too weak for the new pump** (pfdcp, tt, first run): the output drivers (W=2.52/1.26)
+reached only 1.47 V in a 160 ps pulse on the pump's switch gates; the net charge per cycle grew
+4 × faster than 2 Icp per ps of offset and was not linear. Fix: output inverters W=6/2.4 (P 2.5 × N,
+equal edges).
+
+**Reset pulse 128 ps at ff** (dev_pfd, at VDD/2 on UP with the pump as load; first-cut sizes), below
+150 ps. Fix: the resizing for the static phase error below (189 / 239 / 155 ps at tt / ss / ff after
+the skew repair).
+
+**The divider's count phase moved between the two pfdcp runs** (tt: FB 1.23 ns late in the second
+run, spe −378 ps): RSTN rose 90 ps before a falling clock edge at the divider. Fix: RSTN midway
+between clock edges, and the bench fails when FB is not where the first run put it.
+
+**One FB edge in the first pfdcp run's window** after the ring's divider changed (its first FB
+period after reset is irregular). Fix: the first run covers 5 to 40 ns and uses its last two edges.
+
+**Static phase error missed at slow and fast** (pfdcp, signoff, 12 samples by the row; −40..40 ps,
+3σ).
+Attempt 1 (pump CM gain 4, PFD drivers W=6/3): tt [−28.6, 22.5] ps met; slow [−46.2, 30.3] (σ 12.7,
+one sample outside) and fast [−720, 672] missed (fast: the pump, see cp and lfrc).
+Attempt 2 (pump repaired): fast [−37.5, 31.4] (σ 11.5), met barely. With one block at a time free of
+mismatch (fast, development runs) σ fell from 14.2 to 3.4 ps with the PFD free; inside it the Q
+inverter, TG and output inverters gave 10.2 ps. An extra buffer stage per output was worse (16.8).
+Attempt 3 (Q inverter 4/2, TG 2.5/2.5, output N 4, reset pull-up 4, RSTB N 1.4): tt [−24.2, 14.2],
+slow [−37.1, 15.4], fast [−19.8, 13.4]: met.
+Attempt 4 (receiver N W=3 against the REF/FB edge-rate offset, nominal slow −10.2 → −4.7 ps): tt
+[−21.1, 18.9], slow [−31.8, 22.2], fast [−16.8, 17.5]: met at every corner.
+Attempt 5 (the skew repair below, reset pair W=3.9): met at every corner, 3σ ranges tt [−18.9, 18.1]
+(σ 6.2), slow [−29.7, 21.5] (σ 8.5), fast [−12.8, 14.2] ps (σ 4.5); pfdcp, signoff, 12 samples each.
+
+**UP to UPB skew over the plan's 10 ps after attempt 4**: −11.6 ps (tt) and −17.7 ps (ff) at the
+falling edge. Fix: output inverters P 6 / N 2.4, Q inverter P 5 / N 1.6, reset pair W=3.5, RSTB N
+2.5: −0.4/−2.2 (tt), −4.3/+7.0 (ss), −2.9/−3.9 ps (ff).
+
+**PFD reset pulse at fast with a 40 ps offset** (dev_pfd, ff, new case `later40_ps`): aligned, the
+reset pulse is 157 to 243 ps over the corners, inside the plan's 150 to 250 ps; with REF 40 ps ahead
+the later pulse is 137 ps at ff, because with one flop already set the reset NOR's series PMOS pair
+has its inner node at VDD and responds about 20 ps sooner. No dead zone follows: the pump is linear
+from 125 ps and pfdcp's gain near lock is 1.37 to 1.57 at fast. Recorded, not changed.
+
 ## opamp
 
 **Output CM 17 mV high.** The W=16 input pair left its L=1 tail 0.17 V, inside the mirror's knee.
@@ -75,6 +272,21 @@ VCM beside the input pair.
 **Phase margin 56° in the loop and 40° as a follower.** Fix: second-stage L = 0.35, Rz about
 3.9 kΩ, smaller input pair (85° and 68°).
 
+**Output CM 2.8 mV (tt) and 5.8 mV (ss) above VCM** (CM after the LOOPEN release, real bias cell).
+Cause: the 50 kΩ sense resistor halved the CM loop gain, and load and output devices ran at unequal
+current densities, so AP sat 14 to 30 mV from CMC. Fix: units of one size at one density (loads
+8 × W=2 L=0.5 at 5 µA, output 16, CMFB diode 2), CMFB pair at the input pair's density, no sense
+resistor, bypass capacitors on the sense for the CM loop's phase: −0.05 to −0.13 mV as a follower,
+−0.06 to 0.00 mV cycle-averaged under the burst (tt, ss, ff).
+
+**Virtual grounds moved +80/−150 mV at 30 µA** with a 40 µA tail: the input pair left its linear
+range, and the CM error reached −15 mV at 3 × Icp. Fix: tail 80 µA, Miller 0.4 pF (loop crossover
+260 to 370 MHz, PM 63 to 65° with the network).
+
+**res_xhigh_po stopped the fast corner** (cpfilter, fast): its behavioural body resistor (a power of
+the voltage) overflowed in gmin stepping of the imax sweep's operating point ("2.4e176 out of range
+for ^"). Fix: res_high_po W=0.35 L=160, 150 kΩ, in the CM sense.
+
 ## cp and lfrc
 
 **Pump CM loop ran away.** The correction pair's tail was copied from its own control node, so an
@@ -90,6 +302,53 @@ NMOS currents 2.5 % low. Fix: wider load diodes and L=1 sense devices (0.6 to 1.
 
 **PMOS steering switches barely on.** The PMOS threshold is about 1.0 V at tt, so with the well at
 VDD a switch passing 0.9 V hardly conducts. Fix: each PMOS pair's well is tied to its shared source.
+
+**Regular PMOS left no headroom.** pfet_01v8 at L = 2 to 4 needs Vsg 1.29 V (tt) to 1.38 V (ss,
+−40 °C) at 10 µA, leaving 0.33 V for the vco's IREP sink at 1.71 V, and its switches with 0.9 V at
+the source dropped 0.25 V at 20 µA (ss, −40 °C). Fix: pfet_01v8_lvt mirrors and switches, no
+cascodes; output mirrors' Vds 0.82 V at 2 × Icp (dev_cp, ss, 1.71 V, −40 °C).
+
+**CMFB halves at unequal drains.** The sense half drained into a PMOS diode at 1.0 V and the
+reference half into NREF at 0.76 V; the lvt L=1 pair currents differed 7 %, a parked P/N imbalance
+of 4.6 % (tt) and 6.9 % (ff), and the virtual-ground CM settled 2.5 mV low under the burst with a
+500 ns time constant. Fix: both halves on equal PMOS diodes, the reference half turned through an
+NMOS diode at NREF's density, N reference one unit (gain 4): −0.57 / −0.44 / −0.87 mV
+(tt / ss / ff), 100 ns. The gain of 4 was undone in the next note.
+
+**Short UP pulses lost charge**: 125 ps gave 0.90 (tt) and 0.86 (ss) of linear with W=4/W=2
+switches. With complementary drives crossing at mid-rail both switches of a pair are nearly off at
+the crossing and the mirror drain bumps. Fix: W=8 P and W=4 N switches: 0.98 / 0.95 / 1.03
+(tt / ss / ff).
+
+**Pump CM loop swamped under mismatch at fast** (pfdcp, signoff, fast, 12 samples): spe_ps −720 to
++670 ps. The op-amp's CM offset under mismatch (σ 4.9 mV) left INP/INN 15 mV off VCM at the
+hand-over; the CMFB (gain 4, W=4 L=1 pair) then unbalanced P and N by several µA, more than the
+10 µA dump follower takes: DUMP fell 35 to 70 mV and charge sharing at each switching event swamped
+the pulses. Fix: N reference 1:1 to the sinks, CMFB tail IREP/4 with W=8 L=2 pairs, dump follower
+tail 2 × IREP with W=16 pairs (fast [−37.5, 31.4] ps).
+
+**Short pulses lose charge at the slow-cold crossing** (cpfilter, `signoff sim ... cpfilter --corner
+slow --at temp=-40`, ss, 1.71 V, −40 °C; a crossing, not a sign-off corner): `min_pulse_ps` 200
+(0.872 of linear at 150 ps) and `imax_ratio` 1.97, both missed there; the three corners are met.
+Cause of the pulse loss: the PMOS switches' wells sit on their sources, and the falling UPB couples
+into the mirror drain, which drops below the virtual ground while both switches are off and must be
+refilled before charge flows (P side 0.69 of the ideal charge, N side 0.99). Attempt: wells on VDD
+at switch widths 8, 12 and 16; this met 150 ps at the crossing but broke symmetry at tt (2.63 %) and
+the minimum pulse at slow (over-delivery, 1.147 of linear at 150 ps, 200 ps, symmetry 4.19 %), so it
+was reverted. Open: separate, overlapping drives for the P and N switch pairs from the PFD are the
+likely fix. The headroom miss at the crossing (the virtual-ground CM still rising at the end of the
+burst, +4.4 to +4.9 mV at 2.25 × IREP) has no cause found yet.
+
+**The pump's own CMFB sits 1.9 to 2.8 mV off VCM** (cpfilter `ground_cm_mv` at tt, slow, fast): a
+current mismatch between the reference leg and the output mirrors, sinks exceeding sources by
+1.83 % at tt with the pump parked, which the CMFB removes at about 1.2 mV a %. Inside the headroom
+row's 0.5 % window at every corner; the op-amp's CMFB (the T6 figure) is −0.08 to −0.10 mV. Not
+repaired: the fix would hold the reference leg's drains at the output mirrors' voltage.
+
+**`handover_mv` cannot fail as benched** (cpfilter, every corner): the bench is nominal and the
+circuit symmetric, so Vd stays 0 by construction (0 to 2e-10 mV). In a development run of 12
+mismatch instances at tt the step is at most 0.026 mV, with the op-amp's output CM spread σ 6.2 mV
+(worst −13.2 mV). The row stands as the plan defines it; the mismatch case is a development run.
 
 ## vco
 
@@ -110,6 +369,88 @@ mirrored back as I1 − I2, which also cancels the tails (Gm = 2/Rdeg).
 **Bands compressed.** With the starving sources at 7× the summing diode, band steps ran from 40 %
 down to 5.5 %. Fix, in part: sources at 6.5×, larger inverters; steps still run from 32 % to 6 %,
 because frequency rises more slowly than current at the top (about I^0.55 at code 7).
+
+**Current-starved inverter ring too slow at ss** (ring deck cco.spice, ss): a current-fed
+pseudo-differential inverter ring with the phase-buffer loads of the time gave 744 MHz at 400 µA
+(VR = 1.32 V), against the slow top of 1780 MHz (U4). Fix: four differential CML stages (NMOS pair
+and PMOS triode loads W=4 L=0.15, a tail each), the swing held at Vsw = R_sw · I_sw below VDD by a
+replica half-stage and OTA: 1.9 GHz at 200 µA a stage at ss. A pair with a tail has CM gain below 1,
+so no latched DC state exists (T5), and f ~ I_tail / (C · Vsw) follows the bias, not VDD.
+
+**Band switching kicked the filtered line** (ring deck t1_cas, tt): with plain drain switches the
+unit drains jumped between 0.3 and 1.1 V as bands changed, and their Cgd charge moved NB_VI by 23 mV
+(about 40 % of current), with the filter's 1 µs recovery. Fix: steering pairs over a cascode (W=1
+L=0.15 on VCG), so each unit drain stays at 0.27 V in either state; NB_VI moves under 1 mV over a
+full sweep.
+
+**Tail capacitance compressed f(I)** (ring deck t1, tt): with the whole DAC on the tail node, f grew
+as I^0.75. Fix: the steering switches, then the cascodes, isolate the units: I^0.8 to I^0.9.
+
+**Replica loop oscillated at 450 MHz** (ring deck nd_a, tt; OTA tail 10 units, CPL 0.1 pF): VREP
+swung 0.27 V p-p and the period moved ±9 % cycle to cycle; the model bench's ring deck read 1070 to
+1246 MHz on band 3 at tt, and 678 to 754 MHz with the amplitude moving between 0.2 and 0.44 V on
+band 0 at slow. An AC run at the balanced operating point showed only 3 dB of peaking. Fix: OTA 5
+units, CPL 0.2 pF (steady to 0.1 %); then OTA 10 units for slew, CPL 0.4 pF with RZ 3.8 kΩ in series
+(without RZ a band step rang ±2 % for 8 ns). The model bench refuses a window spread over 3 %.
+
+**Bottom band too high at fast** (ring bench and model bench, fast, bands n = 14..45): band 0 sat at
+845 MHz at Vd = 0 (833 MHz in the model bench), so 600 MHz needed |Vd| = 0.395 V against the drift
+row's 0.4 V; the search found no band in reach for /6 (exit 1), and with band 0 at every ratio K
+grew as 1/N (bw 8.07 / 9.46 MHz at /7 /6, row 8 MHz). Fix: bands n = 12, 15, 18, 21, 25, 30, 37, 45:
+fast 451.8 to 3217 MHz, drift 0.247 V (ring, signoff); bw 5.90..7.87 MHz (model).
+
+**Large current steps stop the ring** (ring deck c_tt, tt): from band 7 at Vd = 0 to band 0 at
+−0.4 V (5.5 × less current) the swing collapses before the replica OTA follows (VPL slews 0.35 V in
+10 ns), the differential state decays to exact symmetry and the ring restarts slowly. Benches step
+codes in order, and a search moves by at most two bands. Open (a start kick is one answer).
+
+**Pushing over 0.3 %/% VDD** (ring bench; worst of bands 0 to 2, tt / slow / fast).
+Attempt 1 (the first loop): 0.75 %/%.
+Attempt 2 (bands n = 14..45): 0.386 / 0.297 / 0.496.
+Attempt 3 (n = 12..45): 0.388 / 0.364 / 0.494. Split at tt (band 1, Vd = 0, one supply moved
+1.71 → 1.89 V): vco −0.21, bias +0.12, the eight first-cut phbufs and div +0.42 %/% (their input
+capacitance follows their supply). The ring's own part meets it; with those loads, not met.
+
+**Kvco/f not the same within ±10 % on all bands and corners** (ring bench, tt / slow / fast).
+Attempt 1 (beta = 0.5): 0.61 to 0.70 /V at tt.
+Attempt 2 (beta = 0.6, Rdeg L = 49): 0.75–0.88, 0.69–0.81, 0.82–0.95 /V.
+Attempt 3 (RZ, n = 12..45): 0.79–0.91, 0.76–0.85, 0.85–0.97 /V: ±7 % within a corner, ±12 % across.
+The top bands compress (f ~ I^0.8 near the ring's speed limit) and fast runs higher. Not met across
+corners.
+
+**The CML ring's own quadrature spacing is about 6 ps rms** (phases bench, tt, 4 mismatch samples,
+first-cut phbuf loads, 800 MHz): spacing errors at the differential zero crossings of S1 and S3,
+worst of four 19.2, 29.9, −8.1, −8.7 ps, against σ 1.8 ps a spacing for ring and buffers together.
+Cause: at 800 MHz the stages swing only 0.45 V, so the differential slope at the crossing is
+2.3 mV/ps, and a W=4 L=0.15 pair's offset of about 10 mV is about 4 ps a stage; no affordable area
+fixes a factor of 5 (a 1.0 V swing with W=8 L=0.3 pairs, estimated only, gives about 1.7 ps at about
+3 × the tail current, vco about 5.5 mW against 3.5 mW). Not met. The CML stages are being replaced
+by a near-rail current-starved ring, which keeps the band DAC, V-to-I, IREP, bias and divider.
+
+**The near-rail current-starved ring, tried and not kept** (a later attempt at the CML ring's
+quadrature and jitter misses; cells/draw/vco.py and bias.py of that attempt, development decks and
+one ring bench run; schematic). The CML stages were replaced by four current-starved stages: one
+band DAC (n = 12 to 45 units) into a PMOS diode VBP; a head PMOS (3× the DAC current) and a tail
+NMOS (3×, through a diode VBN) a stage; two main inverters (P 9/0.2, N 4.5/0.2) and a weak
+cross-coupled pair (P 1.5/0.15, N 0.75/0.15) between them; the bias line NB_VI filtered at 8.7 kHz
+(RF res_xhigh_po 0.35/700, a 20/20 MOS capacitor; FAST settles it within 0.01 mV by 320 ns). Seen:
+- The stage keeps a latched common-mode state; common-mode control strong enough to remove it
+  halved the speed (375 to 431 MHz at 200 µA against 671 MHz). A start kick on stage 1 alone left
+  the ring latched (the shared head joins S1P and S1N); EN low presetting all eight nodes to one
+  differential sign started it at every corner and band tried.
+- Spacing σ of the ring alone (12 samples, tt, 20 fF a node, normalised to 800 MHz): main
+  inverters 6/0.15 and 3/0.15: 2.9 ps; 12/0.15, 6/0.15: 2.4 ps; 9/0.2, 4.5/0.2: 1.8 ps (kept);
+  10/0.3, 5/0.3: 1.4 ps but about 4.5 mW for 800 MHz. Target 1.2 ps: not met in three attempts.
+- Ring bench, signoff, tt (the one corner run): band_low 252.7 MHz, band_high 1030.6 MHz, overlap
+  73.0 %, ring_start 1, but ring_drift 0.485 V (row 0.4 V, missed: band 5 calibrated at 105 °C and
+  1.89 V, held at −40 °C and 1.71 V), pushing 1.31 %/%, fixed-band drift 20.4 %, Kvco/f falling from
+  0.80 (band 0) to 0.44 /V (band 7), 20.3 core-minutes against 10. Band 7 at +0.4 V at ss, −40 °C,
+  1.71 V reached 871 MHz (U4's 1780 MHz out of reach; an extraction factor of 0.92 at most).
+- The model and lock benches' ring decks often found no operating point on it (with FAST = 1 the
+  search ran for minutes; with FAST = 0 the fallback start could stop before the 17 µs filter
+  settled, leaving a dead ring), so no loop row was measured on it.
+Decision: the committed design keeps the CML ring, whose rows are measured; the near-rail ring's
+drift, pushing, Kvco/f and operating-point problems are open, with the figures above as its record.
 
 ## phbuf and div
 
@@ -132,3 +473,81 @@ Fix: a stronger evaluate stack than output stack; /6 now works to 2.6 GHz at tt.
 
 **Leakage with the bias off (not fixed).** At ff and −40 °C with NB_BUF at 0 V, a flop node floats
 near 1.0 V and the buffer draws 15 µA (7 nA at tt). Keepers on that node would fix it.
+
+**First-cut buffer's delay σ 8.4 ps** (design review T1: 12 phbufs at tt with mismatch, 800 MHz,
+0.02 to 1.70 V, 330 ps edges, 50 fF each): delay 391 to 415 ps, σ 8.4 ps, duty σ 2.35 %, against
+σ 1.8 ps a spacing and σ(duty) 0.45 % (U1). Cause: L = 0.15 mirrors and a W = 4 pair in a 400 ps
+comparator. On the CML ring (phases bench, tt, 4 samples) it gave quad_err 18 to 89 ps and duty 34
+to 56 %. Fix, in progress: the inverter-input buffer below, for a near-rail ring.
+
+**Junction-free candidate decks were optimistic** (phbuf development decks, tt, 12 samples): the
+inverter-input candidate netlisted from xschem (ad/as/pd/ps, Cwire) ran at 159 ps, 0.404 mW, rise
+σ 1.12 ps, against 125 ps, 0.32 mW, 0.69 ps in hand decks without junction areas: the drain
+junctions of the large stage-1, gate and trim devices and wire add about 40 % on every internal
+node. Fix: design from the xschem netlist; no twin NAND on AN (a W=1.5 L=0.5 gate load instead),
+gate NMOS 3.5, output 7/3.5, AP trim pass 1.0 µm: 166 ps, rise σ 0.57 ps, duty σ 0.10 % (24
+samples).
+
+**A latch in stage 1 did not help** (phbuf development deck, tt): a cross-coupled latch in the
+inverter-input candidate's first stage made it slower (hysteresis) and no better. Not kept.
+
+**Duty trim that did not trim** (phbuf development decks, tt): the inverter's threshold moves only
+0.78 to 0.98 V for Wp/Wn from 0.42 to 16, too little for ±6 % on 5 to 8 mV/ps edges; MOS varactors
+on G kept 20 to 30 % of their capacitance when off (code 0 30 ps slower); an NMOS varactor bank did
+not tell the edges apart; series PMOS pass caps conduct only above |Vtp|; a weak gate line let G's
+swing couple in (bank 8 23 % strong). Fix: NMOS pass + MIM units on G (positive codes) and on AP
+(negative), each bit's gate from a local NOR sized to its weight: −6.7 to +6.0 % in 0.85 % steps.
+
+**The inverter-input buffer gave no clock on the CML ring** (ring bench, tt; lock bench, slow and
+tt): its input, designed on the first cut's 0 to 1.8 V ring, never switched on S nodes swinging
+VDD − 0.55 V to VDD (tt 1.25..1.80 V): DCK stayed at 0 V, FB and CLK0 made no edge, and no lock
+figure could be made. Fix: the first-cut phbuf put back; then a CML-input buffer (receiver pair, AC
+coupling, self-biased CMOS stage): delay 344 ps, rise σ 1.7 ps (tt, 12 samples), 0.55 mW against
+0.4 mW, in its development deck. With the near-rail ring the buffer returns to a near-rail input.
+
+**The divider counted by 2.5** (ring bench, tt, first runs): RSTN was held high from the operating
+point, and the first-cut TSPC counter has lock-up cycles outside its count, where it stayed. Fix:
+the bench holds RSTN low until 20 ns, as the logic does; the new divider leads every state into the
+count.
+
+**Divider and its buffer short of 1.1 × the fast top, 3.5 GHz** (dev_div, ff, 1.89 V, −40 °C).
+Attempt 1 (first-cut divider through the first-cut phbuf on a 0.4 V-swing stand-in): /6 and /7 right
+to 2.4 GHz, wrong at 2.8 GHz; /8 to 2.8 GHz, no FB at 3.2 GHz (the phbuf swings 0.23..1.78 V).
+Attempt 2 (2/3 prescaler and 3/4 counter): alone, from a kit clkbuf_4, /6 /7 /8 right to 4.0 GHz
+(met); through the first-cut phbuf to 2.8 GHz, no clock at 3.2 GHz (output stuck between 1.26 and
+1.89 V); ring bench miscounts at the top 2/72, 3/63, 0/72 FB periods (tt / slow / fast).
+Attempt 3 (CML-input buffer, its development deck): rail to rail to 3.5 GHz at ff on 0.4 V p-p a
+side; not run in the ring bench. Not met in the ring bench.
+
+**OE gave a runt on the real ring** (phases bench, inverter-input candidate on the first-cut ring,
+tt, nominal): oe_runt 1, CLK0 a 0.2 ns excursion to 1.22 V after OE fell. Cause: the TSPC flops'
+output stage rose 480 ps after AN (PMOS 0.42/0.15 against an L = 1 keeper) and E's driver took
+200 ps more, so E fell after AP had risen again. Fix in that candidate: R-stage PMOS W = 1,
+evaluating pairs 0.84, keepers L = 2, E driver 1.0/2.0: oe_runt 0.
+
+**The inverter-input buffer passes one input edge only** (phases bench, first-cut ring, tt): output
+spacings follow the single-ended falls of S1N, S3N, S1P, S3P, not the differential crossings, so a
+ring node's own error passes whole (weight of INN in the OUT rise 0.91). Attempt: cross inverters
+between AN and AP (weight 0.68 at 0.383 mW, 0.54 at 0.461 mW, a latch at the input pair's size).
+That buffer (12 instances, trapezoid input: rise σ 0.41 / 0.51 / 0.35 ps, duty σ 0.10 / 0.12 /
+0.09 % at tt / ss / ff, 0.35 to 0.41 mW, trim −6.6/+6.0 % at tt) went with the near-rail ring and
+is not in the committed design, which keeps the CML-input buffer of the CML ring.
+
+## ring bench
+
+**Settled frequency after a band step read up to 1 % off** (ring bench, tt, first runs): the replica
+loop rang (vco, above), fixed by RZ. The upper bands are measured from 170 ns with FAST still 1
+(0.2 % off, in no drift figure), the near bands after FAST falls.
+
+**Coarse start runs read 540 MHz for an 845 MHz band** (ring bench, fast): 50 to 60 ps steps against
+a 60 ps stage time constant, so a ±30 % frequency check failed a ring that ran (ring_start 0). Fix:
+the start check asks for a steady swing at 0.4 to 1.5 times the band's frequency.
+
+**Ring bench over its CPU budget** (10 core-minutes a corner; machine load average 5 to 7).
+Attempt 1 (one transient a (T, VDD) point, 10 ps steps): 19 min at tt.
+Attempt 2 (supply stepped inside one run a temperature, upper bands at the two Vd ends only, two
+near bands, coarse start runs, reltol 3e-3, frequencies within 0.2 % of the default's): 12.5 tt, 9.1
+slow.
+Attempt 3 (band 2 measured at every point, needed once the bands moved down): 13.1 / 12.1 / 16.2 min
+(tt / slow / fast, development runs); signoff 701 / 499 / 792 s user CPU (11.7 / 8.3 / 13.2 min).
+Not met at tt and fast.
