@@ -640,7 +640,8 @@ CASES = {
     "between_r1": (case_r1, lambda: replace(tt(), band_hz=[440e6, 530e6, 615e6, 705e6, 805e6,
                                                            930e6, 1070e6, 1230e6]), {}),
     "no_band_high": (case_no_band(6, CAUSE_HIGH, 0), lambda: scaled(tt(), 1.7), {}),
-    "no_band_low": (case_no_band(8, CAUSE_LOW, 7), lambda: scaled(tt(), 0.4), {}),
+    # band 7 put at 70 % of 800 MHz, beyond the reach, whatever the corner file's band plan
+    "no_band_low": (case_no_band(8, CAUSE_LOW, 7), lambda: scaled(tt(), 0.7 * 800e6 / tt().band_hz[7]), {}),
     "no_band_gap": (case_no_band(7, CAUSE_LOW, 3), lambda: replace(tt(), band_hz=[
         250e6, 310e6, 380e6, 455e6, 1000e6, 1150e6, 1300e6, 1450e6]), {}),
     "fb_dead": (case_fb_dead, tt, {"fb_dead": True}),

@@ -24,7 +24,43 @@ the loop rows and the random-jitter estimate.
               LOOPEN PFDEN B[2:0] R6/R7/R8 D[3:0] OE LOCK;  ◄── FB PERR
 ```
 
-@RESULTS
+## Results
+
+Every row of the specification and of the project, with its limit. All figures come from the
+transistor schematics (junction areas, estimated wire loads) or from the model measured on them;
+nothing is extracted yet. Random jitter is a model estimate. A row that is missed or not built
+stands in `signoff/pending` with its reason; the last whole run ended SIGNOFF FAIL (run A below), so this commit is not signed off.
+
+| row | limit | figure | source | run |
+|---|---|---|---|---|
+| `band_low`, `band_high`, `band_overlap` | ≤ 600 MHz, ≥ 800 MHz, ≥ 10 % | fast 347.5 / 2305 MHz / 80.1 %; tt and slow gave no value in run A (the bench stopped: "band 3 was not measured but may be nearer 800 MHz") | schematic | A (fast) |
+| `ring_drift`, `ring_start` (project) | ≤ 0.4 V, 1 | fast 0.179 V, 1; tt and slow no value in run A | schematic | A (fast) |
+| `loop_bandwidth`, `phase_margin`, `lock_time` | 3–8 MHz, ≥ 50°, ≤ 5 µs | no value in run A (model bench over its 30 minutes on a loaded machine) | model | A |
+| `random_jitter` (estimate) | ≤ 8 ps rms, slow | no value in run A; 61 ps in an earlier model bench run (missed) | model | A |
+| `lock_typical`, `lock_every_corner`, `model_agreement`, `power`, `reference_jitter`, `lock_perr_*` | see `signoff/pll.limits.toml` | fast: locked 1, model_err 5.07 %, PERR 1 / 0, dj 1.52 ps; tt and slow over the 40-minute limit in run A | schematic, model | A (fast) |
+| `static_phase_error` | ±40 ps, 3σ of 12 | spe_ps tt −11.3..12.3, slow −19.0..13.9, fast −7.2..9.4 ps (min..max of 12) | schematic | A |
+| `pump_headroom`, `pump_min_pulse`, `pump_symmetry`, `handover_mv` | ≥ 2, ≤ 150 ps, ≤ 2 %, ≤ 10 mV | tt 2.92 / 125 / 0.25 / 0; slow 3.86 / 125 / 0.13 / 0; fast 2.45 / 125 / 0.56 / 0 | schematic | A |
+| `quadrature`, `duty_cycle` | ±12 ps, 47–53 %, 3σ of 12 | no value in run A; the CML ring's own spacing is about 6 ps rms (development run), so quadrature is missed | schematic | A |
+| `logic_bench`, `logic_reset` | 0, 0 | failures 0, x_outputs 0 (`python3 tb/run_logic.py`, after the `no_band_low` case fix) | RTL | own run |
+| `flow_setup`, `flow_hold`, `flow_routing` | ≥ 0, ≥ 0, 0 | not built | | |
+
+Runs: **A** is `signoff run signoff/pll.toml` on the working tree of commit 0ce1492, 2026-12-22 09:41 to 11:01, while other
+runs loaded the machine (load about 13 on 8 cores): 79.8 minutes wall, 207.5 CPU-minutes, over the
+180 core-minute budget. It ended SIGNOFF FAIL: the lock and model benches passed their time-outs and
+the ring bench stopped at tt and slow. No clean-clone `.ci/run` was made of this commit. Where a cell says "run B", the figure comes from an earlier `signoff sim
+signoff/pll.toml BENCH --corner C` run of the same bench on the same cells during the work (named in
+`docs/failures.md`), because run A had not printed it when this table was written.
+
+![Lock at tt](docs/img/lock_tt.png)
+
+The tuning curves at tt, slow and fast (ring bench runs of 04:21 to 04:35 on the CML ring):
+
+![Tuning curves](docs/img/tuning.png)
+
+Phase noise by source at slow, an estimate of the model (model bench run of 04:05 on the CML ring):
+
+![Phase noise by source at slow](docs/img/phase_noise_slow.png)
+
 
 ## Running it
 

@@ -551,3 +551,18 @@ slow.
 Attempt 3 (band 2 measured at every point, needed once the bands moved down): 13.1 / 12.1 / 16.2 min
 (tt / slow / fast, development runs); signoff 701 / 499 / 792 s user CPU (11.7 / 8.3 / 13.2 min).
 Not met at tt and fast.
+
+## Whole sign-off
+
+**The last whole run ended SIGNOFF FAIL** (`signoff run signoff/pll.toml`, working tree of commit
+0ce1492, 09:41 to 11:01, 79.8 minutes wall and 207.5 CPU-minutes with the machine loaded by other
+runs): the lock bench at tt and slow and the model bench at every corner ran past their 40 and 30
+minute limits, and the ring bench stopped at tt and slow with "band 3 was not measured but may be
+nearer 800 MHz". Met in that run: static_phase_error, the four cpfilter rows, and at fast the ring
+rows and the lock rows. Open: the ring bench's band choice on the CML ring, the model and lock
+benches' CPU (the budget of 180 core-minutes is exceeded), and a run on an unloaded machine.
+
+**Logic case `no_band_low` passed its own premise by** (logic bench): it scaled the corner file's
+bands by 0.4, and with the regenerated tt.json band 7 then sat at 781 MHz, within reach of 800, so
+the loop locked and four checks missed. Fix: the case puts band 7 at 70 % of 800 MHz whatever the
+band plan; failures 0, x_outputs 0.
