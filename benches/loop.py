@@ -70,8 +70,7 @@ NOISE_POINTS = 20
 JITTER_BAND_HZ = (10e3, 50e6)
 
 # the vco's shared bias nodes, which every ring stage sees: their noise is FM (the filtered
-# ring line, the V-to-I line, the cascode gates, the DAC's sum diode with the heads' gates and
-# the tails' gates; ring3.md, NEW RING READY)
+# ring line, the V-to-I line, the cascode gates and the CML loads' gate line)
 SHARED_NODES = ["NB_VI", "xvco.VBV", "xvco.VCG", "xvco.VPL"]
 FM_INJECTION_A = 200e-9
 
