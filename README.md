@@ -40,7 +40,7 @@ stands in `signoff/pending` with its reason; the last whole run ended SIGNOFF FA
 | `lock_typical`, `lock_every_corner`, `model_agreement`, `power`, `reference_jitter`, `lock_perr_*` | see `signoff/pll.limits.toml` | fast: locked 1, model_err 5.07 %, PERR 1 / 0, dj 1.52 ps; tt and slow over the 40-minute limit in run A | schematic, model | A (fast) |
 | `static_phase_error` | ±40 ps, 3σ of 12 | spe_ps tt −11.3..12.3, slow −19.0..13.9, fast −7.2..9.4 ps (min..max of 12) | schematic | A |
 | `pump_headroom`, `pump_min_pulse`, `pump_symmetry`, `handover_mv` | ≥ 2, ≤ 150 ps, ≤ 2 %, ≤ 10 mV | tt 2.92 / 125 / 0.25 / 0; slow 3.86 / 125 / 0.13 / 0; fast 2.45 / 125 / 0.56 / 0 | schematic | A |
-| `quadrature`, `duty_cycle` | ±12 ps, 47–53 %, 3σ of 12 | no value in run A; the CML ring's own spacing is about 6 ps rms (development run), so quadrature is missed | schematic | A |
+| `quadrature`, `duty_cycle` | ±12 ps, 47–53 %, 3σ of 12 | no value in run A: the phases bench found too few edges on the CML ring in every sample; the CML ring's own spacing is about 6 ps rms (development run), so quadrature is missed | schematic | A |
 | `logic_bench`, `logic_reset` | 0, 0 | failures 0, x_outputs 0 (`python3 tb/run_logic.py`, after the `no_band_low` case fix) | RTL | own run |
 | `flow_setup`, `flow_hold`, `flow_routing` | ≥ 0, ≥ 0, 0 | not built | | |
 

@@ -559,7 +559,10 @@ Not met at tt and fast.
 runs): the lock bench at tt and slow and the model bench at every corner ran past their 40 and 30
 minute limits, and the ring bench stopped at tt and slow with "band 3 was not measured but may be
 nearer 800 MHz". Met in that run: static_phase_error, the four cpfilter rows, and at fast the ring
-rows and the lock rows. Open: the ring bench's band choice on the CML ring, the model and lock
+rows and the lock rows. The phases bench, as rewritten for the near-rail ring (EN held low until 0.1 ns, no kick),
+found too few edges on the CML ring in all 36 samples, so quadrature and duty gave no value. The
+logic bench's `logic_bench` failed in that run on the `no_band_low` case below (fixed after it).
+Open: the ring bench's band choice on the CML ring, the phases bench's start on the CML ring, the model and lock
 benches' CPU (the budget of 180 core-minutes is exceeded), and a run on an unloaded machine.
 
 **Logic case `no_band_low` passed its own premise by** (logic bench): it scaled the corner file's
