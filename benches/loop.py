@@ -12,9 +12,10 @@ import numpy as np
 from scipy.optimize import least_squares, minimize_scalar
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from ngbench import (CELLS, LEVELS, ROOT, BenchError, Run, crossings, level_pwl,  # noqa: E402
-                     log_values, mean_frequency, pin_sources, print_figures, read_raw,
-                     read_wrdata, run_ngspice, window_mean)
+from ngbench import (BUFFERS, CELLS, LEVELS, ROOT, BenchError, Run, buffer_start,  # noqa: E402
+                     crossings, level_pwl, log_values, mean_frequency, netlist_lines,
+                     pin_sources, print_figures, read_raw, read_wrdata, run_ngspice,
+                     subcircuit_nodes, window_mean)
 from model import loop as phase_model  # noqa: E402
 from model import noise as phase_noise  # noqa: E402
 from model.params import BANDS, RATIOS, LoopParams, ParamError  # noqa: E402
@@ -47,6 +48,14 @@ RING_TOP_HZ = 1.6e9
 RING_STEP_MARGIN = 1.3
 RING_COARSE = 0.35
 RING_PLACEHOLDER_STEP = 1.16
+# The divider's TSPC flops have nodes that float while RSTN is high and DCK static, so the
+# ring decks' operating point found no solution by Newton, gmin or source stepping and fell
+# to ngspice's transient operating point (model bench, tt, bands deck: 21 CPU-minutes on
+# band 0's operating point alone, unfinished). RSTN is low in the operating point,
+# as in the lock deck, and released well before the first window; the divider only loads DCK.
+RING_RESET_RELEASE_S = 1e-9
+# The phase buffers' keepers start latched (ngbench.buffer_start): band 1 at tt read 606.777
+# against 606.674 MHz without, and the operating point took about 330 iterations, not 2900.
 VCO_POLE_BOUNDS_S = (0.02e-9, 8e-9)
 
 # pfd deck: aligned edges, then REF leading and FB leading by growing offsets
@@ -290,7 +299,8 @@ def ring_body(setup, vd_steps, code=0, fast=True):
     """Bias, vco on its eight buffers and the divider, pump as IREP's load; Vd from sources.
 
     FAST = 1 bypasses the ring line's filter for the transients; the noise decks take
-    FAST = 0, as in lock, so that the filter is in the noise path."""
+    FAST = 0, as in lock, so that the filter is in the noise path. RSTN holds the divider
+    in reset in the operating point (and so in the noise decks) and frees it at 1 ns."""
     vdd = setup.vdd
     half = vdd / 2
     lines = supplies(vdd)
@@ -298,7 +308,8 @@ def ring_body(setup, vd_steps, code=0, fast=True):
         "EN": f"{vdd}", "FAST": f"{vdd * int(fast)}", "LOOPEN": f"{vdd}",
         "B0": f"dc {vdd * (code & 1)}", "B1": f"dc {vdd * ((code >> 1) & 1)}",
         "B2": f"dc {vdd * ((code >> 2) & 1)}",
-        "R6": "0", "R7": "0", "R8": f"{vdd}", "RSTN": f"{vdd}",
+        "R6": "0", "R7": "0", "R8": f"{vdd}",
+        "RSTN": level_pwl([(0, 0), (RING_RESET_RELEASE_S, 1)], vdd),
         "D0": "0", "D1": "0", "D2": "0", "D3": "0", "OE": f"{vdd}",
         "UP": "0", "UPB": f"{vdd}", "DN": "0", "DNB": f"{vdd}",
     })
@@ -325,6 +336,7 @@ def ring_body(setup, vd_steps, code=0, fast=True):
     ]
     lines += ring_loads()
     lines.append(f".ic v(s1p)={vdd} v(s1n)=0")
+    lines += buffer_start(setup.netlists, setup.vdd)
     return lines
 
 
@@ -814,44 +826,6 @@ def fm_sensitivity(base, runs, nodes):
     return np.linalg.solve(moves, shifts)
 
 
-def netlist_lines(path):
-    """A netlist's lines with its includes read in place and continuations joined."""
-    lines = []
-    with open(path, errors="replace") as handle:
-        for line in handle:
-            line = line.rstrip("\n")
-            if line.lower().startswith(".include"):
-                lines += netlist_lines(line.split(None, 1)[1].strip().strip('"'))
-            elif line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-    return lines
-
-
-def subcircuit_nodes(paths, name):
-    """The ports and inner nodes of subcircuit `name` (lower case), from its netlists."""
-    nodes, inside = set(), False
-    for path in paths:
-        for line in netlist_lines(path):
-            fields = re.sub(r"'[^']*'", "", line).split()
-            if not fields or fields[0].startswith("*"):
-                continue
-            keyword = fields[0].lower()
-            if keyword == ".subckt":
-                inside = len(fields) > 1 and fields[1].lower() == name
-                if inside:
-                    nodes.update(field.lower() for field in fields[2:] if "=" not in field)
-            elif keyword == ".ends":
-                inside = False
-            elif inside and not keyword.startswith("."):
-                # every plain field after the element's name: nodes, and the model or value
-                nodes.update(field.lower() for field in fields[1:] if "=" not in field)
-    if not nodes:
-        raise BenchError(f"no subcircuit {name} in the netlists")
-    return nodes
-
-
 def check_shared_nodes(paths, nodes, top=("nb_vi",)):
     """Each shared node must be a node of the deck: one of `top`, or xvco.NODE of the vco."""
     inner = subcircuit_nodes(paths, "vco")
@@ -1139,6 +1113,7 @@ def pll_deck(setup, name, stop, code, vd, pfden_at, ref_start, probes):
     lines.append("sprecm xpll.xana.xcpf.inp precm preset 0 preset_switch")
     lines.append(f"vprecm precm 0 dc {vdd / 2}")
     lines.append(f".ic v(xpll.xana.s1p)={vdd} v(xpll.xana.s1n)=0")
+    lines += buffer_start(setup.netlists, setup.vdd, "xpll.xana.")
 
     step = 1 / (LOCK_TARGET_HZ * LOCK_STEPS_PER_CYCLE)
     data = os.path.join(setup.run_dir, f"{name}.dat")

@@ -288,3 +288,64 @@ def read_raw(path):
             raise BenchError(f"raw file {path} holds a value that is not a number") from None
         vectors[name] = vector
     return vectors
+
+
+# ---------------------------------------------------------------- netlists
+
+def netlist_lines(path):
+    """A netlist's lines with its includes read in place and continuations joined."""
+    lines = []
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            line = line.rstrip("\n")
+            if line.lower().startswith(".include"):
+                lines += netlist_lines(line.split(None, 1)[1].strip().strip('"'))
+            elif line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    return lines
+
+
+def subcircuit_nodes(paths, name):
+    """The ports and inner nodes of subcircuit `name` (lower case), from its netlists."""
+    nodes, inside = set(), False
+    for path in paths:
+        for line in netlist_lines(path):
+            fields = re.sub(r"'[^']*'", "", line).split()
+            if not fields or fields[0].startswith("*"):
+                continue
+            keyword = fields[0].lower()
+            if keyword == ".subckt":
+                inside = len(fields) > 1 and fields[1].lower() == name
+                if inside:
+                    nodes.update(field.lower() for field in fields[2:] if "=" not in field)
+            elif keyword == ".ends":
+                inside = False
+            elif inside and not keyword.startswith("."):
+                # every plain field after the element's name: nodes, and the model or value
+                nodes.update(field.lower() for field in fields[1:] if "=" not in field)
+    if not nodes:
+        raise BenchError(f"no subcircuit {name} in the netlists")
+    return nodes
+
+
+# The eight phase buffers of the analog core, as every deck of the ring names them
+BUFFERS = ["xclk0", "xclk180", "xclk90", "xclk270", "xdivbuf", "xdum2", "xdum4p", "xdum4n"]
+# Each buffer's AC-coupled inverter pair and its weak cross-coupled keeper put a chain of
+# high-gain stages at their trip points in the operating point: Newton and dynamic gmin
+# stepping failed on every ring deck, and at fast, -40 C some decks found no point at all and
+# fell to ngspice's transient operating point. The keeper's nodes, high and low:
+BUFFER_LATCH = ("ap", "an")
+
+
+def buffer_start(netlists, vdd, prefix="", buffers=BUFFERS):
+    """Initial conditions that start each phase buffer's keeper latched, when the buffer has
+    the nodes; its state is lost at the first input edge. Without them the operating point
+    is only slower to find, or not found."""
+    if not set(BUFFER_LATCH) <= subcircuit_nodes(netlists, "phbuf"):
+        return []
+    high, low = BUFFER_LATCH
+    return ["* the phase buffers' keepers start latched, for a quick operating point",
+            ".ic " + " ".join(f"v({prefix}{name}.{high})={vdd:g} v({prefix}{name}.{low})=0"
+                              for name in buffers)]

@@ -8,42 +8,56 @@ import sys
 
 import numpy as np
 
-from ngbench import (NUMBER, BenchError, Run, crossings, level_pwl, log_values, mean_frequency,
-                     pin_sources, print_figures, read_wrdata, run_ngspice)
+from ngbench import (BUFFERS, NUMBER, BenchError, Run, buffer_start, crossings, level_pwl,
+                     log_values, mean_frequency, pin_sources, print_figures, read_wrdata,
+                     run_ngspice)
 
 TARGET_HZ = 800e6
 BANDS = 8
 VD_LIMIT_V = 0.4
 
-# every run starts from an operating point with the ring nodes held as a wave front
-# (S1, S2 one sign, S3, S4 the other) and released at t = 0: the ring has a common-mode latch
-# as a DC state, and from its EN it starts only after its bias lines charge (tens of ns)
-RING_START = {"s1p": 1, "s1n": 0, "s2p": 1, "s2n": 0, "s3p": 0, "s3n": 1, "s4p": 0, "s4n": 1}
+# every run starts from the operating point with EN = FAST = 1: the bias lines and the replica
+# loop at the state that tens of ns of EN with FAST = 1 reach (from EN itself the ring is not
+# yet running at 60 ns at tt), and the CML ring at its balanced state, which has no latched
+# alternative. Left alone it leaves that state on numerical noise only (5 ns at tt on band 2,
+# not within 8 ns at slow on band 0), so a 2 fC kick into S1P at 0.1 ns starts it within
+# 1 ns; the ring has no .ic. The phase buffers' keepers start latched (ngbench.buffer_start):
+# without that, fast (-40 C) samples 3, 4, 7 and 10 of 13 found no operating point and ran
+# ngspice's transient start past the bench's 10 minutes; with it sample 7 converged by dynamic
+# gmin stepping (docs/failures.md, phases bench)
+KICK_A = 40e-6
+KICK_AT_S = 0.1e-9
+KICK_WIDTH_S = 0.1e-9
 
-# band search at Vd = 0: a coarse run of each band, its frequency over one period from
-# SEARCH_FROM_S, when the release has settled to about 0.5 %; from the corner's start band one
-# band at a time towards the target until it is passed
-START_BAND = {"tt": 5, "slow": 7, "ss": 7, "fast": 3, "ff": 3}
-SEARCH_RUN_S = 8.6e-9
-SEARCH_FROM_S = 6.0e-9
-SEARCH_STEP_S = 40e-12
+# band search at Vd = 0, each band from its own operating point: from the corner's start band
+# (nearest 800 MHz in development runs, seed 1 of each corner) one band at a time towards the
+# target until it is passed, so the two bands either side of it are measured; mismatch moves
+# a band by up to 13 % (tt, 12 samples), so some samples walk three bands. Frequency over two
+# periods (both crossings of S1P - S1N) from SEARCH_FROM_S, by when it has settled to 0.3 %
+START_BAND = {"tt": 3, "slow": 4, "ss": 4, "fast": 2, "ff": 2}
+SEARCH_RUN_S = 7.0e-9
+SEARCH_FROM_S = 3.0e-9
+SEARCH_STEP_S = 25e-12
+SEARCH_HALF_PERIODS = 4
 
-# Vd from df/f = Vd / Vg (Vg of the corner, from the ring's Vd gain near 800 MHz), then, if the
-# measuring run misses FREQ_TOLERANCE, by secant through the band's point and the measuring
-# run's, in at most MEASURE_TRIES measuring runs
-GAIN_VOLTAGE_V = {"tt": 2.6, "slow": 2.6, "ss": 2.6, "fast": 1.45, "ff": 1.45}
-FREQ_TOLERANCE = 0.02
+# Vd from df/f = Vd / Vg (Vg of the corner, from the ring bench's Kvco/f near 800 MHz), then,
+# if the measuring run misses FREQ_TOLERANCE, by secant through the band's point and the
+# measuring run's, in at most MEASURE_TRIES measuring runs
+GAIN_VOLTAGE_V = {"tt": 1.2, "slow": 1.25, "ss": 1.25, "fast": 1.1, "ff": 1.1}
+FREQ_TOLERANCE = 0.01
 MEASURE_TRIES = 2
 
-# measuring run at 200 steps a cycle throughout: OE off and on again while the release settles
-# (the flops take two cycles each way; the outputs run again about 7.4 ns in), then
-# MEASURE_CYCLES measured from SETTLE_S (spacings from 9 and from 10 ns agree within 0.03 ps;
-# from 8 ns they differ by up to 0.8 ps)
-SETTLE_S = 9e-9
+# measuring run: OE off and on again while the ring settles (the flops take two cycles each
+# way; OE falls once the start's short cycles are over, 2.8 ns in at slow), then
+# MEASURE_CYCLES measured from SETTLE_S. The spacings drift by about 2 ps over the first 10 ns
+# as the buffers' AC coupling settles (tt, seed 1: within 0.05 ps of their final value from
+# 10 ns on). Steps of 12.5 ps moved no spacing by more than 0.1 ps and duty by 0.03 % against
+# 6.25 ps (tt, seed 1), at 0.55 of the CPU; 25 ps moved spacings by up to 0.9 ps at the same CPU
+SETTLE_S = 11e-9
 MEASURE_CYCLES = 4
-STEPS_PER_CYCLE = 200
-OE_OFF_S = 0.8e-9
-OE_ON_S = 5.0e-9
+MEASURE_STEP_S = 12.5e-12
+OE_OFF_S = 3.5e-9
+OE_ON_S = 7.5e-9
 RUNT_SHARE = 0.4
 
 # Vd as the loop applies it: each op-amp output is a source at VCM +- Vd/2 behind its output
@@ -53,7 +67,9 @@ VD_SOURCE_FARAD = 1e-12
 
 PHASES = ("clk0", "clk90", "clk180", "clk270")
 RING_PHASES = (("s1p", "s1n"), ("s3p", "s3n"), ("s1n", "s1p"), ("s3n", "s3p"))
-# the ring node whose fall through VDD/2 starts each output's rise (the buffer's input inverter)
+# the ring node whose fall leads each output's rise, read single-ended at the middle of its own
+# swing (the CML stages swing about 0.5 V below VDD): the part of the spacing that a one-sided
+# input would see
 RING_FALLS = ("s1n", "s3n", "s1p", "s3p")
 PROBES = ("clk0", "clk90", "clk180", "clk270", "s1p", "s1n", "s3p", "s3n", "ivddb")
 
@@ -136,10 +152,19 @@ def narrowest_pulse(time, wave, vdd, t_from, t_to):
     return min(widths) if widths else None
 
 
+def mid_level(time, wave, t_from, t_to):
+    """Middle of a node's swing over [t_from, t_to]."""
+    inside = (np.asarray(time) >= t_from) & (np.asarray(time) <= t_to)
+    if not np.any(inside):
+        raise BenchError("no samples in the measuring window")
+    values = np.asarray(wave, dtype=float)[inside]
+    return (values.max() + values.min()) / 2
+
+
 def phase_figures(wave, vdd, t_from, t_to):
     """Quadrature, duty and frequency of the four outputs, and the ring's own spacing: at the
-    differential crossings, and at the single-ended falls through VDD/2 that start each output's
-    rise."""
+    differential crossings, and at the single-ended falls, each through the middle of its
+    node's swing, that lead each output's rise."""
     time = wave["time"]
     rises = [edges_between(time, wave[p], vdd / 2, t_from, t_to) for p in PHASES]
     falls = [edges_between(time, wave[p], vdd / 2, t_from, t_to, rising=False) for p in PHASES]
@@ -149,8 +174,8 @@ def phase_figures(wave, vdd, t_from, t_to):
     duties = np.array([duty_cycle(r, f) for r, f in zip(rises, falls)]) * 100
     ring = [edges_between(time, wave[p] - wave[n], 0, t_from, t_to) for p, n in RING_PHASES]
     ring_errors = spacing_errors(ring, 1 / mean_frequency(ring[0], t_from, t_to))
-    falls_se = [edges_between(time, wave[node], vdd / 2, t_from, t_to, rising=False)
-                for node in RING_FALLS]
+    falls_se = [edges_between(time, wave[node], mid_level(time, wave[node], t_from, t_to),
+                              t_from, t_to, rising=False) for node in RING_FALLS]
     node_errors = spacing_errors(falls_se, 1 / mean_frequency(falls_se[0], t_from, t_to))
     figures = {
         "quad_err_ps": farthest(errors, 0) * 1e12,
@@ -221,8 +246,9 @@ def circuit(run):
     lines.append("* supplies: the IP's own, the four output buffers' and the output loads'")
     lines += [f"vdd VDD 0 {vdd}", f"vddb VDDB 0 {vdd}", f"vddl VDDL 0 {vdd}"]
 
-    lines.append("* control pins; the run sets B0-B2 and OE")
-    pins = {"EN": f"{vdd}", "FAST": "0", "R6": "0", "R7": "0", "R8": f"{vdd}",
+    lines.append("* control pins: EN and FAST high, as the sequencer holds them in the band search;"
+                 " the run sets B0-B2 and OE")
+    pins = {"EN": f"{vdd}", "FAST": f"{vdd}", "R6": "0", "R7": "0", "R8": f"{vdd}",
             "RSTN": level_pwl([(0, 0), (2e-9, 1)], vdd),
             "D0": "0", "D1": "0", "D2": "0", "D3": "0", "OE": f"{vdd}",
             "B0": "0", "B1": "0", "B2": "0"}
@@ -235,8 +261,10 @@ def circuit(run):
         lines.append(f"rvd{side.lower()} {side}_src {side} {VD_SOURCE_OHM}")
         lines.append(f"cvd{side.lower()} {side} 0 {VD_SOURCE_FARAD:g}")
 
-    lines.append("* ring, released from a wave front; IREP into a pump-like input diode")
-    lines.append(".ic " + " ".join(f"v({node})={vdd * level:g}" for node, level in RING_START.items()))
+    lines.append("* ring from its balanced operating point, started by a charge kick into S1P;"
+                 " IREP into a pump-like input diode")
+    lines.append(f"ikick S1P 0 pwl(0 0 {KICK_AT_S:.4e} 0 {KICK_AT_S + KICK_WIDTH_S / 2:.4e} "
+                 f"{KICK_A:g} {KICK_AT_S + KICK_WIDTH_S:.4e} 0)")
     lines.append("xvco VCP VCN B0 B1 B2 EN NB_VI IREP S1P S1N S2P S2N S3P S3N S4P S4N VDD 0 vco")
     lines.append("xirep IREP IREP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10")
 
@@ -257,13 +285,15 @@ def circuit(run):
         lines.append(f"xload{clock} {clock.upper()} 0 0 VDDL VDDL {clock.upper()}_L "
                      "sky130_fd_sc_hd__clkbuf_8")
         lines.append(f"cwire{clock} {clock.upper()} 0 30f")
+    lines.append("* the PFD's receiver on FB, as in the ring bench")
+    lines += ["xfbrx FB 0 0 VDDL VDDL FB_L sky130_fd_sc_hd__inv_2", "cwirefb FB 0 10f"]
     return lines
 
 
 def measuring_window():
     """Start and stop of the measured cycles, and the measuring run's time step."""
     period = 1 / TARGET_HZ
-    return SETTLE_S, SETTLE_S + (MEASURE_CYCLES + 1) * period, period / STEPS_PER_CYCLE
+    return SETTLE_S, SETTLE_S + (MEASURE_CYCLES + 1) * period, MEASURE_STEP_S
 
 
 def set_band(code, vdd):
@@ -272,13 +302,15 @@ def set_band(code, vdd):
 
 
 def coarse_frequency_lines(data, vectors="v(s1p) v(s1n)"):
-    """A coarse run from the released wave front, its data and its frequency as `frequency`."""
+    """A coarse run from the operating point and its kick, its data and its frequency as
+    `frequency`, over whole periods of both crossings (a stage's two half periods differ)."""
     return [
         f"tran {SEARCH_STEP_S:.4e} {SEARCH_RUN_S:.4e} 0 {SEARCH_STEP_S:.4e}",
         f"wrdata {data} {vectors}",
         f"meas tran first when v(s1p)=v(s1n) cross=1 td={SEARCH_FROM_S:.4e}",
-        f"meas tran third when v(s1p)=v(s1n) cross=3 td={SEARCH_FROM_S:.4e}",
-        "let frequency = 1 / (third - first)",
+        f"meas tran last when v(s1p)=v(s1n) cross={SEARCH_HALF_PERIODS + 1} "
+        f"td={SEARCH_FROM_S:.4e}",
+        f"let frequency = {SEARCH_HALF_PERIODS / 2:g} / (last - first)",
     ]
 
 
@@ -333,7 +365,7 @@ def walk_step(run, code, direction, depth):
 
 
 def measure_lines(run, attempt, vectors):
-    """One measuring run at $vd, with OE off and on while the release settles; its frequency
+    """One measuring run at $vd, with OE off and on while the ring settles; its frequency
     over the measured cycles, and a secant Vd for the next attempt when it is off."""
     vdd = run.vdd
     start, stop, step = measuring_window()
@@ -351,8 +383,11 @@ def measure_lines(run, attempt, vectors):
         f"echo measure_{attempt}_vd = $vd",
         f"echo measure_{attempt}_hz = $&frequency",
         f"if abs(frequency / {TARGET_HZ:g} - 1) > {FREQ_TOLERANCE:g}",
-        "  let slope = (frequency - $best_hz) / $vd",
         f"  let fallback = {TARGET_HZ:g} / {gain_voltage(run):g}",
+        "  let slope = fallback",
+        "  if abs($vd) > 0.005",
+        "    let slope = (frequency - $best_hz) / $vd",
+        "  end",
         "  if slope < 0.1 * fallback",
         "    let slope = fallback",
         "  end",
@@ -409,9 +444,6 @@ def control_lines(run, fingerprints):
     return lines
 
 
-BUFFERS = ("xclk0", "xclk180", "xclk90", "xclk270", "xdivbuf", "xdum2", "xdum4p", "xdum4n")
-
-
 def buffer_devices(netlists):
     """Every kit transistor of the phbuf subcircuit, as (instance, model)."""
     for path in netlists:
@@ -456,8 +488,13 @@ def simulate(run, matched=False):
     lines = [f"* zinjectdramclock phases bench, corner {run.corner}"]
     lines += circuit(run)
     # reltol 3e-3 moved no spacing or duty by 0.002 ps or 0.001 % against 1e-3 (tt, one sample);
-    # gmin 1e-11 lets the operating point converge without source stepping
-    lines.append(".options method=trap wnflag=1 reltol=3e-3 gmin=1e-11")
+    # gmin 1e-11 lets the operating point converge without source stepping; 1 Tohm from every
+    # node (tool notes) let fast sample 3 converge where gmin and source stepping had failed and
+    # the transient start ran past the bench's 10 minutes, and moved tt sample 1 by 0.011 ps and
+    # 0.006 %; fast samples 4 and 7 still found no operating point until the buffers' keepers
+    # started latched
+    lines += buffer_start(run.netlists, run.vdd)
+    lines.append(".options method=trap wnflag=1 reltol=3e-3 gmin=1e-11 rshunt=1e12")
     control = control_lines(run, fingerprints)
     lines += control[:2] + alters + control[2:]
     run.say("one ngspice run: band search, Vd, measuring run with an OE toggle")
@@ -470,12 +507,16 @@ def simulate(run, matched=False):
 
 
 def band_frequency(path):
-    """Frequency of S1 in a search run, from both directions of its differential crossing."""
+    """Frequency of S1 in a search run, from both directions of its differential crossing, over
+    the same whole periods as the run's own measure."""
     wave = read_wrdata(path, ["s1p", "s1n"])
     difference = wave["s1p"] - wave["s1n"]
     edges = np.sort(np.concatenate([crossings(wave["time"], difference, 0),
                                     crossings(wave["time"], difference, 0, rising=False)]))
-    return mean_frequency(edges, SEARCH_FROM_S, SEARCH_RUN_S) / 2
+    edges = edges[edges >= SEARCH_FROM_S][:SEARCH_HALF_PERIODS + 1]
+    if edges.size < SEARCH_HALF_PERIODS + 1:
+        raise BenchError(f"too few ring edges in {os.path.basename(path)} to measure a frequency")
+    return SEARCH_HALF_PERIODS / 2 / (edges[-1] - edges[0])
 
 
 def results(run, log):

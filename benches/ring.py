@@ -16,22 +16,39 @@ VD_REACH_V = 0.4
 VD_LEVELS = (-0.4, 0.0, 0.4)
 VD_ENDS = (-0.4, 0.4)
 BANDS = tuple(range(8))
-NEAR_BANDS = (0, 1, 2)
-UPPER_BANDS = (3, 4, 5, 6, 7)
+# Every band that the search can keep for 600, 700 or 800 MHz at some end of the temperature and
+# supply ranges is measured at -0.4, 0 and +0.4 V at every point. Kept in the ring bench runs of
+# this set: bands 1 to 3 at tt, 1 to 4 at slow (800 MHz nearest band 4, 781 to 830 MHz at
+# Vd = 0), 0 to 2 at fast (600 MHz nearest band 0 at 1.89 V). chosen_band refuses a result where
+# an unmeasured neighbour could be nearer.
+NEAR_BANDS = (0, 1, 2, 3, 4)
+UPPER_BANDS = (5, 6, 7)
 TEMPS_C = (-40.0, 105.0)
 SUPPLIES_V = (1.71, 1.89)
 RATIOS = (6, 7, 8)
 
-# EN rises at EN_AT_S; in the corner run FAST falls 32 REF cycles later, as the sequencer
+# In the corner run EN rises at EN_AT_S and FAST falls 32 REF cycles later, as the sequencer
 # drives it. Each step holds a band, Vd and supply for STEP_S and is measured over its last
-# MEASURE_S; a Vd move of 0.4 V or a supply move first waits out a dwell.
+# MEASURE_S (or its last whole period, within LONG_MEASURE_S, where the ring is too slow for
+# MEASURE_S); a Vd move of 0.4 V or a supply move first waits out a dwell.
 EN_AT_S = 5e-9
 FAST_S = 32 / 100e6
 CORNER_START_S = 170e-9
-DRIFT_START_S = 150e-9
 RESET_RELEASE_S = 20e-9
 STEP_S = 10e-9
 MEASURE_S = 5e-9
+LONG_MEASURE_S = 8e-9
+
+# The points at the other ends of the temperature and supply ranges are one transient each,
+# started from the operating point with EN and FAST high, so the bias starts settled: an EN start
+# took about 75 ns to start the bias and left it 6 % high 80 ns later (tt, -40 C), and a supply
+# step inside a run left it moving 1.5 % over the next 40 ns. A 5 fC kick out of S1P starts the
+# ring (full swing within 5 ns; the frequency 20 ns later was within 0.02 % of that at 60 ns).
+POINT_START_S = 20e-9
+POINT_RESET_RELEASE_S = 5e-9
+KICK_A = 50e-6
+KICK_AT_S = 1e-9
+KICK_WIDTH_S = 100e-12
 VD_DWELL_S = 8e-9
 SUPPLY_DWELL_S = 20e-9
 SUPPLY_EDGE_S = 5e-9
@@ -112,12 +129,14 @@ def both_crossings(time, diff):
     return np.sort(np.concatenate([crossings(time, diff, 0.0), crossings(time, diff, 0.0, rising=False)]))
 
 
-def step_frequencies(time, diff, steps, start, measure=MEASURE_S):
+def step_frequencies(time, diff, steps, start, measure=MEASURE_S, long_measure=LONG_MEASURE_S):
     """Frequency of the differential ring output over the end of each measured step.
 
     Both crossings are used, so a window holds two per period, and whole periods only are
-    counted. Returns {(band, vd, vdd): Hz} and the largest spread (max - min over mean) of the
-    periods between rising crossings in a window."""
+    counted; where the window holds no whole period (below about 300 MHz), the step's last
+    period is used if it lies within long_measure of the step's end. Returns
+    {(band, vd, vdd): Hz} and the largest spread (max - min over mean) of the periods between
+    rising crossings in a window."""
     edges = both_crossings(time, diff)
     rising = crossings(time, diff, 0.0)
     times, _ = step_times(steps, start)
@@ -128,6 +147,8 @@ def step_frequencies(time, diff, steps, start, measure=MEASURE_S):
             continue
         end = begin + step.length
         inside = edges[(edges >= end - measure) & (edges <= end)]
+        if inside.size < 3:
+            inside = edges[(edges >= end - long_measure) & (edges <= end)][-3:]
         if inside.size % 2 == 0:
             inside = inside[1:]
         if inside.size < 3:
@@ -211,16 +232,23 @@ def vd_for(curve, target):
 def chosen_band(frequencies, target, steps=None):
     """The band the search keeps for target: its Vd = 0 frequency is the nearest.
 
-    When the nearest measured band is the top one measured and lies below target, the next band
-    is estimated from steps[band], its frequency ratio to this band, and must lie farther."""
+    The bands measured at Vd = 0 must be adjacent. When the nearest is the top one measured and
+    lies below target, the next band up is estimated from steps[band], its frequency ratio to
+    this band, and must lie farther; likewise the next band down when the nearest is the bottom
+    one measured and lies above target. Otherwise the result is refused."""
     bands = sorted(b for b, v in frequencies if v == 0.0)
     if not bands:
         raise BenchError("no band was measured at Vd = 0")
+    if bands != list(range(bands[0], bands[-1] + 1)):
+        raise BenchError(f"the bands measured at Vd = 0 are not adjacent: {bands}")
     band = min(bands, key=lambda b: abs(frequencies[(b, 0.0)] - target))
     here = frequencies[(band, 0.0)]
     if band == bands[-1] and here < target and band != BANDS[-1]:
         if steps is None or abs(here * steps[band] - target) < target - here:
             raise BenchError(f"band {band + 1} was not measured but may be nearer {target / 1e6:.0f} MHz")
+    if band == bands[0] and here > target and band != BANDS[0]:
+        if steps is None or abs(here / steps[band - 1] - target) < here - target:
+            raise BenchError(f"band {band - 1} was not measured but may be nearer {target / 1e6:.0f} MHz")
     return band
 
 
@@ -338,9 +366,12 @@ def pwl(points):
     return "pwl(" + " ".join(out) + ")"
 
 
-def deck(run, name, steps, start, stop, step_max, fast_fall, temp=None, options=""):
+def deck(run, name, steps, start, stop, step_max, fast_fall, temp=None, options="", settled=False):
     """One transient of bias, vco, eight phase buffers and divider, stepping band, Vd, supply
-    and ratio; every supply and control pin follows the stepped VDD."""
+    and ratio; every supply and control pin follows the stepped VDD.
+
+    settled: EN and FAST are high from the operating point, so the bias starts settled, and a
+    kick out of S1P starts the ring (the point runs); otherwise EN rises at EN_AT_S."""
     lines = [f"* ring bench, {name}"]
     lines += run.includes(load_cells=True)
     if temp is not None:
@@ -356,10 +387,12 @@ def deck(run, name, steps, start, stop, step_max, fast_fall, temp=None, options=
         lines.append(f"{source} {node} 0 {rail}")
 
     lines.append("* EN and FAST, band bits and ratio, as the sequencer drives them")
+    enable = [(0, 1)] if settled else [(0, 0), (EN_AT_S, 1)]
     pins = {
-        "EN": on_supply([(0, 0), (EN_AT_S, 1)], supply),
-        "FAST": on_supply([(0, 0), (EN_AT_S, 1)] + ([(fast_fall, 0)] if fast_fall < stop else []), supply),
-        "RSTN": on_supply([(0, 0), (RESET_RELEASE_S, 1)], supply), "OE": on_supply([(0, 1)], supply),
+        "EN": on_supply(enable, supply),
+        "FAST": on_supply(enable + ([(fast_fall, 0)] if fast_fall < stop else []), supply),
+        "RSTN": on_supply([(0, 0), (POINT_RESET_RELEASE_S if settled else RESET_RELEASE_S, 1)], supply),
+        "OE": on_supply([(0, 1)], supply),
         "D0": "0", "D1": "0", "D2": "0", "D3": "0",
     }
     for bit in range(3):
@@ -379,6 +412,10 @@ def deck(run, name, steps, start, stop, step_max, fast_fall, temp=None, options=
     lines.append("xpump IREPD IREPD VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 "
                  "pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0")
     lines.append("virep IREPD IREP 0")
+
+    if settled:
+        lines.append("* a kick out of S1P starts the ring from its balanced operating point")
+        lines.append(f"ikick S1P 0 pulse(0 {KICK_A:g} {KICK_AT_S:.3e} 20p 20p {KICK_WIDTH_S:.3e})")
 
     lines.append("* bias, ring, phase buffers as in pll_analog, divider")
     lines.append("xbias EN FAST NB_OA NB_VI NB_BUF VCM VDD 0 bias")
@@ -417,10 +454,11 @@ def deck(run, name, steps, start, stop, step_max, fast_fall, temp=None, options=
     return "\n".join(lines) + "\n", data
 
 
-def simulate(run, name, steps, start, step_max, fast_fall, temp=None, options="", stop=None):
+def simulate(run, name, steps, start, step_max, fast_fall, temp=None, options="", stop=None,
+             settled=False):
     _, end = step_times(steps, start)
     stop = end if stop is None else stop
-    text, data = deck(run, name, steps, start, stop, step_max, fast_fall, temp, options)
+    text, data = deck(run, name, steps, start, stop, step_max, fast_fall, temp, options, settled)
     run.say(f"{name}: {stop * 1e9:.0f} ns, {sum(s.measure for s in steps)} measured steps")
     if not REUSE[0]:
         run_ngspice(run, name, text, outputs=[data])
@@ -429,8 +467,8 @@ def simulate(run, name, steps, start, step_max, fast_fall, temp=None, options=""
     return wave
 
 
-def sweep_job(run, name, steps, start, fast_fall, temp=None):
-    wave = simulate(run, name, steps, start, STEP_MAX_S, fast_fall, temp, OPTIONS)
+def sweep_job(run, name, steps, start, fast_fall, temp=None, settled=False):
+    wave = simulate(run, name, steps, start, STEP_MAX_S, fast_fall, temp, OPTIONS, settled=settled)
     frequencies, spread = step_frequencies(wave["time"], wave["diff"], steps, start)
     errors, checked, lost = division_errors(wave["time"], wave["diff"], wave["fb"], wave["dck"], steps,
                                             start, steps[0].vdd)
@@ -454,10 +492,11 @@ def start_job(run, band, vdd, expected_hz, stop):
 
 # ---------------------------------------------------------------- main
 
-def corner_steps(vdd, other_vdd):
-    """The corner's own run: the upper bands at -0.4, 0 and +0.4 V (from before FAST falls, as
+def corner_steps(vdd, other_vdd=None):
+    """The corner's own run: the upper bands at -0.4 and +0.4 V (from before FAST falls, as
     they enter no drift figure), the top of band 7 at /6 and /7, the near bands after FAST, and
-    the near bands again at the other end of the supply range when the corner sits at one."""
+    (other_vdd, development only) the near bands again at another supply; the bench measures
+    the other end of the supply range in a point run."""
     steps = vd_major(UPPER_BANDS, VD_ENDS, vdd)
     steps += [Step(BANDS[-1], VD_LEVELS[-1], vdd, ratio, measure=False, length=RATIO_STEP_S)
               for ratio in (6, 7)]
@@ -470,11 +509,20 @@ def corner_steps(vdd, other_vdd):
     return steps
 
 
-def drift_steps():
-    steps = vd_major(NEAR_BANDS, VD_LEVELS, SUPPLIES_V[0])
-    steps.append(supply_move(steps[-1], SUPPLIES_V[1]))
-    steps += vd_major(NEAR_BANDS[::-1], VD_LEVELS[::-1], SUPPLIES_V[1])
-    return steps
+def point_steps(vdd):
+    """A point run: the near bands at -0.4, 0 and +0.4 V at one supply."""
+    return vd_major(NEAR_BANDS, VD_LEVELS, vdd)
+
+
+def other_points(temp, vdd):
+    """The (temp, vdd) points that point runs measure: every end of the temperature and supply
+    ranges that is not the corner's own (temp, vdd), which the corner run measures."""
+    return [(t, v) for t in TEMPS_C for v in SUPPLIES_V if (t, v) != (temp, vdd)]
+
+
+def point_name(temp, vdd):
+    """point_m40c_1v71 for -40 C, 1.71 V."""
+    return f"point_{temp:+.0f}c_".replace("+", "p").replace("-", "m") + f"{vdd:.2f}".replace(".", "v")
 
 
 def main():
@@ -491,18 +539,15 @@ def main():
     except BenchError as error:
         sys.exit(f"ring bench: {error}")
     here = (run.temp, run.vdd)
-    others = [temp for temp in TEMPS_C if temp != run.temp]
-    other_vdd = [v for v in SUPPLIES_V if v != run.vdd]
-    other_vdd = other_vdd[0] if run.vdd in SUPPLIES_V else None
 
     try:
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-            corner_job = pool.submit(sweep_job, run, "corner", corner_steps(run.vdd, other_vdd),
+            corner_job = pool.submit(sweep_job, run, "corner", corner_steps(run.vdd),
                                      CORNER_START_S, EN_AT_S + FAST_S)
-            drift_jobs = {temp: pool.submit(sweep_job, run, f"drift_{temp:+.0f}c".replace("+", "p")
-                                            .replace("-", "m"), drift_steps(), DRIFT_START_S,
-                                            float("inf"), temp)
-                          for temp in others}
+            point_jobs = {(temp, vdd): pool.submit(sweep_job, run, point_name(temp, vdd),
+                                                   point_steps(vdd), POINT_START_S, float("inf"),
+                                                   temp, settled=True)
+                          for temp, vdd in other_points(run.temp, run.vdd)}
             corner = corner_job.result()
             frequencies = corner["frequencies"]
             stop = EN_AT_S + max(START_STOP_S, corner["first_s"] + START_MARGIN_S)
@@ -512,7 +557,7 @@ def main():
             points = by_point(frequencies, run.temp)
             spread = corner["spread"]
             errors, checked, lost = corner["division"]
-            for temp, job in drift_jobs.items():
+            for (temp, _), job in point_jobs.items():
                 result = job.result()
                 points.update(by_point(result["frequencies"], temp))
                 spread = max(spread, result["spread"])

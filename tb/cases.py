@@ -63,6 +63,12 @@ def scaled(params, factor, kvco=True):
     return replace(params, band_hz=bands, kvco_hz_per_v=gains)
 
 
+def off_target(params, target, factor):
+    """Every band scaled so that the band nearest target sits at factor times target."""
+    nearest = min(params.band_hz, key=lambda f: abs(f - target))
+    return scaled(params, factor * target / nearest)
+
+
 def shift_bands(loop, factor):
     """Move every band of the running plant, as a temperature drift would."""
     loop.plant.params.band_hz[:] = [f * factor for f in loop.plant.params.band_hz]
@@ -639,7 +645,8 @@ CASES = {
                      lambda: geometric_plan(tt(), 8, 3, 0.45, step=1.45), {}),
     "between_r1": (case_r1, lambda: replace(tt(), band_hz=[440e6, 530e6, 615e6, 705e6, 805e6,
                                                            930e6, 1070e6, 1230e6]), {}),
-    "no_band_high": (case_no_band(6, CAUSE_HIGH, 0), lambda: scaled(tt(), 1.7), {}),
+    # band 0 put at 150 % of 600 MHz, beyond the reach, whatever the corner file's band plan
+    "no_band_high": (case_no_band(6, CAUSE_HIGH, 0), lambda: scaled(tt(), 1.5 * 600e6 / tt().band_hz[0]), {}),
     # band 7 put at 70 % of 800 MHz, beyond the reach, whatever the corner file's band plan
     "no_band_low": (case_no_band(8, CAUSE_LOW, 7), lambda: scaled(tt(), 0.7 * 800e6 / tt().band_hz[7]), {}),
     "no_band_gap": (case_no_band(7, CAUSE_LOW, 3), lambda: replace(tt(), band_hz=[
@@ -647,7 +654,9 @@ CASES = {
     "fb_dead": (case_fb_dead, tt, {"fb_dead": True}),
     "ref_lost": (case_ref_lost, tt, {}),
     "slip": (case_slip, tt, {}),
-    "slip_railed": (case_railed, lambda: replace(tt(), vd_limit_v=0.02), {}),
+    # the band nearest 800 MHz put 6 % above it, about 50 mV of Vd away, beyond the 20 mV limit,
+    # whatever the corner file's band plan
+    "slip_railed": (case_railed, lambda: replace(off_target(tt(), 800e6, 1.06), vd_limit_v=0.02), {}),
     "relock_cap": (case_relock_cap, tt, {}),
     "kick_6": (case_kick(6, +1), tt, {}),
     "kick_8": (case_kick(8, -1), tt, {}),

@@ -155,3 +155,31 @@ def test_shared_nodes_need_a_vco(tmp_path):
     other.write_text(".subckt other A B\nR1 A B 1k\n.ends\n")
     with pytest.raises(ngbench.BenchError):
         loop.subcircuit_nodes([str(other)], "vco")
+
+
+PHBUF = """.subckt phbuf INP INN OE OUT VDD VSS
+XMN11 AN XP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4
+XMN12 AP XN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4
+.ends
+"""
+
+
+def test_buffer_latches_start_set_on_every_buffer(tmp_path):
+    cells = tmp_path / "phbuf.spice"
+    cells.write_text(PHBUF)
+    setup = ngbench.Run(bench="lock", header="h", netlists=[str(cells)], run_dir=str(tmp_path),
+                        vdd=1.71, temp=105, corner="slow")
+    lines = ngbench.buffer_start(setup.netlists, setup.vdd, "xpll.xana.")
+    ic = [line for line in lines if line.startswith(".ic")]
+    assert len(ic) == 1
+    for name in ngbench.BUFFERS:
+        assert f"v(xpll.xana.{name}.ap)=1.71" in ic[0]
+        assert f"v(xpll.xana.{name}.an)=0" in ic[0]
+
+
+def test_buffer_latches_left_free_without_their_nodes(tmp_path):
+    cells = tmp_path / "phbuf.spice"
+    cells.write_text(PHBUF.replace("AN", "QN").replace("AP", "QP"))
+    setup = ngbench.Run(bench="model", header="h", netlists=[str(cells)], run_dir=str(tmp_path),
+                        vdd=1.8, temp=27, corner="tt")
+    assert ngbench.buffer_start(setup.netlists, setup.vdd) == []

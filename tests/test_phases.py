@@ -37,6 +37,19 @@ def test_known_waveforms_give_their_answers():
     assert phases.buffer_power(wave, VDD, start, stop) * 1e3 == pytest.approx(answer["phbuf_mw"])
 
 
+def test_ring_nodes_read_at_their_own_middle():
+    """CML stages swing below VDD: the single-ended falls are read at the middle of each node's
+    swing, so the known ring, moved to 1.3..1.8 V, gives the same answers."""
+    wave, answer = known()
+    for node in ("s1p", "s1n", "s3p", "s3n"):
+        wave[node] = 1.3 + wave[node] * 0.5 / VDD
+    start, stop = answer["window_s"]
+    figures = phases.phase_figures(wave, VDD, start, stop)
+    assert figures["ring_quad_err_ps"] == pytest.approx(answer["ring_quad_err_ps"], abs=0.05)
+    assert figures["ring_node_quad_err_ps"] == pytest.approx(answer["ring_quad_err_ps"], abs=0.05)
+    assert figures["quad_err_ps"] == pytest.approx(answer["quad_err_ps"], abs=0.05)
+
+
 def test_garbled_waveforms_fail():
     with pytest.raises(BenchError):
         read_wrdata(os.path.join(CASES, "phases_garbled.dat"), list(phases.PROBES))
@@ -177,7 +190,7 @@ def test_band_walk_stops_once_the_target_is_passed(table, expected):
 
 def test_start_band_follows_the_corner():
     run = FakeRun()
-    for corner, band in (("tt", 5), ("slow", 7), ("fast", 3), ("dev", 4)):
+    for corner, band in (("tt", 3), ("slow", 4), ("fast", 2), ("dev", 4)):
         run.corner = corner
         assert phases.start_band(run) == band
 
@@ -210,6 +223,23 @@ def test_results_check_the_band_choice_again(tmp_path):
         phases.results(run, "band_4_hz = 7.0e8\nband_5_hz = 7.9e8\nbest_band = 5\ndone = 2\n")
     with pytest.raises(BenchError, match="data give"):
         phases.results(run, log.replace("band_5_hz = 7.9e8", "band_5_hz = 6.0e8"))
+
+
+def test_band_frequency_over_whole_periods(tmp_path):
+    """A stage whose two half periods differ (a differential offset) still reads its frequency."""
+    period = 1 / 760e6
+    time = np.linspace(0, phases.SEARCH_RUN_S, 20001)
+    phase = np.mod(time, period)
+    # the first half period 46 % of the cycle long, the second 54 %, edges smoothed
+    difference = np.where(phase < 0.46 * period, 0.3, -0.3)
+    smooth = np.convolve(difference, np.ones(21) / 21, mode="same")
+    np.savetxt(tmp_path / "search_3.dat", np.column_stack([time, 1.5 + smooth / 2, time,
+                                                          1.5 - smooth / 2]))
+    assert phases.band_frequency(str(tmp_path / "search_3.dat")) == pytest.approx(760e6, rel=2e-3)
+    np.savetxt(tmp_path / "search_4.dat", np.column_stack([time, np.full_like(time, 1.5), time,
+                                                          np.full_like(time, 1.5)]))
+    with pytest.raises(BenchError, match="too few"):
+        phases.band_frequency(str(tmp_path / "search_4.dat"))
 
 
 def test_devices_found_through_includes(tmp_path):

@@ -194,6 +194,79 @@ def test_chosen_band_is_the_nearest():
         ring.chosen_band(frequencies, 850e6)
 
 
+def test_chosen_band_refuses_an_unmeasured_neighbour_on_either_side():
+    # bands 1 to 3 measured, 16 % steps: band 0 would sit at 517, band 4 at 931 MHz
+    frequencies = {key: f for key, f in point([600e6, 696e6, 807e6]).items()}
+    frequencies = {(band + 1, vd): f for (band, vd), f in frequencies.items()}
+    steps = [1.16] * 7
+    assert ring.chosen_band(frequencies, 700e6, steps) == 2
+    # 800 MHz: band 3 (807) is nearest and above; 850: band 4 (936) lies farther than band 3
+    assert ring.chosen_band(frequencies, 850e6, steps) == 3
+    # 880 MHz: band 4 at 936 is nearer than band 3 at 807
+    with pytest.raises(BenchError, match="band 4 was not measured"):
+        ring.chosen_band(frequencies, 880e6, steps)
+    # 580 MHz: band 0 at 517 lies farther than band 1 at 600; 550 MHz: band 0 is nearer
+    assert ring.chosen_band(frequencies, 580e6, steps) == 1
+    with pytest.raises(BenchError, match="band 0 was not measured"):
+        ring.chosen_band(frequencies, 550e6, steps)
+    # without the band steps nothing beyond the measured bands can be ruled out
+    with pytest.raises(BenchError):
+        ring.chosen_band(frequencies, 580e6)
+
+
+def test_chosen_band_refuses_a_gap():
+    frequencies = {(band, vd): f for (band, vd), f in point([600e6, 700e6, 800e6]).items()
+                   if band != 1}
+    with pytest.raises(BenchError, match="not adjacent"):
+        ring.chosen_band(frequencies, 800e6, [1.16] * 7)
+
+
+def test_every_end_point_measures_every_near_band():
+    for temp, vdd in ((27.0, 1.8), (105.0, 1.71), (-40.0, 1.89)):
+        points = ring.other_points(temp, vdd)
+        ends = {(t, v) for t in ring.TEMPS_C for v in ring.SUPPLIES_V}
+        assert set(points) == ends - {(temp, vdd)}
+        assert len(set(ring.point_name(*p) for p in points)) == len(points)
+    measured = {(s.band, s.vd) for s in ring.point_steps(1.71) if s.measure}
+    assert measured == {(b, v) for b in ring.NEAR_BANDS for v in ring.VD_LEVELS}
+    corner = {(s.band, s.vd) for s in ring.corner_steps(1.71) if s.measure}
+    assert measured <= corner
+    assert {(b, v) for b in ring.BANDS for v in ring.VD_ENDS} <= corner
+
+
+def test_settled_deck_starts_enabled_with_a_kick(tmp_path):
+    from ngbench import Run
+    run = Run(bench="ring", header="h.spice", netlists=["c.spice"], run_dir=str(tmp_path), vdd=1.71,
+              temp=-40.0, corner="dev")
+    steps = ring.point_steps(1.71)
+    text, _ = ring.deck(run, "p", steps, ring.POINT_START_S, 200e-9, ring.STEP_MAX_S, float("inf"),
+                        -40.0, settled=True)
+    assert (start_level(text, "ven"), start_level(text, "vfast")) == (1.71, 1.71)
+    assert "ikick S1P 0 pulse" in text
+    text, _ = ring.deck(run, "c", steps, ring.CORNER_START_S, 600e-9, ring.STEP_MAX_S, 325e-9)
+    assert "ikick" not in text
+    assert (start_level(text, "ven"), start_level(text, "vfast")) == (0.0, 0.0)
+
+
+def start_level(text, source):
+    """A PWL source's level at t = 0 in a deck."""
+    line = next(line for line in text.splitlines() if line.split()[0] == source)
+    values = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    assert float(values[0]) == 0.0
+    return float(values[1])
+
+
+def test_step_frequencies_read_a_slow_ring_over_its_last_period():
+    # 240 MHz: a 5 ns window holds two or three crossings, the last period is used
+    steps = [ring.Step(0, -0.4, 1.71)]
+    time, diff = differential([(30e-9, 240e6)])
+    found, _ = ring.step_frequencies(time, diff, steps, 20e-9)
+    assert found[(0, -0.4, 1.71)] == pytest.approx(240e6, rel=2e-3)
+    time, diff = differential([(30e-9, 100e6)])
+    with pytest.raises(BenchError):
+        ring.step_frequencies(time, diff, steps, 20e-9)
+
+
 def test_drift_known_answer_both_orders():
     centres = [600e6, 700e6, 800e6]
     cold, hot = (-40.0, 1.8), (105.0, 1.8)

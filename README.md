@@ -29,35 +29,48 @@ the loop rows and the random-jitter estimate.
 Every row of the specification and of the project, with its limit. All figures come from the
 transistor schematics (junction areas, estimated wire loads) or from the model measured on them;
 nothing is extracted yet. Random jitter is a model estimate. A row that is missed or not built
-stands in `signoff/pending` with its reason; the last whole run ended SIGNOFF FAIL (run A below), so this commit is not signed off.
+stands in `signoff/pending` with its reason. Run C is the clean-clone CI run of
+this commit; its verdict and time are stated below the table.
 
-| row | limit | figure | source | run |
+| row | limit | figure (tt / slow / fast where judged) | source | run |
 |---|---|---|---|---|
-| `band_low`, `band_high`, `band_overlap` | ≤ 600 MHz, ≥ 800 MHz, ≥ 10 % | fast 347.5 / 2305 MHz / 80.1 %; tt and slow gave no value in run A (the bench stopped: "band 3 was not measured but may be nearer 800 MHz") | schematic | A (fast) |
-| `ring_drift`, `ring_start` (project) | ≤ 0.4 V, 1 | fast 0.179 V, 1; tt and slow no value in run A | schematic | A (fast) |
-| `loop_bandwidth`, `phase_margin`, `lock_time` | 3–8 MHz, ≥ 50°, ≤ 5 µs | no value in run A (model bench over its 30 minutes on a loaded machine) | model | A |
-| `random_jitter` (estimate) | ≤ 8 ps rms, slow | no value in run A; 61 ps in an earlier model bench run (missed) | model | A |
-| `lock_typical`, `lock_every_corner`, `model_agreement`, `power`, `reference_jitter`, `lock_perr_*` | see `signoff/pll.limits.toml` | fast: locked 1, model_err 5.07 %, PERR 1 / 0, dj 1.52 ps; tt and slow over the 40-minute limit in run A | schematic, model | A (fast) |
-| `static_phase_error` | ±40 ps, 3σ of 12 | spe_ps tt −11.3..12.3, slow −19.0..13.9, fast −7.2..9.4 ps (min..max of 12) | schematic | A |
-| `pump_headroom`, `pump_min_pulse`, `pump_symmetry`, `handover_mv` | ≥ 2, ≤ 150 ps, ≤ 2 %, ≤ 10 mV | tt 2.92 / 125 / 0.25 / 0; slow 3.86 / 125 / 0.13 / 0; fast 2.45 / 125 / 0.56 / 0 | schematic | A |
-| `quadrature`, `duty_cycle` | ±12 ps, 47–53 %, 3σ of 12 | no value in run A: the phases bench found too few edges on the CML ring in every sample; the CML ring's own spacing is about 6 ps rms (development run), so quadrature is missed | schematic | A |
-| `logic_bench`, `logic_reset` | 0, 0 | failures 0, x_outputs 0 (`python3 tb/run_logic.py`, after the `no_band_low` case fix) | RTL | own run |
-| `flow_setup`, `flow_hold`, `flow_routing` | ≥ 0, ≥ 0, 0 | not built | | |
+| `band_low` | ≤ 600 MHz | 309.9 / 285.5 / 343.0 MHz (band 0 at −0.4 V) | schematic | C |
+| `band_high` | ≥ 800 MHz | 1828.2 / 1460.8 / 2316.9 MHz (band 7 at +0.4 V) | schematic | C |
+| `band_overlap` | ≥ 10 % | 79.0 / 77.7 / 80.5 % | schematic | C |
+| `ring_drift` (project) | ≤ 0.4 V | 0.054 / 0.155 / 0.177 V | schematic | C |
+| `ring_start` (project) | 1 | 1 / 1 / 1 (every band, from EN, no `.ic`) | schematic | C |
+| `loop_bandwidth` | 3 to 8 MHz | 4.71–6.18 / 3.97–5.16 / 5.55–6.62 MHz (each ratio on its band, bands 0 and 7) | model on the schematic | C |
+| `phase_margin` | ≥ 50° | 56.8–57.9 / 55.9–57.5 / 57.7–57.8° | model on the schematic | C |
+| `lock_time` | ≤ 5 µs | 2.43–2.64 / 2.48–2.70 / 2.66–2.75 µs (÷6, ÷7, ÷8, the logic's own sequence) | model and RTL | C |
+| `random_jitter` (estimate) | ≤ 8 ps rms, slow | 48.3 ps: **missed** (pending) | model on the schematic | C |
+| `static_phase_error` | ±40 ps, 3σ of 12 | −18.9..18.1 / −29.7..21.5 / −12.8..14.2 ps | schematic | C |
+| `quadrature` | ±12 ps, 3σ of 12 | −21.1..23.4 / −16.3..20.1 / −28.2..21.1 ps: **missed** (pending) | schematic | C |
+| `duty_cycle` | 47 to 53 %, 3σ of 12 | 48.4..50.8 / 50.4..51.7 / 47.5..48.8 % | schematic | C |
+| `lock_typical` | 1 at tt | 1 | schematic | C |
+| `lock_every_corner` | 1 | 1 / 1 / 1 | schematic | C |
+| `model_agreement` | ≤ 20 % | 4.74 / 6.50 / 5.03 % of the 1 ns step | schematic and model | C |
+| `power` | ≤ 12 mW at tt | 6.77 mW (analog macro at 800 MHz; 5.74 / 8.72 mW at slow / fast) | schematic | C |
+| `reference_jitter` | ≤ 18 ps at slow | 1.29 ps p-p (schematic; judged again after extraction, `ring_layout`) | schematic | C |
+| `lock_perr_step`, `lock_perr_settled` (project) | 1, 0 | 1, 0 at every corner | schematic | C |
+| `pump_headroom`, `pump_min_pulse`, `pump_symmetry`, `handover_mv` | ≥ 2, ≤ 150 ps, ≤ 2 %, ≤ 10 mV | tt 2.92 / 125 / 0.25 / 0; slow 3.86 / 125 / 0.13 / 0; fast 2.45 / 125 / 0.56 / 0 | schematic | C |
+| `logic_bench`, `logic_reset` | 0, 0 | failures 0, x_outputs 0 (30 cases) | RTL | C |
+| `flow_setup`, `flow_hold`, `flow_routing` | ≥ 0, ≥ 0, 0 | not built (pending) | | |
 
-Runs: **A** is `signoff run signoff/pll.toml` on the working tree of commit 0ce1492, 2026-12-22 09:41 to 11:01, while other
-runs loaded the machine (load about 13 on 8 cores): 79.8 minutes wall, 207.5 CPU-minutes, over the
-180 core-minute budget. It ended SIGNOFF FAIL: the lock and model benches passed their time-outs and
-the ring bench stopped at tt and slow. No clean-clone `.ci/run` was made of this commit. Where a cell says "run B", the figure comes from an earlier `signoff sim
-signoff/pll.toml BENCH --corner C` run of the same bench on the same cells during the work (named in
-`docs/failures.md`), because run A had not printed it when this table was written.
+Run C: `.ci/run` on a clean clone (in progress when this commit was made; the next commit states its
+verdict, wall and CPU time).
+
+The lock transient at tt with the model's response over it (lock bench, development run of
+2026-12-22 16:27 on the committed cells):
 
 ![Lock at tt](docs/img/lock_tt.png)
 
-The tuning curves at tt, slow and fast (ring bench runs of 04:21 to 04:35 on the CML ring):
+The tuning curves at tt, slow and fast (ring bench, `signoff sim` runs of 2026-12-22 16:07 to 17:20,
+the same benches and netlists as run C):
 
 ![Tuning curves](docs/img/tuning.png)
 
-Phase noise by source at slow, an estimate of the model (model bench run of 04:05 on the CML ring):
+Phase noise by source at slow, an estimate of the model (model bench development run of 2026-12-22
+16:36 on the committed cells):
 
 ![Phase noise by source at slow](docs/img/phase_noise_slow.png)
 

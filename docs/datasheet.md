@@ -93,7 +93,50 @@ REF stops while locked, a watchdog clocked by FB drops PFDEN and LOCK within 7 F
 integrator holds Vd; when REF returns the loop resumes on the same band (STATUS shows LOL and
 REFLOST). `rtl/README.md` has the state table and the clock crossings for synthesis.
 
-@FIGURES
+## Figures of the analog macro
+
+From the transistor schematics (no extraction yet), each from a `signoff sim signoff/pll.toml BENCH
+--corner C` run of this session (2026-12-22, 16:04 to 17:53) on the committed cells, unless named;
+the README's results table gives the rows as the whole sign-off run judged them.
+
+### Ring: bands, pushing and drift (ring bench)
+
+| corner | band 0 at −0.4 V | band 7 at +0.4 V | overlap | Kvco/f, band 0 to 7 | pushing | fixed-band drift, −40 to 105 °C | worst hold `drift_vd_v` | vco power |
+|---|---|---|---|---|---|---|---|---|
+| tt | 309.9 MHz | 1828.2 MHz | 79.0 % | 0.92 to 0.76 /V | 0.42 %/% | 3.5 % | 0.054 V | 1.86 mW |
+| slow | 285.5 MHz | 1460.8 MHz | 77.7 % | 0.86 to 0.70 /V | 0.44 %/% | −3.5 % | 0.155 V | 1.39 mW |
+| fast | 343.0 MHz | 2316.9 MHz | 80.5 % | 0.91 to 0.82 /V | 0.42 %/% | 4.4 % | 0.177 V | 2.42 mW |
+
+Pushing is the frequency change per % of VDD on a fixed band and Vd (worst of bands 0 to 2 over
+1.71 to 1.89 V at each temperature end), over the plan's 0.3 %/% (three attempts in
+`docs/failures.md`). The fixed-band drift is the change of a band at Vd = 0 from −40 to 105 °C;
+`drift_vd_v` is the largest |Vd| that holds 600, 700 and 800 MHz on the band the search keeps at
+either end of the temperature or supply range (at most 0.4 V). Bands: see the tuning curves in the
+README. The schematic band 7 top at slow, 1461 MHz, is short of the 1780 MHz that an extraction
+factor of 0.45 asks for (plan U4): the drawn ring's work re-centres the bands.
+
+### Loop (model bench, model measured on the transistors)
+
+| corner | bw_mhz (bands used at ÷6 / ÷7 / ÷8) | bands 0 and 7 as if used | phase margin | lock_us ÷6 / ÷7 / ÷8 |
+|---|---|---|---|---|
+| tt | 6.02 / 5.82 / 5.55 | 6.18 / 4.71 | 56.8 to 57.9° | 2.43 / 2.55 / 2.64 |
+| slow | 4.78 / 4.45 / 4.23 | 5.16 / 3.97 | 55.9 to 57.5° | 2.48 / 2.55 / 2.70 |
+| fast | 5.73 / 6.29 / 6.62 | 6.45 / 5.55 | 57.7 to 57.8° | 2.75 / 2.73 / 2.66 |
+
+(tt and slow from development runs of `benches/loop.py model` on signoff's models for the corner,
+fast from `signoff sim`.) Random jitter at slow, 10 kHz to 50 MHz at 800 MHz, is an estimate: 48.3
+ps rms, over the 8 ps row; by source: vco bias and V-to-I 45.0, bias line 13.3, ring white 8.8,
+ring flicker 6.6, R3 2.2, op-amp 1.5, pump 0.8 ps.
+
+### Lock, power and phases
+
+The lock bench at tt (development run of `benches/loop.py lock`, 16:27 to 17:08): locked, model
+error 4.74 % of the 1 ns step, 6.77 mW from VDD at 800 MHz (analog macro without the logic),
+settled within 253 ns of the step, PERR 1 during the step and 0 in lock. The phases bench (12
+mismatch samples a corner): duty 48.4 to 50.8 % at tt, 50.4 to 51.7 % at slow, 47.5 to 48.8 % at
+fast (mean ± 3σ of the worst output), met; quadrature −21.1 to +23.4, −16.3 to +20.1 and −28.2 to
++21.1 ps against ±12 ps, missed (the ring's own spacing). The four phase buffers draw 0.54 to
+0.56 mW at tt.
 
 ## The model, for the chip team
 
@@ -113,7 +156,7 @@ In Python, from the project's root (the parameter file of a corner, a band and a
     print(figures(p, band=1, ratio=8))    # K, b, fz, fp, crossover, delay, bw_mhz, pm_deg, peaking
 
 With `model/corners/tt.json` as committed (written by the model bench at tt on the CML ring, the
-run its `source` field names) this prints bw 7.88 / 6.74 / 5.87 MHz and PM 54.8 / 56.4 / 57.3° on
+run its `source` field names) this prints bw 6.02 / 5.12 / 4.46 MHz and PM 57.0 / 57.7 / 57.9° on
 band 1 at ÷6 / ÷7 / ÷8 (each ratio taken on band 1 here to show the call; the bench takes each
 ratio on the band that the search would keep). `phase_step_response` gives the loop's answer to a
 phase step at REF edges, `model/noise.py` the phase noise by source, and

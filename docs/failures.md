@@ -136,6 +136,28 @@ the preset run (printed as preset_offset_pct): 8.05 % replayed on the same trace
 ran 91 CPU-minutes before it was stopped; development runs now carry the same count limits as the
 benches.
 
+**Ring decks fell to ngspice's transient operating point** (model bench, signoff, tt, session of
+the 15:25 run): on band 0 of the bands deck Newton, dynamic and true gmin and source stepping all
+failed, and the deck had spent 21 CPU-minutes on that operating point, unfinished, when it was
+stopped. This, more than machine load, timed the model bench out at every corner in the last whole
+run. Causes: the divider's TSPC flops have floating nodes while RSTN is high and DCK static, and
+each phase buffer's AC-coupled inverter pair and weak keeper sit at their trip points. Fix (bench):
+RSTN low in the operating point and released at 1 ns; each buffer's keeper starts latched (`.ic` AP
+high, AN low; `ngbench.buffer_start`, lost at the first input edge). Band 1 at tt: about 330 Newton
+iterations instead of 2900, 606.777 against 606.674 MHz; the whole-loop deck converges at the
+first gmin stepping. The ring itself keeps no `.ic` in the ring and phases benches.
+
+**Model bench over its CPU budget, attempt 4** (CML cells with the CML-input buffers, machine load 5
+to 8 on 8 cores): tt 16.2, slow 24.9, fast 19.3 core-minutes against 8 (tt and slow development
+runs, fast `signoff sim`), inside the 30-minute limit. The time goes to the ring decks' transients
+(gains and bands) and, at slow, the ISF deck (about 8 minutes). Not met.
+
+**Lock bench over its limit at tt, attempt 5** (development run, same load): 40:38 wall and 40.4
+core-minutes; the 625 ns closed run took 26,763 points at 72 ms a point (15 ms unloaded in an
+earlier session). The transistors settled at 253 ns, while the model's 350 ns sets the run's
+length. Not met. A cut not made: end the closed run once the transistors have held lock for 20
+cycles (about 120 ns at tt), which needs ngspice's `stop when` and a shared-module change.
+
 ## control logic
 
 Logic bench (tb/run_logic.py), model/corners/tt.json unless named.
@@ -176,6 +198,13 @@ model/corners/tt.json now holds the model bench's measurement, where the search 
 (784 MHz at Vd = 0), so the test failed in CI on a measurement it had not chosen. Fix: the test
 runs on the fixed parameter file tests/cases/model_plant.json (written by tests/cases/make_cases.py),
 whose band 2 sits 4 % above 800 MHz.
+
+**Logic case `slip_railed` lost its premise with the new tt.json** (logic bench, after the model
+bench's corner files were regenerated): band 3 now sits at 807.9 MHz, 9 mV of Vd from 800 MHz, so
+the case's 20 mV op-amp limit no longer railed the loop; it locked and four checks missed. Fix, as
+for `no_band_low`: the case scales the bands so that the band nearest 800 MHz sits 6 % above it
+(about 50 mV away) whatever the band plan; `no_band_high` likewise puts band 0 at 150 % of 600 MHz.
+failures 0, x_outputs 0.
 
 ## bias
 
@@ -452,6 +481,32 @@ cross-coupled pair (P 1.5/0.15, N 0.75/0.15) between them; the bias line NB_VI f
 Decision: the committed design keeps the CML ring, whose rows are measured; the near-rail ring's
 drift, pushing, Kvco/f and operating-point problems are open, with the figures above as its record.
 
+**Random jitter: the replica loop, not the DAC, leads the vco's part** (model bench, development
+run on the committed cells, slow; estimate). Of the 44.4 ps "vco bias and V-to-I" part, by device:
+replica loop 36.8 ps (swing-reference sink MSW 21.8, replica tail units 26, replica load MRL 10.7,
+amplifier about 8), V-to-I 20 ps (MVT1 13.2, MVB 11.7, MVP1 7.8), VCG reference 14.6 ps (MGN 12.1),
+bias line 13.3 ps (thermal noise of RF 11.0). The replica loop copies the relative noise of its tail
+and reference one to one onto every stage's swing, so onto frequency.
+
+**Random jitter over 8 ps: three attempts on copies of the vco and bias generators** (model bench
+development runs at slow, `benches/loop.py model --cells`, estimates, each against a baseline of
+the same bench version: 48.0 and 47.7 ps). None is kept: each ring failed to start from EN.
+Attempt 1, reference RC filters with a self-timed bypass (VREF and VCG each through 0.57 MΩ into
+1.8 and 3.2 pF, 12 pF more on NB_VI): 37.9 ps (MSW 21.8 → 1.7, bias line 13.3 → 4.4). Attempt 2,
+the replica half-stage at 4× (with attempt 1): 29.5 ps, +0.52 mA at tt, vco pole 36 MHz (a version
+sensing the ring's own common mode had no amplifier headroom and no ring). Attempt 3, the V-to-I at
+4× current (with attempt 2): 25.7 ps, Kvco 563 → 542 MHz/V on band 4, +0.12 mA at tt. In a start
+deck at slow (bias, vco, eight buffers, EN at 5 ns) the committed ring ran at 782 MHz by 400 ns;
+attempt 3's stayed dead (0.15 mA; 0.19 mA at 700 ns with a 4× timer): VCG's 5 µA source needs about
+0.6 µs to charge the filtered VCGF, the timer opens the bypass first, and the cascodes stay nearly
+off. Left: MVB 12.4 ps, replica about 12, amplifier about 8 ps. Not met. The ring's own white noise
+(8 to 12 ps) would need its tail current and widths scaled by 2.6 to 5.6 for 5 ps (estimate by
+calculation: +2 to +5.7 mW at tt against the 12 mW power row; 3 ps is out of that row's reach).
+
+**Pushing over 0.3 %/% VDD, attempt 4** (ring bench, signoff sim, settled point runs): 0.422 /
+0.438 / 0.422 %/% at tt / slow / fast, worst at −40 °C. The earlier 0.18 %/% of a development run
+was read while the bias was still starting (ring bench, below). Not met; cells unchanged.
+
 ## phbuf and div
 
 **Comparator output stuck high.** The buffer's first output node was pulled up by a mirror against a
@@ -533,6 +588,42 @@ That buffer (12 instances, trapezoid input: rise σ 0.41 / 0.51 / 0.35 ps, duty 
 0.09 % at tt / ss / ff, 0.35 to 0.41 mW, trim −6.6/+6.0 % at tt) went with the near-rail ring and
 is not in the committed design, which keeps the CML-input buffer of the CML ring.
 
+**The phases bench found no edges on the CML ring** (phases bench as rewritten for the near-rail
+ring, tt, 2 samples): band search and measuring run worked, but the single-ended ring figure looked
+for falls through VDD/2, which CML nodes (1.19 to 1.81 V) never cross; the search also read bands
+about 14 % high, because all ring nodes were held at the rails in the operating point and the
+replica loop had not settled by 6 to 8.6 ns. Fix: every run starts from the EN = FAST = 1 operating
+point with a 2 fC kick into S1P at 0.1 ns (no `.ic` on the ring), falls read at each node's
+mid-swing, start bands 3 / 4 / 2 (tt / slow / fast), measured from 11 ns at 12.5 ps steps (against
+6.25 ps: spacings within 0.1 ps, duty 0.03 %).
+
+**The CML ring did not leave its balanced state at low current** (phases development decks): from
+the operating point slow band 0 did not swing within 8 ns; from EN rising at tt the bias lines took
+25 to 30 ns and the ring was not yet running at 60 ns. Fix: the kick above; the ring runs within
+1 ns. (The ring's start from EN itself is the ring bench's `start_ok`.)
+
+**OE runt flagged on the ring's start** (phases development run, slow): with OE falling at 2 ns the
+runt window took in the start's short cycles. Fix: OE off at 3.5 ns, on at 7.5 ns; oe_runt 0 in
+every sample since.
+
+**No operating point at fast, −40 °C** (phases bench, signoff sim, fast): samples 3, 4, 7 and 10 of
+13 found none by gmin or source stepping, and ngspice's transient start ran past the bench's 10
+minutes. gmin 1e-11 and rshunt 1e12 helped sample 3 only; a held current between S1P and S1N,
+itl1 500 and more gmin or source steps did not help sample 7. Fix: the buffers' keepers start
+latched, as in the loop bench (`ngbench.buffer_start`): sample 7 converged by dynamic gmin stepping
+(113 s), and the fast run gave all 12 samples.
+
+**Quadrature not met on the CML ring** (phases bench, signoff sim, 12 samples a corner, schematic):
+−21.1..+23.4 ps at tt, −16.3..+20.1 at slow, −28.2..+21.1 at fast (mean ± 3σ of the worst of
+four) against ±12 ps; σ a spacing 3.2 to 6.4 ps at tt against 1.8 ps. The ring's own differential
+spacing σ is 11 to 15 ps; the AC-coupled buffers remove the stages' DC offsets, so the outputs come
+out better than the ring. With the CML-ring attempt and the near-rail ring's three sizes above, not
+met. Duty is met at every corner (worst 47.47 % at fast, 3σ).
+
+**The ring's frequency spreads ±13 % under mismatch** (phases bench, tt): band 3 at Vd = 0 ran at 733
+to 953 MHz over 12 samples; the band kept for 800 MHz was 2 to 4 at tt and 3 to 5 at slow with
+|Vd| ≤ 0.081 V. The search absorbs it; the ring bench, nominal, sees none of it.
+
 ## ring bench
 
 **Settled frequency after a band step read up to 1 % off** (ring bench, tt, first runs): the replica
@@ -552,6 +643,29 @@ Attempt 3 (band 2 measured at every point, needed once the bands moved down): 13
 (tt / slow / fast, development runs); signoff 701 / 499 / 792 s user CPU (11.7 / 8.3 / 13.2 min).
 Not met at tt and fast.
 
+**The ring bench stopped at tt and slow: "band 3 was not measured"** (last whole run): the drift
+runs measured bands 0 to 2 only, and 800 MHz lies nearest band 3 at tt (771 to 809 MHz at Vd = 0 at
+the ends) and band 4 at slow (781 to 830 MHz). Fix: bands 0 to 4 at every end point and in the
+corner run, and the band choice refuses when the band above or below could be nearer or the
+measured bands have a gap. Kept: tt 1–3, slow 1–4, fast 0–2; drift 0.054 / 0.155 / 0.177 V.
+
+**Drift runs measured while the bias was still starting** (ring bench, tt, −40 °C, 1.71 V): EN at
+5 ns started the bias about 75 ns later, IREP overshot to 24 µA and was still 6 % high at the first
+measured step (160 ns); band 0 at −0.4 V read 8 % high, the Vd = 0 points 1.6 to 2.5 % high, and a
+supply step inside a run left IREP moving 1.5 % over 40 ns, so pushing read 0.18 %/% against 0.42
+settled. Fix: each end point (T, VDD) is its own short run from the EN = FAST = 1 operating point,
+the ring started by a 5 fC kick, measured from 20 ns (within 0.02 % of its value at 60 ns).
+
+**The corner run's −0.4 V points read about 2 % high** (ring bench development run at tt, settled
+point run against the corner run): bands 0 to 4 at −0.4 V +2.0 to +2.3 %; Vd = 0 within ±0.5 %.
+Likely the filtered bias line (FAST = 0) not recovering from each Vd step within 10 ns; not
+confirmed. It moves f_low (309.9 against 303.9 MHz settled). Open.
+
+**Ring bench CPU, attempt 4** (signoff sim, load 7 to 8 on 8 cores): 45.6 / 38.8 / 52.3 core-minutes
+and 23 / 20 / 27 minutes wall at tt / slow / fast against the bench's 30-minute limit; time points
+81.2k at tt (as before), 68.7k at slow and fast (+7 %). The earlier 11.7 / 8.3 / 13.2 core-minutes
+were not reproduced at this load, and the CML-input buffers came in since. Not met.
+
 ## Whole sign-off
 
 **The last whole run ended SIGNOFF FAIL** (`signoff run signoff/pll.toml`, working tree of commit
@@ -569,3 +683,17 @@ benches' CPU (the budget of 180 core-minutes is exceeded), and a run on an unloa
 bands by 0.4, and with the regenerated tt.json band 7 then sat at 781 MHz, within reach of 800, so
 the loop locked and four checks missed. Fix: the case puts band 7 at 70 % of 800 MHz whatever the
 band plan; failures 0, x_outputs 0.
+
+**Machine load slows transistor runs about twofold and more** (phases bench, fast, 12 samples):
+90 CPU-s a sample at a load of about 4 on 8 cores against 150 to 260 at 7 to 8; the lock bench's
+closed run ran at 72 ms a point at 5 to 8 against 15 ms unloaded. A whole run at the default
+parallelism timed the lock and model benches out. Fix: CI runs `signoff run -j 4` (fewer on a
+smaller machine).
+
+**Bench time-outs raised, and the 180 core-minute aim missed** (signoff sim runs of this session):
+the lock bench needed 41 minutes wall at tt (load 5 to 8) and 32 at slow (load 2), against its 40;
+the model bench 25 at slow against 30; the ring bench 27 at fast against 30. Each bench runs to
+its end and is judged as before; the time-outs only bound a run that hangs, so they are now 60
+(lock), 40 (model) and 40 (ring) minutes. The whole run's CPU, about 45 + 23 + 19 + 2 + 16 to 25 +
+32 to 45 core-minutes a corner at these loads, is over the 180 core-minutes that would let CI finish
+in 120 minutes on 2 cores; not met (the run's measured figures are in the README).

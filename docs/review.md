@@ -6,45 +6,47 @@ T7, and T8 from the first ring's noise estimate), and once more on the revised p
 Each finding is listed below with the test or run that covers it and where it stands now. "Met"
 names the run that shows it; a case whose test belongs to a part not built yet says which part
 brings it, and that part stands in `signoff/pending`. Runs are named as in the README's results
-table: "CI run" is the clean-clone `.ci/run` of the commit that the README names; "bench, corner"
-is `signoff sim signoff/pll.toml BENCH --corner CORNER` in the session named.
+table: "run C" is the clean-clone `.ci/run` of 2026-12-22 (its `signoff run signoff/pll.toml`);
+"bench, corner" is `signoff sim signoff/pll.toml BENCH --corner CORNER` in the session named. The
+benches are deterministic (fixed netlists and seeds), so run C's figures are those of the same
+benches' `signoff sim` runs of that session.
 
 ## First plan
 
 | id | failing case | severity | fix | test or run | status |
 |---|---|---|---|---|---|
-| R1 | The band search kept the band below the target, which ±0.4 V can't reach, and FAIL was checked only at bands 0 and 7 | loop never locks | Count the neighbour and keep the band nearer 32, FAIL at any band, a reach rule with drift and overshoot | Logic bench cases `between_bands_*` and `no_band_fits`; ring bench `residual_pct`; model `lock_us` from a cold start at every corner | Built in `rtl/pll_seq.sv`. Logic bench: every between-bands and no-band case passes (`logic.failures` 0, final run) |
+| R1 | The band search kept the band below the target, which ±0.4 V can't reach, and FAIL was checked only at bands 0 and 7 | loop never locks | Count the neighbour and keep the band nearer 32, FAIL at any band, a reach rule with drift and overshoot | Logic bench cases `between_bands_*` and `no_band_fits`; ring bench `residual_pct`; model `lock_us` from a cold start at every corner | Built in `rtl/pll_seq.sv`. Logic bench: every between-bands and no-band case passes (`logic.failures` 0, run C) |
 | R2 | A frequency-only lock detector flagged LOCK on a railed, slipping loop | false LOCK | PERR from the PFD for a pulse longer than 0.5 ns; LOCK after 32 clean cycles; `locked` defined on phase error | Lock bench `locked`, `perr_at_step`, `perr_in_lock`; logic bench `slip` and `slip_railed` | Built: PERR in `pfd`, detector in `rtl/pll_lockdet.sv`; logic bench `slip`, `slip_railed` pass; lock rows in the final run |
-| R3 | Drift after calibration unbudgeted; relock swept the live clock | PHY clock disturbed | Drift in the reach rule, fixed-band drift printed, OE glitch-free, two relocks at most | Ring bench `drift_vd_v` (row `ring_drift`); logic bench `relock_cap`; phases bench `oe_runt` | Reach rule in the sequencer (8 counts), OE on the phase's own low level, relock cap 2 (logic bench `relock_cap` passes); `ring_drift` in the final run |
+| R3 | Drift after calibration unbudgeted; relock swept the live clock | PHY clock disturbed | Drift in the reach rule, fixed-band drift printed, OE glitch-free, two relocks at most | Ring bench `drift_vd_v` (row `ring_drift`); logic bench `relock_cap`; phases bench `oe_runt` | Reach rule in the sequencer (8 counts), OE on the phase's own low level, relock cap 2 (logic bench `relock_cap` passes); `ring_drift` 0.054 / 0.155 / 0.177 V at tt / slow / fast (ring bench, run C) |
 | R4 | A stopped REF or FB froze the status or hung the sequencer | hang | Gray FB counter sampled in REF; FB-clocked REF watchdog | Logic bench `fb_dead`, `ref_lost` | Built in `rtl/pll_fcount.sv`; logic bench `fb_dead` and `ref_lost` pass |
 | R5 | The pump's and the op-amp's CM loops fought while the filter was shorted, kicking Vd at hand-over | Vd step at LOOPEN | Pump CM loop parked while LOOPEN = 0; PFDEN one cycle after LOOPEN | cpfilter bench `handover_mv` (project row `handover_mv`, at most 10 mV) at tt, slow, fast | Parking built in `cp`; `handover_mv` met at tt, slow, fast (0 to 2e-10 mV, pump2 runs). The bench is nominal and cannot fail by construction; a 12-instance mismatch development run gave at most 0.026 mV (docs/failures.md) |
-| R6 | Loop gain counted (b−1)/b twice; bandwidth undefined; pump current did not track the ring | bandwidth off its row | K = 2·Icp·Kvco·R3/N; `bw_mhz` is the −3 dB bandwidth of H(s); Icp mirrored from the ring's IREP | `tests/test_model.py` (H(s) against G/(1+G) to 1 %); model bench `bw_mhz` at every corner and ratio | Built: `model/loop.py`, H(s) test passes; `bw_mhz` in the final run |
+| R6 | Loop gain counted (b−1)/b twice; bandwidth undefined; pump current did not track the ring | bandwidth off its row | K = 2·Icp·Kvco·R3/N; `bw_mhz` is the −3 dB bandwidth of H(s); Icp mirrored from the ring's IREP | `tests/test_model.py` (H(s) against G/(1+G) to 1 %); model bench `bw_mhz` at every corner and ratio | Built: `model/loop.py`, H(s) test passes; `bw_mhz` 4.23 to 6.62 MHz over the corners and ratios on the bands used, 3.97 to 6.45 MHz on bands 0 and 7 (model bench, run C) |
 | R7 | The sequencer waited less than the bias needed, and EN reset to 0 | lock waits on a write | FAST bypass for 32 cycles; EN resets to 1 | Logic bench `lock_CORNER_N` (reset to LOCK with no writes at /8) and `reset` | Built: EN resets to 1, FAST for 32 cycles; logic bench `lock_*` cases pass |
 | R8 | The PFD had a receiver on REF only | static phase error | Identical receivers on REF and FB | pfdcp bench `spe_ps`, 12 samples at every corner | Built; `static_phase_error` met at tt, slow, fast (3σ ranges −18.9..18.1, −29.7..21.5, −12.8..14.2 ps, pfdcp, 12 samples each, attempt 5) |
 | R9 | The first paper's pump-headroom measure reads the op-amp's swing on this filter | wrong figure | Transient measure with alternating full-width pulses, CM held within 0.5 % | cpfilter bench `imax_ratio` | Built: `imax_ratio` 2.92 / 3.86 / 2.45 at tt / slow / fast (cpfilter). At the slow-cold crossing 1.97 (a crossing, not a sign-off corner; docs/failures.md) |
 | R10 | Bias noise on the ring current missing from the jitter budget | jitter over its row | Ring line RC-filtered with FAST bypass; band switches on the drain side | Model bench `rj_ps` by source at slow | Filter built; band switches on the drain side. `random_jitter` missed (see T8) |
-| S1 | Calibrated at −40 °C and warmed to 105 °C on one band, the ring moves far more than the reach allows, and no row judged it | lock lost in use | A gated row for fixed-band drift over temperature and supply | Ring bench `drift_vd_v`, project row `ring_drift` | Built as the project row `ring_drift` (U5's form); figure in the final run |
+| S1 | Calibrated at −40 °C and warmed to 105 °C on one band, the ring moves far more than the reach allows, and no row judged it | lock lost in use | A gated row for fixed-band drift over temperature and supply | Ring bench `drift_vd_v`, project row `ring_drift` | Built as the project row `ring_drift` (U5's form): met, 0.054 / 0.155 / 0.177 V at tt / slow / fast (ring bench, run C) |
 | S2 | LOCK depends on PERR, which no transistor bench checked | LOCK never set, or set falsely | The lock run also requires PERR = 1 during the 1 ns step and PERR = 0 over the last 20 cycles | Lock bench, project rows `lock_perr_step` and `lock_perr_settled` | Built: rows `lock_perr_step` and `lock_perr_settled`; figures in the final run |
 
 ## First transistor loop and the first ring's noise
 
 | id | failing case | severity | fix | test or run | status |
 |---|---|---|---|---|---|
-| T1 | Twelve phase buffers under mismatch: delay σ 8.4 ps, duty σ 2.35 % | quadrature and duty rows missed | A buffer whose delay and mismatch are both small | phases bench, 12 samples at tt, slow, fast | Buffer with a CML input, receiver pair and self-biased stage (`phbuf`): 12 instances on an 800 MHz input gave rise σ 1.7 ps, duty σ 0.23 % at tt (development run). The rows with the CML ring are in the final run; the ring's own spacing (about 6 ps rms) misses the budget by itself (see U1) |
-| T2 | A fixed band moved 44 % from −40 to 105 °C; pushing 0.75 %/% | lock lost as the chip warms | Ring line with a temperature coefficient that cancels the ring's; less supply dependence | Ring bench `drift_vd_v` (row `ring_drift`) and `push_pct` at tt, slow, fast | Ring line flat over temperature; `ring_drift` 0.19 / 0.09 / 0.25 V on the CML ring (ring bench, tt / slow / fast, session of issue 6, schematic); `push_pct` 0.39 / 0.36 / 0.49 %/%, over the plan's 0.3 (three attempts in docs/failures.md; open) |
-| T3 | V-to-I gain fixed while the band current grows; band 0 stops at −0.4 V at slow-cold | Kvco/f and loop gain change with band | Equal band units, geometric bands; V-to-I tails from the band units | Ring bench runs every band at both ends of its reach; model rows at bands 0 and 7 | Built: equal units n = 12..45, V-to-I tails from the units; Kvco/f 0.79–0.91 / 0.76–0.84 / 0.86–0.97 /V over the bands (ring bench); every band runs at both ends of its reach |
-| T4 | Loop gain not process-independent; slow ÷6 over the bandwidth row; model without the sampling delay | bandwidth and model rows at risk | Re-centre α after T3; model carries the PFD's sampling delay and the V-to-I pole; LOL only on a slip or PERR held 64 cycles | Model bench `bw_mhz`, `pm_deg` at every corner, ratio, bands 0 and 7; lock bench `model_err_pct`; logic bench `kick_*`, `perr_held` | Model carries the sampling delay (found ≈ 0.6 ns effective) and the V-to-I pole; α = 5/8 kept, bands 0 and 7 judged at their own Kvco/f × target; rows in the final run. LOL rule built; logic bench `kick_6`, `kick_8`, `perr_held` pass |
-| T5 | The ring has a stable latched DC state, hidden by the lock bench's `.ic` | ring never starts | Common-mode control in each stage; EN toggled once before "no FB" | Ring bench `start_ok` (project row `ring_start`) at every corner; logic bench `fb_dead` | CML stages have no latched state; `ring_start` 1 at tt, slow, fast (ring bench, from EN, no `.ic`); the no-FB retry is built and passes `fb_dead` |
+| T1 | Twelve phase buffers under mismatch: delay σ 8.4 ps, duty σ 2.35 % | quadrature and duty rows missed | A buffer whose delay and mismatch are both small | phases bench, 12 samples at tt, slow, fast | Buffer with a CML input, receiver pair and self-biased stage (`phbuf`): 12 instances on an 800 MHz input gave rise σ 1.7 ps, duty σ 0.23 % at tt (development run). On the CML ring (phases bench, 12 samples, run C): duty met at every corner (worst 47.5 % at fast, 3σ); quadrature missed (see U1) |
+| T2 | A fixed band moved 44 % from −40 to 105 °C; pushing 0.75 %/% | lock lost as the chip warms | Ring line with a temperature coefficient that cancels the ring's; less supply dependence | Ring bench `drift_vd_v` (row `ring_drift`) and `push_pct` at tt, slow, fast | Ring line flat over temperature: fixed-band drift 3.5 / −3.5 / 4.4 % and `ring_drift` 0.054 / 0.155 / 0.177 V at tt / slow / fast, met (ring bench, run C, settled point runs); `push_pct` 0.42 / 0.44 / 0.42 %/%, over the plan's 0.3 (four attempts in docs/failures.md; open) |
+| T3 | V-to-I gain fixed while the band current grows; band 0 stops at −0.4 V at slow-cold | Kvco/f and loop gain change with band | Equal band units, geometric bands; V-to-I tails from the band units | Ring bench runs every band at both ends of its reach; model rows at bands 0 and 7 | Built: equal units n = 12..45, V-to-I tails from the units; Kvco/f 0.92–0.76 / 0.86–0.70 / 0.91–0.82 /V over bands 0 to 7 at tt / slow / fast (ring bench, run C), not equal within ±10 % (docs/failures.md); every band runs at both ends of its reach at every corner |
+| T4 | Loop gain not process-independent; slow ÷6 over the bandwidth row; model without the sampling delay | bandwidth and model rows at risk | Re-centre α after T3; model carries the PFD's sampling delay and the V-to-I pole; LOL only on a slip or PERR held 64 cycles | Model bench `bw_mhz`, `pm_deg` at every corner, ratio, bands 0 and 7; lock bench `model_err_pct`; logic bench `kick_*`, `perr_held` | Model carries the sampling delay (found ≈ 0.6 ns effective) and the V-to-I pole; α = 5/8 kept, bands 0 and 7 judged at their own Kvco/f × target; bandwidth 3.97 to 6.62 MHz and phase margin 55.9 to 57.9° at every corner, ratio and band judged (model bench, run C). LOL rule built; logic bench `kick_6`, `kick_8`, `perr_held` pass |
+| T5 | The ring has a stable latched DC state, hidden by the lock bench's `.ic` | ring never starts | Common-mode control in each stage; EN toggled once before "no FB" | Ring bench `start_ok` (project row `ring_start`) at every corner; logic bench `fb_dead` | CML stages have no latched state; `ring_start` 1 at tt, slow, fast (ring bench, run C: every band from EN, no `.ic`); the no-FB retry is built and passes `fb_dead`. The phases and loop benches start the ring from the EN = 1 operating point (a 2 fC kick, or `.ic` on S1 in the loop decks) and start the buffers' keepers latched for the operating point; the start itself is judged by `ring_start` |
 | T6 | At 1.71 V the op-amp's output CM sat 0.86 % off VCM; pump mirror Vds 0.20 V at ss, −40 °C | pump headroom row reads 0 | CMFB offset under 1 mV; mirror with Vds ≥ 0.3 V at 2 × Icp | cpfilter bench at tt, slow, fast; pump mirror Vds in `dev_cp.spice` at ss, 1.71 V, −40 °C | Op-amp CMFB −0.08 to −0.10 mV from VCM at every corner (cpfilter `output_cm_mv`); pump mirror Vds 0.82 V at 2 × Icp at ss, 1.71 V, −40 °C (dev_cp). The pump's own CMFB sits 1.9 to 2.8 mV off (inside the 0.5 % window; docs/failures.md) |
 | T7 | Decks fixed VCM at 0.9 V and IREP at VDD − 0.7 V; "settled static phase error" still decaying | figures not what they claim | VCM = VDD/2 and real neighbours; the lock run prints a settling residue; SPE from the pfdcp bench | cpfilter, pfdcp, ring, phases benches (real bias cell, real neighbours); lock bench `settling_residue_ps` | Built in every block bench (real bias cell, VCM = VDD/2, real neighbours); the lock bench prints `settling_residue_ps`; SPE from pfdcp |
-| T8 | The ring's shared bias sets its random jitter at about 27 ps rms against 3.8 ps from its own nodes | random jitter row missed | Band current through large mirrors and an RC filter well below the loop bandwidth, V-to-I kept apart; 2 ps budget | Model bench `rj_ps` and its noise by source at slow; `docs/img/phase_noise_slow.png` | Open: `rj_ps` 61.1 ps at slow on the CML ring (model bench, 04:05 run, estimate), 48.1 ps with the bias filter read as in lock (development run). The near-rail ring with a 8.7 kHz line filter was tried and not kept (docs/failures.md); `random_jitter` stays in `signoff/pending` |
+| T8 | The ring's shared bias sets its random jitter at about 27 ps rms against 3.8 ps from its own nodes | random jitter row missed | Band current through large mirrors and an RC filter well below the loop bandwidth, V-to-I kept apart; 2 ps budget | Model bench `rj_ps` and its noise by source at slow; `docs/img/phase_noise_slow.png` | Open: `rj_ps` 48.3 ps at slow on the committed cells (model bench, estimate, this session), led by the vco's replica loop (36.8 ps of its 44.4) and V-to-I; three attempts on copies (filtered references, 4× replica, 4× V-to-I) reached 25.7 ps but the ring no longer started from EN, and none is kept (docs/failures.md, vco); `random_jitter` stays in `signoff/pending` |
 
 ## Revised plan
 
 | id | failing case | severity | fix | test or run | status |
 |---|---|---|---|---|---|
-| U1 | With σ(duty) 0.8 % and σ(skew) 2.5 ps the rows still fail as they are judged (worst of four, mean ± 3σ) | quadrature and duty rows missed | σ(duty) ≤ 0.45 % an output, offset ≤ 0.2 %; σ ≤ 1.8 ps a spacing, ring and buffers together | phases bench, 12 samples at tt, slow, fast | Missed: the CML ring's own spacing error is about 6 ps rms against 1.8 ps for ring and buffers; a near-rail ring reached 1.8 ps for the ring alone and was not kept (drift and convergence, docs/failures.md). `quadrature` figure in the final run |
+| U1 | With σ(duty) 0.8 % and σ(skew) 2.5 ps the rows still fail as they are judged (worst of four, mean ± 3σ) | quadrature and duty rows missed | σ(duty) ≤ 0.45 % an output, offset ≤ 0.2 %; σ ≤ 1.8 ps a spacing, ring and buffers together | phases bench, 12 samples at tt, slow, fast | Missed: the CML ring's own spacing error is about 6 ps rms against 1.8 ps for ring and buffers; a near-rail ring reached 1.8 ps for the ring alone and was not kept (drift and convergence, docs/failures.md). `quadrature` −21.1..+23.4 / −16.3..+20.1 / −28.2..+21.1 ps at tt / slow / fast against ±12 ps (phases bench, run C); σ a spacing 3.2 to 6.4 ps at tt |
 | U2 | A pump fed by the whole ring current makes the loop gain follow the band | bandwidth row missed at band 0 or 7 | Pump mirrors one band unit; V-to-I gain grows with the units on | Model bench rows at bands 0 and 7 at every corner; lock bench's model with Kvco and Icp on the band the lock run uses | Built: IREP is 10 DC units, Icp = 5/8 IREP; the model judges bands 0 and 7; the lock bench's model takes Kvco and Icp on the band the lock run uses |
-| U3 | A linear DAC's low bands outrun a uniform reach | lock misses at 600 MHz at fast | Geometric band steps of about 16 %; reach rule at 0.4 V with pushing and drift terms | Ring bench `overlap_pct`, `residual_pct`, `push_pct` | Built: bands n = 12, 15, 18, 21, 25, 30, 37, 45; overlap 78 to 81 % (ring bench) |
-| U4 | After T2 and extraction the top band and the divider fall short | 800 MHz out of reach after extraction | Bands planned for an extraction factor of 0.45 at slow; divider benched at 1.1 × the fast top | Ring bench `f_high_mhz` at slow; divider count at the fast top | Band 7 top at slow 2000 MHz on the schematic (ring bench), 900 MHz at a factor of 0.45; the divider counts right to 4.0 GHz alone at ff; through the CML-input buffer to 3.5 GHz (development run). The divider's count in the ring bench is printed there |
+| U3 | A linear DAC's low bands outrun a uniform reach | lock misses at 600 MHz at fast | Geometric band steps of about 16 %; reach rule at 0.4 V with pushing and drift terms | Ring bench `overlap_pct`, `residual_pct`, `push_pct` | Built: bands n = 12, 15, 18, 21, 25, 30, 37, 45; overlap 79.0 / 77.7 / 80.5 % at tt / slow / fast (ring bench, run C); the search keeps bands 1–3 at tt, 1–4 at slow, 0–2 at fast |
+| U4 | After T2 and extraction the top band and the divider fall short | 800 MHz out of reach after extraction | Bands planned for an extraction factor of 0.45 at slow; divider benched at 1.1 × the fast top | Ring bench `f_high_mhz` at slow; divider count at the fast top | Band 7 top at slow 1461 MHz on the schematic (ring bench, run C), short of the 1780 MHz that a factor of 0.45 asks for: the bands are re-centred on the drawn ring's measured factor (ring_layout). The divider counts right to 4.0 GHz alone at ff; in the ring bench 0 of 62 to 87 FB periods miscount at each corner, to band 7's top at /6, /7, /8 |
 | U5 | `ring_drift` calibrated only at the corner's own temperature | the failing case never judged | Calibrate at each end of temperature and of supply, take the worst |Vd| over the rest | Ring bench `drift_vd_v` | Built: `drift_vd_v` calibrates at each end of temperature and supply at the corner's process |
