@@ -29,35 +29,45 @@ the loop rows and the random-jitter estimate.
 Every row of the specification and of the project, with its limit. All figures come from the
 transistor schematics (junction areas, estimated wire loads) or from the model measured on them;
 nothing is extracted yet. Random jitter is a model estimate. A row that is missed or not built
-stands in `signoff/pending` with its reason. Run C is the clean-clone CI run of
-this commit; its verdict and time are stated below the table.
+stands in `signoff/pending` with its reason. The runs are named below the table.
 
 | row | limit | figure (tt / slow / fast where judged) | source | run |
 |---|---|---|---|---|
-| `band_low` | ≤ 600 MHz | 309.9 / 285.5 / 343.0 MHz (band 0 at −0.4 V) | schematic | C |
-| `band_high` | ≥ 800 MHz | 1828.2 / 1460.8 / 2316.9 MHz (band 7 at +0.4 V) | schematic | C |
-| `band_overlap` | ≥ 10 % | 79.0 / 77.7 / 80.5 % | schematic | C |
-| `ring_drift` (project) | ≤ 0.4 V | 0.054 / 0.155 / 0.177 V | schematic | C |
-| `ring_start` (project) | 1 | 1 / 1 / 1 (every band, from EN, no `.ic`) | schematic | C |
-| `loop_bandwidth` | 3 to 8 MHz | 4.71–6.18 / 3.97–5.16 / 5.55–6.62 MHz (each ratio on its band, bands 0 and 7) | model on the schematic | C |
-| `phase_margin` | ≥ 50° | 56.8–57.9 / 55.9–57.5 / 57.7–57.8° | model on the schematic | C |
-| `lock_time` | ≤ 5 µs | 2.43–2.64 / 2.48–2.70 / 2.66–2.75 µs (÷6, ÷7, ÷8, the logic's own sequence) | model and RTL | C |
-| `random_jitter` (estimate) | ≤ 8 ps rms, slow | 48.3 ps: **missed** (pending) | model on the schematic | C |
-| `static_phase_error` | ±40 ps, 3σ of 12 | −18.9..18.1 / −29.7..21.5 / −12.8..14.2 ps | schematic | C |
-| `quadrature` | ±12 ps, 3σ of 12 | −21.1..23.4 / −16.3..20.1 / −28.2..21.1 ps: **missed** (pending) | schematic | C |
-| `duty_cycle` | 47 to 53 %, 3σ of 12 | 48.4..50.8 / 50.4..51.7 / 47.5..48.8 % | schematic | C |
-| `lock_typical` | 1 at tt | 1 | schematic | C |
-| `lock_every_corner` | 1 | 1 / 1 / 1 | schematic | C |
-| `model_agreement` | ≤ 20 % | 4.74 / 6.50 / 5.03 % of the 1 ns step | schematic and model | C |
-| `power` | ≤ 12 mW at tt | 6.77 mW (analog macro at 800 MHz; 5.74 / 8.72 mW at slow / fast) | schematic | C |
-| `reference_jitter` | ≤ 18 ps at slow | 1.29 ps p-p (schematic; judged again after extraction, `ring_layout`) | schematic | C |
-| `lock_perr_step`, `lock_perr_settled` (project) | 1, 0 | 1, 0 at every corner | schematic | C |
-| `pump_headroom`, `pump_min_pulse`, `pump_symmetry`, `handover_mv` | ≥ 2, ≤ 150 ps, ≤ 2 %, ≤ 10 mV | tt 2.92 / 125 / 0.25 / 0; slow 3.86 / 125 / 0.13 / 0; fast 2.45 / 125 / 0.56 / 0 | schematic | C |
-| `logic_bench`, `logic_reset` | 0, 0 | failures 0, x_outputs 0 (30 cases) | RTL | C |
+| `band_low` | ≤ 600 MHz | 309.9 / 285.5 / 343.0 MHz (band 0 at −0.4 V) | schematic | S, C |
+| `band_high` | ≥ 800 MHz | 1828.2 / 1460.8 / 2316.9 MHz (band 7 at +0.4 V) | schematic | S, C |
+| `band_overlap` | ≥ 10 % | 79.0 / 77.7 / 80.5 % | schematic | S, C |
+| `ring_drift` (project) | ≤ 0.4 V | 0.054 / 0.155 / 0.177 V | schematic | S, C |
+| `ring_start` (project) | 1 | 1 / 1 / 1 (every band, from EN, no `.ic`) | schematic | S, C |
+| `loop_bandwidth` | 3 to 8 MHz | 4.71–6.18 / 3.97–5.16 / 5.55–6.62 MHz (each ratio on its band, bands 0 and 7) | model on the schematic | S, D, C |
+| `phase_margin` | ≥ 50° | 56.8–57.9 / 55.9–57.5 / 57.7–57.8° | model on the schematic | S, D, C |
+| `lock_time` | ≤ 5 µs | 2.43–2.64 / 2.48–2.70 / 2.66–2.75 µs (÷6, ÷7, ÷8, the logic's own sequence) | model and RTL | S, D, C |
+| `random_jitter` (estimate) | ≤ 8 ps rms, slow | 48.3 ps: **missed** (pending) | model on the schematic | S, D, C |
+| `static_phase_error` | ±40 ps, 3σ of 12 | −18.9..18.1 / −29.7..21.5 / −12.8..14.2 ps | schematic | S, C |
+| `quadrature` | ±12 ps, 3σ of 12 | −21.1..23.4 / −16.3..20.1 / −28.2..21.1 ps: **missed** (pending) | schematic | S |
+| `duty_cycle` | 47 to 53 %, 3σ of 12 | 48.4..50.8 / 50.4..51.7 / 47.5..48.8 % | schematic | S |
+| `lock_typical` | 1 at tt | 1 | schematic | D |
+| `lock_every_corner` | 1 | 1 / 1 / 1 | schematic | S, D |
+| `model_agreement` | ≤ 20 % | 4.74 / 6.50 / 5.03 % of the 1 ns step | schematic and model | S, D |
+| `power` | ≤ 12 mW at tt | 6.77 mW (analog macro at 800 MHz; 5.74 / 8.72 mW at slow / fast) | schematic | D (tt), S |
+| `reference_jitter` | ≤ 18 ps at slow | 1.29 ps p-p (schematic; judged again after extraction, `ring_layout`) | schematic | S |
+| `lock_perr_step`, `lock_perr_settled` (project) | 1, 0 | 1, 0 at every corner | schematic | S, D |
+| `pump_headroom`, `pump_min_pulse`, `pump_symmetry`, `handover_mv` | ≥ 2, ≤ 150 ps, ≤ 2 %, ≤ 10 mV | tt 2.92 / 125 / 0.25 / 0; slow 3.86 / 125 / 0.13 / 0; fast 2.45 / 125 / 0.56 / 0 | schematic | S (tt), A |
+| `logic_bench`, `logic_reset` | 0, 0 | failures 0, x_outputs 0 (30 cases) | RTL | own run |
 | `flow_setup`, `flow_hold`, `flow_routing` | ≥ 0, ≥ 0, 0 | not built (pending) | | |
 
-Run C: `.ci/run` on a clean clone (in progress when this commit was made; the next commit states its
-verdict, wall and CPU time).
+Runs: **S** are `signoff sim signoff/pll.toml BENCH --corner C` runs of 2026-12-22 (15:30 to
+18:21): ring at tt, slow, fast; phases at tt and slow (before the buffers' keepers were started
+latched, a change to the operating point only) and at fast; model at fast; lock at slow and fast;
+cpfilter and pfdcp at tt. **A** is the last stop's whole run (2026-12-22 09:41 to 11:01), for the
+cpfilter rows at slow and fast, whose cells and bench did not change since. **D** are development runs of `benches/loop.py` on
+signoff's models for the corner, on the committed cells: model at tt and slow, lock at tt
+(16:27 to 17:08). The benches are deterministic (fixed netlists and seeds). **C** is the
+clean-clone `.ci/run` of commit 775d615 (`signoff run -j 4 signoff/pll.toml`), started at 18:26:
+when this commit was made it had reproduced the ring figures, the model's figures and the 36 static phase
+error samples at every corner exactly, and was still running; its verdict, wall and CPU time are not known at this commit.
+The logic rows come from
+`python3 tb/run_logic.py` (30 cases, 17:47). The whole run's CPU is over the 180 core-minutes that
+would let CI finish in 120 minutes on 2 cores (docs/failures.md, whole sign-off).
 
 The lock transient at tt with the model's response over it (lock bench, development run of
 2026-12-22 16:27 on the committed cells):
@@ -82,7 +92,8 @@ SKY130 kit under `$PDK_ROOT` (`/opt/pdk`), Python 3.11 with pip, and `signoff`, 
 command that judges every row. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything failing is listed in `signoff/pending`, with its reason.
 
-Set up, build the netlists and run the lock at the typical corner (about ten minutes on 2 cores):
+Set up, build the netlists and run the lock at the typical corner (the lock bench at tt took 41
+minutes wall on a loaded machine in this project's runs):
 
     python3 -m pip install numpy scipy control matplotlib pytest cocotb && make lock
 
@@ -95,7 +106,8 @@ Other targets: `make bench BENCH=phases CORNER=slow SAMPLES=12` runs one bench a
 through signoff; `make logic` runs the logic's self-checking bench; `make draw` rewrites the
 schematics drawn by script (`cells/draw/`); `make lock-plot`, `make noise-plot` and `make
 tuning-plot` redraw the plots from the last runs. CI (`.ci/run`) installs what it uses, builds
-everything, runs `make test` and then `signoff run` on every configuration in `signoff/`.
+everything, runs `make test` and then `signoff run -j 4` (fewer jobs on a smaller machine) on every
+configuration in `signoff/`.
 
 ## Layout of the project
 

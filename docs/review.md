@@ -6,17 +6,18 @@ T7, and T8 from the first ring's noise estimate), and once more on the revised p
 Each finding is listed below with the test or run that covers it and where it stands now. "Met"
 names the run that shows it; a case whose test belongs to a part not built yet says which part
 brings it, and that part stands in `signoff/pending`. Runs are named as in the README's results
-table: "run C" is the clean-clone `.ci/run` of 2026-12-22 (its `signoff run signoff/pll.toml`);
-"bench, corner" is `signoff sim signoff/pll.toml BENCH --corner CORNER` in the session named. The
-benches are deterministic (fixed netlists and seeds), so run C's figures are those of the same
-benches' `signoff sim` runs of that session.
+table: "run C" marks the figures of this stop (2026-12-22), from the README's runs S and D
+(`signoff sim signoff/pll.toml BENCH --corner CORNER` and development runs of `benches/loop.py`) and
+from run C, the clean-clone `.ci/run` of commit 775d615, where that run had reached them; the
+benches are deterministic (fixed netlists and seeds). "bench, corner" is a `signoff sim` run in the
+session named.
 
 ## First plan
 
 | id | failing case | severity | fix | test or run | status |
 |---|---|---|---|---|---|
 | R1 | The band search kept the band below the target, which ±0.4 V can't reach, and FAIL was checked only at bands 0 and 7 | loop never locks | Count the neighbour and keep the band nearer 32, FAIL at any band, a reach rule with drift and overshoot | Logic bench cases `between_bands_*` and `no_band_fits`; ring bench `residual_pct`; model `lock_us` from a cold start at every corner | Built in `rtl/pll_seq.sv`. Logic bench: every between-bands and no-band case passes (`logic.failures` 0, run C) |
-| R2 | A frequency-only lock detector flagged LOCK on a railed, slipping loop | false LOCK | PERR from the PFD for a pulse longer than 0.5 ns; LOCK after 32 clean cycles; `locked` defined on phase error | Lock bench `locked`, `perr_at_step`, `perr_in_lock`; logic bench `slip` and `slip_railed` | Built: PERR in `pfd`, detector in `rtl/pll_lockdet.sv`; logic bench `slip`, `slip_railed` pass; lock rows in the final run |
+| R2 | A frequency-only lock detector flagged LOCK on a railed, slipping loop | false LOCK | PERR from the PFD for a pulse longer than 0.5 ns; LOCK after 32 clean cycles; `locked` defined on phase error | Lock bench `locked`, `perr_at_step`, `perr_in_lock`; logic bench `slip` and `slip_railed` | Built: PERR in `pfd`, detector in `rtl/pll_lockdet.sv`; logic bench `slip`, `slip_railed` pass; lock bench `locked` 1, `perr_at_step` 1, `perr_in_lock` 0 at tt, slow, fast (run C) |
 | R3 | Drift after calibration unbudgeted; relock swept the live clock | PHY clock disturbed | Drift in the reach rule, fixed-band drift printed, OE glitch-free, two relocks at most | Ring bench `drift_vd_v` (row `ring_drift`); logic bench `relock_cap`; phases bench `oe_runt` | Reach rule in the sequencer (8 counts), OE on the phase's own low level, relock cap 2 (logic bench `relock_cap` passes); `ring_drift` 0.054 / 0.155 / 0.177 V at tt / slow / fast (ring bench, run C) |
 | R4 | A stopped REF or FB froze the status or hung the sequencer | hang | Gray FB counter sampled in REF; FB-clocked REF watchdog | Logic bench `fb_dead`, `ref_lost` | Built in `rtl/pll_fcount.sv`; logic bench `fb_dead` and `ref_lost` pass |
 | R5 | The pump's and the op-amp's CM loops fought while the filter was shorted, kicking Vd at hand-over | Vd step at LOOPEN | Pump CM loop parked while LOOPEN = 0; PFDEN one cycle after LOOPEN | cpfilter bench `handover_mv` (project row `handover_mv`, at most 10 mV) at tt, slow, fast | Parking built in `cp`; `handover_mv` met at tt, slow, fast (0 to 2e-10 mV, pump2 runs). The bench is nominal and cannot fail by construction; a 12-instance mismatch development run gave at most 0.026 mV (docs/failures.md) |
@@ -26,7 +27,7 @@ benches' `signoff sim` runs of that session.
 | R9 | The first paper's pump-headroom measure reads the op-amp's swing on this filter | wrong figure | Transient measure with alternating full-width pulses, CM held within 0.5 % | cpfilter bench `imax_ratio` | Built: `imax_ratio` 2.92 / 3.86 / 2.45 at tt / slow / fast (cpfilter). At the slow-cold crossing 1.97 (a crossing, not a sign-off corner; docs/failures.md) |
 | R10 | Bias noise on the ring current missing from the jitter budget | jitter over its row | Ring line RC-filtered with FAST bypass; band switches on the drain side | Model bench `rj_ps` by source at slow | Filter built; band switches on the drain side. `random_jitter` missed (see T8) |
 | S1 | Calibrated at −40 °C and warmed to 105 °C on one band, the ring moves far more than the reach allows, and no row judged it | lock lost in use | A gated row for fixed-band drift over temperature and supply | Ring bench `drift_vd_v`, project row `ring_drift` | Built as the project row `ring_drift` (U5's form): met, 0.054 / 0.155 / 0.177 V at tt / slow / fast (ring bench, run C) |
-| S2 | LOCK depends on PERR, which no transistor bench checked | LOCK never set, or set falsely | The lock run also requires PERR = 1 during the 1 ns step and PERR = 0 over the last 20 cycles | Lock bench, project rows `lock_perr_step` and `lock_perr_settled` | Built: rows `lock_perr_step` and `lock_perr_settled`; figures in the final run |
+| S2 | LOCK depends on PERR, which no transistor bench checked | LOCK never set, or set falsely | The lock run also requires PERR = 1 during the 1 ns step and PERR = 0 over the last 20 cycles | Lock bench, project rows `lock_perr_step` and `lock_perr_settled` | Built: rows `lock_perr_step` and `lock_perr_settled`, met at tt, slow, fast (1 and 0, lock bench, run C) |
 
 ## First transistor loop and the first ring's noise
 
