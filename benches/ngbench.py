@@ -341,8 +341,11 @@ BUFFER_LATCH = ("ap", "an")
 
 def buffer_start(netlists, vdd, prefix="", buffers=BUFFERS):
     """Initial conditions that start each phase buffer's keeper latched, when the buffer has
-    the nodes; its state is lost at the first input edge. Without them the operating point
-    is only slower to find, or not found."""
+    the nodes. Without them the operating point is only slower to find, or not found. The
+    keeper's state is lost at the first input edge, but the AC-coupled inputs' capacitors keep
+    the charge of that start for longer than a short run: at slow it moved the outputs' duty by
+    about 4 % in the phases bench, which therefore does not use it. The loop decks measure the
+    ring's frequency and FB's edges only (band 1 at tt: 606.777 against 606.674 MHz)."""
     if not set(BUFFER_LATCH) <= subcircuit_nodes(netlists, "phbuf"):
         return []
     high, low = BUFFER_LATCH

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from ngbench import (BUFFERS, NUMBER, BenchError, Run, buffer_start, crossings, level_pwl,
+from ngbench import (BUFFERS, NUMBER, BenchError, Run, crossings, level_pwl,
                      log_values, mean_frequency, pin_sources, print_figures, read_wrdata,
                      run_ngspice)
 
@@ -21,10 +21,10 @@ VD_LIMIT_V = 0.4
 # yet running at 60 ns at tt), and the CML ring at its balanced state, which has no latched
 # alternative. Left alone it leaves that state on numerical noise only (5 ns at tt on band 2,
 # not within 8 ns at slow on band 0), so a 2 fC kick into S1P at 0.1 ns starts it within
-# 1 ns; the ring has no .ic. The phase buffers' keepers start latched (ngbench.buffer_start):
-# without that, fast (-40 C) samples 3, 4, 7 and 10 of 13 found no operating point and ran
-# ngspice's transient start past the bench's 10 minutes; with it sample 7 converged by dynamic
-# gmin stepping (docs/failures.md, phases bench)
+# 1 ns; there is no .ic. Open: at fast (-40 C) samples 4, 7 and 10 of 13 find no operating
+# point and run ngspice's transient start past the bench's 10 minutes. Starting the buffers'
+# keepers latched (ngbench.buffer_start) made them converge but left the AC-coupled inputs'
+# capacitors charged off balance, which moved duty about 4 % at slow (docs/failures.md)
 KICK_A = 40e-6
 KICK_AT_S = 0.1e-9
 KICK_WIDTH_S = 0.1e-9
@@ -491,9 +491,7 @@ def simulate(run, matched=False):
     # gmin 1e-11 lets the operating point converge without source stepping; 1 Tohm from every
     # node (tool notes) let fast sample 3 converge where gmin and source stepping had failed and
     # the transient start ran past the bench's 10 minutes, and moved tt sample 1 by 0.011 ps and
-    # 0.006 %; fast samples 4 and 7 still found no operating point until the buffers' keepers
-    # started latched
-    lines += buffer_start(run.netlists, run.vdd)
+    # 0.006 %; fast samples 4, 7 and 10 still find no operating point (open)
     lines.append(".options method=trap wnflag=1 reltol=3e-3 gmin=1e-11 rshunt=1e12")
     control = control_lines(run, fingerprints)
     lines += control[:2] + alters + control[2:]

@@ -43,8 +43,8 @@ stands in `signoff/pending` with its reason. The runs are named below the table.
 | `lock_time` | ≤ 5 µs | 2.43–2.64 / 2.48–2.70 / 2.66–2.75 µs (÷6, ÷7, ÷8, the logic's own sequence) | model and RTL | S, D, C |
 | `random_jitter` (estimate) | ≤ 8 ps rms, slow | 48.3 ps: **missed** (pending) | model on the schematic | S, D, C |
 | `static_phase_error` | ±40 ps, 3σ of 12 | −18.9..18.1 / −29.7..21.5 / −12.8..14.2 ps | schematic | S, C |
-| `quadrature` | ±12 ps, 3σ of 12 | −21.1..23.4 / −16.3..20.1 / −28.2..21.1 ps: **missed** (pending) | schematic | S |
-| `duty_cycle` | 47 to 53 %, 3σ of 12 | 48.4..50.8 / 50.4..51.7 / 47.5..48.8 % | schematic | S |
+| `quadrature` | ±12 ps, 3σ of 12 | −21.1..23.4 / −16.3..20.1 / −28.2..21.1 ps (fast: with the biased start, see below): **missed** (pending) | schematic | S |
+| `duty_cycle` | 47 to 53 %, 3σ of 12 | 48.4..50.8 / 50.4..51.7 % / no value at fast: 3 samples find no operating point (pending) | schematic | S |
 | `lock_typical` | 1 at tt | 1 | schematic | D |
 | `lock_every_corner` | 1 | 1 / 1 / 1 | schematic | S, D |
 | `model_agreement` | ≤ 20 % | 4.74 / 6.50 / 5.03 % of the 1 ns step | schematic and model | S, D |
@@ -56,15 +56,20 @@ stands in `signoff/pending` with its reason. The runs are named below the table.
 | `flow_setup`, `flow_hold`, `flow_routing` | ≥ 0, ≥ 0, 0 | not built (pending) | | |
 
 Runs: **S** are `signoff sim signoff/pll.toml BENCH --corner C` runs of 2026-12-22 (15:30 to
-18:21): ring at tt, slow, fast; phases at tt and slow (before the buffers' keepers were started
-latched, a change to the operating point only) and at fast; model at fast; lock at slow and fast;
+18:21): ring at tt, slow, fast; phases at slow (19:32, the bench as committed), at tt (16:04, the same
+bench less its 1 TΩ node shunts, which moved a tt sample by 0.011 ps and 0.006 %) and at fast
+(with the buffers' keepers started latched, since taken out: docs/failures.md, phbuf and div); model at fast; lock at slow and fast;
 cpfilter and pfdcp at tt. **A** is the last stop's whole run (2026-12-22 09:41 to 11:01), for the
 cpfilter rows at slow and fast, whose cells and bench did not change since. **D** are development runs of `benches/loop.py` on
 signoff's models for the corner, on the committed cells: model at tt and slow, lock at tt
 (16:27 to 17:08). The benches are deterministic (fixed netlists and seeds). **C** is the
 clean-clone `.ci/run` of commit 775d615 (`signoff run -j 4 signoff/pll.toml`), started at 18:26:
 when this commit was made it had reproduced the ring figures, the model's figures and the 36 static phase
-error samples at every corner exactly, and was still running; its verdict, wall and CPU time are not known at this commit.
+error samples at every corner exactly, and was still running; its verdict, wall and CPU time are not known at this commit. Its
+phases bench showed that the keepers' latched start of that commit biased duty (46.0 to 47.3 % at
+slow, 4 slow samples lost to the frequency tolerance), so that run cannot end better than SIGNOFF
+FAIL on `duty_cycle`; the start was taken out and `duty_cycle` stands in `signoff/pending` for its
+missing fast value. No clean-clone run of this commit was made in this stop.
 The logic rows come from
 `python3 tb/run_logic.py` (30 cases, 17:47). The whole run's CPU is over the 180 core-minutes that
 would let CI finish in 120 minutes on 2 cores (docs/failures.md, whole sign-off).

@@ -135,8 +135,9 @@ error 4.74 % of the 1 ns step, 6.77 mW from VDD at 800 MHz (analog macro without
 settled within 253 ns of the step, PERR 1 during the step and 0 in lock. At slow and fast (`signoff sim`, 17:41 to
 18:21): locked, model error 6.50 / 5.03 %, 5.74 / 8.72 mW, PERR 1 and 0, settled within 243 / 223
 ns; reference-induced jitter 1.29 ps peak to peak at slow (1.89 at fast). The phases bench (12
-mismatch samples a corner): duty 48.4 to 50.8 % at tt, 50.4 to 51.7 % at slow, 47.5 to 48.8 % at
-fast (mean ± 3σ of the worst output), met; quadrature −21.1 to +23.4, −16.3 to +20.1 and −28.2 to
+mismatch samples a corner): duty 48.4 to 50.8 % at tt and 50.4 to 51.7 % at slow (mean ± 3σ of
+the worst output), met; at fast three samples find no operating point, so duty has no value there
+(a run whose start biased the buffers' inputs gave 47.5 to 48.8 %, not counted); quadrature −21.1 to +23.4, −16.3 to +20.1 and −28.2 to
 +21.1 ps against ±12 ps, missed (the ring's own spacing). The four phase buffers draw 0.54 to
 0.56 mW at tt.
 

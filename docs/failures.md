@@ -609,16 +609,21 @@ every sample since.
 **No operating point at fast, −40 °C** (phases bench, signoff sim, fast): samples 3, 4, 7 and 10 of
 13 found none by gmin or source stepping, and ngspice's transient start ran past the bench's 10
 minutes. gmin 1e-11 and rshunt 1e12 helped sample 3 only; a held current between S1P and S1N,
-itl1 500 and more gmin or source steps did not help sample 7. Fix: the buffers' keepers start
+itl1 500 and more gmin or source steps did not help sample 7. Attempt: the buffers' keepers start
 latched, as in the loop bench (`ngbench.buffer_start`): sample 7 converged by dynamic gmin stepping
-(113 s), and the fast run gave all 12 samples.
+(113 s) and the fast run gave all 12 samples (duty 47.5..48.8 %), but in the clean-clone run of
+commit 775d615 the same start moved duty at tt to 47.6..48.6 % and at slow to 46.0..47.3 % (from
+48.4..50.8 and 50.4..51.7 %), and 4 slow samples missed the 1 % frequency tolerance: the keeper's
+state is lost at the first edge, but the AC-coupled inputs' capacitors keep the charge of the start
+through the 15 ns run. Taken out of the phases bench (kept in the loop decks, which measure
+frequency and FB's edges only). Open: `duty_cycle` has no value at fast (pending).
 
 **Quadrature not met on the CML ring** (phases bench, signoff sim, 12 samples a corner, schematic):
 −21.1..+23.4 ps at tt, −16.3..+20.1 at slow, −28.2..+21.1 at fast (mean ± 3σ of the worst of
-four) against ±12 ps; σ a spacing 3.2 to 6.4 ps at tt against 1.8 ps. The ring's own differential
+four; fast from the run with the biased start below) against ±12 ps; σ a spacing 3.2 to 6.4 ps at tt against 1.8 ps. The ring's own differential
 spacing σ is 11 to 15 ps; the AC-coupled buffers remove the stages' DC offsets, so the outputs come
 out better than the ring. With the CML-ring attempt and the near-rail ring's three sizes above, not
-met. Duty is met at every corner (worst 47.47 % at fast, 3σ).
+met. Duty is met at tt and slow; at fast it has no value (operating point, above).
 
 **The ring's frequency spreads ±13 % under mismatch** (phases bench, tt): band 3 at Vd = 0 ran at 733
 to 953 MHz over 12 samples; the band kept for 800 MHz was 2 to 4 at tt and 3 to 5 at slow with
