@@ -65,11 +65,13 @@ signoff's models for the corner, on the committed cells: model at tt and slow, l
 (16:27 to 17:08). The benches are deterministic (fixed netlists and seeds). **C** is the
 clean-clone `.ci/run` of commit 775d615 (`signoff run -j 4 signoff/pll.toml`), started at 18:26:
 when this commit was made it had reproduced the ring figures, the model's figures and the 36 static phase
-error samples at every corner exactly, and was still running; its verdict, wall and CPU time are not known at this commit. Its
-phases bench showed that the keepers' latched start of that commit biased duty (46.0 to 47.3 % at
-slow, 4 slow samples lost to the frequency tolerance), so that run cannot end better than SIGNOFF
-FAIL on `duty_cycle`; the start was taken out and `duty_cycle` stands in `signoff/pending` for its
-missing fast value. No clean-clone run of this commit was made in this stop.
+error samples at every corner exactly, and it ended at 19:59: **SIGNOFF FAIL**, 93.0 minutes wall and 371 CPU-minutes (369.6 user, 1.8
+system) on 8 cores, far over the 180 core-minute aim. Its one failure outside `signoff/pending` was
+`duty_cycle`: the keepers' latched start of that commit biased duty (46.0 to 47.3 % at slow, 4 slow
+samples lost to the frequency tolerance); the start was taken out and `duty_cycle` stands in
+`signoff/pending` for its missing fast value. Every other row of run C was met or pending, with
+the lock rows at tt, slow and fast as in the table. No clean-clone run of this commit was made in
+this stop.
 The logic rows come from
 `python3 tb/run_logic.py` (30 cases, 17:47). The whole run's CPU is over the 180 core-minutes that
 would let CI finish in 120 minutes on 2 cores (docs/failures.md, whole sign-off).
