@@ -63,10 +63,15 @@ def scaled(params, factor, kvco=True):
     return replace(params, band_hz=bands, kvco_hz_per_v=gains)
 
 
+def band_at(params, band, hz):
+    """Every band scaled so that band `band` sits at hz, whatever the corner file's band plan."""
+    return scaled(params, hz / params.band_hz[band])
+
+
 def off_target(params, target, factor):
     """Every band scaled so that the band nearest target sits at factor times target."""
-    nearest = min(params.band_hz, key=lambda f: abs(f - target))
-    return scaled(params, factor * target / nearest)
+    nearest = min(range(len(params.band_hz)), key=lambda b: abs(params.band_hz[b] - target))
+    return band_at(params, nearest, factor * target)
 
 
 def shift_bands(loop, factor):
@@ -646,9 +651,9 @@ CASES = {
     "between_r1": (case_r1, lambda: replace(tt(), band_hz=[440e6, 530e6, 615e6, 705e6, 805e6,
                                                            930e6, 1070e6, 1230e6]), {}),
     # band 0 put at 150 % of 600 MHz, beyond the reach, whatever the corner file's band plan
-    "no_band_high": (case_no_band(6, CAUSE_HIGH, 0), lambda: scaled(tt(), 1.5 * 600e6 / tt().band_hz[0]), {}),
+    "no_band_high": (case_no_band(6, CAUSE_HIGH, 0), lambda: band_at(tt(), 0, 1.5 * 600e6), {}),
     # band 7 put at 70 % of 800 MHz, beyond the reach, whatever the corner file's band plan
-    "no_band_low": (case_no_band(8, CAUSE_LOW, 7), lambda: scaled(tt(), 0.7 * 800e6 / tt().band_hz[7]), {}),
+    "no_band_low": (case_no_band(8, CAUSE_LOW, 7), lambda: band_at(tt(), 7, 0.7 * 800e6), {}),
     "no_band_gap": (case_no_band(7, CAUSE_LOW, 3), lambda: replace(tt(), band_hz=[
         250e6, 310e6, 380e6, 455e6, 1000e6, 1150e6, 1300e6, 1450e6]), {}),
     "fb_dead": (case_fb_dead, tt, {"fb_dead": True}),
