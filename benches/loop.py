@@ -30,6 +30,11 @@ TARGETS_HZ = {8: 800e6, 7: 700e6, 6: 600e6}
 # source: the ring's node noise came out the same to four digits with it, and its sixteen
 # operating points took 88 s instead of 249 s. On the whole loop it moved FB by 3 ps in 100 ns.
 DECK_OPTIONS = ".options method=trap wnflag=1 rshunt=1e12"
+# The transient decks (ring and whole loop) solve with KLU, which cut the closed lock deck's
+# transient by 15 % and the lock bench's four-band ring deck at tt from 125 to 80 CPU-s (its
+# operating points 42 to 14 s) for 0.01 % in frequency; the noise decks keep the default
+# sparse solver, which KLU breaks there.
+TRAN_OPTIONS = DECK_OPTIONS + " klu"
 
 # ring decks: each band from its own operating point (times in s from the band's start).
 # The ring starts from the operating point and its currents settle over about 8 ns. The
@@ -374,7 +379,7 @@ def ring_deck(setup, name, runs, vd_steps):
             lines += [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {files[code]} {names}"]
         return lines
 
-    text, _ = deck(setup, name, body, analysis, RING_VECTORS)
+    text, _ = deck(setup, name, body, analysis, RING_VECTORS, options=TRAN_OPTIONS)
     run_ngspice(setup, name, text, outputs=[os.path.basename(path) for path in files.values()])
     return {code: read_wrdata(path, RING_NAMES) for code, path in files.items()}
 
@@ -855,7 +860,7 @@ def fm_run(setup, code, vd, frequency):
             lines += [f"tran {step:.4e} {RING_ZERO[1]:.4e} 0 {step:.4e}", f"wrdata {path} {text}"]
         return lines
 
-    text, _ = deck(setup, "fm", body, analysis, vectors)
+    text, _ = deck(setup, "fm", body, analysis, vectors, options=TRAN_OPTIONS)
     setup.say(f"fm: {FM_INJECTION_A * 1e9:.0f} nA into each of {', '.join(nodes)} on band {code}")
     run_ngspice(setup, "fm", text, outputs=[os.path.basename(path) for path in files])
     results = []
@@ -938,7 +943,7 @@ def isf_run(setup, code, vd, frequency):
         return [f"save {names}", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
                 f"wrdata {data} {names}"]
 
-    text, data = deck(setup, "isf", body, analysis, vectors)
+    text, data = deck(setup, "isf", body, analysis, vectors, options=TRAN_OPTIONS)
     setup.say(f"isf: {KICK_COUNT} kicks of {KICK_CHARGE_C * 1e15:.2f} fC into S1P, "
               f"{stop * 1e9:.0f} ns")
     run_ngspice(setup, "isf", text, outputs=[os.path.basename(data)])
@@ -1119,7 +1124,7 @@ def pll_deck(setup, name, stop, code, vd, pfden_at, ref_start, probes):
     data = os.path.join(setup.run_dir, f"{name}.dat")
     vectors = " ".join(PROBES[p] for p in probes)
     lines += [
-        DECK_OPTIONS,
+        TRAN_OPTIONS,
         ".control",
         "set num_threads=1",
         f"save {vectors}",

@@ -8,9 +8,9 @@ import sys
 
 import numpy as np
 
-from ngbench import (BUFFERS, NUMBER, BenchError, Run, crossings, level_pwl,
+from ngbench import (BUFFER_LATCH, BUFFERS, NUMBER, BenchError, Run, crossings, level_pwl,
                      log_values, mean_frequency, pin_sources, print_figures, read_wrdata,
-                     run_ngspice)
+                     run_ngspice, subcircuit_nodes)
 
 TARGET_HZ = 800e6
 BANDS = 8
@@ -21,10 +21,15 @@ VD_LIMIT_V = 0.4
 # yet running at 60 ns at tt), and the CML ring at its balanced state, which has no latched
 # alternative. Left alone it leaves that state on numerical noise only (5 ns at tt on band 2,
 # not within 8 ns at slow on band 0), so a 2 fC kick into S1P at 0.1 ns starts it within
-# 1 ns; there is no .ic. Open: at fast (-40 C) samples 4, 7 and 10 of 13 find no operating
-# point and run ngspice's transient start past the bench's 10 minutes. Starting the buffers'
-# keepers latched (ngbench.buffer_start) made them converge but left the AC-coupled inputs'
-# capacitors charged off balance, which moved duty about 4 % at slow (docs/failures.md)
+# 1 ns; there is no .ic. Starting the buffers' keepers latched (ngbench.buffer_start, an .ic)
+# left the AC-coupled inputs' capacitors charged off balance and moved duty about 4 % at slow
+# (docs/failures.md); the operating point's trouble was elsewhere: with AP and AN at their
+# trip points each buffer's OE flops (transmission gates and keepers half on) are latches
+# that Newton wandered between, and at fast (-40 C) samples 4, 7 and 10 of 13 found no point.
+# A .nodeset of the flops at the state OE reaches (FLOP_STATE) and of the keepers latched
+# lets every sample converge; it is released before the point is final, so the point is the
+# circuit's own and the coupling capacitors start at their balance (fast sample 7: AP, AN, XP
+# and XN the same to ten digits with and without the keepers' nodeset)
 KICK_A = 40e-6
 KICK_AT_S = 0.1e-9
 KICK_WIDTH_S = 0.1e-9
@@ -65,6 +70,22 @@ RUNT_SHARE = 0.4
 VD_SOURCE_OHM = 1000
 VD_SOURCE_FARAD = 1e-12
 
+# the simulator's options; simulate() gives the reasons
+OPTIONS = ".options method=trap wnflag=1 reltol=3e-3 gmin=1e-11 rshunt=1e12"
+# Starts tried in turn, each a whole run from its own operating point: the solver, and the
+# parts of start_nodesets. Which start finds a point at fast (-40 C) follows the solver's
+# pivoting as much as the guess: of fast samples 1 to 12, KLU with both parts lost sample 5,
+# KLU with the flops alone lost 7, the sparse solver with both lost 4, and with neither lost
+# 4, 7 and 10 (the sparse solver with the flops alone found 4, 7 and 10 and lost 5). ngspice's
+# own last resort, a transient start, ran past the bench's 10 minutes, so it is turned off
+# (OPTRAN_OFF) and a start that finds no point fails at once, after gmin and source stepping
+STARTS = (("klu", ("flops", "keepers")), ("", ("flops",)), ("", ()))
+OPTRAN_OFF = "optran 1 1 1 0 10u 0"
+NO_POINT = re.compile(r"operating point could not be simulated|source stepping failed",
+                      re.IGNORECASE)
+# after each transient: a run whose operating point failed ends there
+NO_POINT_QUIT = ["if $sim_status > 0", "  echo no_operating_point", "  quit", "end"]
+
 PHASES = ("clk0", "clk90", "clk180", "clk270")
 RING_PHASES = (("s1p", "s1n"), ("s3p", "s3n"), ("s1n", "s1p"), ("s3n", "s3p"))
 # the ring node whose fall leads each output's rise, read single-ended at the middle of its own
@@ -72,6 +93,13 @@ RING_PHASES = (("s1p", "s1n"), ("s3p", "s3n"), ("s1n", "s1p"), ("s3n", "s3p"))
 # input would see
 RING_FALLS = ("s1n", "s3n", "s1p", "s3p")
 PROBES = ("clk0", "clk90", "clk180", "clk270", "s1p", "s1n", "s3p", "s3n", "ivddb")
+
+# the OE flops of each phase buffer with OE held high: OE passes to MA, each stage inverts
+# (MAB, SA, SAB, MC, MCB, ED, E) and each F node inverts its stage's output; held low, the
+# opposite. Buffers whose OE is tied high in circuit(), and the rest tied low
+FLOP_STATE = {"ma": 1, "mab": 0, "fa": 1, "sa": 0, "sab": 1, "fb": 0, "mc": 1, "mcb": 0,
+              "fc": 1, "ed": 0, "e": 1, "fd": 0}
+OE_HIGH = ("xclk0", "xclk180", "xclk90", "xclk270", "xdivbuf")
 
 
 # ---------------------------------------------------------------- measurements
@@ -290,6 +318,28 @@ def circuit(run):
     return lines
 
 
+def start_nodesets(run, parts=("flops", "keepers")):
+    """A .nodeset for each buffer's OE flops at the state that its OE holds (FLOP_STATE, part
+    "flops"), and for its keeper latched (ngbench.BUFFER_LATCH, high and low, part "keepers"):
+    guesses for the operating point only, unlike the .ic of ngbench.buffer_start."""
+    if not parts:
+        return []
+    if not set(FLOP_STATE) | set(BUFFER_LATCH) <= subcircuit_nodes(run.netlists, "phbuf"):
+        raise BenchError("the phbuf subcircuit lacks the OE flop or keeper nodes")
+    high, low = BUFFER_LATCH
+    lines = [f"* guesses for the operating point: the buffers' {' and '.join(parts)}"]
+    for buffer in BUFFERS:
+        enabled = buffer in OE_HIGH
+        guesses = []
+        if "flops" in parts:
+            guesses += [f"v({buffer}.{node})={run.vdd * (level if enabled else 1 - level):g}"
+                        for node, level in FLOP_STATE.items()]
+        if "keepers" in parts:
+            guesses += [f"v({buffer}.{high})={run.vdd:g}", f"v({buffer}.{low})=0"]
+        lines.append(".nodeset " + " ".join(guesses))
+    return lines
+
+
 def measuring_window():
     """Start and stop of the measured cycles, and the measuring run's time step."""
     period = 1 / TARGET_HZ
@@ -306,6 +356,7 @@ def coarse_frequency_lines(data, vectors="v(s1p) v(s1n)"):
     `frequency`, over whole periods of both crossings (a stage's two half periods differ)."""
     return [
         f"tran {SEARCH_STEP_S:.4e} {SEARCH_RUN_S:.4e} 0 {SEARCH_STEP_S:.4e}",
+    ] + NO_POINT_QUIT + [
         f"wrdata {data} {vectors}",
         f"meas tran first when v(s1p)=v(s1n) cross=1 td={SEARCH_FROM_S:.4e}",
         f"meas tran last when v(s1p)=v(s1n) cross={SEARCH_HALF_PERIODS + 1} "
@@ -376,6 +427,7 @@ def measure_lines(run, attempt, vectors):
         f"alter @voe[pwl] = [ 0 {vdd:g} {OE_OFF_S:.4e} {vdd:g} {OE_OFF_S + 100e-12:.4e} 0 "
         f"{OE_ON_S:.4e} 0 {OE_ON_S + 100e-12:.4e} {vdd:g} ]",
         f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+    ] + NO_POINT_QUIT + [
         f"wrdata {data} {vectors}",
         f"meas tran first when v(s1p)=v(s1n) rise=1 td={start:.4e}",
         f"meas tran last when v(s1p)=v(s1n) rise={MEASURE_CYCLES} td={start:.4e}",
@@ -407,7 +459,8 @@ def control_lines(run, fingerprints):
     again from the data."""
     vdd = run.vdd
     vectors = " ".join("i(vddb)" if p == "ivddb" else f"v({p})" for p in PROBES)
-    lines = [".control", "set num_threads=1", "set wr_singlescale=false", f"save {vectors}"]
+    lines = [".control", "set num_threads=1", OPTRAN_OFF, "set wr_singlescale=false",
+             f"save {vectors}"]
 
     def fingerprint(tag):
         out = []
@@ -482,26 +535,43 @@ def matched_buffer_lines(run):
 
 
 def simulate(run, matched=False):
-    """Run the one deck; return its log."""
+    """Run the one deck from the first start of STARTS that finds an operating point; return
+    its log and the start's index."""
     fingerprints = fingerprint_devices(run.netlists)
     alters = matched_buffer_lines(run) if matched else []
-    lines = [f"* zinjectdramclock phases bench, corner {run.corner}"]
-    lines += circuit(run)
+    control = control_lines(run, fingerprints)
     # reltol 3e-3 moved no spacing or duty by 0.002 ps or 0.001 % against 1e-3 (tt, one sample);
     # gmin 1e-11 lets the operating point converge without source stepping; 1 Tohm from every
     # node (tool notes) let fast sample 3 converge where gmin and source stepping had failed and
     # the transient start ran past the bench's 10 minutes, and moved tt sample 1 by 0.011 ps and
-    # 0.006 %; fast samples 4, 7 and 10 still find no operating point (open)
-    lines.append(".options method=trap wnflag=1 reltol=3e-3 gmin=1e-11 rshunt=1e12")
-    control = control_lines(run, fingerprints)
-    lines += control[:2] + alters + control[2:]
-    run.say("one ngspice run: band search, Vd, measuring run with an OE toggle")
-    log = run_ngspice(run, "phases", "\n".join(lines) + "\n")
-    starts = re.findall(r"^fingerprint_start\d+ = (\S+)", log, re.MULTILINE)
-    ends = re.findall(r"^fingerprint_end\d+ = (\S+)", log, re.MULTILINE)
-    if len(starts) != len(fingerprints) or starts != ends:
-        raise BenchError(f"the mismatch fingerprint changed or is missing ({starts} and {ends})")
-    return log
+    # 0.006 %. KLU (the first start) cut the CPU of tt sample 1 by 30 % (83 against 118 s side
+    # by side) and moved no spacing by more than 0.003 ps nor duty by 0.001 %; the .nodeset
+    # moved it by 0.002 ps and 0.0002 %. noopiter (gmin stepping at once) halved the operating
+    # point at tt but lost fast sample 7 (the .nodeset acts in plain Newton's iterations);
+    # gmin 1e-10 sped fast sample 4's point 2.5 times and slowed fast sample 1's
+    for index, (solver, parts) in enumerate(STARTS):
+        lines = [f"* zinjectdramclock phases bench, corner {run.corner}"]
+        lines += circuit(run)
+        lines += start_nodesets(run, parts)
+        lines.append(f"{OPTIONS} {solver}".rstrip())
+        lines += control[:2] + alters + control[2:]
+        run.say(f"one ngspice run: band search, Vd, measuring run with an OE toggle; start "
+                f"{index}: {solver or 'sparse'} solver, .nodeset of {' and '.join(parts) or 'none'}")
+        name = "phases" if index == 0 else f"phases_start{index}"
+        try:
+            log = run_ngspice(run, name, "\n".join(lines) + "\n")
+        except BenchError:
+            with open(os.path.join(run.run_dir, f"{name}.log")) as handle:
+                if not NO_POINT.search(handle.read()) or index == len(STARTS) - 1:
+                    raise
+            run.say(f"start {index} found no operating point")
+            continue
+        starts = re.findall(r"^fingerprint_start\d+ = (\S+)", log, re.MULTILINE)
+        ends = re.findall(r"^fingerprint_end\d+ = (\S+)", log, re.MULTILINE)
+        if len(starts) != len(fingerprints) or starts != ends:
+            raise BenchError(f"the mismatch fingerprint changed or is missing ({starts} and {ends})")
+        return log, index
+    raise BenchError("no start to try")
 
 
 def band_frequency(path):
@@ -585,7 +655,7 @@ def main():
     args = parser.parse_args()
     try:
         run = Run.from_env("phases", header=args.header, netlists=args.netlist, run_dir=args.dir)
-        log = simulate(run, matched=args.matched_buffers)
+        log, start_index = simulate(run, matched=args.matched_buffers)
         band, vd, wave, runs = results(run, log)
         start, stop, _ = measuring_window()
         figures = phase_figures(wave, run.vdd, start, stop)
@@ -600,6 +670,7 @@ def main():
         figures["band"] = band
         figures["vd_v"] = vd
         figures["measuring_runs"] = runs
+        figures["op_start"] = start_index
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     except BenchError as error:

@@ -57,20 +57,34 @@ VD_EDGE_S = 200e-12
 RATIO_SETTLE_S = 4e-9
 RATIO_STEP_S = 20e-9
 WALK_S = 4e-9
+# The decks sit at their maximum step, so each costs about its length over the step. Trap reads a
+# ring low by about 550 / N^2 % at N steps a cycle (point run at tt, -40 C, 1.71 V: band 4 at
+# +0.4 V, 1187.4 MHz at 15 ps, 0.21 % lower at 22 ps and 0.31 % at 25 ps). The corner run holds
+# band 7, 2317 MHz at +0.4 V at fast, so 15 ps gives it 29 steps a cycle; the point runs hold
+# bands 0 to 4 only, at most 1450 MHz (fast, -40 C, 1.89 V), so 22 ps gives them 31. Each deck
+# must keep MIN_STEPS_A_CYCLE on the fastest step it measures, or the bench fails.
 STEP_MAX_S = 15e-12
-OPTIONS = "reltol=3e-3"
+POINT_STEP_MAX_S = 22e-12
+MIN_STEPS_A_CYCLE = 28
+# abstol and vntol below the defaults' 1 pA and 1 uV cut Newton iterations from 3.95 to 3.6 a
+# point (tt, -40 C, 1.71 V point run, bands 0 to 4 at -0.4 V: the same frequencies to 1 kHz;
+# the tt corner run's 21 within 0.002 %)
+OPTIONS = "reltol=3e-3 abstol=1e-10 vntol=1e-5"
 PARALLEL = 2
 
 # The start runs only decide whether the ring runs, so they use a coarse step and a loose
 # tolerance. Their frequency reads low where the stage's time constant nears the step (0.3 %
 # at tt on band 0, 36 % at fast on band 0), so a start asks for a swing at 0.4 to 1.5
-# times the band's frequency from the fine run. Each runs to 35 ns past the corner run's first
-# swing, and to 120 ns at least.
-START_STOP_S = 120e-9
-START_MARGIN_S = 35e-9
-START_WINDOW_S = 25e-9
+# times the band's frequency from the fine run, over its last 15 ns. Each runs to 25 ns past
+# the corner run's first swing (band 5's), and to 80 ns at least. The bands' first swings lie
+# within 6 ns of band 5's (slow: 121 to 129 ns after EN); the baseline start runs of 775d615,
+# cut there, passed on every band at tt, slow and fast (they had run to 35 ns past, and to
+# 120 ns, with a 25 ns window).
+START_STOP_S = 80e-9
+START_MARGIN_S = 25e-9
+START_WINDOW_S = 15e-9
 START_STEP_MAX_S = 60e-12
-START_OPTIONS = "reltol=1e-2"
+START_OPTIONS = "reltol=1e-2 abstol=1e-10 vntol=1e-5"
 START_SWING_V = 0.2
 START_BAND = (0.4, 1.5)
 
@@ -467,9 +481,17 @@ def simulate(run, name, steps, start, step_max, fast_fall, temp=None, options=""
     return wave
 
 
-def sweep_job(run, name, steps, start, fast_fall, temp=None, settled=False):
-    wave = simulate(run, name, steps, start, STEP_MAX_S, fast_fall, temp, OPTIONS, settled=settled)
+def steps_a_cycle(frequencies, step_max):
+    """Time steps in a cycle of the fastest measured step, at the deck's maximum step."""
+    return 1 / (max(frequencies.values()) * step_max)
+
+
+def sweep_job(run, name, steps, start, fast_fall, temp=None, settled=False, step_max=STEP_MAX_S):
+    wave = simulate(run, name, steps, start, step_max, fast_fall, temp, OPTIONS, settled=settled)
     frequencies, spread = step_frequencies(wave["time"], wave["diff"], steps, start)
+    if steps_a_cycle(frequencies, step_max) < MIN_STEPS_A_CYCLE:
+        raise BenchError(f"{name}: {steps_a_cycle(frequencies, step_max):.1f} steps a cycle at its "
+                         f"fastest step, under {MIN_STEPS_A_CYCLE}; lower its maximum step")
     errors, checked, lost = division_errors(wave["time"], wave["diff"], wave["fb"], wave["dck"], steps,
                                             start, steps[0].vdd)
     times, _ = step_times(steps, start)
@@ -480,6 +502,13 @@ def sweep_job(run, name, steps, start, fast_fall, temp=None, settled=False):
             "vco_ma": -np.mean(wave["ivco"][window]) * 1e3,
             "irep_ua": np.mean(wave["irep"][window]) * 1e6,
             "division": (errors, checked, lost)}
+
+
+def start_stop(first_s):
+    """End of the start runs, from the corner run's first swing after EN (nan if none)."""
+    if np.isnan(first_s):
+        return EN_AT_S + START_STOP_S
+    return EN_AT_S + max(START_STOP_S, first_s + START_MARGIN_S)
 
 
 def start_job(run, band, vdd, expected_hz, stop):
@@ -546,11 +575,11 @@ def main():
                                      CORNER_START_S, EN_AT_S + FAST_S)
             point_jobs = {(temp, vdd): pool.submit(sweep_job, run, point_name(temp, vdd),
                                                    point_steps(vdd), POINT_START_S, float("inf"),
-                                                   temp, settled=True)
+                                                   temp, settled=True, step_max=POINT_STEP_MAX_S)
                           for temp, vdd in other_points(run.temp, run.vdd)}
             corner = corner_job.result()
             frequencies = corner["frequencies"]
-            stop = EN_AT_S + max(START_STOP_S, corner["first_s"] + START_MARGIN_S)
+            stop = start_stop(corner["first_s"])
             start_jobs = {band: pool.submit(start_job, run, band, run.vdd,
                                             middle_frequency(frequencies, band, run.vdd), stop)
                           for band in BANDS if band != UPPER_BANDS[0]}

@@ -317,3 +317,32 @@ def test_first_swing():
     diff = np.where(time > 60e-9, 0.5 * np.sin(2 * np.pi * 1e9 * time), 0.0)
     assert ring.first_swing(time, diff) == pytest.approx(60e-9, abs=0.5e-9)
     assert np.isnan(ring.first_swing(time, np.zeros_like(time)))
+
+
+def test_each_deck_keeps_its_steps_a_cycle():
+    # the fastest steps of the baseline runs (775d615, fast): band 7 at +0.4 V in the corner run,
+    # band 4 at +0.4 V, -40 C, 1.89 V in the point runs
+    assert ring.steps_a_cycle({(7, 0.4, 1.89): 2316.9e6}, ring.STEP_MAX_S) >= ring.MIN_STEPS_A_CYCLE
+    assert ring.steps_a_cycle({(4, 0.4, 1.89): 1450.3e6}, ring.POINT_STEP_MAX_S) >= ring.MIN_STEPS_A_CYCLE
+    assert ring.steps_a_cycle({(0, 0.0, 1.8): 1e9, (1, 0.0, 1.8): 2e9}, 25e-12) == pytest.approx(20)
+
+
+def test_sweep_refuses_a_deck_too_coarse_for_its_fastest_step(monkeypatch):
+    steps = [ring.Step(4, 0.0, 1.89), ring.Step(4, 0.4, 1.89)]
+    start = ring.POINT_START_S
+    time, diff = differential([(start + ring.STEP_S, 1.2e9), (ring.STEP_S, 1.6e9)], step_s=2e-12)
+    wave = {"time": time, "diff": diff, "s1p": diff / 2, "s1n": -diff / 2, "fb": np.zeros_like(time),
+            "dck": np.zeros_like(time), "ivco": np.full_like(time, -1e-3), "irep": np.full_like(time, 16e-6)}
+    monkeypatch.setattr(ring, "simulate", lambda *args, **kwargs: wave)
+    result = ring.sweep_job(None, "p", steps, start, float("inf"), step_max=ring.POINT_STEP_MAX_S)
+    assert result["frequencies"][(4, 0.4, 1.89)] == pytest.approx(1.6e9, rel=2e-3)
+    with pytest.raises(BenchError, match="steps a cycle"):
+        ring.sweep_job(None, "p", steps, start, float("inf"), step_max=30e-12)
+
+
+def test_start_runs_end_past_the_corner_runs_first_swing():
+    assert ring.start_stop(float("nan")) == pytest.approx(ring.EN_AT_S + ring.START_STOP_S)
+    assert ring.start_stop(10e-9) == pytest.approx(ring.EN_AT_S + ring.START_STOP_S)
+    late = ring.START_STOP_S
+    assert ring.start_stop(late) == pytest.approx(ring.EN_AT_S + late + ring.START_MARGIN_S)
+    assert ring.START_MARGIN_S > ring.START_WINDOW_S

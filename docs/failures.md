@@ -28,6 +28,19 @@ common mode is set by its own loop.
 
 ## model and lock bench
 
+**Lock and model benches over their CPU budget, attempt 6** (signoff sim of the lock bench at tt,
+slow and fast, 2026-12-22 23:01 to 00:11, load 3 to 6; model bench development runs 22:43 to 23:26):
+KLU in the transient decks (ring, fm, isf and whole-loop decks; the noise decks keep the sparse
+solver, which KLU breaks there) and the closed run ended once 20 REF edges in a row lay within
+60 ps (ngspice `stop when` and `resume`, the check in the control script): 502 / 495 / 461 ns in
+place of 615 / 647 / 555, 22.1 / 20.4 / 23.9 CPU-minutes against 15. Ended there, the last 10 REF
+cycles at fast still held the loop's settling wobble (37 to 19 ps) and dj_pp_ps read 13.03 ps
+against 1.89, so the early end was not kept; KLU alone is (about 15 % of the closed run). Model
+bench with KLU: 8.3 / 15.9 / 11.0 CPU-minutes at tt / slow / fast against 10 / 14 / 10, figures
+within 0.13 ps (rj_ps 48.16 against 48.29, an estimate) and 0.11 us (lock_us at fast, /7). Not met.
+Next: end the closed run once the error is within the window and flat; merge the open preset into
+the closed run (`alter` of REF's pulse at a halt works on a small deck).
+
 **The plant ran past events scheduled inside an advance** (logic bench, tt, /7, band 1): the loop
 railed at Vd = +0.5 V with FB at 133 MHz and only UP pulses, and 11 logic checks missed (loops that
 never locked or relocked). An FB edge found while advancing to the next REF edge scheduled the PFD
@@ -282,6 +295,14 @@ reset pulse is 157 to 243 ps over the corners, inside the plan's 150 to 250 ps; 
 the later pulse is 137 ps at ff, because with one flop already set the reset NOR's series PMOS pair
 has its inner node at VDD and responds about 20 ps sooner. No dead zone follows: the pump is linear
 from 125 ps and pfdcp's gain near lock is 1.37 to 1.57 at fast. Recorded, not changed.
+
+**Static phase error bench CPU** (pfdcp, signoff sim at tt, slow and fast, 2026-12-22 23:13 to
+23:44, load 5 to 6): breakpoint-guided steps (15 ps from 50 ps before to 1000 ps after each edge,
+100 ps elsewhere) took 8.5 / 9.1 / 12.7 core-minutes against 5, and at slow sample 1 read 12.05 ps
+against 13.33 from a 5 ps run (the 10 ps bench 13.94), gain ratio 2.07 against 1.98. Saving about 9
+core-minutes over three corners for a less converged slow corner, it was not kept: the bench stays
+at 10 ps everywhere (itself 0.6 to 1.8 ps off a 5 ps run: fast sample 8 2.92 against 4.68 ps, inside
+the ±40 ps row's margin). KLU stopped once on "timestep too small". Not met.
 
 ## opamp
 
@@ -629,6 +650,24 @@ met. Duty is met at tt and slow; at fast it has no value (operating point, above
 to 953 MHz over 12 samples; the band kept for 800 MHz was 2 to 4 at tt and 3 to 5 at slow with
 |Vd| ≤ 0.081 V. The search absorbs it; the ring bench, nominal, sees none of it.
 
+**No operating point at fast for phases samples 4, 7 and 10** (phases bench, fast, −40 °C): with AP
+and AN at their trip points each buffer's OE flops (transmission gates and keepers half on) are
+latches that Newton wandered between, and ngspice's transient start ran past the bench's 10 minutes;
+the keepers' `.ic` converged but charged the AC-coupling capacitors off balance (duty −4 % at slow).
+Fix: a `.nodeset` of the flops at the state OE holds and of the keepers latched, released before the
+point is final (tt sample 1 moved 0.002 ps and 0.0002 %; fast sample 7's AP, AN, XP and XN the same
+to ten digits with and without the keepers' guess). No single start converged at every sample (the
+solver's pivoting matters as much as the guess), so the transient start is off and three starts are
+tried in turn (KLU with both guesses, sparse with the flops', sparse with none). Fast now has a value
+at all 12 samples: duty 47.76..49.05 %, met; quadrature −27.91..+21.01 ps, missed.
+
+**Phases bench CPU over 10 core-minutes a corner** (signoff sim, 12 samples, load 3 to 6, 2026-12-22
+23:51 to 00:24): 28.7 / 15.7 / 16.0 core-minutes at fast / tt / slow. KLU saved 30 % (tt sample 1,
+83 against 118 CPU-s side by side, spacings within 0.003 ps). `noopiter` lost fast sample 7; one
+transient with bands and Vd changed by `alter` between halts was not kept, since the ring took more
+than 15 ns to settle after a band or Vd change. What remains: 3 to 4 operating points a sample and
+the 17 ns measuring run at 12.5 ps. Not met.
+
 ## ring bench
 
 **Settled frequency after a band step read up to 1 % off** (ring bench, tt, first runs): the replica
@@ -670,6 +709,17 @@ confirmed. It moves f_low (309.9 against 303.9 MHz settled). Open.
 and 23 / 20 / 27 minutes wall at tt / slow / fast against the bench's 30-minute limit; time points
 81.2k at tt (as before), 68.7k at slow and fast (+7 %). The earlier 11.7 / 8.3 / 13.2 core-minutes
 were not reproduced at this load, and the CML-input buffers came in since. Not met.
+
+**Ring bench CPU, attempt 5** (signoff sim, load 4 to 7 on 8 cores, 2026-12-22 22:59 to 23:59):
+36.7 / 33.2 / 32.1 core-minutes at tt / slow / fast against 15; time points 95.9k / 87.9k / 83.4k
+down to 78.8k / 74.8k / 66.9k. Cause: the decks sit at their maximum step; the 10 ns steps and 8 ns
+dwells are needed for settling (8 ns steps read 0.35 to 0.54 % off, half dwells 0.2 to 0.6 %), and
+trtol=1 at 50 ps cut only 4 % of the iterations. Fix, in part: point runs at 22 ps (bands 0 to 4,
+at least 31 steps a cycle, and the bench fails under 28), abstol 1e-10 and vntol 1e-5 (3.95 to 3.6
+Newton iterations a point, the tt corner run's 21 frequencies within 0.002 %), start runs to 25 ns
+past band 5's first swing (80 ns at least) with a 15 ns window. Figures within 0.3 % (slow f_low
+286.4 against 285.5 MHz); push_pct +0.014 %/% at slow and fast, where one supply end now comes from a
+15 ps run and the other from a 22 ps run. Not met.
 
 ## Whole sign-off
 
