@@ -33,48 +33,40 @@ stands in `signoff/pending` with its reason. The runs are named below the table.
 
 | row | limit | figure (tt / slow / fast where judged) | source | run |
 |---|---|---|---|---|
-| `band_low` | ≤ 600 MHz | 309.9 / 285.5 / 343.0 MHz (band 0 at −0.4 V) | schematic | S, C |
-| `band_high` | ≥ 800 MHz | 1828.2 / 1460.8 / 2316.9 MHz (band 7 at +0.4 V) | schematic | S, C |
-| `band_overlap` | ≥ 10 % | 79.0 / 77.7 / 80.5 % | schematic | S, C |
-| `ring_drift` (project) | ≤ 0.4 V | 0.054 / 0.155 / 0.177 V | schematic | S, C |
-| `ring_start` (project) | 1 | 1 / 1 / 1 (every band, from EN, no `.ic`) | schematic | S, C |
-| `loop_bandwidth` | 3 to 8 MHz | 4.71–6.18 / 3.97–5.16 / 5.55–6.62 MHz (each ratio on its band, bands 0 and 7) | model on the schematic | S, D, C |
-| `phase_margin` | ≥ 50° | 56.8–57.9 / 55.9–57.5 / 57.7–57.8° | model on the schematic | S, D, C |
-| `lock_time` | ≤ 5 µs | 2.43–2.64 / 2.48–2.70 / 2.66–2.75 µs (÷6, ÷7, ÷8, the logic's own sequence) | model and RTL | S, D, C |
-| `random_jitter` (estimate) | ≤ 8 ps rms, slow | 48.3 ps: **missed** (pending) | model on the schematic | S, D, C |
-| `static_phase_error` | ±40 ps, 3σ of 12 | −18.9..18.1 / −29.7..21.5 / −12.8..14.2 ps | schematic | S, C |
-| `quadrature` | ±12 ps, 3σ of 12 | −21.1..23.4 / −16.3..20.1 / −28.2..21.1 ps (fast: with the biased start, see below): **missed** (pending) | schematic | S |
-| `duty_cycle` | 47 to 53 %, 3σ of 12 | 48.4..50.8 / 50.4..51.7 % / no value at fast: 3 samples find no operating point (pending) | schematic | S |
-| `lock_typical` | 1 at tt | 1 | schematic | D |
-| `lock_every_corner` | 1 | 1 / 1 / 1 | schematic | S, D |
-| `model_agreement` | ≤ 20 % | 4.74 / 6.50 / 5.03 % of the 1 ns step | schematic and model | S, D |
-| `power` | ≤ 12 mW at tt | 6.77 mW (analog macro at 800 MHz; 5.74 / 8.72 mW at slow / fast) | schematic | D (tt), S |
-| `reference_jitter` | ≤ 18 ps at slow | 1.29 ps p-p (schematic; judged again after extraction, `ring_layout`) | schematic | S |
-| `lock_perr_step`, `lock_perr_settled` (project) | 1, 0 | 1, 0 at every corner | schematic | S, D |
-| `pump_headroom`, `pump_min_pulse`, `pump_symmetry`, `handover_mv` | ≥ 2, ≤ 150 ps, ≤ 2 %, ≤ 10 mV | tt 2.92 / 125 / 0.25 / 0; slow 3.86 / 125 / 0.13 / 0; fast 2.45 / 125 / 0.56 / 0 | schematic | S (tt), A |
-| `logic_bench`, `logic_reset` | 0, 0 | failures 0, x_outputs 0 (30 cases) | RTL | own run |
+| `band_low` | ≤ 600 MHz | 309.9 / 286.4 / 343.1 MHz (band 0 at −0.4 V) | schematic | E |
+| `band_high` | ≥ 800 MHz | 1828.2 / 1460.7 / 2316.8 MHz (band 7 at +0.4 V) | schematic | E |
+| `band_overlap` | ≥ 10 % | 79.0 / 78.2 / 80.5 % | schematic | E |
+| `ring_drift` (project) | ≤ 0.4 V | 0.055 / 0.155 / 0.177 V | schematic | E |
+| `ring_start` (project) | 1 | 1 / 1 / 1 (every band, from EN, no `.ic`) | schematic | E |
+| `loop_bandwidth` | 3 to 8 MHz | 4.72–6.18 / 3.97–5.16 / 5.55–6.62 MHz (each ratio on its band, bands 0 and 7) | model on the schematic | E |
+| `phase_margin` | ≥ 50° | 56.8–57.9 / 55.8–57.4 / 57.7–57.8° | model on the schematic | E |
+| `lock_time` | ≤ 5 µs | 2.43–2.65 / 2.47–2.71 / 2.62–2.75 µs (÷6, ÷7, ÷8, the logic's own sequence) | model and RTL | E |
+| `random_jitter` (estimate) | ≤ 8 ps rms, slow | 48.2 ps: **missed** (pending) | model on the schematic | E |
+| `static_phase_error` | ±40 ps, 3σ of 12 | −18.9..18.1 / −29.7..21.5 / −12.8..14.2 ps | schematic | E |
+| `quadrature` | ±12 ps, 3σ of 12 | −21.1..23.4 / −16.3..20.1 / −27.9..21.0 ps: **missed** (pending) | schematic | E |
+| `duty_cycle` | 47 to 53 %, 3σ of 12 | 48.4..50.8 / 50.4..51.7 / 47.8..49.0 % | schematic | E |
+| `lock_typical` | 1 at tt | 1 | schematic | E |
+| `lock_every_corner` | 1 | 1 / 1 / 1 | schematic | E |
+| `model_agreement` | ≤ 20 % | 4.74 / 6.59 / 4.81 % of the 1 ns step | schematic and model | E |
+| `power` | ≤ 12 mW at tt | 6.77 mW (analog macro at 800 MHz; 5.74 / 8.72 mW at slow / fast) | schematic | E |
+| `reference_jitter` | ≤ 18 ps at slow | 1.30 ps p-p (schematic; judged again after extraction, `ring_layout`) | schematic | E |
+| `lock_perr_step`, `lock_perr_settled` (project) | 1, 0 | 1, 0 at every corner | schematic | E |
+| `pump_headroom`, `pump_min_pulse`, `pump_symmetry`, `handover_mv` | ≥ 2, ≤ 150 ps, ≤ 2 %, ≤ 10 mV | tt 2.92 / 125 / 0.25 / 0; slow 3.86 / 125 / 0.13 / 0; fast 2.45 / 125 / 0.56 / 0 | schematic | E |
+| `logic_bench`, `logic_reset` | 0, 0 | failures 0, x_outputs 0 (30 cases) | RTL | E |
 | `flow_setup`, `flow_hold`, `flow_routing` | ≥ 0, ≥ 0, 0 | not built (pending) | | |
 
-Runs: **S** are `signoff sim signoff/pll.toml BENCH --corner C` runs of 2026-12-22 (15:30 to
-18:21): ring at tt, slow, fast; phases at slow (19:32, the bench as committed), at tt (16:04, the same
-bench less its 1 TΩ node shunts, which moved a tt sample by 0.011 ps and 0.006 %) and at fast
-(with the buffers' keepers started latched, since taken out: docs/failures.md, phbuf and div); model at fast; lock at slow and fast;
-cpfilter and pfdcp at tt. **A** is the last stop's whole run (2026-12-22 09:41 to 11:01), for the
-cpfilter rows at slow and fast, whose cells and bench did not change since. **D** are development runs of `benches/loop.py` on
-signoff's models for the corner, on the committed cells: model at tt and slow, lock at tt
-(16:27 to 17:08). The benches are deterministic (fixed netlists and seeds). **C** is the
-clean-clone `.ci/run` of commit 775d615 (`signoff run -j 4 signoff/pll.toml`), started at 18:26:
-when this commit was made it had reproduced the ring figures, the model's figures and the 36 static phase
-error samples at every corner exactly, and it ended at 19:59: **SIGNOFF FAIL**, 93.0 minutes wall and 371 CPU-minutes (369.6 user, 1.8
-system) on 8 cores, far over the 180 core-minute aim. Its one failure outside `signoff/pending` was
-`duty_cycle`: the keepers' latched start of that commit biased duty (46.0 to 47.3 % at slow, 4 slow
-samples lost to the frequency tolerance); the start was taken out and `duty_cycle` stands in
-`signoff/pending` for its missing fast value. Every other row of run C was met or pending, with
-the lock rows at tt, slow and fast as in the table. No clean-clone run of this commit was made in
-this stop.
-The logic rows come from
-`python3 tb/run_logic.py` (30 cases, 17:47). The whole run's CPU is over the 180 core-minutes that
-would let CI finish in 120 minutes on 2 cores (docs/failures.md, whole sign-off).
+Run **E** is the clean-clone `.ci/run` of commit f7e8016 (`git clone` of the repository into
+/tmp, an empty HOME; `make`, `make test` with 242 passed, then `signoff run -j 4 signoff/pll.toml`),
+2026-12-23 00:28 to 01:45 on 8 cores: **SIGNOFF OPEN** (exit 0), every failing item on
+`signoff/pending` (random jitter, quadrature, the three flow rows), **77.3 minutes wall and 311
+CPU-minutes** (309.3 user, 1.8 system). Its CPU, read from each deck's start and end, was ring 98,
+lock 67, phases 60, pfdcp 43, model 35 and cpfilter 6 core-minutes over the three corners: still
+far over the 180 core-minutes that would let CI finish in 120 minutes on 2 cores (not met; the
+attempts are in docs/failures.md, whole sign-off). Every figure of the table is from run E; the
+benches are deterministic (fixed netlists and seeds), and the `signoff sim` runs of the same code
+before it (2026-12-22 22:59 to 00:24) gave the same ring and phases figures. The earlier
+clean-clone run of 775d615 (2026-12-22, 93.0 minutes wall, 371 CPU-minutes) ended SIGNOFF FAIL on
+`duty_cycle`, whose start biased the buffers' inputs; that start is gone.
 
 The lock transient at tt with the model's response over it (lock bench, development run of
 2026-12-22 16:27 on the committed cells):
@@ -82,7 +74,8 @@ The lock transient at tt with the model's response over it (lock bench, developm
 ![Lock at tt](docs/img/lock_tt.png)
 
 The tuning curves at tt, slow and fast (ring bench, `signoff sim` runs of 2026-12-22 16:07 to 17:20,
-the same benches and netlists as run C):
+the same netlists; the ring bench of commit 775d615, before its point runs moved to 22 ps steps,
+which moved its frequencies by up to 0.3 %):
 
 ![Tuning curves](docs/img/tuning.png)
 
@@ -99,8 +92,8 @@ SKY130 kit under `$PDK_ROOT` (`/opt/pdk`), Python 3.11 with pip, and `signoff`, 
 command that judges every row. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything failing is listed in `signoff/pending`, with its reason.
 
-Set up, build the netlists and run the lock at the typical corner (the lock bench at tt took 41
-minutes wall on a loaded machine in this project's runs):
+Set up, build the netlists and run the lock at the typical corner (the lock bench at tt took about
+25 minutes wall in run E, with other benches running beside it):
 
     python3 -m pip install numpy scipy control matplotlib pytest cocotb && make lock
 

@@ -101,15 +101,20 @@ the README's results table gives the rows as the whole sign-off run judged them.
 
 ### Ring: bands, pushing and drift (ring bench)
 
+From the ring bench of run E (the clean-clone `.ci/run` of commit f7e8016, below in the README):
+point runs at 22 ps steps and the corner run at 15 ps (benches/ring.py).
+
 | corner | band 0 at −0.4 V | band 7 at +0.4 V | overlap | Kvco/f, band 0 to 7 | pushing | fixed-band drift, −40 to 105 °C | worst hold `drift_vd_v` | vco power |
 |---|---|---|---|---|---|---|---|---|
-| tt | 309.9 MHz | 1828.2 MHz | 79.0 % | 0.92 to 0.76 /V | 0.42 %/% | 3.5 % | 0.054 V | 1.86 mW |
-| slow | 285.5 MHz | 1460.8 MHz | 77.7 % | 0.86 to 0.70 /V | 0.44 %/% | −3.5 % | 0.155 V | 1.39 mW |
-| fast | 343.0 MHz | 2316.9 MHz | 80.5 % | 0.91 to 0.82 /V | 0.42 %/% | 4.4 % | 0.177 V | 2.42 mW |
+| tt | 309.9 MHz | 1828.2 MHz | 79.0 % | 0.92 to 0.75 /V | 0.42 %/% | 3.6 % | 0.055 V | 1.86 mW |
+| slow | 286.4 MHz | 1460.7 MHz | 78.2 % | 0.86 to 0.71 /V | 0.45 %/% | −3.5 % | 0.155 V | 1.39 mW |
+| fast | 343.1 MHz | 2316.8 MHz | 80.5 % | 0.91 to 0.82 /V | 0.43 %/% | 4.4 % | 0.177 V | 2.42 mW |
 
-Pushing is the frequency change per % of VDD on a fixed band and Vd (worst of bands 0 to 2 over
+Pushing is the frequency change per % of VDD on a fixed band and Vd (worst of bands 0 to 4 over
 1.71 to 1.89 V at each temperature end), over the plan's 0.3 %/% (three attempts in
-`docs/failures.md`). The fixed-band drift is the change of a band at Vd = 0 from −40 to 105 °C;
+`docs/failures.md`); at slow and fast one end of a supply pair comes from the 15 ps corner run and the
+other from a 22 ps point run, which reads about 0.014 %/% higher than runs at one step (ring bench
+attempt 5 in `docs/failures.md`). The fixed-band drift is the change of a band at Vd = 0 from −40 to 105 °C;
 `drift_vd_v` is the largest |Vd| that holds 600, 700 and 800 MHz on the band the search keeps at
 either end of the temperature or supply range (at most 0.4 V). Bands: see the tuning curves in the
 README. The schematic band 7 top at slow, 1461 MHz, is short of the 1780 MHz that an extraction
@@ -135,10 +140,11 @@ error 4.74 % of the 1 ns step, 6.77 mW from VDD at 800 MHz (analog macro without
 settled within 253 ns of the step, PERR 1 during the step and 0 in lock. At slow and fast (`signoff sim`, 17:41 to
 18:21): locked, model error 6.50 / 5.03 %, 5.74 / 8.72 mW, PERR 1 and 0, settled within 243 / 223
 ns; reference-induced jitter 1.29 ps peak to peak at slow (1.89 at fast). The phases bench (12
-mismatch samples a corner): duty 48.4 to 50.8 % at tt and 50.4 to 51.7 % at slow (mean ± 3σ of
-the worst output), met; at fast three samples find no operating point, so duty has no value there
-(a run whose start biased the buffers' inputs gave 47.5 to 48.8 %, not counted); quadrature −21.1 to +23.4, −16.3 to +20.1 and −28.2 to
-+21.1 ps against ±12 ps, missed (the ring's own spacing). The four phase buffers draw 0.54 to
+mismatch samples a corner, `signoff sim` runs of 2026-12-22/23, 23:51 to 00:24): duty 48.4 to 50.8 % at tt,
+50.4 to 51.7 % at slow and 47.8 to 49.0 % at fast (mean ± 3σ of the worst output), met; quadrature
+−21.1 to +23.4, −16.3 to +20.1 and −27.9 to +21.0 ps against ±12 ps, missed (the ring's own spacing).
+Each sample starts from a `.nodeset` of the buffers' OE flops and keepers, never an `.ic`, with up
+to three starts tried in turn (benches/phases.py). The four phase buffers draw 0.54 to
 0.56 mW at tt.
 
 ## The model, for the chip team

@@ -752,3 +752,13 @@ its end and is judged as before; the time-outs only bound a run that hangs, so t
 (lock), 40 (model) and 40 (ring) minutes. The whole run's CPU, about 45 + 23 + 19 + 2 + 16 to 25 +
 32 to 45 core-minutes a corner at these loads, is over the 180 core-minutes that would let CI finish
 in 120 minutes on 2 cores; not met (the run's measured figures are in the README).
+
+**Whole sign-off CPU, after attempts 5 and 6 of the benches** (run E of the README, the clean-clone
+`.ci/run` of f7e8016, 2026-12-23 00:28 to 01:45, `signoff run -j 4` on 8 cores): SIGNOFF OPEN, 77.3
+minutes wall and 311 CPU-minutes against 180 (the clean-clone run of 775d615: 93.0 and 371). Per bench over three corners,
+from each deck's start and end: ring 98, lock 67, phases 60, pfdcp 43, model 35, cpfilter 6. A
+100 ns closed-loop lock deck (set-up included) took 223 CPU-s at a load of 2 to 3 and 202 CPU-s
+with three copies beside it, so a less loaded machine does not run these decks faster: about 155
+minutes wall on 2 cores, over CI's 120. Not met; next, in order of saving: the ring's point runs
+only on the bands the search can keep, the lock run's end once the error is in the window and
+flat, and the open preset merged into the closed run.

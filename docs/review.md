@@ -33,7 +33,7 @@ session named.
 
 | id | failing case | severity | fix | test or run | status |
 |---|---|---|---|---|---|
-| T1 | Twelve phase buffers under mismatch: delay σ 8.4 ps, duty σ 2.35 % | quadrature and duty rows missed | A buffer whose delay and mismatch are both small | phases bench, 12 samples at tt, slow, fast | Buffer with a CML input, receiver pair and self-biased stage (`phbuf`): 12 instances on an 800 MHz input gave rise σ 1.7 ps, duty σ 0.23 % at tt (development run). On the CML ring (phases bench, 12 samples, run C): duty met at tt and slow (48.4..50.8, 50.4..51.7 %, 3σ), no value at fast (three samples find no operating point; pending); quadrature missed (see U1) |
+| T1 | Twelve phase buffers under mismatch: delay σ 8.4 ps, duty σ 2.35 % | quadrature and duty rows missed | A buffer whose delay and mismatch are both small | phases bench, 12 samples at tt, slow, fast | Buffer with a CML input, receiver pair and self-biased stage (`phbuf`): 12 instances on an 800 MHz input gave rise σ 1.7 ps, duty σ 0.23 % at tt (development run). On the CML ring (phases bench, 12 samples, run C): duty met at every corner (48.4..50.8, 50.4..51.7, 47.8..49.0 % at tt, slow, fast, 3σ; signoff sim runs of 2026-12-22/23 23:51 to 00:24, each sample from a `.nodeset` start); quadrature missed (see U1) |
 | T2 | A fixed band moved 44 % from −40 to 105 °C; pushing 0.75 %/% | lock lost as the chip warms | Ring line with a temperature coefficient that cancels the ring's; less supply dependence | Ring bench `drift_vd_v` (row `ring_drift`) and `push_pct` at tt, slow, fast | Ring line flat over temperature: fixed-band drift 3.5 / −3.5 / 4.4 % and `ring_drift` 0.054 / 0.155 / 0.177 V at tt / slow / fast, met (ring bench, run C, settled point runs); `push_pct` 0.42 / 0.44 / 0.42 %/%, over the plan's 0.3 (four attempts in docs/failures.md; open) |
 | T3 | V-to-I gain fixed while the band current grows; band 0 stops at −0.4 V at slow-cold | Kvco/f and loop gain change with band | Equal band units, geometric bands; V-to-I tails from the band units | Ring bench runs every band at both ends of its reach; model rows at bands 0 and 7 | Built: equal units n = 12..45, V-to-I tails from the units; Kvco/f 0.92–0.76 / 0.86–0.70 / 0.91–0.82 /V over bands 0 to 7 at tt / slow / fast (ring bench, run C), not equal within ±10 % (docs/failures.md); every band runs at both ends of its reach at every corner |
 | T4 | Loop gain not process-independent; slow ÷6 over the bandwidth row; model without the sampling delay | bandwidth and model rows at risk | Re-centre α after T3; model carries the PFD's sampling delay and the V-to-I pole; LOL only on a slip or PERR held 64 cycles | Model bench `bw_mhz`, `pm_deg` at every corner, ratio, bands 0 and 7; lock bench `model_err_pct`; logic bench `kick_*`, `perr_held` | Model carries the sampling delay (found ≈ 0.6 ns effective) and the V-to-I pole; α = 5/8 kept, bands 0 and 7 judged at their own Kvco/f × target; bandwidth 3.97 to 6.62 MHz and phase margin 55.9 to 57.9° at every corner, ratio and band judged (model bench, run C). LOL rule built; logic bench `kick_6`, `kick_8`, `perr_held` pass |
@@ -46,7 +46,7 @@ session named.
 
 | id | failing case | severity | fix | test or run | status |
 |---|---|---|---|---|---|
-| U1 | With σ(duty) 0.8 % and σ(skew) 2.5 ps the rows still fail as they are judged (worst of four, mean ± 3σ) | quadrature and duty rows missed | σ(duty) ≤ 0.45 % an output, offset ≤ 0.2 %; σ ≤ 1.8 ps a spacing, ring and buffers together | phases bench, 12 samples at tt, slow, fast | Missed: the CML ring's own spacing error is about 6 ps rms against 1.8 ps for ring and buffers; a near-rail ring reached 1.8 ps for the ring alone and was not kept (drift and convergence, docs/failures.md). `quadrature` −21.1..+23.4 / −16.3..+20.1 ps at tt / slow and −28.2..+21.1 at fast (a run whose start biased the buffers' inputs) against ±12 ps (phases bench, this stop); σ a spacing 3.2 to 6.4 ps at tt |
+| U1 | With σ(duty) 0.8 % and σ(skew) 2.5 ps the rows still fail as they are judged (worst of four, mean ± 3σ) | quadrature and duty rows missed | σ(duty) ≤ 0.45 % an output, offset ≤ 0.2 %; σ ≤ 1.8 ps a spacing, ring and buffers together | phases bench, 12 samples at tt, slow, fast | Missed: the CML ring's own spacing error is about 6 ps rms against 1.8 ps for ring and buffers; a near-rail ring reached 1.8 ps for the ring alone and was not kept (drift and convergence, docs/failures.md). `quadrature` −21.1..+23.4 / −16.3..+20.1 ps at tt / slow and −27.9..+21.0 at fast against ±12 ps (phases bench, signoff sim runs of 2026-12-22/23); σ a spacing 3.2 to 6.4 ps at tt |
 | U2 | A pump fed by the whole ring current makes the loop gain follow the band | bandwidth row missed at band 0 or 7 | Pump mirrors one band unit; V-to-I gain grows with the units on | Model bench rows at bands 0 and 7 at every corner; lock bench's model with Kvco and Icp on the band the lock run uses | Built: IREP is 10 DC units, Icp = 5/8 IREP; the model judges bands 0 and 7; the lock bench's model takes Kvco and Icp on the band the lock run uses |
 | U3 | A linear DAC's low bands outrun a uniform reach | lock misses at 600 MHz at fast | Geometric band steps of about 16 %; reach rule at 0.4 V with pushing and drift terms | Ring bench `overlap_pct`, `residual_pct`, `push_pct` | Built: bands n = 12, 15, 18, 21, 25, 30, 37, 45; overlap 79.0 / 77.7 / 80.5 % at tt / slow / fast (ring bench, run C); the search keeps bands 1–3 at tt, 1–4 at slow, 0–2 at fast |
 | U4 | After T2 and extraction the top band and the divider fall short | 800 MHz out of reach after extraction | Bands planned for an extraction factor of 0.45 at slow; divider benched at 1.1 × the fast top | Ring bench `f_high_mhz` at slow; divider count at the fast top | Band 7 top at slow 1461 MHz on the schematic (ring bench, run C), short of the 1780 MHz that a factor of 0.45 asks for: the bands are re-centred on the drawn ring's measured factor (ring_layout). The divider counts right to 4.0 GHz alone at ff; in the ring bench 0 of 62 to 87 FB periods miscount at each corner, to band 7's top at /6, /7, /8 |
