@@ -540,6 +540,7 @@ def simulate(run, matched=False):
     fingerprints = fingerprint_devices(run.netlists)
     alters = matched_buffer_lines(run) if matched else []
     control = control_lines(run, fingerprints)
+    devices = circuit(run)
     # reltol 3e-3 moved no spacing or duty by 0.002 ps or 0.001 % against 1e-3 (tt, one sample);
     # gmin 1e-11 lets the operating point converge without source stepping; 1 Tohm from every
     # node (tool notes) let fast sample 3 converge where gmin and source stepping had failed and
@@ -551,7 +552,7 @@ def simulate(run, matched=False):
     # gmin 1e-10 sped fast sample 4's point 2.5 times and slowed fast sample 1's
     for index, (solver, parts) in enumerate(STARTS):
         lines = [f"* zinjectdramclock phases bench, corner {run.corner}"]
-        lines += circuit(run)
+        lines += devices
         lines += start_nodesets(run, parts)
         lines.append(f"{OPTIONS} {solver}".rstrip())
         lines += control[:2] + alters + control[2:]

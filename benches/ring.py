@@ -489,8 +489,9 @@ def steps_a_cycle(frequencies, step_max):
 def sweep_job(run, name, steps, start, fast_fall, temp=None, settled=False, step_max=STEP_MAX_S):
     wave = simulate(run, name, steps, start, step_max, fast_fall, temp, OPTIONS, settled=settled)
     frequencies, spread = step_frequencies(wave["time"], wave["diff"], steps, start)
-    if steps_a_cycle(frequencies, step_max) < MIN_STEPS_A_CYCLE:
-        raise BenchError(f"{name}: {steps_a_cycle(frequencies, step_max):.1f} steps a cycle at its "
+    steps_per_cycle = steps_a_cycle(frequencies, step_max)
+    if steps_per_cycle < MIN_STEPS_A_CYCLE:
+        raise BenchError(f"{name}: {steps_per_cycle:.1f} steps a cycle at its "
                          f"fastest step, under {MIN_STEPS_A_CYCLE}; lower its maximum step")
     errors, checked, lost = division_errors(wave["time"], wave["diff"], wave["fb"], wave["dck"], steps,
                                             start, steps[0].vdd)
