@@ -34,7 +34,8 @@ VR8 R8 0 {vdd}
 VRST RSTN 0 PWL(0 0 2n 0 2.1n {vdd})
 
 * device under test, loaded by the PFD's FB receiver (kit inv_2) and 10 fF wire
-X1 DCK R6 R7 R8 RSTN FB VDD 0 div
+X1 DCK R6 R7 R8 RSTN FB FBL VDD 0 div
+CFBL FBL 0 30f
 CW FB 0 10f
 XRX FB 0 0 VDDL VDDL FBRX sky130_fd_sc_hd__inv_2
 
@@ -42,7 +43,8 @@ XRX FB 0 0 VDDL VDDL FBRX sky130_fd_sc_hd__inv_2
 * divider's own limit
 VCK CKS 0 PULSE(0 {vdd} 0 50p 50p 150p 400p)
 XDRV CKS 0 0 VDDL VDDL DCK2 sky130_fd_sc_hd__clkbuf_4
-X2 DCK2 R6 R7 R8 RSTN FB2 VDD2 0 div
+X2 DCK2 R6 R7 R8 RSTN FB2 FBL2 VDD2 0 div
+CFBL2 FBL2 0 30f
 VDD2 VDD2 0 {vdd}
 CW2 FB2 0 10f
 XRX2 FB2 0 0 VDDL VDDL FBRX2 sky130_fd_sc_hd__inv_2

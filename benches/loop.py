@@ -13,7 +13,7 @@ from scipy.optimize import least_squares, minimize_scalar
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from ngbench import (BUFFERS, CELLS, LEVELS, ROOT, BenchError, Run, buffer_start,  # noqa: E402
-                     crossings, level_pwl, log_values, mean_frequency, netlist_lines,
+                     crossings, level_pwl, log_values, logic_load, mean_frequency, netlist_lines,
                      pin_sources, print_figures, read_raw, read_wrdata, run_ngspice,
                      subcircuit_nodes, window_mean)
 from model import loop as phase_model  # noqa: E402
@@ -135,7 +135,7 @@ RESET_RELEASE_S = 5e-9
 # probes at the PFD's inputs, the output, the supply and the filter
 PROBES = {
     "ref": "v(ref)",
-    "fb": "v(fb)",
+    "fb": "v(xpll.xana.fb)",
     "clk0": "v(clk0)",
     "ivdd": "i(vdd)",
     "vcp": "v(xpll.xana.vcp)",
@@ -355,10 +355,12 @@ def ring_loads():
             ("xdum4p", "S4P", "S4N", "DUM4P", "0"), ("xdum4n", "S4N", "S4P", "DUM4N", "0")):
         trim = "D0 D1 D2 D3" if oe == "OE" else "0 0 0 0"
         lines.append(f"{name} {inp} {inn} {trim} {oe} NB_BUF {out} VDD 0 phbuf")
-    lines.append("xdiv DCK R6 R7 R8 RSTN FB VDD 0 div")
+    lines.append("xdiv DCK R6 R7 R8 RSTN FB FBL VDD 0 div")
     for clock in ("CLK0", "CLK90", "CLK180", "CLK270"):
         lines.append(f"xload{clock.lower()} {clock} 0 0 VDDL VDDL {clock}_L sky130_fd_sc_hd__clkbuf_8")
         lines.append(f"cwire{clock.lower()} {clock} 0 30f")
+    lines += ["xfbrx FB 0 0 VDDL VDDL FB_L sky130_fd_sc_hd__inv_2", "cwirefb FB 0 10f"]
+    lines += logic_load()
     return lines
 
 
@@ -1095,12 +1097,13 @@ def pll_deck(setup, name, stop, code, vd, pfden_at, ref_start, probes):
 
     lines.append("* the IP")
     lines.append("xpll REF EN FAST LOOPEN PFDEN B0 B1 B2 R6 R7 R8 RSTN D0 D1 D2 D3 OE")
-    lines.append("+ CLK0 CLK90 CLK180 CLK270 FB PERR VDD 0 pll")
+    lines.append("+ CLK0 CLK90 CLK180 CLK270 FBL PERR VDD 0 pll")
 
     lines.append("* output loads: a clock buffer and 30 fF of wire each")
     for clock in ("CLK0", "CLK90", "CLK180", "CLK270"):
         lines.append(f"xload{clock.lower()} {clock} 0 0 VDDL VDDL {clock}_L sky130_fd_sc_hd__clkbuf_8")
         lines.append(f"cwire{clock.lower()} {clock} 0 30f")
+    lines += logic_load()
 
     # Vd is preset by floating sources across the op-amp's outputs and inputs,
     # switched off at 100 ps; forcing the nodes themselves would also force both

@@ -14,6 +14,9 @@ LOAD_CELLS = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# The logic's branch of FB (review V3): the clock pin of one kit flip-flop and a route estimate
+FBL_ROUTE_F = 30e-15
+
 
 class BenchError(RuntimeError):
     """A simulation or measurement that cannot give a figure."""
@@ -96,6 +99,13 @@ class Run:
         if load_cells:
             lines.append(f".include {LOAD_CELLS}")
         return lines
+
+
+def logic_load(node="FBL", supply="VDDL", route_f=FBL_ROUTE_F):
+    """Deck lines that load the divider's logic branch: a flip-flop's clock pin and its route."""
+    return ["* the logic's branch of FB: one flip-flop clock pin and the route estimate",
+            f"xfblff {node} 0 {supply} 0 0 {supply} {supply} FBL_Q sky130_fd_sc_hd__dfrtp_1",
+            f"cfblroute {node} 0 {route_f:.4g}"]
 
 
 def level_pwl(steps, vdd, edge=100e-12):

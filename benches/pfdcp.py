@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from ngbench import (BenchError, Run, crossings, print_figures, pwl_text, read_wrdata,
-                     run_ngspice, window_mean)
+from ngbench import (FBL_ROUTE_F, BenchError, Run, crossings, logic_load, print_figures,
+                     pwl_text, read_wrdata, run_ngspice, window_mean)
 
 REF_HZ = 100e6
 RATIO = 8
@@ -107,8 +107,9 @@ def deck(run, ref_rises, stop, pfden_at, data):
         f"vr8 r8 0 {vdd}",
         f"vrstn rstn_drv 0 {pwl_text(rstn, vdd)}",
         f"rrstn rstn_drv rstn {DRIVE_OHM}",
-        "xdiv ck r6 r7 r8 rstn fb vdd 0 div",
+        "xdiv ck r6 r7 r8 rstn fb fbl vdd 0 div",
         f"cfbwire fb 0 {FB_WIRE_F:.3e}",
+        *logic_load("fbl", "vdd", FBL_ROUTE_F),
         "* PFD EN and LOOPEN as the sequencer drives them",
         f"vpfden pfden_drv 0 {pwl_text(pfden, vdd)}",
         f"rpfden pfden_drv pfden {DRIVE_OHM}",
@@ -150,8 +151,9 @@ def find_deck(run, stop, data):
         f"vr8 r8 0 {vdd}",
         f"vrstn rstn_drv 0 {pwl_text(rstn, vdd)}",
         f"rrstn rstn_drv rstn {DRIVE_OHM}",
-        "xdiv ck r6 r7 r8 rstn fb vdd 0 div",
+        "xdiv ck r6 r7 r8 rstn fb fbl vdd 0 div",
         f"cfbwire fb 0 {FB_WIRE_F:.3e}",
+        *logic_load("fbl", "vdd", FBL_ROUTE_F),
         "vref ref 0 0",
         "vpfden pfden 0 0",
         "xpfd ref fb pfden up upb dn dnb perr vdd 0 pfd",

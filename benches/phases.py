@@ -9,8 +9,8 @@ import sys
 import numpy as np
 
 from ngbench import (BUFFER_LATCH, BUFFERS, NUMBER, BenchError, Run, crossings, level_pwl,
-                     log_values, mean_frequency, pin_sources, print_figures, read_wrdata,
-                     run_ngspice, subcircuit_nodes)
+                     log_values, logic_load, mean_frequency, pin_sources, print_figures,
+                     read_wrdata, run_ngspice, subcircuit_nodes)
 
 TARGET_HZ = 800e6
 BANDS = 8
@@ -306,7 +306,7 @@ def circuit(run):
         "xdum2 S2N S2P 0 0 0 0 0 NB_BUF DUM2 VDD 0 phbuf",
         "xdum4p S4P S4N 0 0 0 0 0 NB_BUF DUM4P VDD 0 phbuf",
         "xdum4n S4N S4P 0 0 0 0 0 NB_BUF DUM4N VDD 0 phbuf",
-        "xdiv DCK R6 R7 R8 RSTN FB VDD 0 div",
+        "xdiv DCK R6 R7 R8 RSTN FB FBL VDD 0 div",
     ]
     lines.append("* output loads: a clock buffer and 30 fF of wire each")
     for clock in PHASES:
@@ -315,6 +315,7 @@ def circuit(run):
         lines.append(f"cwire{clock} {clock.upper()} 0 30f")
     lines.append("* the PFD's receiver on FB, as in the ring bench")
     lines += ["xfbrx FB 0 0 VDDL VDDL FB_L sky130_fd_sc_hd__inv_2", "cwirefb FB 0 10f"]
+    lines += logic_load()
     return lines
 
 

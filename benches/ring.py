@@ -8,8 +8,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ngbench import (BenchError, Run, crossings, mean_frequency, pin_sources, print_figures,
-                     read_wrdata, run_ngspice)
+from ngbench import (BenchError, Run, crossings, logic_load, mean_frequency, pin_sources,
+                     print_figures, read_wrdata, run_ngspice)
 
 TARGETS_HZ = (600e6, 700e6, 800e6)
 VD_REACH_V = 0.4
@@ -442,7 +442,7 @@ def deck(run, name, steps, start, stop, step_max, fast_fall, temp=None, options=
     lines.append("xdum2 S2N S2P 0 0 0 0 0 NB_BUF DUM2 VDD 0 phbuf")
     lines.append("xdum4p S4P S4N 0 0 0 0 0 NB_BUF DUM4P VDD 0 phbuf")
     lines.append("xdum4n S4N S4P 0 0 0 0 0 NB_BUF DUM4N VDD 0 phbuf")
-    lines.append("xdiv DCK R6 R7 R8 RSTN FB VDD 0 div")
+    lines.append("xdiv DCK R6 R7 R8 RSTN FB FBL VDD 0 div")
 
     lines.append("* loads: a clock buffer and 30 fF on each output, the PFD's receiver on FB")
     for clock in ("CLK0", "CLK90", "CLK180", "CLK270"):
@@ -450,6 +450,7 @@ def deck(run, name, steps, start, stop, step_max, fast_fall, temp=None, options=
         lines.append(f"cwire{clock.lower()} {clock} 0 30f")
     lines.append("xfbrx FB 0 0 VDDL VDDL FB_L sky130_fd_sc_hd__inv_2")
     lines.append("cwirefb FB 0 10f")
+    lines += logic_load()
 
     data = f"{name}.dat"
     vectors = " ".join(SAVES)

@@ -1,7 +1,7 @@
 * pll_analog: the analog core
 
 .subckt pll_analog REF EN FAST LOOPEN PFDEN B0 B1 B2 R6 R7 R8 RSTN D0 D1 D2 D3 OE
-+ CLK0 CLK90 CLK180 CLK270 FB PERR VDD VSS
++ CLK0 CLK90 CLK180 CLK270 FBL PERR VDD VSS
 
 * bias and phase detector
 xbias EN FAST NB_OA NB_VI NB_BUF VCM VDD VSS bias
@@ -27,6 +27,6 @@ xdum2 S2N S2P VSS VSS VSS VSS VSS NB_BUF DUM2 VDD VSS phbuf
 xdum4p S4P S4N VSS VSS VSS VSS VSS NB_BUF DUM4P VDD VSS phbuf
 xdum4n S4N S4P VSS VSS VSS VSS VSS NB_BUF DUM4N VDD VSS phbuf
 
-* feedback divider
-xdiv DCK R6 R7 R8 RSTN FB VDD VSS div
+* feedback divider; its clock buffer drives the PFD (FB) and the logic (FBL) apart
+xdiv DCK R6 R7 R8 RSTN FB FBL VDD VSS div
 .ends pll_analog

@@ -44,7 +44,7 @@ def tspc(c, tag, clock, pull_up, pull_down, wn, wp, note=""):
 
 def build(p=P):
     ports = [("CK", "I"), ("R6", "I"), ("R7", "I"), ("R8", "I"), ("RSTN", "I"), ("FB", "O"),
-             ("VDD", "B"), ("VSS", "B")]
+             ("FBL", "O"), ("VDD", "B"), ("VSS", "B")]
     c = Cell("div", "div: 2/3 prescaler and 3/4 counter, N = 2 P + S (6, 7, 8)", ports)
 
     c.section("2/3 prescaler at the clock rate: D1 = not(Q1 + Q2 MC), D2 = Q1")
@@ -69,9 +69,17 @@ def build(p=P):
     c.fet("nfet", "MS5", "s1", "QBA", "s2", "VSS", 2 * p["wn_l"], 0.15)
     c.fet("nfet", "MS6", "s2", "QBB", "VSS", "VSS", 2 * p["wn_l"], 0.15)
 
-    c.section("FB driver")
-    c.fet("pfet", "MF1", "FB", "QBA", "VDD", "VDD", 1.26, 0.15, note="FB = Pa, 15 fF load")
-    c.fet("nfet", "MF2", "FB", "QBA", "VSS", "VSS", 0.63, 0.15)
+    c.section("FB clock buffer: one branch to the PFD (FB), one to the logic (FBL)")
+    c.fet("pfet", "MF1", "FBA", "QBA", "VDD", "VDD", 1.26, 0.15, note="FBA = Pa, drives the buffer alone")
+    c.fet("nfet", "MF2", "FBA", "QBA", "VSS", "VSS", 0.63, 0.15)
+    c.fet("pfet", "MF3", "FBB", "FBA", "VDD", "VDD", 2.52, 0.15, note="common stage, two branch gates")
+    c.fet("nfet", "MF4", "FBB", "FBA", "VSS", "VSS", 1.26, 0.15)
+    c.fet("pfet", "MF5", "FB", "FBB", "VDD", "VDD", 2.52, 0.15,
+          note="PFD branch: receiver and 10 fF, its edge apart from FBL's load")
+    c.fet("nfet", "MF6", "FB", "FBB", "VSS", "VSS", 1.26, 0.15)
+    c.fet("pfet", "MF7", "FBL", "FBB", "VDD", "VDD", 5.04, 0.15,
+          note="logic branch: clock pin and up to 60 fF of route")
+    c.fet("nfet", "MF8", "FBL", "FBB", "VSS", "VSS", 2.52, 0.15)
 
     c.section("wire")
     c.dev("wire", "wire1", ["CK", "VSS"], "wire", value="5f")
