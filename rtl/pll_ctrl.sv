@@ -62,7 +62,7 @@ module pll_ctrl (
     logic       fail, lol_event, reflost_event;
     logic [1:0] cause;
     logic [2:0] state_code;
-    logic       lock, lock_lost;
+    logic       lock, lock_lost, ref_gap;
 
     pll_regs regs (
         .clk         (REF),
@@ -80,6 +80,7 @@ module pll_ctrl (
         .cause       (cause),
         .lock_lost   (lol_event),
         .ref_lost    (reflost_event),
+        .ref_gap     (ref_gap),
         .band_now    (B),
         .state       (state_code),
         .enable      (enable),
@@ -128,7 +129,8 @@ module pll_ctrl (
         .perr      (PERR),
         .active    (pfd_enable),
         .lock      (lock),
-        .lock_lost (lock_lost)
+        .lock_lost (lock_lost),
+        .ref_gap   (ref_gap)
     );
 
     // Outputs; the FB-domain watchdog acts at once, without REF

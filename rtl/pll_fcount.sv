@@ -39,16 +39,18 @@ module pll_fcount #(
         end
 
     // Gray count into REF; a dead FB reads as no count
+    // The first flop samples on REF's falling edge, half a cycle away from FB's edges in lock,
+    // so that each interval's count is exact there. The second flop takes it on the rising edge
+    // half a cycle later, which leaves whole-cycle paths to the logic that reads the count.
     logic [WIDTH-1:0] fb_gray_meta, fb_gray_sync;
 
+    always_ff @(negedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) fb_gray_meta <= '0;
+        else            fb_gray_meta <= fb_gray;
+
     always_ff @(posedge ref_clk or negedge ref_rst_n)
-        if (!ref_rst_n) begin
-            fb_gray_meta <= '0;
-            fb_gray_sync <= '0;
-        end else begin
-            fb_gray_meta <= fb_gray;
-            fb_gray_sync <= fb_gray_meta;
-        end
+        if (!ref_rst_n) fb_gray_sync <= '0;
+        else            fb_gray_sync <= fb_gray_meta;
 
     always_comb
         for (int i = 0; i < WIDTH; i++)

@@ -4,7 +4,9 @@
 module pll_lockdet #(
     parameter int WIDTH = 8,
     parameter int CLEAN_CYCLES = 32,
-    parameter int PERR_CYCLES = 64
+    parameter int PERR_CYCLES = 64,
+    parameter int PERR_BEFORE = 4,
+    parameter int GAP_QUIET = 8
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -12,7 +14,8 @@ module pll_lockdet #(
     input  logic             perr,
     input  logic             active,
     output logic             lock,
-    output logic             lock_lost
+    output logic             lock_lost,
+    output logic             ref_gap
 );
 
     // PERR from the PFD into REF
@@ -27,14 +30,25 @@ module pll_lockdet #(
             perr_sync <= perr_meta;
         end
 
-    // Running FB minus REF edge difference
+    // PERR of the samples before this one. This sample is left out: the REF edge that ends a
+    // gap also ends the PFD's long DN pulse, and PERR rises only a reset delay after it.
+    logic [PERR_BEFORE-1:0] perr_history;
+    logic                   perr_before;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) perr_history <= '0;
+        else        perr_history <= {perr_history[PERR_BEFORE-2:0], perr_sync};
+
+    assign perr_before = |perr_history;
+
+    // FB edges between the last two REF falling edges, and the running FB minus REF difference
     // One REF edge a cycle, so the difference moves by the FB edges seen less one.
     // It is held to +-4, which is all that the tests on +-1 and +-2 need.
     logic [WIDTH-1:0]  fb_count_last, fb_step;
     logic signed [3:0] difference, difference_next;
     logic signed [WIDTH+1:0] difference_wide, step_wide, sum;
     logic signed [3:0]       sum_low;
-    logic slip;
+    logic slip, gap, slip_after_gap;
 
     assign fb_step         = fb_count - fb_count_last;
     assign difference_wide = difference;
@@ -50,9 +64,16 @@ module pll_lockdet #(
 
     assign slip = sum > 1 || sum < -1;
 
-    // Clean cycles before lock, PERR cycles in lock
+    // Two or more FB edges in one interval with PERR clear before it: REF missed a pulse.
+    // The PFD then pairs REF with the FB edge before, and the loop gives back one FB cycle.
+    assign gap            = fb_step >= WIDTH'(2) && !perr_before;
+    assign slip_after_gap = sum > 0 || sum < -1;
+
+    // Clean cycles before lock, PERR cycles in lock, clean cycles that end a gap
     logic [$clog2(CLEAN_CYCLES+1)-1:0] clean;
     logic [$clog2(PERR_CYCLES+1)-1:0]  perr_run;
+    logic [$clog2(GAP_QUIET+1)-1:0]    quiet;
+    logic                              after_gap;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -60,15 +81,21 @@ module pll_lockdet #(
             difference    <= '0;
             clean         <= '0;
             perr_run      <= '0;
+            quiet         <= '0;
+            after_gap     <= 1'b0;
             lock          <= 1'b0;
             lock_lost     <= 1'b0;
+            ref_gap       <= 1'b0;
         end else begin
             fb_count_last <= fb_count;
             lock_lost     <= 1'b0;
+            ref_gap       <= 1'b0;
             if (!active) begin
                 difference <= '0;
                 clean      <= '0;
                 perr_run   <= '0;
+                quiet      <= '0;
+                after_gap  <= 1'b0;
                 lock       <= 1'b0;
             end else if (!lock) begin
                 // Acquire: restart the clean run and its reference on any fault
@@ -82,15 +109,29 @@ module pll_lockdet #(
                         lock <= 1'b1;
                 end
             end else begin
-                // Locked: a slip, or PERR held past the loop's own recovery
+                // Locked: a slip, or PERR held past the loop's own recovery; a REF gap
+                // re-zeroes the difference and is reported once PERR has stayed clear
                 difference <= difference_next;
                 perr_run   <= perr_sync ? perr_run + 1'b1 : '0;
-                if (slip || (perr_sync && perr_run == PERR_CYCLES - 1)) begin
+                if (!after_gap && gap) begin
+                    difference <= '0;
+                    after_gap  <= 1'b1;
+                    quiet      <= '0;
+                end else if (after_gap && !perr_sync && quiet == GAP_QUIET - 1) begin
+                    difference <= '0;
+                    after_gap  <= 1'b0;
+                    ref_gap    <= 1'b1;
+                end else if (after_gap)
+                    quiet <= perr_sync ? '0 : quiet + 1'b1;
+                if ((after_gap ? slip_after_gap : slip && !gap) ||
+                    (perr_sync && perr_run == PERR_CYCLES - 1)) begin
                     lock       <= 1'b0;
                     lock_lost  <= 1'b1;
                     difference <= '0;
                     clean      <= '0;
                     perr_run   <= '0;
+                    quiet      <= '0;
+                    after_gap  <= 1'b0;
                 end
             end
         end

@@ -19,6 +19,7 @@ module pll_regs (
     input  logic [1:0]  cause,
     input  logic        lock_lost,
     input  logic        ref_lost,
+    input  logic        ref_gap,
     input  logic [2:0]  band_now,
     input  logic [2:0]  state,
 
@@ -80,7 +81,8 @@ module pll_regs (
                 trim <= pwdata[3:0];
         end
 
-    // Sticky status; a new event wins over a clear in the same cycle
+    // Sticky status; a new event wins over a clear in the same cycle. A REF gap ridden
+    // through sets REFLOST alone, since LOCK was kept.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             lol     <= 1'b0;
@@ -90,7 +92,7 @@ module pll_regs (
                 lol <= 1'b1;
             else if (write && index == STATUS && pwdata[4])
                 lol <= 1'b0;
-            if (ref_lost)
+            if (ref_lost || ref_gap)
                 reflost <= 1'b1;
             else if (write && index == STATUS && pwdata[4])
                 reflost <= 1'b0;

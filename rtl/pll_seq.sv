@@ -10,7 +10,8 @@ module pll_seq #(
     parameter int NO_FB_COUNT = 4,
     parameter int EN_LOW_CYCLES = 4,
     parameter int ACQUIRE_CYCLES = 256,
-    parameter int RELOCKS = 2
+    parameter int RELOCKS = 2,
+    parameter int LOCK_HELD_CYCLES = 4096
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -67,7 +68,7 @@ module pll_seq #(
     logic [2:0]       band_next, last_band, last_band_next;
     logic [WIDTH-1:0] count_start, count_start_next, last_count, last_count_next;
     logic             retried, retried_next;
-    logic [1:0]       relocks, relocks_next;
+    logic [1:0]       relocks, relocks_next, relocks_now;
     logic             fail_next;
     logic [1:0]       cause_next;
     logic             lol_next, reflost_next;
@@ -96,6 +97,16 @@ module pll_seq #(
 
     assign band_top = band[2];
 
+    // Relocks are forgiven once LOCK has held LOCK_HELD_CYCLES, so that only losses that
+    // follow one another add up to FAIL
+    localparam int HELD_WIDTH = $clog2(LOCK_HELD_CYCLES);
+    localparam logic [HELD_WIDTH-1:0] HELD_END = HELD_WIDTH'(LOCK_HELD_CYCLES - 1);
+
+    logic [HELD_WIDTH-1:0] held, held_next;
+
+    assign held_next   = state != LOCKED ? '0 : held == HELD_END ? held : held + 1'b1;
+    assign relocks_now = state == LOCKED && held == HELD_END ? 2'd0 : relocks;
+
     // Loss of lock: a slip, PERR held, or no lock within the acquire time
     logic loss;
 
@@ -120,7 +131,7 @@ module pll_seq #(
         last_count_next  = last_count;
         last_band_next   = last_band;
         retried_next     = retried;
-        relocks_next     = relocks;
+        relocks_next     = relocks_now;
         fail_next        = fail;
         cause_next       = cause;
         lol_next         = 1'b0;
@@ -229,12 +240,12 @@ module pll_seq #(
             if (!auto_relock) begin
                 state_next = ACQUIRE;
                 tick_next  = 9'd1;
-            end else if (relocks == 2'(RELOCKS)) begin
+            end else if (relocks_now == 2'(RELOCKS)) begin
                 state_next = FAILED;
                 fail_next  = 1'b1;
                 cause_next = CAUSE_LOST;
             end else begin
-                relocks_next = relocks + 1'b1;
+                relocks_next = relocks_now + 1'b1;
                 state_next   = SEARCH;
                 tick_next    = '0;
                 step_next    = '0;
@@ -269,6 +280,7 @@ module pll_seq #(
             last_band     <= '0;
             retried       <= 1'b0;
             relocks       <= '0;
+            held          <= '0;
             fail          <= 1'b0;
             cause         <= CAUSE_LOST;
             lol_event     <= 1'b0;
@@ -283,6 +295,7 @@ module pll_seq #(
             last_band     <= last_band_next;
             retried       <= retried_next;
             relocks       <= relocks_next;
+            held          <= held_next;
             fail          <= fail_next;
             cause         <= cause_next;
             lol_event     <= lol_next;

@@ -26,6 +26,9 @@ COUNT_WINDOW = 32
 REACH = 8
 CTRL_RESET = CTRL_EN | (RATIO_CODE[8] << 1) | CTRL_AUTO_RELOCK
 RATIO_REFUSED = 3 << 1
+LOCK_HELD_CYCLES = 4096
+# FB's edges around REF's in a locked loop, as the logic's branch sees them
+LOCKED_JITTER_PS = 100
 
 
 def corner(name):
@@ -633,6 +636,158 @@ def case_lock_time(ratio):
     return run
 
 
+async def ref_gap(loop, pulses):
+    """REF misses `pulses` pulses in a row."""
+    loop.ref_running = False
+    await loop.cycles(pulses)
+    loop.ref_running = True
+
+
+def gap_outcome(loop, gap_ps):
+    """Whether the watchdog held the loop over (PFDEN dropped in lock, or the holdover state)
+    after gap_ps, the largest |phase error| (ns) and PERR cycles of the plant since, and the
+    time from gap_ps to the phase error settling within 100 ps for good (us, None if not)."""
+    held = any(e["STATE"] == HOLDOVER or (e["STATE"] == LOCKED and e["PFDEN"] == 0)
+               for e in loop.trace if e["t_ps"] > gap_ps)
+    errors = [(t, e) for t, e in loop.plant.phase_errors if t * 1e12 > gap_ps]
+    perr = sum(e["perr"] for e in loop.trace if e["t_ps"] > gap_ps)
+    try:
+        settled = settle_time(errors, SETTLED_PS * 1e-12, 64) * 1e6 - gap_ps * 1e-6
+    except ValueError:
+        settled = None
+    return held, max((abs(e) for _, e in errors), default=math.inf) * 1e9, perr, settled
+
+
+def longest_period(edges_ps, after_ps):
+    """Longest interval (ps) between consecutive edges, both after after_ps."""
+    times = [t for t in edges_ps if t > after_ps]
+    if len(times) < 2 or any(b <= a for a, b in zip(times, times[1:])):
+        raise ValueError(f"{len(times)} edges after {after_ps} ps, or not rising in time")
+    return max(b - a for a, b in zip(times, times[1:]))
+
+
+def check_after_gap(loop, gap_ps, band, relocks, what):
+    """The rules of every REF gap while locked: no search, the band and the relock count kept,
+    the running difference re-zeroed, LOCK on the same band, the phase settled."""
+    check_always(loop, f"{what}: no search, no bias rerun, band kept",
+                 lambda e: e["STATE"] not in (SEARCH, BIAS) and e["B"] == band, gap_ps)
+    check_always(loop, f"{what}: relocks unchanged", lambda e: e["RELOCKS"] == relocks, gap_ps)
+    loop.checks.check(loop.outputs["LOCK"] == 1 and loop.outputs["STATE"] == LOCKED,
+                      f"{what}: LOCK on the same band", f"LOCK {loop.outputs['LOCK']}, "
+                      f"STATE {loop.outputs['STATE']}")
+    difference = int(loop.dut.lockdet.difference.value.to_signed())
+    loop.checks.check(difference == 0, f"{what}: FB - REF difference re-zeroed",
+                      f"difference {difference}")
+    final_phase_ok(loop, f"{what}: phase error settled within 100 ps")
+
+
+def case_gap(pulses, about=f"FB +-{LOCKED_JITTER_PS} ps around REF"):
+    async def run(loop):
+        checks = loop.checks
+        start = await boot(loop)
+        if not checks.check(await run_to_lock(loop, after_ps=start), "LOCK before the gap"):
+            check_common(loop)
+            return {}
+        await loop.cycles(100)
+        band, relocks = loop.outputs["B"], loop.outputs["RELOCKS"]
+        gap_at = loop.now_ps
+        await ref_gap(loop, pulses)
+        await loop.cycles(400)
+        held, worst_ns, perr, settled = gap_outcome(loop, gap_at)
+        checks.check(settled is not None, "phase error settled within 100 ps for 64 REF edges")
+        if pulses <= 2:
+            checks.check(not held, f"gap of {pulses}: no holdover (the watchdog needs 7 FB edges)")
+        if pulses >= 5:
+            checks.check(held, f"gap of {pulses}: holdover (the watchdog fires)")
+        if held:
+            lock_off = loop.first(lambda e: e["LOCK"] == 0, gap_at)
+            pfd_off = loop.first(lambda e: e["PFDEN"] == 0, gap_at)
+            checks.check(lock_off is not None and pfd_off is not None
+                         and lock_off["t_ps"] <= pfd_off["t_ps"] and lock_off["OE"] == 0,
+                         "holdover: LOCK and OE clear with PFDEN",
+                         f"LOCK off at {lock_off and lock_off['t_ps']}, "
+                         f"PFDEN off at {pfd_off and pfd_off['t_ps']} ps")
+            states = [s for _, _, s in transitions(loop, "STATE", gap_at)]
+            checks.check(states[:3] == [HOLDOVER, ACQUIRE, LOCKED], "holdover, then LOCK on the band",
+                         f"states {states}")
+            await check_status(loop, "STATUS: LOL and REFLOST", LOL=1, REFLOST=1, FAIL=0)
+        else:
+            check_always(loop, "ridden through: LOCK and OE kept",
+                         lambda e: e["LOCK"] == 1 and e["OE"] == 1, gap_at)
+            await check_status(loop, "STATUS: REFLOST without LOL", LOL=0, REFLOST=1, FAIL=0, LOCK=1)
+        check_after_gap(loop, gap_at, band, relocks, f"gap of {pulses}")
+        check_common(loop)
+        period_ns = longest_period(loop.plant_fb_edges, gap_at) * 1e-3
+        return {"holdover": int(held), "worst_phase_ns": round(worst_ns, 3), "perr_cycles": perr,
+                "settle_us": None if settled is None else round(settled, 3),
+                "fb_period_max_ns": round(period_ns, 3)}
+    run.__doc__ = (f"/8, {about}: REF misses {pulses} pulse{'s' if pulses > 1 else ''} "
+                   "while locked; REFLOST, no search, same band")
+    return run
+
+
+def case_gaps(spacing_cycles, about):
+    async def run(loop):
+        checks = loop.checks
+        start = await boot(loop)
+        if not checks.check(await run_to_lock(loop, after_ps=start), "LOCK before the gaps"):
+            check_common(loop)
+            return {}
+        await loop.cycles(100)
+        band, relocks = loop.outputs["B"], loop.outputs["RELOCKS"]
+        first = loop.now_ps
+        worst = []
+        for number in (1, 2):
+            at = loop.now_ps
+            await ref_gap(loop, 1)
+            await loop.cycles(spacing_cycles if number == 1 else 400)
+            worst.append(gap_outcome(loop, at)[1])
+            await check_status(loop, f"gap {number}: REFLOST without LOL", LOL=0, REFLOST=1, LOCK=1)
+            if number == 1:
+                # clear REFLOST, so that the second gap must set it again
+                await loop.write(STATUS, STATUS_LOL)
+                await check_status(loop, "REFLOST cleared between the gaps", REFLOST=0, LOL=0)
+        check_always(loop, "both gaps ridden through: LOCK and OE kept",
+                     lambda e: e["LOCK"] == 1 and e["OE"] == 1, first)
+        check_after_gap(loop, first, band, relocks, "two gaps")
+        check_common(loop)
+        return {"worst_phase_ns": round(max(worst), 3)}
+    run.__doc__ = (f"/8, {about}: two single-pulse gaps {spacing_cycles * PERIOD_PS * 1e-6:.0f} us "
+                   "apart, both ridden through")
+    return run
+
+
+async def case_relock_spread(loop):
+    """Three slips, each after more than the clear time locked: each relocks, no FAIL."""
+    checks = loop.checks
+    start = await boot(loop)
+    losses = 0
+    for factor in (1.5, 1 / 1.5, 1.5):
+        if not await run_to_lock(loop, after_ps=loop.now_ps):
+            break
+        locked_at = loop.now_ps
+        await loop.cycles(LOCK_HELD_CYCLES + 100)
+        cleared = [t for t, old, new in transitions(loop, "RELOCKS", locked_at) if new == 0]
+        if losses:
+            held = (cleared[0] - locked_at) / PERIOD_PS if cleared else None
+            checks.check(held is not None and LOCK_HELD_CYCLES - 2 <= held <= LOCK_HELD_CYCLES + 2,
+                         f"loss {losses}: relock count cleared after {LOCK_HELD_CYCLES} cycles of LOCK",
+                         f"cleared after {held} cycles")
+        check_always(loop, f"lock {losses + 1} held", lambda e: e["LOCK"] == 1, locked_at)
+        shift_bands(loop, factor)
+        await loop.cycles(100, until=lambda o: o["LOCK"] == 0)
+        losses += loop.outputs["LOCK"] == 0
+    checks.check(losses == 3, "three losses", f"{losses} losses")
+    relocked = await run_to_lock(loop, after_ps=loop.now_ps)
+    checks.check(relocked, "LOCK after the third loss")
+    searches = [t for t, _, s in transitions(loop, "STATE", start) if s == SEARCH]
+    checks.check(len(searches) == 4, "first search and one for each loss", f"{len(searches)} searches")
+    check_always(loop, "no FAIL", lambda e: e["FAIL"] == 0)
+    check_always(loop, "relock count at most 1", lambda e: e["RELOCKS"] <= 1)
+    await check_status(loop, "STATUS: LOL, no FAIL", LOL=1, FAIL=0, LOCK=1 if relocked else 0)
+    check_common(loop)
+
+
 # ---------------------------------------------------------------- table
 
 def tt():
@@ -663,6 +818,22 @@ CASES = {
     # whatever the corner file's band plan
     "slip_railed": (case_railed, lambda: replace(off_target(tt(), 800e6, 1.06), vd_limit_v=0.02), {}),
     "relock_cap": (case_relock_cap, tt, {}),
+    "relock_spread": (case_relock_spread, tt, {}),
+    **{f"gap_{n}": (case_gap(n), tt, {"fb_jitter_ps": LOCKED_JITTER_PS, "seed": n})
+       for n in (1, 2, 4, 5)},
+    # FB 0.3 ns late on every edge: the watchdog's synchroniser sees REF back before the
+    # 7th FB edge, so a gap of 3 always rides through
+    "gap_3_late": (case_gap(3, "FB a fixed 0.3 ns after REF"), tt, {"fb_offset_ps": 300}),
+    # at slow a single gap is taken without giving back an FB cycle
+    "gap_1_slow": (case_gap(1, f"slow, FB +-{LOCKED_JITTER_PS} ps around REF"),
+                   lambda: corner("slow"), {"fb_jitter_ps": LOCKED_JITTER_PS, "seed": 12}),
+    "gap_2_fast": (case_gap(2, f"fast, FB +-{LOCKED_JITTER_PS} ps around REF"),
+                   lambda: corner("fast"), {"fb_jitter_ps": LOCKED_JITTER_PS, "seed": 13}),
+    "gap_twice": (case_gaps(1000, f"FB +-{LOCKED_JITTER_PS} ps around REF"), tt,
+                  {"fb_jitter_ps": LOCKED_JITTER_PS, "seed": 7}),
+    "gap_late": (case_gaps(300, "FB a fixed 0.3 ns after REF"), tt, {"fb_offset_ps": 300}),
+    # a sudden slip looks like a gap on its first interval: still LOL, and REFLOST stays 0
+    "slip_jitter": (case_slip, tt, {"fb_jitter_ps": LOCKED_JITTER_PS, "seed": 11}),
     "kick_6": (case_kick(6, +1), tt, {}),
     "kick_8": (case_kick(8, -1), tt, {}),
     "perr_held": (case_perr_held, tt, {}),

@@ -1,5 +1,6 @@
 """Control logic closed around the loop plant."""
 import json
+import random
 from pathlib import Path
 
 from cocotb.triggers import ReadOnly, Timer
@@ -24,9 +25,10 @@ CAUSE_LOST, CAUSE_LOW, CAUSE_HIGH, CAUSE_NO_FB = range(4)
 OUTPUTS = ("EN", "FAST", "LOOPEN", "PFDEN", "B", "R6", "R7", "R8", "D", "OE", "LOCK",
            "PRDATA", "PREADY", "PSLVERR")
 INPUTS = ("REF", "FB", "PERR", "PSEL", "PENABLE", "PWRITE", "PADDR", "PWDATA", "RSTN")
-INTERNAL = {"FAIL": "seq.fail", "CAUSE": "seq.cause", "STATE": "seq.state_code"}
+INTERNAL = {"FAIL": "seq.fail", "CAUSE": "seq.cause", "STATE": "seq.state_code",
+            "RELOCKS": "seq.relocks"}
 ORDER = {"RSTN": 0, "PSEL": 1, "PENABLE": 1, "PWRITE": 1, "PADDR": 1, "PWDATA": 1,
-         "PERR": 2, "FB": 3, "NONE": 4, "APB_SAMPLE": 5, "PROBE": 5}
+         "PERR": 2, "REF": 3, "FB": 4, "NONE": 5, "APB_SAMPLE": 6, "PROBE": 6}
 
 
 def load_params(path):
@@ -38,6 +40,19 @@ def ratio_of(outputs):
     """Divider modulus from the one-hot R6/R7/R8, or None."""
     select = (outputs["R6"], outputs["R7"], outputs["R8"])
     return {(1, 0, 0): 6, (0, 1, 0): 7, (0, 0, 1): 8}.get(select)
+
+
+def fb_delays(count, offset_ps, jitter_ps, rng):
+    """Delays of the logic's FB edges after the plant's, and the lead of the plant's REF
+    edge on the logic's, that put the logic's FB offset_ps after its REF, each edge moved by
+    a uniform draw within +-jitter_ps. Both delays are causal: the plant's REF leads by what
+    the jitter could take an edge ahead of its own."""
+    if offset_ps < 0 or jitter_ps < 0:
+        raise ValueError(f"offset {offset_ps} ps and jitter {jitter_ps} ps must not be negative")
+    lead = max(0, jitter_ps - offset_ps)
+    delays = [offset_ps + lead + (rng.randint(-jitter_ps, jitter_ps) if jitter_ps else 0)
+              for _ in range(count)]
+    return delays, lead
 
 
 def status_fields(word):
@@ -64,11 +79,19 @@ class Checks:
 class Loop:
     """One REF period at a time: read the logic's outputs at the REF edge, ask the
     plant for FB and PERR up to the next edge, and drive them at their times.
-    Times are ps from the case's own start, so that cases can share a simulation."""
+    Times are ps from the case's own start, so that cases can share a simulation.
 
-    def __init__(self, dut, params, fb_dead=False):
+    fb_offset_ps and fb_jitter_ps put the logic's FB (its own branch from the divider) that
+    far after REF in lock, each edge jittered by a seeded uniform draw."""
+
+    def __init__(self, dut, params, fb_dead=False, fb_offset_ps=0, fb_jitter_ps=0, seed=1):
         self.dut = dut
         self.plant = Plant(params, fb_dead=fb_dead)
+        self.fb_offset_ps = fb_offset_ps
+        self.fb_jitter_ps = fb_jitter_ps
+        self.random = random.Random(seed)
+        self.ref_lead_ps = fb_delays(0, fb_offset_ps, fb_jitter_ps, self.random)[1]
+        self.ref_high = False
         self.checks = Checks()
         self.trace = []
         self.unknown = set()
@@ -82,6 +105,7 @@ class Loop:
         self.perr_forced = False
         self.probes = []
         self.fb_edges = []
+        self.plant_fb_edges = []
         self.fb_high = False
         self.now_ps = 0
         self.pins = {name: getattr(dut, name) for name in OUTPUTS + INPUTS}
@@ -151,12 +175,15 @@ class Loop:
         end = (start // PERIOD_PS + 1) * PERIOD_PS
         running = self.ref_running
 
-        step = self.plant.run(end * PS, self.controls(), [end * PS] if running else [])
+        plant_ref = [(end - self.ref_lead_ps) * PS] if running else []
+        step = self.plant.run(end * PS, self.controls(), plant_ref)
+        delays, _ = fb_delays(len(step.fb_edges), self.fb_offset_ps, self.fb_jitter_ps, self.random)
+        self.plant_fb_edges += [round(t / PS) for t in step.fb_edges]
+        rises = [round(t / PS) + delay for t, delay in zip(step.fb_edges, delays)]
+        self.fb_edges += rises
+        self.events += [(t, "FB", 1) for t in rises]
         events = [item for item in self.events if item[0] <= end]
         self.events = [item for item in self.events if item[0] > end]
-        rises = [round(t / PS) for t in step.fb_edges]
-        self.fb_edges += rises
-        events += [(t, "FB", 1) for t in rises]
         if self.perr_force is None:
             events += [(round(t / PS), "PERR", level) for t, level in step.perr]
             if self.perr_forced:
@@ -177,22 +204,21 @@ class Loop:
             events += [(start + 1, "PSEL", 0), (start + 1, "PENABLE", 0)]
             self.apb_idle = True
 
-        # REF and FB fall with the next event after their rise, or at mid-period,
-        # since the logic uses rising edges only; this saves a timer a period.
+        # REF falls at mid-period: the logic samples the FB count on that edge, half a
+        # cycle away from FB's edges in lock. FB falls with the next event after its rise,
+        # or at mid-period, since the logic uses its rising edges only; this saves a timer.
+        if self.ref_high:
+            events.append((end - PERIOD_PS // 2, "REF", 0))
         events = [(min(max(t, start + 1), end), name, value) for t, name, value in events]
         if not any(t < end for t, _, _ in events):
             events.append((end - PERIOD_PS // 2, "NONE", None))
         events.sort(key=lambda item: (item[0], ORDER[item[1]]))
         events = self._separate_fb(events, start)
         now = start
-        ref_high = True
         for t, name, value in events:
             if t > now:
                 await Timer(t - now, "ps")
                 now = t
-                if ref_high:
-                    self.pins["REF"].value = 0
-                    ref_high = False
                 if self.fb_high:
                     self.pins["FB"].value = 0
                     self.fb_high = False
@@ -209,6 +235,7 @@ class Loop:
             elif name != "NONE":
                 self.pins[name].value = value
                 self.fb_high = self.fb_high or (name == "FB" and value == 1)
+                self.ref_high = self.ref_high and name != "REF"
         if end > now:
             await Timer(end - now, "ps")
             if self.fb_high:
@@ -216,6 +243,7 @@ class Loop:
                 self.fb_high = False
         if running:
             self.pins["REF"].value = 1
+            self.ref_high = True
         await ReadOnly()
         self.now_ps = end
         self.outputs = self.sample()

@@ -2,14 +2,15 @@
 
 The control logic starts the loop from reset, searches the ring's band, closes the loop, flags
 lock and watches for its loss. It is synthesisable SystemVerilog in five modules, clocked by REF
-(100 MHz) except for the FB counter and the REF watchdog, which run on FB.
+(100 MHz) except for the FB counter and the REF watchdog, which run on FB, and the first flop
+of the FB count's synchroniser, which samples on REF's falling edge.
 
 | module | file | contents |
 |---|---|---|
 | `pll_ctrl` | `pll_ctrl.sv` | top: reset synchroniser on REF, output gating by the watchdog |
 | `pll_seq` | `pll_seq.sv` | start-up sequencer, binary band search, no-FB retry, relock |
-| `pll_fcount` | `pll_fcount.sv` | free-running Gray count of FB, sampled into REF by two flops; REF watchdog on FB with its own reset synchroniser |
-| `pll_lockdet` | `pll_lockdet.sv` | lock and loss-of-lock detector, PERR synchroniser |
+| `pll_fcount` | `pll_fcount.sv` | free-running Gray count of FB, sampled into REF by two flops (the first on REF's falling edge); REF watchdog on FB with its own reset synchroniser |
+| `pll_lockdet` | `pll_lockdet.sv` | lock and loss-of-lock detector, REF-gap detector, PERR synchroniser |
 | `pll_regs` | `pll_regs.sv` | APB3 slave on REF |
 
 ## Ports of `pll_ctrl`
@@ -63,8 +64,9 @@ A CTRL write with RATIO = 3 is refused as a whole: PSLVERR is set and CTRL keeps
 A CTRL write restarts the sequence when it sets RESTART, changes RATIO or sets EN from 0; any
 BAND write restarts it. EN = 0 holds everything off (STATE 0). CAUSE 1 (band low) means that
 the kept band runs too slow even at its best, so FB counts fewer than 24 in the 32-cycle window;
-CAUSE 2 (band high) means it runs too fast (more than 40). REFLOST tells you that the last loss
-of lock came from REF missing.
+CAUSE 2 (band high) means it runs too fast (more than 40). REFLOST tells you that REF has
+missed pulses since the last clear: with LOL, the watchdog held the loop over; without LOL, a
+short gap was ridden through with LOCK kept (see REF gaps). Writing 1 to bit 4 clears both.
 
 | STATE | name | outputs |
 |---|---|---|
@@ -72,7 +74,7 @@ of lock came from REF missing.
 | 1 | bias | FAST = 1, loop open |
 | 2 | search | loop open, B on trial |
 | 3 | acquire | LOOPEN = 1, PFDEN from the next cycle |
-| 4 | locked | LOCK = 1 |
+| 4 | locked | LOCK = 1; also while a short REF gap is ridden through |
 | 5 | holdover | REF lost: PFDEN = 0, LOOPEN = 1, band kept |
 | 6 | fail | loop open, OE = OE_FORCE, sequence stopped until a restart |
 | 7 | retry | EN = 0 and FAST = 1 for 4 cycles (no FB seen) |
@@ -110,13 +112,65 @@ CAUSE = 3.
 
 ## Loss of lock
 
+The detector counts FB edges between REF's falling edges. FB's Gray count is sampled on REF's
+falling edge, passes a second flop on the rising edge half a cycle later, and the logic takes
+the difference of two samples, so every path after the synchroniser is a whole cycle. In
+lock FB's edges sit within PERR's ±0.55 ns of REF's rising edge, so they are 4.4 ns from the
+sampling edge and every interval counts exactly one. REF's duty must lie between 20 % and
+80 %, which keeps its falling edge at least 1.45 ns from FB's edges in lock. A count sampled on
+REF's rising edge would be ambiguous by one edge from cycle to cycle with FB jittered ±100 ps
+around REF, and a missing REF pulse would then look like a slip.
+
 In lock, a cycle slip (the running FB − REF edge difference reaching ±2) or PERR on 64
 consecutive REF edges clears LOCK and sets LOL. A PERR burst shorter than that, as the loop
 makes while it corrects a phase step of a whole output cycle, keeps LOCK. With AUTO_RELOCK the
-search runs again (without a new bias), at most twice after the first search; the next loss
-fails with CAUSE = 0. Without AUTO_RELOCK the loop stays closed and LOCK returns when the
+search runs again (without a new bias); a loss that comes when two relocks are already counted
+fails with CAUSE = 0. The relock count clears once the loop has stayed locked for
+LOCK_HELD_CYCLES = 4096 REF cycles (41 µs), so only losses that follow one another add up to
+FAIL. That is about ten times the longest relock (a search of 160 cycles and up to 256 to
+lock), so a relock that fails again while it settles still counts, and it is short against the
+time between recovered disturbances such as temperature drift or REF faults. RESTART and
+EN = 0 clear it too. Without AUTO_RELOCK the loop stays closed and LOCK returns when the
 detector sees 32 clean cycles again. OE follows LOCK, so the phase outputs are gated while the
 search sweeps the ring. LOCK is never 1 while FAIL is 1.
+
+## REF gaps
+
+A missing REF pulse puts two or more FB edges into one interval while the phase was clean. The
+detector calls an interval of 2 or more FB edges a REF gap when PERR was clear on the
+PERR_BEFORE = 4 REF edges before it, and a slip otherwise (the phase walked half a cycle first,
+with PERR up). The edge that reads the interval is left out of that test: the REF edge that
+ends the gap also ends the PFD's long DN pulse, and PERR rises only a reset delay after it.
+
+On a gap the running difference restarts from 0 and LOCK, OE, PFDEN, the band and Vd stay as
+they are: the loop rides through, no search runs and no relock is counted. The PFD pairs REF's
+return with the FB edge before it and drives DN for several cycles, so the loop gives back one
+FB cycle (the difference falls to −1 once) and then settles like a phase kick. Until PERR has
+been clear for GAP_QUIET = 8 consecutive cycles, a difference above 0 or below −1 is a slip
+(LOL, search). A frequency step large enough to slip within a cycle or two looks like a gap on
+its first interval and shows as a slip within the next few. Once PERR has been clear
+for 8 cycles the difference is re-zeroed and REFLOST sets, without LOL. A second gap before
+then is taken as a slip.
+
+The logic bench (`python3 tb/run_logic.py`, its `gap_*` cases at /8 with FB jittered ±100 ps
+around REF and the model's corner parameters) gives these figures for gaps ridden through:
+
+| corner | gap | peak phase error | REF edges with PERR | longest FB period | settled within 100 ps |
+|---|---|---|---|---|---|
+| tt | 1 | 5.86 ns | 40 | 12.05 ns | 0.61 µs |
+| tt | 2 | 5.93 ns | 39 | 12.08 ns | 0.61 µs |
+| tt | 3 (FB 0.3 ns late) | 5.84 ns | 38 | 12.32 ns | 0.60 µs |
+| slow | 1 | 1.33 ns | 11 | 10.59 ns | 0.19 µs |
+| fast | 2 | 5.80 ns | 34 | 12.64 ns | 0.46 µs |
+
+PERR is never up on 64 edges in a row, so LOCK holds. At slow a single gap is taken without
+giving back a cycle. Where the cycle is given back, the ring runs up to 19 % (tt) or 21 % (fast)
+slow for a few REF cycles, which the PHY sees on its clock although OE stays high.
+
+The watchdog below decides between riding through and holdover: gaps of 1 and 2 pulses always
+ride through; 3 and 4 ride through or hold over depending on where FB's edges sit against REF's
+at the last edge before the gap and the first after (the watchdog's two-flop synchroniser on
+REF), and 5 or more always hold over. A gap during acquisition restarts the clean run.
 
 ## REF watchdog
 
@@ -126,13 +180,17 @@ LOCK at once, without REF, so the integrator holds Vd. The PFD holds DN until th
 before the hold (about 150 mV at the typical parameters). When REF returns, STATUS shows LOL and
 REFLOST, and the loop resumes on the same band through one cycle with PFDEN low; no search runs
 and no relock is used. The flag in the FB domain stays set until the REF domain has seen it, so
-the REF domain enters holdover before it can act on the FB count of the gap. If REF stops
-during the search, the search starts again once REF is back.
+the REF domain enters holdover before it can act on the FB count of the gap. A REF edge that
+comes back on the 5th or 6th FB edge may still be inside the synchroniser at the 7th, so such a
+gap may hold over (see REF gaps). If REF stops during the search, the search starts again once
+REF is back.
 
 ## Clocks and crossings for synthesis
 
 REF and FB are asynchronous clocks. The crossings are the Gray-coded FB count (FB to REF), the
-Gray-coded REF count and the holdover acknowledge (REF to FB), the watchdog flag (FB to REF),
-and PERR and RSTN, each through two flops. The watchdog flag also gates PFDEN, LOCK and OE
+Gray-coded REF count and the holdover acknowledge (REF to FB), the watchdog flag (FB to REF), and
+PERR and RSTN, each through two flops. The FB count's first flop samples on REF's falling edge
+and its second on the rising edge, a half-cycle flop-to-flop path with no logic between them,
+which is also the first flop's time to settle. The watchdog flag also gates PFDEN, LOCK and OE
 directly, without REF. There are no initial blocks, delays or latches, and every module has a
 `timescale`.
