@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Phase bench: quadrature and duty of the four outputs at 800 MHz."""
 import argparse
+import json
 import os
 import re
 import resource
@@ -8,7 +9,7 @@ import sys
 
 import numpy as np
 
-from ngbench import (BUFFER_LATCH, BUFFERS, NUMBER, BenchError, Run, crossings, level_pwl,
+from ngbench import (BUFFERS, NUMBER, BenchError, Run, crossings, level_pwl,
                      log_values, logic_load, mean_frequency, pin_sources, print_figures,
                      read_wrdata, run_ngspice, subcircuit_nodes)
 
@@ -21,29 +22,35 @@ VD_LIMIT_V = 0.4
 # yet running at 60 ns at tt), and the CML ring at its balanced state, which has no latched
 # alternative. Left alone it leaves that state on numerical noise only (5 ns at tt on band 2,
 # not within 8 ns at slow on band 0), so a 2 fC kick into S1P at 0.1 ns starts it within
-# 1 ns; there is no .ic. Starting the buffers' keepers latched (ngbench.buffer_start, an .ic)
-# left the AC-coupled inputs' capacitors charged off balance and moved duty about 4 % at slow
-# (docs/failures.md); the operating point's trouble was elsewhere: with AP and AN at their
-# trip points each buffer's OE flops (transmission gates and keepers half on) are latches
-# that Newton wandered between, and at fast (-40 C) samples 4, 7 and 10 of 13 found no point.
-# A .nodeset of the flops at the state OE reaches (FLOP_STATE) and of the keepers latched
-# lets every sample converge; it is released before the point is final, so the point is the
-# circuit's own and the coupling capacitors start at their balance (fast sample 7: AP, AN, XP
-# and XN the same to ten digits with and without the keepers' nodeset)
+# 1 ns; there is no .ic. With AP and AN at their trip points each buffer's OE flops
+# (transmission gates and keepers half on) are latches that Newton wanders between: a
+# .nodeset of them was released before the point was final, left the enabled buffers' E low
+# (tt sample 1) and found no point at fast sample 7 in any of three starts. The flops are
+# therefore held at the state OE holds (FLOP_STATE) through 1 kohm switches that open at the
+# transient's first step (start_holds): every fast sample converges, in 200 to 650 Newton
+# iterations where the .nodeset took 440 at tt and 3,700 at fast (samples 1 and 12), and AP,
+# AN, XP, XN and the ring nodes are the same to 1e-12 V as with the .nodeset (tt sample 1),
+# since the flops load them with gates alone. Starting the keepers latched
+# (ngbench.buffer_start, an .ic) left the AC-coupled inputs' capacitors charged off balance
+# and moved duty about 4 % at slow (docs/failures.md)
 KICK_A = 40e-6
 KICK_AT_S = 0.1e-9
 KICK_WIDTH_S = 0.1e-9
 
-# band search at Vd = 0, each band from its own operating point: from the corner's start band
-# (nearest 800 MHz in development runs, seed 1 of each corner) one band at a time towards the
-# target until it is passed, so the two bands either side of it are measured; mismatch moves
-# a band by up to 13 % (tt, 12 samples), so some samples walk three bands. Frequency over two
-# periods (both crossings of S1P - S1N) from SEARCH_FROM_S, by when it has settled to 0.3 %
-START_BAND = {"tt": 3, "slow": 4, "ss": 4, "fast": 2, "ff": 2}
+# band search at Vd = 0, each band from its own operating point: from the band of the corner's
+# band plan (model/corners) nearest 800 MHz, one band at a time towards the target until it is
+# passed, so the two bands either side of it are measured; mismatch moves a band by up to 13 %
+# (tt, 12 samples), so some samples walk three bands. Frequency over one period (both
+# crossings of S1P - S1N) from SEARCH_FROM_S, by when it has settled to 0.3 %: in the 73 search
+# runs of the three corners' 12 samples one period read within 0.09 % of two and changed no
+# band's choice. A search run ends at the last crossing it needs (ngspice's autostop on the
+# deck's own .meas), at SEARCH_RUN_S at the latest
+PLANS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model",
+                     "corners")
 SEARCH_RUN_S = 7.0e-9
 SEARCH_FROM_S = 3.0e-9
 SEARCH_STEP_S = 25e-12
-SEARCH_HALF_PERIODS = 4
+SEARCH_HALF_PERIODS = 2
 
 # Vd from df/f = Vd / Vg (Vg of the corner, from the ring bench's Kvco/f near 800 MHz), then,
 # if the measuring run misses FREQ_TOLERANCE, by secant through the band's point and the
@@ -55,11 +62,13 @@ MEASURE_TRIES = 2
 # measuring run: OE off and on again while the ring settles (the flops take two cycles each
 # way; OE falls once the start's short cycles are over, 2.8 ns in at slow), then
 # MEASURE_CYCLES measured from SETTLE_S. The spacings drift by about 2 ps over the first 10 ns
-# as the buffers' AC coupling settles (tt, seed 1: within 0.05 ps of their final value from
-# 10 ns on). Steps of 12.5 ps moved no spacing by more than 0.1 ps and duty by 0.03 % against
-# 6.25 ps (tt, seed 1), at 0.55 of the CPU; 25 ps moved spacings by up to 0.9 ps at the same CPU
+# as the buffers' AC coupling settles, and by up to 0.35 ps more from 11 to 30 ns (30 ns runs of
+# tt samples 1 and 7, slow 3, fast 3); three cycles from 11 ns moved the spacings by 0.07 ps and
+# duty by 0.01 % at most against four. Steps of 12.5 ps moved no spacing by more than 0.1 ps and
+# duty by 0.03 % against 6.25 ps (tt, seed 1), at 0.55 of the CPU; 25 ps moved spacings by up
+# to 0.9 ps
 SETTLE_S = 11e-9
-MEASURE_CYCLES = 4
+MEASURE_CYCLES = 3
 MEASURE_STEP_S = 12.5e-12
 OE_OFF_S = 3.5e-9
 OE_ON_S = 7.5e-9
@@ -72,14 +81,11 @@ VD_SOURCE_FARAD = 1e-12
 
 # the simulator's options; simulate() gives the reasons
 OPTIONS = ".options method=trap wnflag=1 reltol=3e-3 gmin=1e-11 rshunt=1e12"
-# Starts tried in turn, each a whole run from its own operating point: the solver, and the
-# parts of start_nodesets. Which start finds a point at fast (-40 C) follows the solver's
-# pivoting as much as the guess: of fast samples 1 to 12, KLU with both parts lost sample 5,
-# KLU with the flops alone lost 7, the sparse solver with both lost 4, and with neither lost
-# 4, 7 and 10 (the sparse solver with the flops alone found 4, 7 and 10 and lost 5). ngspice's
-# own last resort, a transient start, ran past the bench's 10 minutes, so it is turned off
-# (OPTRAN_OFF) and a start that finds no point fails at once, after gmin and source stepping
-STARTS = (("klu", ("flops", "keepers")), ("", ("flops",)), ("", ()))
+# Starts tried in turn, each a whole run from its own operating point with the flops held: the
+# solver. ngspice's own last resort, a transient start, ran past the bench's 10 minutes, so it
+# is turned off (OPTRAN_OFF) and a start that finds no point fails at once, after gmin and
+# source stepping
+STARTS = ("klu", "")
 OPTRAN_OFF = "optran 1 1 1 0 10u 0"
 NO_POINT = re.compile(r"operating point could not be simulated|source stepping failed",
                       re.IGNORECASE)
@@ -100,6 +106,10 @@ PROBES = ("clk0", "clk90", "clk180", "clk270", "s1p", "s1n", "s3p", "s3n", "ivdd
 FLOP_STATE = {"ma": 1, "mab": 0, "fa": 1, "sa": 0, "sab": 1, "fb": 0, "mc": 1, "mcb": 0,
               "fc": 1, "ed": 0, "e": 1, "fd": 0}
 OE_HIGH = ("xclk0", "xclk180", "xclk90", "xclk270", "xdivbuf")
+# the holds: 1 kohm against the flops' few nA in the operating point; 1 Tohm once open, as rshunt
+HOLD_OHM = 1e3
+HOLD_OFF_OHM = 1e12
+HOLD_RELEASE_S = 1e-12
 
 
 # ---------------------------------------------------------------- measurements
@@ -319,25 +329,20 @@ def circuit(run):
     return lines
 
 
-def start_nodesets(run, parts=("flops", "keepers")):
-    """A .nodeset for each buffer's OE flops at the state that its OE holds (FLOP_STATE, part
-    "flops"), and for its keeper latched (ngbench.BUFFER_LATCH, high and low, part "keepers"):
-    guesses for the operating point only, unlike the .ic of ngbench.buffer_start."""
-    if not parts:
-        return []
-    if not set(FLOP_STATE) | set(BUFFER_LATCH) <= subcircuit_nodes(run.netlists, "phbuf"):
-        raise BenchError("the phbuf subcircuit lacks the OE flop or keeper nodes")
-    high, low = BUFFER_LATCH
-    lines = [f"* guesses for the operating point: the buffers' {' and '.join(parts)}"]
+def start_holds(run):
+    """Each buffer's OE flops held at the state that its OE holds (FLOP_STATE) through a switch
+    that opens at the transient's first step, so that the operating point has one solution there."""
+    if not set(FLOP_STATE) <= subcircuit_nodes(run.netlists, "phbuf"):
+        raise BenchError("the phbuf subcircuit lacks the OE flop nodes")
+    lines = ["* the buffers' OE flops held for the operating point, released at the first step",
+             f"vholdhigh HOLD_HIGH 0 {run.vdd:g}", "vholdlow HOLD_LOW 0 0",
+             f"vholdon HOLD_ON 0 pwl(0 1 {HOLD_RELEASE_S:.4e} 0)",
+             f".model holdswitch sw vt=0.5 vh=0 ron={HOLD_OHM:g} roff={HOLD_OFF_OHM:g}"]
     for buffer in BUFFERS:
         enabled = buffer in OE_HIGH
-        guesses = []
-        if "flops" in parts:
-            guesses += [f"v({buffer}.{node})={run.vdd * (level if enabled else 1 - level):g}"
-                        for node, level in FLOP_STATE.items()]
-        if "keepers" in parts:
-            guesses += [f"v({buffer}.{high})={run.vdd:g}", f"v({buffer}.{low})=0"]
-        lines.append(".nodeset " + " ".join(guesses))
+        for node, level in FLOP_STATE.items():
+            rail = "HOLD_HIGH" if (level if enabled else 1 - level) else "HOLD_LOW"
+            lines.append(f"shold{buffer}{node} {buffer}.{node} {rail} HOLD_ON 0 holdswitch")
     return lines
 
 
@@ -352,10 +357,21 @@ def set_band(code, vdd):
     return [f"alter @vb{bit}[dc] = {vdd * ((code >> bit) & 1):g}" for bit in range(3)]
 
 
+def search_measures():
+    """The deck's own .meas of the crossings that a search run's meas reads: with autostop on, the
+    run ends at the last of them (ngspice keeps no vector of a deck's .meas, so the control
+    block measures them again); the measuring runs turn autostop off."""
+    return ["* the crossings a search run measures, so that autostop ends it at the last",
+            f".meas tran search_first when v(s1p)=v(s1n) cross=1 td={SEARCH_FROM_S:.4e}",
+            f".meas tran search_last when v(s1p)=v(s1n) cross={SEARCH_HALF_PERIODS + 1} "
+            f"td={SEARCH_FROM_S:.4e}"]
+
+
 def coarse_frequency_lines(data, vectors="v(s1p) v(s1n)"):
     """A coarse run from the operating point and its kick, its data and its frequency as
     `frequency`, over whole periods of both crossings (a stage's two half periods differ)."""
     return [
+        "option autostop",
         f"tran {SEARCH_STEP_S:.4e} {SEARCH_RUN_S:.4e} 0 {SEARCH_STEP_S:.4e}",
     ] + NO_POINT_QUIT + [
         f"wrdata {data} {vectors}",
@@ -390,9 +406,20 @@ def gain_voltage(run):
     return GAIN_VOLTAGE_V.get(run.corner, 2.0)
 
 
-def start_band(run):
-    """The corner's first band to search."""
-    return START_BAND.get(run.corner, 4)
+def start_band(run, plans=PLANS):
+    """The band of the corner's band plan nearest the target, the first to search; the middle
+    band for a corner without a plan (the walk and results() make the choice either way)."""
+    path = os.path.join(plans, f"{run.corner}.json")
+    if not os.path.exists(path):
+        return BANDS // 2
+    try:
+        with open(path) as handle:
+            plan = np.asarray(json.load(handle)["band_hz"], dtype=float)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"cannot read the band plan {path}: {error}") from error
+    if plan.shape != (BANDS,) or not np.all(np.isfinite(plan)) or not np.all(plan > 0):
+        raise BenchError(f"the band plan {path} does not hold {BANDS} positive frequencies")
+    return int(np.argmin(np.abs(np.log(plan / TARGET_HZ))))
 
 
 def band_walk(run, code, direction=0, depth=0):
@@ -427,6 +454,7 @@ def measure_lines(run, attempt, vectors):
         "alter @vvdvcn[dc] = -$vd / 2",
         f"alter @voe[pwl] = [ 0 {vdd:g} {OE_OFF_S:.4e} {vdd:g} {OE_OFF_S + 100e-12:.4e} 0 "
         f"{OE_ON_S:.4e} 0 {OE_ON_S + 100e-12:.4e} {vdd:g} ]",
+        "option autostop=0",
         f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
     ] + NO_POINT_QUIT + [
         f"wrdata {data} {vectors}",
@@ -494,7 +522,7 @@ def control_lines(run, fingerprints):
         lines.append("end")
     lines.append("echo done = $done")
     lines += fingerprint("end")
-    lines += ["quit", ".endc", ".end"]
+    lines += ["rusage totiter tranpoints", "quit", ".endc", ".end"]
     return lines
 
 
@@ -522,7 +550,7 @@ def matched_buffer_lines(run):
     with open(nominal, "w") as handle:
         handle.write(re.sub(r"MC_MM_SWITCH\s*=\s*1", "MC_MM_SWITCH=0", header))
     devices = buffer_devices(run.netlists)
-    lines = [f"* phbuf thresholds without mismatch"] + circuit(run)
+    lines = [f"* phbuf thresholds without mismatch"] + circuit(run) + start_holds(run)
     lines[1] = f".include {nominal}"
     lines += [".control", "set num_threads=1", "op"]
     for index, (device, model) in enumerate(devices):
@@ -541,24 +569,22 @@ def simulate(run, matched=False):
     fingerprints = fingerprint_devices(run.netlists)
     alters = matched_buffer_lines(run) if matched else []
     control = control_lines(run, fingerprints)
-    devices = circuit(run)
+    devices = circuit(run) + start_holds(run) + search_measures()
     # reltol 3e-3 moved no spacing or duty by 0.002 ps or 0.001 % against 1e-3 (tt, one sample);
     # gmin 1e-11 lets the operating point converge without source stepping; 1 Tohm from every
     # node (tool notes) let fast sample 3 converge where gmin and source stepping had failed and
     # the transient start ran past the bench's 10 minutes, and moved tt sample 1 by 0.011 ps and
     # 0.006 %. KLU (the first start) cut the CPU of tt sample 1 by 30 % (83 against 118 s side
-    # by side) and moved no spacing by more than 0.003 ps nor duty by 0.001 %; the .nodeset
-    # moved it by 0.002 ps and 0.0002 %. noopiter (gmin stepping at once) halved the operating
-    # point at tt but lost fast sample 7 (the .nodeset acts in plain Newton's iterations);
-    # gmin 1e-10 sped fast sample 4's point 2.5 times and slowed fast sample 1's
-    for index, (solver, parts) in enumerate(STARTS):
+    # by side) and moved no spacing by more than 0.003 ps nor duty by 0.001 %. Device bypass
+    # (bypass=1) ran 2.5 times faster but moved that sample's frequency by 0.1 to 0.35 % and
+    # its spacings by up to 0.34 ps at reltol 3e-4 to 3e-3, so it is off
+    for index, solver in enumerate(STARTS):
         lines = [f"* zinjectdramclock phases bench, corner {run.corner}"]
         lines += devices
-        lines += start_nodesets(run, parts)
         lines.append(f"{OPTIONS} {solver}".rstrip())
         lines += control[:2] + alters + control[2:]
         run.say(f"one ngspice run: band search, Vd, measuring run with an OE toggle; start "
-                f"{index}: {solver or 'sparse'} solver, .nodeset of {' and '.join(parts) or 'none'}")
+                f"{index}: {solver or 'sparse'} solver")
         name = "phases" if index == 0 else f"phases_start{index}"
         try:
             log = run_ngspice(run, name, "\n".join(lines) + "\n")
@@ -589,6 +615,22 @@ def band_frequency(path):
     return SEARCH_HALF_PERIODS / 2 / (edges[-1] - edges[0])
 
 
+def nearest_band(frequencies):
+    """The measured band nearest the target, refused unless the band next to it on the target's
+    side was measured too (or there is none) and the measured bands rise with their code."""
+    codes = sorted(frequencies)
+    if not codes:
+        raise BenchError("no band was measured")
+    if np.any(np.diff([frequencies[code] for code in codes]) <= 0):
+        raise BenchError("the measured bands do not rise in frequency with their code")
+    band = min(codes, key=lambda code: abs(np.log(frequencies[code] / TARGET_HZ)))
+    toward = band - 1 if frequencies[band] > TARGET_HZ else band + 1
+    if 0 <= toward < BANDS and toward not in frequencies:
+        raise BenchError(f"band {band} may not be the nearest: band {toward}, on the target's "
+                         "side, was not measured")
+    return band
+
+
 def results(run, log):
     """The band, Vd and waves that the run chose, each choice checked again here."""
     searched = {int(code): float(value) for code, value in
@@ -602,7 +644,7 @@ def results(run, log):
         if abs(frequencies[code] / printed - 1) > 0.01:
             raise BenchError(f"band {code}: ngspice read {printed / 1e6:.1f} MHz, "
                              f"the data give {frequencies[code] / 1e6:.1f} MHz")
-    band = min(frequencies, key=lambda code: abs(np.log(frequencies[code] / TARGET_HZ)))
+    band = nearest_band(frequencies)
     chosen = log_values(log, ["best_band"])["best_band"]
     if chosen != band:
         raise BenchError(f"ngspice chose band {chosen:g}, the data band {band}")
@@ -618,6 +660,19 @@ def results(run, log):
     vd = log_values(log, [f"measure_{last}_vd"])[f"measure_{last}_vd"]
     wave = read_wrdata(os.path.join(run.run_dir, f"measure_{last}.dat"), list(PROBES))
     return band, vd, wave, len(attempts)
+
+
+def run_counts(log):
+    """ngspice's Newton iterations and transient time points over the whole run, which the
+    host's load does not move."""
+    counts = {}
+    for label, name in (("Total iterations", "newton_iterations"),
+                        ("Transient timepoints", "time_points")):
+        found = re.findall(rf"^{label}\s*=\s*(\d+)\s*$", log, re.MULTILINE)
+        if not found:
+            raise BenchError(f"ngspice printed no {label.lower()}")
+        counts[name] = int(found[-1])
+    return counts
 
 
 def enable_figures(wave, vdd, oe_off, oe_on, period):
@@ -673,6 +728,7 @@ def main():
         figures["vd_v"] = vd
         figures["measuring_runs"] = runs
         figures["op_start"] = start_index
+        figures.update(run_counts(log))
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     except BenchError as error:

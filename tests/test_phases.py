@@ -188,11 +188,111 @@ def test_band_walk_stops_once_the_target_is_passed(table, expected):
     assert walk(table) == expected
 
 
-def test_start_band_follows_the_corner():
+def write_plan(folder, corner, bands):
+    with open(os.path.join(folder, f"{corner}.json"), "w") as handle:
+        json.dump({"band_hz": bands}, handle)
+
+
+@pytest.mark.parametrize("bands, expected", [
+    ([500e6, 600e6, 700e6, 790e6, 900e6, 1000e6, 1100e6, 1200e6], 3),
+    ([500e6, 600e6, 700e6, 750e6, 810e6, 1000e6, 1100e6, 1200e6], 4),
+    ([300e6, 350e6, 400e6, 450e6, 500e6, 550e6, 600e6, 650e6], 7),
+])
+def test_start_band_is_the_plans_nearest(tmp_path, bands, expected):
     run = FakeRun()
-    for corner, band in (("tt", 3), ("slow", 4), ("fast", 2), ("dev", 4)):
-        run.corner = corner
-        assert phases.start_band(run) == band
+    run.corner = "slow"
+    write_plan(tmp_path, "slow", bands)
+    assert phases.start_band(run, str(tmp_path)) == expected
+
+
+def test_start_band_without_a_plan_and_with_a_garbled_one(tmp_path):
+    run = FakeRun()
+    run.corner = "dev"
+    assert phases.start_band(run, str(tmp_path)) == phases.BANDS // 2
+    write_plan(tmp_path, "dev", [800e6] * 7)
+    with pytest.raises(BenchError, match="positive frequencies"):
+        phases.start_band(run, str(tmp_path))
+    (tmp_path / "dev.json").write_text("{\"band_hz\": [")
+    with pytest.raises(BenchError, match="cannot read"):
+        phases.start_band(run, str(tmp_path))
+
+
+@pytest.mark.parametrize("frequencies, expected", [
+    ({3: 760e6, 4: 850e6}, 3),
+    ({4: 850e6, 3: 760e6}, 3),
+    ({3: 730e6, 4: 830e6}, 4),
+    ({2: 700e6, 3: 780e6, 1: 620e6, 4: 880e6}, 3),
+    # the top band below the target and the bottom one above it have no neighbour to measure
+    ({6: 700e6, 7: 760e6}, 7),
+    ({0: 850e6, 1: 950e6}, 0),
+])
+def test_nearest_band_either_order(frequencies, expected):
+    assert phases.nearest_band(frequencies) == expected
+
+
+def test_nearest_band_refuses_an_unmeasured_neighbour_or_falling_bands():
+    with pytest.raises(BenchError, match="band 4, on the target's side"):
+        phases.nearest_band({2: 700e6, 3: 790e6})
+    with pytest.raises(BenchError, match="band 2, on the target's side"):
+        phases.nearest_band({3: 820e6, 4: 950e6})
+    with pytest.raises(BenchError, match="do not rise"):
+        phases.nearest_band({3: 850e6, 4: 760e6})
+    with pytest.raises(BenchError):
+        phases.nearest_band({})
+
+
+class HoldRun(FakeRun):
+    def __init__(self, netlist):
+        self.netlists = [netlist]
+
+
+def phbuf_netlist(folder, nodes):
+    path = os.path.join(folder, "phbuf.spice")
+    body = "\n".join(f"R{index} {node} VSS 1k" for index, node in enumerate(nodes))
+    with open(path, "w") as handle:
+        handle.write(f".subckt phbuf INP INN OE VDD VSS\n{body}\n.ends\n")
+    return path
+
+
+def test_holds_put_each_flop_at_the_state_its_oe_holds(tmp_path):
+    run = HoldRun(phbuf_netlist(tmp_path, phases.FLOP_STATE))
+    lines = phases.start_holds(run)
+    switches = {line.split()[1]: line.split()[2] for line in lines if line.startswith("shold")}
+    assert len(switches) == len(phases.FLOP_STATE) * len(phases.BUFFERS)
+    assert switches["xclk0.e"] == "HOLD_HIGH" and switches["xclk0.ed"] == "HOLD_LOW"
+    assert switches["xdum2.e"] == "HOLD_LOW" and switches["xdum2.ed"] == "HOLD_HIGH"
+    assert switches["xdivbuf.ma"] == "HOLD_HIGH" and switches["xdum4n.ma"] == "HOLD_LOW"
+    control = next(line for line in lines if line.startswith("vholdon"))
+    assert control.endswith(f"pwl(0 1 {phases.HOLD_RELEASE_S:.4e} 0)")
+
+
+def test_holds_refuse_a_buffer_without_its_flops(tmp_path):
+    run = HoldRun(phbuf_netlist(tmp_path, [node for node in phases.FLOP_STATE if node != "e"]))
+    with pytest.raises(BenchError, match="OE flop"):
+        phases.start_holds(run)
+
+
+def test_autostop_on_in_search_runs_and_off_in_measuring_runs():
+    search = phases.coarse_frequency_lines("search.dat")
+    assert search.index("option autostop") < next(
+        index for index, line in enumerate(search) if line.startswith("tran "))
+    run = FakeRun()
+    run.corner = "tt"
+    measure = phases.measure_lines(run, 0, "v(s1p)")
+    assert measure.index("option autostop=0") < next(
+        index for index, line in enumerate(measure) if line.startswith("tran "))
+    # the deck's .meas that stop a search run end at the crossing its own meas reads last
+    deck_last = phases.search_measures()[-1].split("cross=")[1]
+    control_last = next(line for line in search if line.startswith("meas tran last"))
+    assert control_last.split("cross=")[1] == deck_last
+
+
+def test_run_counts_read_the_last_totals_and_refuse_none():
+    log = ("Total iterations = 120\nTransient timepoints = 30\n"
+           "Total iterations = 9725\nTransient timepoints = 1989\n")
+    assert phases.run_counts(log) == {"newton_iterations": 9725, "time_points": 1989}
+    with pytest.raises(BenchError, match="time points|timepoints"):
+        phases.run_counts("Total iterations = 120\n")
 
 
 def write_search(folder, code, frequency):
@@ -205,11 +305,11 @@ def write_search(folder, code, frequency):
 def test_results_check_the_band_choice_again(tmp_path):
     folder = str(tmp_path)
     write_search(folder, 4, 700e6)
-    write_search(folder, 5, 790e6)
+    write_search(folder, 5, 810e6)
     run = FakeRun()
     run.run_dir = folder
     run.say = lambda text: None
-    log = ("band_4_hz = 7.0e8\nband_5_hz = 7.9e8\nbest_band = 4\nmeasure_0_vd = 0.1\n"
+    log = ("band_4_hz = 7.0e8\nband_5_hz = 8.1e8\nbest_band = 4\nmeasure_0_vd = 0.1\n"
            "measure_0_hz = 8.0e8\ndone = 1\n")
     with pytest.raises(BenchError, match="chose band"):
         phases.results(run, log)
@@ -220,9 +320,9 @@ def test_results_check_the_band_choice_again(tmp_path):
         phases.results(run, log.replace("done = 1", "measure_1_vd = 0.2\nmeasure_1_hz = 7.0e8\n"
                                         "done = 0"))
     with pytest.raises(BenchError, match="no measuring run"):
-        phases.results(run, "band_4_hz = 7.0e8\nband_5_hz = 7.9e8\nbest_band = 5\ndone = 2\n")
+        phases.results(run, "band_4_hz = 7.0e8\nband_5_hz = 8.1e8\nbest_band = 5\ndone = 2\n")
     with pytest.raises(BenchError, match="data give"):
-        phases.results(run, log.replace("band_5_hz = 7.9e8", "band_5_hz = 6.0e8"))
+        phases.results(run, log.replace("band_5_hz = 8.1e8", "band_5_hz = 6.0e8"))
 
 
 def test_band_frequency_over_whole_periods(tmp_path):
