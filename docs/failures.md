@@ -219,6 +219,44 @@ for `no_band_low`: the case scales the bands so that the band nearest 800 MHz si
 (about 50 mV away) whatever the band plan; `no_band_high` likewise puts band 0 at 150 % of 600 MHz.
 failures 0, x_outputs 0.
 
+**A one-pulse REF gap while locked started a search** (review V1; logic bench, FB jittered ±100 ps
+around REF): the FB − REF count sampled on REF's rising edge is ambiguous by one edge with FB that
+close to REF, so the gap's extra FB edge reached the slip threshold of 2 in 3 of 5 trials, and with
+FB fixed 0.3 ns late it left a permanent +1 for the next glitch. Fix: FB's Gray count is sampled on
+REF's falling edge, half a cycle from FB's edges in lock, so each interval counts exactly; two or
+more FB edges in an interval with PERR clear on the 4 edges before it is a REF gap (LOCK kept,
+REFLOST set once PERR has been clear for 8 cycles, the difference re-zeroed, no search, no relock).
+Cases `gap_1`, `gap_2`, `gap_4`, `gap_5`, `gap_3_late`, `gap_1_slow`, `gap_2_fast`, `gap_twice`,
+`gap_late`, `slip_jitter` pass; the committed RTL before the fix missed 24 of their checks.
+
+**Re-zeroing the difference once on a gap was not enough** (plant runs at tt): after a missing REF
+pulse the PFD pairs REF's return with the FB edge before it and drives DN for several cycles, so
+the loop gives back one FB cycle, an interval with no FB edge about three intervals later, with
+PERR up. Fix: until PERR has been clear for 8 cycles the difference may fall to −1 once; any other
+step is a slip.
+
+**PERR before the interval does not tell a sudden large frequency step from a gap** (worked by
+hand for the `slip` case's 1.5 × step, not run): PERR rises in the same interval as the first
+double count. Fix: REFLOST sets only once PERR has stayed clear for 8 cycles, and a further count
+step inside that window is a slip (LOL); `slip_jitter` gives LOL with REFLOST 0, and a scratch sweep
+of steps of 0.5 to 0.85 and 1.15 to 2.0 never set REFLOST.
+
+**Gaps of 3 and 4 pulses may hold over** (logic bench): whether the watchdog's synchroniser sees
+REF back by the 7th FB edge depends on where FB sits against REF, so `gap_4` holds over with its
+seed; 1 and 2 always ride through, 5 and more always hold over. Kept: a watchdog two FB edges
+later would ride through every gap up to 4 but let Vd move further before the hold on a real REF
+loss. Open: riding through still runs the ring up to 19 % (tt) and 21 % (fast) slow for a few REF
+cycles with OE high, while the loop gives the cycle back.
+
+**Three recovered losses far apart ended in FAIL** (review V2; case `relock_spread`, three slips each
+after more than 41 µs locked): the relock count cleared only on RESTART or EN = 0. Fix: it clears
+once the loop has held LOCK for 4096 REF cycles (41 µs); `relock_spread` passes, `relock_cap` (losses
+in a row) still ends in FAIL with CAUSE = 0.
+
+**The logic bench's CPU doubled** with the new cases: 41 cases, 36,559 REF periods, 32 CPU-s (30
+cases and 12.7 s before), of which `relock_spread` is 11.6 s; the mid-period REF fall costs one more
+Icarus timer a period (about 21 % a period).
+
 ## bias
 
 **Runs aborted on multi-finger devices.** nfet W=4 nf=2 L=1 stopped ngspice with "Dsub negative":
@@ -667,6 +705,27 @@ at all 12 samples: duty 47.76..49.05 %, met; quadrature −27.91..+21.01 ps, mis
 transient with bands and Vd changed by `alter` between halts was not kept, since the ring took more
 than 15 ns to settle after a band or Vd change. What remains: 3 to 4 operating points a sample and
 the 17 ns measuring run at 12.5 ps. Not met.
+
+**No operating point at fast sample 7 after the divider's FB buffer came in** (phases bench, fast,
+12 samples, 2026-12-23 06:36): all three starts failed gmin and source stepping once the new devices
+shifted the mismatch draws. Cause: the `.nodeset` of the OE flops is let go while the flops are
+still latches, and at tt sample 1 it even left the enabled buffers with E low. Fix: each buffer's
+flop nodes are held at the state its OE sets through 1 kΩ switches that open 1 ps into the
+transient; the held and free solutions of AP, AN, XP, XN and the ring nodes agree to 1e-12 V (tt
+sample 1), and each point takes 200 to 650 Newton iterations (about 3,700 at fast sample 12
+before). Two starts remain (KLU, then the sparse solver).
+
+**Phases bench CPU, attempt 3** (signoff sim, 12 samples a corner, -j 1, 2026-12-23): 654 / 661 /
+1169 CPU-s at tt / slow / fast before and 444 / 364 / 427 after (load 2 to 6 after, so these are
+upper bounds), 20.6 against 41.4 CPU-minutes for the three corners. Kept: the switched holds above,
+search runs that end at their last needed crossing (ngspice `autostop` on the deck's `.meas`) and
+read one period (within 0.09 % of two over 73 search runs, no band choice changed), three measured
+cycles in place of four (spacings within 0.07 ps, duty within 0.01 %), and the start band from the
+corner's plan. Every sample moved by at most 0.22 ps and 0.011 %. Not kept: device bypass (2.5 ×
+faster, but 0.34 ps and 0.15 % off), looser Newton tolerances (3 % fewer iterations), a 25 ps step
+(duty −0.065 %), `noopiter`, `itl1`, gmin steps and the keepers' nodeset on top of the holds (no
+change), a reduced library include (0.35 s). The spacings still drift by up to 0.35 ps between 11
+and 30 ns, so an earlier note's "within 0.05 ps from 10 ns" was wrong; the bench's comment says so.
 
 ## ring bench
 
