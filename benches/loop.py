@@ -6,16 +6,18 @@ import hashlib
 import math
 import os
 import re
+import resource
+import subprocess
 import sys
 
 import numpy as np
 from scipy.optimize import least_squares, minimize_scalar
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from ngbench import (BUFFERS, CELLS, LEVELS, ROOT, BenchError, Run, buffer_start,  # noqa: E402
-                     crossings, level_pwl, log_values, logic_load, mean_frequency, netlist_lines,
-                     pin_sources, print_figures, read_raw, read_wrdata, run_ngspice,
-                     subcircuit_nodes, window_mean)
+from ngbench import (BUFFERS, CELLS, FAILURE_MARKS, LEVELS, LOAD_CELLS, NUMBER, ROOT,  # noqa: E402
+                     BenchError, Run, buffer_start, crossings, level_pwl, log_values, logic_load,
+                     mean_frequency, netlist_lines, pin_sources, print_figures, read_raw,
+                     read_wrdata, run_ngspice, subcircuit_nodes, window_mean)
 from model import loop as phase_model  # noqa: E402
 from model import noise as phase_noise  # noqa: E402
 from model.params import BANDS, RATIOS, LoopParams, ParamError  # noqa: E402
@@ -37,10 +39,17 @@ DECK_OPTIONS = ".options method=trap wnflag=1 rshunt=1e12"
 TRAN_OPTIONS = DECK_OPTIONS + " klu"
 
 # ring decks: each band from its own operating point (times in s from the band's start).
-# The ring starts from the operating point and its currents settle over about 8 ns. The
-# band run gives the frequency at Vd = 0 and IREP; the gain run starts at Vd = +probe,
-# steps to -probe and then to 0, whose step gives the ring's response time.
-RING_ZERO = (6e-9, 13e-9)
+# The ring starts from the operating point and its currents settle over about 8 ns, with a
+# slower tail: at slow, band 4 ran 0.37 % above its settled frequency between 6 and 13 ns,
+# 0.05 % between 20 and 27 ns and 0.01 % after 45 ns (25 ps steps). The band run reads the
+# frequency at Vd = 0 and IREP in its last window and refuses a band whose frequency still
+# moves by more than BAND_SETTLED between its last two windows. The gain run starts at
+# Vd = +probe, steps to -probe and then to 0, whose step gives the ring's response time.
+BAND_WINDOWS = ((13e-9, 20e-9), (20e-9, 27e-9))
+BAND_SETTLED = 1e-3
+# the fm runs compare the ring's frequency and nodes between runs in one early window, whose
+# start-up settling is the same in each
+FM_WINDOW = (6e-9, 13e-9)
 RING_PLUS = (8e-9, 15e-9)
 RING_MINUS_AT = 15e-9
 RING_MINUS = (23e-9, 30e-9)
@@ -50,7 +59,10 @@ RING_PROBE_V = 0.1
 RING_WANDER = 0.03
 RING_STEPS_PER_CYCLE = 50
 RING_TOP_HZ = 1.6e9
-RING_STEP_MARGIN = 1.3
+# time steps of the gain and fm runs: RING_STEPS_PER_CYCLE at RING_STEP_MARGIN times the
+# band's frequency, so about 50 a cycle at +probe; against 1.3, Kvco moved 0.6 % at most
+# (band 0, tt) and the loop's bandwidth 0.04 MHz at most, for 14 % fewer time points
+RING_STEP_MARGIN = 1.1
 RING_COARSE = 0.35
 RING_PLACEHOLDER_STEP = 1.16
 # The divider's TSPC flops have nodes that float while RSTN is high and DCK static, so the
@@ -99,6 +111,12 @@ KICK_CHARGE_C = 0.25e-15
 KICK_WIDTH_S = 10e-12
 KICK_EDGE_S = 2e-12
 KICK_STEPS_PER_CYCLE = 60
+KICK_QUIET_CYCLES = 4
+KICK_CURRENT = "@ikick[current]"
+KICK_BREAK_CYCLES = 2
+KICK_CHARGE_TOLERANCE = 0.01
+KICK_PERIOD_ROOM = 1.2
+KICK_COVERAGE = 0.9
 NOISE_POINTS_CYCLE = 16
 NODE_NOISE_HZ = 1e6
 
@@ -113,24 +131,35 @@ LIMIT_SWEEP_A = 12e-6
 LIMIT_RAMP_S = 1e-6
 LIMIT_POINTS = 400
 
-# lock run: the whole transistor loop at /8 from a preset band and Vd, 1 ns phase step
+# lock run: the whole transistor loop at /8 from the sequencer's hand-over. The band is the
+# one the search keeps; the deck starts with LOOPEN = 0 (C1 and C2 shorted, Vd = 0, the pump's
+# CM loop parked) and the ring free on that band, then LOOPEN rises just after a REF edge and
+# PFDEN one REF cycle later, as the sequencer's registers drive them. REF's phase is fixed
+# here, not placed against FB.
 LOCK_TARGET_HZ = 800e6
+LOCK_RATIO = 8
 LOCK_STEPS_PER_CYCLE = 50
-STEP_S = 1e-9
+REF_DELAY_S = 3e-9
+RESET_RELEASE_S = 5e-9
+HANDOVER_AFTER_S = 40e-9
+LOGIC_DELAY_S = 0.5e-9
+OFFSET_WINDOW_S = (20e-9, 40e-9)
+HANDOVER_SETTLE_S = 3e-9
 LOCK_WINDOW_S = 60e-12
 LOCK_CYCLES = 20
 FREQ_TOLERANCE = 1e-3
 POWER_CYCLES = 10
 JITTER_CYCLES = 10
-PRESET_TRIES = 3
-PRESET_TOLERANCE = 0.01
-OPEN_REF_START_S = 5e-9
-ENABLE_AFTER_S = 40e-9
-SETTLE_RUN_S = 0.6e-6
-SETTLE_RUN_MIN_S = 0.4e-6
-SETTLE_MARGIN_CYCLES = 3
-LOCK_PROBE_GROUP = 4
-RESET_RELEASE_S = 5e-9
+# The run ends once the phase error has stayed inside the lock window and moved by no more
+# than SETTLED_SPAN_S over the last LOCK_CYCLES REF edges, checked every CHECK_CYCLES by the
+# deck itself; dj_pp_ps, the residue and the lock figures are read on those cycles.
+SETTLED_SPAN_S = 10e-12
+CHECK_CYCLES = 2
+LOCK_RUN_MAX_S = 1.6e-6
+# the search's count: FB edges in 32 REF cycles against 32, 8 counts of reach either way
+COUNT_CYCLES = 32
+COUNT_REACH = 8
+FIRST_TRIAL_BAND = 4
 
 # probes at the PFD's inputs, the output, the supply and the filter
 PROBES = {
@@ -159,11 +188,17 @@ def steady_frequency(edges, t_from, t_to):
     return frequency
 
 
-def ring_zero(wave):
-    """Frequency at Vd = 0 and IREP, from the start of a band's run."""
+def ring_zero(wave, windows=BAND_WINDOWS, settled=BAND_SETTLED):
+    """Frequency at Vd = 0 and IREP in the last window of a band's run, refused if the
+    frequency still moves by more than `settled` (a fraction) from the window before it."""
     edges = crossings(wave["time"], wave["s1p"] - wave["s1n"], 0.0)
-    return {"f_zero": steady_frequency(edges, *RING_ZERO),
-            "irep": window_mean(wave["time"], wave["irep"], *RING_ZERO)}
+    earlier, last = (steady_frequency(edges, *window) for window in windows[-2:])
+    if abs(last / earlier - 1) > settled:
+        raise BenchError(f"the ring's frequency moved {last / earlier - 1:+.2%} from "
+                         f"{windows[-2][0] * 1e9:.0f}-{windows[-2][1] * 1e9:.0f} ns to "
+                         f"{windows[-1][0] * 1e9:.0f}-{windows[-1][1] * 1e9:.0f} ns at "
+                         f"{last / 1e6:.1f} MHz: it has not settled")
+    return {"f_zero": last, "irep": window_mean(wave["time"], wave["irep"], *windows[-1])}
 
 
 def ring_gain(wave, back=True):
@@ -282,17 +317,140 @@ def perr_window(widths, flags):
 
 # ---------------------------------------------------------------- decks
 
+# ngspice's counts for the deck, printed at its end and read back with its CPU time
+COUNTS = {"Total iterations": "iterations", "Transient timepoints": "time points"}
+KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+", re.IGNORECASE)
+
+
+def kit_cells(setup, text):
+    """An include file of the kit's logic cells that `text` instantiates, written once into
+    the run folder. The whole library costs ngspice about 10 s of subcircuit expansion a deck
+    once any of its cells is used (ring deck at tt: 23 s with it, 13 s with these alone)."""
+    names = sorted({name.lower() for name in KIT_CELL.findall(text)})
+    path = os.path.join(setup.run_dir, "kit_cells.spice")
+    found, keep, inside = set(), [], False
+    with open(LOAD_CELLS) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and fields[0].lower() == ".subckt":
+                inside = len(fields) > 1 and fields[1].lower() in names
+                if inside:
+                    found.add(fields[1].lower())
+            if inside:
+                keep.append(line)
+            if fields and fields[0].lower() == ".ends":
+                inside = False
+    missing = sorted(set(names) - found)
+    if missing:
+        raise BenchError(f"the kit's logic cells {', '.join(missing)} are not in {LOAD_CELLS}")
+    text = f"* the kit's logic cells used by the loop bench, from {LOAD_CELLS}\n" + "".join(keep)
+    if not os.path.exists(path) or open(path).read() != text:
+        with open(path, "w") as handle:
+            handle.write(text)
+    return path
+
+
+def with_kit_cells(setup, lines):
+    """The deck's lines with an include of the kit's logic cells it uses, after the cells."""
+    body = "\n".join(lines)
+    if not KIT_CELL.search(body):
+        return lines
+    at = max(index for index, line in enumerate(lines) if line.startswith(".include")) + 1
+    return lines[:at] + [f".include {kit_cells(setup, body)}"] + lines[at:]
+
+
 def deck(setup, name, body, analysis, vectors, options=DECK_OPTIONS):
     """A deck of the run's models and cells with one analysis that writes its vectors."""
     data = os.path.join(setup.run_dir, f"{name}.dat")
     lines = [f"* zinjectdramclock loop bench, {name}"]
-    lines += setup.includes(load_cells=True)
+    lines += setup.includes()
     lines += body
     lines += [options, ".control", "set num_threads=1",
               "set wr_singlescale=false"]
     lines += analysis(data, " ".join(vectors))
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", data
+    lines += ["rusage totiter tranpoints", "quit", ".endc", ".end"]
+    return "\n".join(with_kit_cells(setup, lines)) + "\n", data
+
+
+def deck_counts(log):
+    """ngspice's iteration and time-point counts from a deck's log, where it printed them."""
+    counts = {}
+    for label, name in COUNTS.items():
+        found = re.findall(rf"^{label}\s*=\s*(\d+)", log, re.MULTILINE)
+        if found:
+            counts[name] = int(found[-1])
+    return counts
+
+
+def child_cpu():
+    """User and system CPU seconds of the finished child processes so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_deck(setup, name, text, outputs=(), halts=False):
+    """Run a deck as ngbench.run_ngspice does, and report its CPU time and ngspice's counts.
+
+    With halts, the deck stops itself at `stop when` breakpoints and resumes; ngspice reports
+    each such halt as an interrupted simulation, which then is no failure. Anything else that
+    run_ngspice refuses is refused here too."""
+    before = child_cpu()
+    log = run_halting(setup, name, text, outputs) if halts else run_ngspice(setup, name, text,
+                                                                            outputs=outputs)
+    cpu = child_cpu() - before
+    spent = setup.__dict__.setdefault("cpu", {})
+    spent[name] = spent.get(name, 0.0) + cpu
+    counts = deck_counts(log)
+    detail = "".join(f", {value} {label}" for label, value in counts.items())
+    setup.say(f"{name}: {cpu:.1f} CPU-s{detail}")
+    return log
+
+
+def run_halting(setup, name, text, outputs):
+    """run_ngspice for a deck that halts itself: each 'condition met: stop' and the pause and
+    interruption lines that follow it are taken out before the log is judged."""
+    deck_path = os.path.join(setup.run_dir, f"{name}.spice")
+    log_path = os.path.join(setup.run_dir, f"{name}.log")
+    outputs = [os.path.join(setup.run_dir, path) for path in outputs]
+    for path in outputs:
+        if os.path.exists(path):
+            os.remove(path)
+    with open(deck_path, "w") as handle:
+        handle.write(text)
+    setup.say(f"{name}: ngspice")
+    with open(log_path, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck_path], cwd=setup.run_dir,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    with open(log_path) as handle:
+        log = handle.read()
+    failed = halt_failures(log)
+    missing = [path for path in outputs if not os.path.exists(path)]
+    if result.returncode != 0 or failed or missing:
+        detail = "; ".join(failed[:3]) or (f"no {missing[0]}" if missing else f"see {log_path}")
+        raise BenchError(f"ngspice failed in {name} (exit {result.returncode}): {detail}")
+    setup.log.append(log_path)
+    return log
+
+
+HALT_LINES = ("doanalyses: pause requested", "simulation interrupted")
+
+
+def halt_failures(log):
+    """The lines of a log that fail a run, once the halts that the deck asked for are out:
+    a halt is a 'condition met: stop' line with its pause and interruption lines after it."""
+    lines = log.splitlines()
+    kept, expected = [], 0
+    for line in lines:
+        text = line.lower().strip()
+        if "condition met: stop" in text:
+            expected = len(HALT_LINES)
+            continue
+        if expected and any(text.endswith(mark) for mark in HALT_LINES):
+            expected -= 1
+            continue
+        kept.append(text)
+    return [line for line in kept if line.startswith("error")
+            or any(mark in line for mark in FAILURE_MARKS)]
 
 
 def supplies(vdd):
@@ -382,20 +540,67 @@ def ring_deck(setup, name, runs, vd_steps):
         return lines
 
     text, _ = deck(setup, name, body, analysis, RING_VECTORS, options=TRAN_OPTIONS)
-    run_ngspice(setup, name, text, outputs=[os.path.basename(path) for path in files.values()])
+    run_deck(setup, name, text, outputs=[os.path.basename(path) for path in files.values()])
     return {code: read_wrdata(path, RING_NAMES) for code, path in files.items()}
 
 
 def ring_bands(setup):
-    """Frequency at Vd = 0 and IREP on every band, at half the time steps that set Kvco."""
-    setup.say(f"ring: every band at Vd = 0, {RING_ZERO[1] * 1e9:.0f} ns each")
-    runs = [(code, RING_ZERO[1], RING_TOP_HZ * RING_COARSE) for code in range(BANDS)]
-    waves = ring_deck(setup, "bands", runs,
-                      [(0.0, 0.0)])
+    """Settled frequency at Vd = 0 and IREP on every band, at half the time steps that set
+    Kvco."""
+    stop = BAND_WINDOWS[-1][1]
+    setup.say(f"ring: every band at Vd = 0, {stop * 1e9:.0f} ns each")
+    runs = [(code, stop, RING_TOP_HZ * RING_COARSE) for code in range(BANDS)]
+    waves = ring_deck(setup, "bands", runs, [(0.0, 0.0)])
     results = {code: ring_zero(wave) for code, wave in waves.items()}
     for code, r in results.items():
         setup.say(f"band {code}: {r['f_zero'] / 1e6:.1f} MHz, IREP {r['irep'] * 1e6:.2f} uA")
     return results
+
+
+def search_count(frequency, ratio):
+    """The sequencer's count of FB edges in COUNT_CYCLES REF cycles, for a ring at
+    `frequency`: FB makes frequency * COUNT_CYCLES / (ratio * fref) edges in the window, and
+    the count reads the nearest whole number, as it does with FB's edges half-way between
+    the window's ends (the logic reads the integer below or above, by the phase)."""
+    return int(math.floor(frequency * COUNT_CYCLES / (ratio * REF_HZ) + 0.5))
+
+
+def band_search(band_hz, ratio):
+    """The band that the sequencer keeps (rtl/pll_seq.sv), from each band's frequency at
+    Vd = 0: a binary search from band 4 in which a count above COUNT_CYCLES clears the bit on
+    trial, then the count of the neighbour on the other side of the target, the band nearer
+    COUNT_CYCLES kept (a tie keeps the lower). The neighbour is skipped when band 7 still
+    counts COUNT_CYCLES or less. Returns the band and the (band, count) pairs in the order
+    counted; a kept band more than COUNT_REACH from COUNT_CYCLES fails, as the logic's reach
+    rule does."""
+    if len(band_hz) != BANDS:
+        raise BenchError(f"the search needs {BANDS} band frequencies, not {len(band_hz)}")
+    target = COUNT_CYCLES
+    counted = []
+
+    def count(band):
+        value = search_count(band_hz[band], ratio)
+        counted.append((band, value))
+        return value
+
+    band = FIRST_TRIAL_BAND
+    band = (4 if count(band) <= target else 0) | 2
+    band = (band & 4) | (2 if count(band) <= target else 0) | 1
+    last = count(band)
+    if band == BANDS - 1 and last <= target:
+        kept, kept_count = band, last
+    else:
+        # the third trial is an odd band, so its neighbour lies inside 0 to 7
+        neighbour = band - 1 if last > target else band + 1
+        other = count(neighbour)
+        take_last = (abs(last - target) < abs(other - target)
+                     or (abs(last - target) == abs(other - target) and band < neighbour))
+        kept, kept_count = (band, last) if take_last else (neighbour, other)
+    if abs(kept_count - target) > COUNT_REACH:
+        side = "low" if kept_count < target else "high"
+        raise BenchError(f"/{ratio}: the search keeps band {kept}, which counts {kept_count} "
+                         f"against {target}: band {side}, beyond the reach of {COUNT_REACH}")
+    return kept, counted
 
 
 def ring_gains(setup, codes, band_hz, full=None):
@@ -447,7 +652,7 @@ def pump_run(setup, ireps):
         return lines
 
     text, _ = deck(setup, "pump", body, analysis, [])
-    log = run_ngspice(setup, "pump", text)
+    log = run_deck(setup, "pump", text)
     names = [f"pump_{name}_{index}" for index in range(len(ireps)) for name in ("up", "down")]
     values = log_values(log, names)
     return [(values[f"pump_up_{index}"], -values[f"pump_down_{index}"])
@@ -471,7 +676,7 @@ def filter_run(setup):
                 f"wrdata {data} real(i(voutn)) imag(i(voutn))"]
 
     text, data = deck(setup, "filter", body, analysis, [])
-    run_ngspice(setup, "filter", text, outputs=[os.path.basename(data)])
+    run_deck(setup, "filter", text, outputs=[os.path.basename(data)])
     try:
         table = np.loadtxt(data)
     except (OSError, ValueError) as error:
@@ -524,7 +729,7 @@ def limit_run(setup):
         return [f"tran {step:.4e} {3 * ramp:.4e} 0 {step:.4e}", f"wrdata {data} v(vcp)-v(vcn)"]
 
     text, data = deck(setup, "limit", body, analysis, [])
-    run_ngspice(setup, "limit", text, outputs=[os.path.basename(data)])
+    run_deck(setup, "limit", text, outputs=[os.path.basename(data)])
     wave = read_wrdata(data, ["vd"])
     time = wave["time"]
     current = np.interp(time, [0, ramp, 3 * ramp], [0, top, -top])
@@ -622,7 +827,7 @@ def pfd_run(setup, irep):
 
     text, data = deck(setup, "pfd", body, analysis, vectors)
     setup.say(f"pfd: {len(cases)} cycles, {stop * 1e9:.0f} ns")
-    run_ngspice(setup, "pfd", text, outputs=[os.path.basename(data)])
+    run_deck(setup, "pfd", text, outputs=[os.path.basename(data)])
     result = pfd_figures(read_wrdata(data, ["ref", "up", "dn", "perr"]), cases, vdd)
     setup.say(f"pfd: reset pulse {result['reset_pulse_s'] * 1e12:.0f} ps, REF to UP "
               f"{result['pfd_delay_s'] * 1e12:.0f} ps, PERR window "
@@ -657,7 +862,7 @@ def response_run(setup, r3, c1, c2):
 
     text, data = deck(setup, "response", body, analysis, [])
     setup.say("response: the closed filter's transimpedance")
-    run_ngspice(setup, "response", text, outputs=[os.path.basename(data)])
+    run_deck(setup, "response", text, outputs=[os.path.basename(data)])
     try:
         table = np.loadtxt(data)
     except (OSError, ValueError) as error:
@@ -759,7 +964,7 @@ def noise_deck(setup, name, body, output, source, frequencies=NOISE_FREQUENCIES_
                 "setplot noise1", "set filetype=ascii", f"write {raw}"]
 
     text, _ = deck(setup, name, body, analysis, [])
-    run_ngspice(setup, name, text, outputs=[os.path.basename(raw)])
+    run_deck(setup, name, text, outputs=[os.path.basename(raw)])
     return read_raw(raw)
 
 
@@ -843,42 +1048,61 @@ def check_shared_nodes(paths, nodes, top=("nb_vi",)):
                          "SHARED_NODES must follow the vco's node names")
 
 
-def fm_run(setup, code, vd, frequency):
-    """The ring's Hz per ampere into each shared node, then the noise those nodes carry."""
+def ring_runs(setup, code, vd):
+    """One ring deck on the band used at /8 at the Vd for 800 MHz: runs that each inject
+    current into one shared node (and one without), for the ring's Hz per volt there, then
+    the kick run of the impulse sensitivity (isf_lines). Returns each injection run's
+    (frequency, shared node voltages) and the kick run's results."""
     nodes = SHARED_NODES
     check_shared_nodes(setup.netlists, nodes)
+    estimate = 1 / LOCK_TARGET_HZ
     body = ring_body(setup, [(0.0, vd)], code)
     body += [f"iinj{k} 0 {node} dc 0" for k, node in enumerate(nodes)]
-    vectors = ["v(s1p)", "v(s1n)"] + [f"v({node})" for node in nodes]
+    body += kick_source(estimate)
+    shared = [f"v({node})" for node in nodes]
+    kicked = [f"v({node})" for node in RING_NODES] + [KICK_CURRENT]
+    vectors = kicked + [vector for vector in shared if vector not in kicked]
     names = ["s1p", "s1n"] + [f"node{k}" for k in range(len(nodes))]
     files = [os.path.join(setup.run_dir, f"fm_{k}.dat") for k in range(len(nodes) + 1)]
-    step = 1 / (frequency * RING_STEP_MARGIN * RING_STEPS_PER_CYCLE)
+    kick_data = os.path.join(setup.run_dir, "isf.dat")
+    step = 1 / (LOCK_TARGET_HZ * RING_STEP_MARGIN * RING_STEPS_PER_CYCLE)
+    written = " ".join(["v(s1p)", "v(s1n)"] + shared)
 
     def analysis(data, text):
         lines = [f"save {text}"]
         for run, path in enumerate(files):
             lines += [f"alter iinj{k} dc = {FM_INJECTION_A if k == run - 1 else 0}"
                       for k in range(len(nodes))]
-            lines += [f"tran {step:.4e} {RING_ZERO[1]:.4e} 0 {step:.4e}", f"wrdata {path} {text}"]
-        return lines
+            lines += [f"tran {step:.4e} {FM_WINDOW[1]:.4e} 0 {step:.4e}",
+                      f"wrdata {path} {written}"]
+        lines += [f"alter iinj{k} dc = 0" for k in range(len(nodes))]
+        return lines + isf_lines(estimate, kick_data, " ".join(kicked))
 
-    text, _ = deck(setup, "fm", body, analysis, vectors, options=TRAN_OPTIONS)
-    setup.say(f"fm: {FM_INJECTION_A * 1e9:.0f} nA into each of {', '.join(nodes)} on band {code}")
-    run_ngspice(setup, "fm", text, outputs=[os.path.basename(path) for path in files])
+    text, _ = deck(setup, "ring_runs", body, analysis, vectors, options=TRAN_OPTIONS)
+    setup.say(f"fm: {FM_INJECTION_A * 1e9:.0f} nA into each of {', '.join(nodes)} on band {code}; "
+              f"isf: {KICK_COUNT} kicks of {KICK_CHARGE_C * 1e15:.2f} fC into S1P, spaced on the "
+              "ring's own period before the first")
+    outputs = [os.path.basename(path) for path in files + [kick_data]]
+    log = run_deck(setup, "ring_runs", text, outputs=outputs, halts=True)
     results = []
     for path in files:
         wave = read_wrdata(path, names)
         edges = crossings(wave["time"], wave["s1p"] - wave["s1n"], 0.0)
-        voltages = {node: window_mean(wave["time"], wave[f"node{k}"], *RING_ZERO)
+        voltages = {node: window_mean(wave["time"], wave[f"node{k}"], *FM_WINDOW)
                     for k, node in enumerate(nodes)}
-        results.append((steady_frequency(edges, *RING_ZERO), voltages))
-    gains = fm_sensitivity(results[0], results[1:], nodes)
+        results.append((steady_frequency(edges, *FM_WINDOW), voltages))
+    return results, isf_results(setup, log, kick_data, estimate)
+
+
+def fm_noise(setup, code, vd, runs):
+    """The shared nodes' Hz per volt from the injection runs, then the noise those nodes
+    carry, read through them at the ring deck's operating point."""
+    nodes = SHARED_NODES
+    gains = fm_sensitivity(runs[0], runs[1:], nodes)
     for k, node in enumerate(nodes):
-        hz_per_a = (results[k + 1][0] - results[0][0]) / FM_INJECTION_A
+        hz_per_a = (runs[k + 1][0] - runs[0][0]) / FM_INJECTION_A
         setup.say(f"fm: {node}: {hz_per_a * 1e-12:+.3f} MHz/uA injected, "
                   f"{gains[k] / 1e6:+.1f} MHz/V")
-
-    # the same deck at its operating point, the shared nodes read through their sensitivities
     noise_body = ring_body(setup, [(0.0, vd)], code, fast=False)
     terms = " ".join(f"{node} 0" for node in nodes)
     noise_body += [f"efm FM 0 poly({len(nodes)}) {terms} 0 " + " ".join(f"{g:.6e}" for g in gains)]
@@ -892,21 +1116,18 @@ def fm_run(setup, code, vd, frequency):
     return frequency, total, gains
 
 
-def kick_times(start, period, kicks, spacing):
-    """Kick k at start + k (spacing + 1/kicks) periods, so the kicks step through the cycle."""
-    return start + np.arange(kicks) * (spacing + 1 / kicks) * period
-
-
 def kick_response(edges, kicks, period, width):
     """Phase of each kick in the cycle (0 to 1 from a rising crossing) and the ring's shift.
 
     Lines are fitted to the edges before each kick and to those 5 cycles and more after it,
     each with its own period, and compared at the kick, so that a slow drift of the ring's
-    frequency cancels; a later edge is a phase lag, negative."""
+    frequency cancels; a later edge is a phase lag, negative. `period` is the ring's period,
+    one for all kicks or one for each, and sets the windows."""
     edges = np.asarray(edges, dtype=float)
     kicks = np.asarray(kicks, dtype=float)
+    periods = np.broadcast_to(np.asarray(period, dtype=float), kicks.shape)
     phases, shifts = [], []
-    for index, kick in enumerate(kicks):
+    for index, (kick, period) in enumerate(zip(kicks, periods)):
         end = kicks[index + 1] if index + 1 < kicks.size else kick + KICK_SPACING * period
         before = edges[(edges > kick - KICK_BEFORE * period) & (edges < kick - 0.1 * period)]
         after = edges[(edges > kick + KICK_SETTLE * period) & (edges < end - 0.1 * period)]
@@ -925,47 +1146,170 @@ def kick_response(edges, kicks, period, width):
     return np.array(phases), np.array(shifts)
 
 
-def isf_run(setup, code, vd, frequency):
-    """Phase shift per unit charge into S1P over the cycle, from small kicks in one run."""
-    period = 1 / frequency
-    kicks = kick_times(KICK_START_S, period, KICK_COUNT, KICK_SPACING)
-    stop = kicks[-1] + (KICK_SPACING + 1) * period
-    current = KICK_CHARGE_C / KICK_WIDTH_S
-    points = []
-    for t in kicks:
-        points += [(t, 0.0), (t + KICK_EDGE_S, current), (t + KICK_WIDTH_S - KICK_EDGE_S, current),
-                   (t + KICK_WIDTH_S, 0.0)]
-    text = " ".join(f"{t:.6e} {i:.6e}" for t, i in [(0.0, 0.0)] + points)
-    body = ring_body(setup, [(0.0, vd)], code)
-    body += ["* charge kicks into S1P", f"ikick 0 S1P pwl({text})"]
-    vectors = [f"v({node})" for node in RING_NODES]
-    step = period / KICK_STEPS_PER_CYCLE
+def phase_coverage(phases):
+    """Share of the cycle that kicks at these phases (cycles) sample: 1 minus the largest
+    circular gap between neighbouring phases, so N kicks evenly spaced cover 1 - 1/N."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size < 2 or not np.all(np.isfinite(phases)):
+        raise BenchError("the kicks' coverage needs two finite phases or more")
+    ordered = np.sort(phases % 1.0)
+    gaps = np.diff(np.concatenate((ordered, [ordered[0] + 1.0])))
+    return float(1.0 - gaps.max())
 
-    def analysis(data, names):
-        return [f"save {names}", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-                f"wrdata {data} {names}"]
 
-    text, data = deck(setup, "isf", body, analysis, vectors, options=TRAN_OPTIONS)
-    setup.say(f"isf: {KICK_COUNT} kicks of {KICK_CHARGE_C * 1e15:.2f} fC into S1P, "
-              f"{stop * 1e9:.0f} ns")
-    run_ngspice(setup, "isf", text, outputs=[os.path.basename(data)])
-    wave = read_wrdata(data, [node.lower() for node in RING_NODES])
-    edges = crossings(wave["time"], wave["s1p"] - wave["s1n"], 0.0)
-    quiet = edges[(edges > KICK_START_S - KICK_BEFORE * period) & (edges < kicks[0])]
-    if quiet.size < 3:
-        raise BenchError("too few edges before the first kick")
-    measured = np.mean(np.diff(quiet))
-    phases, shifts = kick_response(edges, kicks, measured, KICK_WIDTH_S)
-    sensitivity = shifts / KICK_CHARGE_C
+def kick_window(estimate):
+    """The first halt, before the first kick's fit window, and the start of the quiet window
+    before it."""
+    halt = KICK_START_S - (KICK_BEFORE + 1) * estimate
+    return halt - (KICK_QUIET_CYCLES + 1) * estimate, halt
+
+
+def kick_source(estimate):
+    """The kick source into S1P, with no kick until the kick run places one, and a source of
+    breakpoints every KICK_BREAK_CYCLES estimated cycles. A source altered at a halt has its
+    first new corner scheduled only at a breakpoint that follows: without them the kicks'
+    corners fell between time points, and kicks were lost or cut (tried on a test deck)."""
+    longest = kick_longest(estimate)
+    corners = np.arange(kick_window(estimate)[1], longest, KICK_BREAK_CYCLES * estimate)
+    points = " ".join(f"{t:.6e} 0" for t in corners)
+    return ["* a charge kick into S1P: none until the kick run places one",
+            f"ikick 0 S1P pwl(0 0 {longest:.6e} 0)",
+            "* breakpoints, so that each kick placed at a halt is scheduled",
+            f"vkickbreak KICKBREAK 0 pwl({points})", "rkickbreak KICKBREAK 0 1k"]
+
+
+def kick_longest(estimate):
+    """The longest kick run that a ring up to KICK_PERIOD_ROOM slower than the estimate needs."""
+    return KICK_START_S + (KICK_COUNT + 1) * (KICK_SPACING + 1) * estimate * KICK_PERIOD_ROOM
+
+
+def isf_lines(estimate, data, names):
+    """Control lines of the kick run, which gives the ring's phase shift per unit charge into
+    S1P over the cycle from small kicks in one run.
+
+    The run halts half a cycle after each kick (and once before the first), where no fit
+    window lies, measures the ring's period on its last KICK_QUIET_CYCLES rising crossings
+    and places kick k at phase k/KICK_COUNT of a cycle counted from the last crossing, the
+    one nearest KICK_SPACING + 1/KICK_COUNT cycles after the kick before. The kicks so sample
+    the whole cycle however the ring's frequency drifts in the run; `estimate` (a period)
+    sets only the time step, the first halt and the longest run."""
+    first_halt = kick_window(estimate)[1]
+    walk = KICK_SPACING + 1 / KICK_COUNT
+    current = KICK_CHARGE_C / (KICK_WIDTH_S - KICK_EDGE_S)
+    step = estimate / KICK_STEPS_PER_CYCLE
+    return [
+        f"stop when time > {first_halt:.6e}",
+        f"tran {step:.4e} {kick_longest(estimate):.6e} 0 {step:.4e}",
+        "let kick = 0",
+        f"let period_now = {estimate:.6e}",
+        f"let kick_at = {KICK_START_S - walk * estimate:.6e}",
+        f"while kick < {KICK_COUNT}",
+        "  let ring = v(s1p) - v(s1n)",
+        "  meas tran last_rise when ring=0 rise=LAST",
+        f"  let from = last_rise - {KICK_QUIET_CYCLES + 0.5} * period_now",
+        "  meas tran first_rise when ring=0 rise=1 td=$&from",
+        f"  let period_now = (last_rise - first_rise) / {KICK_QUIET_CYCLES}",
+        f"  let ahead = floor((kick_at + {walk:.9g} * period_now - last_rise) / period_now"
+        f" - kick / {KICK_COUNT} + 0.5)",
+        f"  let kick_at = last_rise + (ahead + kick / {KICK_COUNT}) * period_now",
+        "  print kick_at period_now",
+        "  * the kick's corners, its first after the halt, where the value before it holds",
+        f"  let rise_end = kick_at + {KICK_EDGE_S:.3e}",
+        f"  let fall_start = kick_at + {KICK_WIDTH_S - KICK_EDGE_S:.3e}",
+        f"  let fall_end = kick_at + {KICK_WIDTH_S:.3e}",
+        f"  alter @ikick[pwl] = [ $&kick_at 0 $&rise_end {current:.6e} $&fall_start "
+        f"{current:.6e} $&fall_end 0 ]",
+        "  let next = kick_at + 0.5 * period_now",
+        f"  if kick = {KICK_COUNT - 1}",
+        f"    let next = kick_at + {KICK_SPACING + 1} * period_now",
+        "  end",
+        "  delete all",
+        "  stop when time > $&next",
+        "  resume",
+        "  let kick = kick + 1",
+        "end",
+        "delete all",
+        f"wrdata {data} {names}"]
+
+
+def printed_values(log, name):
+    """Every value printed as 'name = number' in a log, in order."""
+    return [float(value) for value in re.findall(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})",
+                                                 log, re.MULTILINE)]
+
+
+def isf_results(setup, log, data, estimate):
+    """Phases, sensitivity, one quiet cycle and the kicks' coverage of a kick run."""
+    kicks = np.array(printed_values(log, "kick_at"))
+    periods = np.array(printed_values(log, "period_now"))
+    if kicks.size != KICK_COUNT or periods.size != KICK_COUNT:
+        raise BenchError(f"the kick run placed {kicks.size} kicks with {periods.size} periods, "
+                         f"not {KICK_COUNT}")
+    if np.any(np.diff(kicks) <= 0) or not np.all(np.abs(periods / estimate - 1)
+                                                 < KICK_PERIOD_ROOM - 1):
+        raise BenchError("the kick run's kicks do not follow one another, or its periods lie "
+                         f"more than {KICK_PERIOD_ROOM - 1:.0%} from {estimate * 1e12:.1f} ps")
+    wave = read_wrdata(data, [node.lower() for node in RING_NODES] + ["kick"])
+    charges = kick_charges(wave["time"], wave["kick"], kicks)
+    if np.max(np.abs(charges / KICK_CHARGE_C - 1)) > KICK_CHARGE_TOLERANCE:
+        raise BenchError(f"the kicks delivered {np.min(charges) * 1e15:.3f} to "
+                         f"{np.max(charges) * 1e15:.3f} fC, not {KICK_CHARGE_C * 1e15:.3f} fC: "
+                         "a kick fell between time points")
+    end = kicks[-1] + (KICK_SPACING + 1) * periods[-1]
+    if wave["time"][-1] < end * (1 - 1e-6):
+        raise BenchError(f"the kick run ended at {wave['time'][-1] * 1e9:.1f} ns, before the "
+                         f"last kick's cycles at {end * 1e9:.1f} ns")
+    period = float(np.mean(periods))
+    phases, sensitivity, cycle, coverage = kick_sensitivity(wave, kicks, periods,
+                                                            kick_window(periods[0]))
+    setup.say(f"isf: period {period * 1e12:.2f} ps ({1e-6 / period:.2f} MHz) over the kicks, "
+              f"{periods.min() * 1e12:.2f} to {periods.max() * 1e12:.2f} ps; the kicks cover "
+              f"{coverage:.3f} of the cycle, phases {np.min(phases):.3f} to {np.max(phases):.3f}")
     setup.say(f"isf: rms {np.sqrt(np.mean(sensitivity ** 2)) * 1e-12:.4f} rad/pC, "
               f"mean {np.mean(sensitivity) * 1e-12:+.4f} rad/pC over {KICK_COUNT} phases")
+    return phases, sensitivity, cycle, coverage
 
+
+def kick_charges(time, current, kicks):
+    """The charge of each kick: the current integrated over the kick and a step either side."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    charges = []
+    for kick in kicks:
+        inside = (time >= kick - KICK_WIDTH_S) & (time <= kick + 2 * KICK_WIDTH_S)
+        if np.count_nonzero(inside) < 2:
+            raise BenchError(f"no time points around the kick at {kick * 1e9:.3f} ns")
+        charges.append(np.trapezoid(current[inside], time[inside]))
+    return np.array(charges)
+
+
+def kick_sensitivity(wave, kicks, periods, quiet):
+    """Phase of each kick, the ring's phase shift per unit charge, one quiet cycle of the
+    ring's nodes at the noise points, and the kicks' coverage of the cycle, from a kick run.
+
+    `periods` are the ring's periods that the deck measured before each kick (or one for
+    all); the ring's own edges in the quiet window before the first kick must agree with the
+    first. A run whose kicks cover less than KICK_COVERAGE of the cycle is refused."""
+    periods = np.broadcast_to(np.asarray(periods, dtype=float), np.shape(kicks))
+    period = float(periods[0])
+    edges = crossings(wave["time"], wave["s1p"] - wave["s1n"], 0.0)
+    before = edges[(edges > quiet[0]) & (edges < quiet[1])]
+    if before.size < 3:
+        raise BenchError("too few edges before the first kick")
+    if abs(np.mean(np.diff(before)) / period - 1) > 1e-3:
+        raise BenchError("the deck's period before the kicks disagrees with the ring's edges")
+    phases, shifts = kick_response(edges, kicks, periods, KICK_WIDTH_S)
+    coverage = phase_coverage(phases)
+    if coverage < KICK_COVERAGE:
+        raise BenchError(f"the kicks cover {coverage:.3f} of the ring's cycle (phases "
+                         f"{np.min(phases):.3f} to {np.max(phases):.3f}), less than "
+                         f"{KICK_COVERAGE}: the impulse sensitivity would not span the cycle")
     # one cycle of the unkicked ring: node voltages at the noise points
-    start = quiet[-2]
-    cycle = {node: [float(np.interp(start + k * measured / NOISE_POINTS_CYCLE, wave["time"],
+    start = before[-2]
+    cycle = {node: [float(np.interp(start + k * period / NOISE_POINTS_CYCLE, wave["time"],
                                     wave[node.lower()])) for k in range(NOISE_POINTS_CYCLE)]
              for node in RING_NODES}
-    return phases, sensitivity, cycle
+    return phases, shifts / KICK_CHARGE_C, cycle, coverage
 
 
 def node_noise(setup, code, vd, cycle, shared):
@@ -994,7 +1338,7 @@ def node_noise(setup, code, vd, cycle, shared):
 
     text, _ = deck(setup, "node_noise", body, analysis, [])
     setup.say(f"noise: current into S1P at {NOISE_POINTS_CYCLE} points of the cycle")
-    run_ngspice(setup, "node_noise", text, outputs=[os.path.basename(raw) for raw in raws])
+    run_deck(setup, "node_noise", text, outputs=[os.path.basename(raw) for raw in raws])
     white, flicker = [], {}
     for k, raw in enumerate(raws):
         _, devices, slow = noise_parts(read_raw(raw))
@@ -1009,14 +1353,21 @@ def node_noise(setup, code, vd, cycle, shared):
 # ---------------------------------------------------------------- the whole loop
 
 def phase_errors(ref_edges, fb_edges, start):
-    """FB edge minus the REF edge, for each REF edge after start, nearest FB edge."""
+    """FB edge minus REF edge, for each REF edge after start, as the PFD pairs them.
+
+    The last REF edge takes its nearest FB edge; each earlier REF edge takes the FB edge one
+    count earlier, so that an error beyond half a REF cycle in the acquisition keeps its
+    sign and size instead of jumping to the neighbouring FB edge."""
     ref_edges = np.asarray(ref_edges, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
     ref_edges = ref_edges[ref_edges >= start]
     if ref_edges.size == 0 or fb_edges.size == 0:
         raise BenchError("no REF or no FB edge to compare")
-    nearest = np.abs(fb_edges[None, :] - ref_edges[:, None]).argmin(axis=1)
-    return ref_edges, fb_edges[nearest] - ref_edges
+    last = int(np.argmin(np.abs(fb_edges - ref_edges[-1])))
+    paired = last - (ref_edges.size - 1) + np.arange(ref_edges.size)
+    if paired[0] < 0:
+        raise BenchError(f"no FB edge to pair with the REF edge at {ref_edges[0] * 1e9:.2f} ns")
+    return ref_edges, fb_edges[paired] - ref_edges
 
 
 def settling_time(times, errors, window, start):
@@ -1059,35 +1410,116 @@ def average_power(time, current, vdd, t_from, t_to):
 
 
 def model_error(times, errors, predicted):
-    """Largest difference of model and transistor phase error, as a share of the step."""
+    """Largest difference of model and transistor phase error, as a share of the transistors'
+    largest excursion (the largest |error|), which stays a fair scale when the loop starts
+    with a small phase error and acquires a frequency offset."""
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
     predicted = np.asarray(predicted, dtype=float)
     if errors.size < 2 or errors.shape != predicted.shape or times.shape != errors.shape:
         raise BenchError("the model comparison needs one prediction per REF edge")
-    step = abs(errors[0])
-    if step == 0:
-        raise BenchError("the run starts with no phase error to compare")
-    return float(np.max(np.abs(errors - predicted)) / step)
+    excursion = np.max(np.abs(errors))
+    if excursion == 0:
+        raise BenchError("the run has no phase error to compare")
+    return float(np.max(np.abs(errors - predicted)) / excursion)
 
 
-def pll_deck(setup, name, stop, code, vd, pfden_at, ref_start, probes):
-    """The whole transistor deck of the PLL on its loads, with Vd preset."""
+def ref_edge_after(t):
+    """Start of the REF source's first rising edge at or after t."""
+    period = 1 / REF_HZ
+    return REF_DELAY_S + math.ceil(round((t - REF_DELAY_S) / period, 9)) * period
+
+
+def handover_times():
+    """LOOPEN's and PFDEN's rising edges: a logic delay after REF edges one cycle apart."""
+    loopen = ref_edge_after(HANDOVER_AFTER_S) + LOGIC_DELAY_S
+    return loopen, loopen + 1 / REF_HZ
+
+
+def settle_checks(pfden, longest):
+    """The REF edges (counted from REF's first) at whose end the deck checks the settling:
+    from the first with LOCK_CYCLES compares behind it, every CHECK_CYCLES, up to `longest`
+    after PFDEN."""
+    period = 1 / REF_HZ
+    first_compare = math.ceil(round((pfden - REF_DELAY_S) / period, 9))
+    first = first_compare + LOCK_CYCLES - 1
+    last = math.floor(round((pfden + longest - REF_DELAY_S) / period, 9)) - 1
+    return list(range(first, last + 1, CHECK_CYCLES))
+
+
+def check_time(edge):
+    """The time at which the deck checks the compares up to REF edge `edge`: just before the
+    next REF edge, so that FB up to 9 ns after REF is in."""
+    return REF_DELAY_S + (edge + 0.9) / REF_HZ
+
+
+def settle_control(checks, vdd):
+    """Control lines that halt the run at each check and end it once the last LOCK_CYCLES
+    compares lie within the lock window and span at most SETTLED_SPAN_S.
+
+    Each compare pairs REF's rising edge at the PFD with the first FB rising edge after half
+    a REF cycle before it; the bench measures the figures again on the waveforms."""
+    period = 1 / REF_HZ
+    level = vdd / 2
+    lines = [
+        "let settled = 0",
+        f"let edge = {checks[0]}",
+        f"while edge <= {checks[-1]}",
+        "  let low = 1",
+        "  let high = -1",
+        f"  let compare = edge - {LOCK_CYCLES - 1}",
+        "  while compare <= edge",
+        f"    let from = {REF_DELAY_S:.6e} + (compare - 0.5) * {period:.6e}",
+        f"    meas tran ref_at when v(ref)={level:g} rise=1 td=$&from",
+        f"    meas tran fb_at when {PROBES['fb']}={level:g} rise=1 td=$&from",
+        "    let error = fb_at - ref_at",
+        "    if error < low",
+        "      let low = error",
+        "    end",
+        "    if error > high",
+        "      let high = error",
+        "    end",
+        "    let compare = compare + 1",
+        "  end",
+        f"  if (high - low <= {SETTLED_SPAN_S:.4e}) and (low >= {-LOCK_WINDOW_S:.4e}) "
+        f"and (high <= {LOCK_WINDOW_S:.4e})",
+        "    let settled = edge",
+        "    break",
+        "  end",
+        f"  let edge = edge + {CHECK_CYCLES}",
+        f"  let next = {REF_DELAY_S:.6e} + (edge + 0.9) * {period:.6e}",
+        "  delete all",
+        "  stop when time > $&next",
+        "  resume",
+        "end",
+        "print settled",
+    ]
+    return lines
+
+
+def pll_deck(setup, name, code, probes, control):
+    """The whole transistor deck of the PLL on its loads, from the sequencer's hand-over.
+
+    The operating point has LOOPEN = 0: C1 and C2 shorted, the op-amp's outputs at its own
+    common mode (Vd = 0) and the pump's CM loop parked; the ring starts on the band that the
+    search kept and runs free until LOOPEN rises, PFDEN one REF cycle after it."""
     vdd = setup.vdd
+    loopen, pfden = handover_times()
     lines = [f"* zinjectdramclock loop bench, {name}"]
-    lines += setup.includes(LEVELS, load_cells=True)
+    lines += setup.includes(LEVELS)
     lines += supplies(vdd)
 
-    lines.append("* reference: 50 ohm and 100 ps edges")
+    lines.append(f"* reference: 50 ohm and 100 ps edges, the first at {REF_DELAY_S * 1e9:g} ns")
     half = 0.5 / REF_HZ
-    lines.append(f"vrefs REF_drv 0 pulse(0 {vdd} {ref_start:.6e} {REF_EDGE_S:.3e} {REF_EDGE_S:.3e} "
-                 f"{half - REF_EDGE_S:.6e} {1 / REF_HZ:.6e})")
+    lines.append(f"vrefs REF_drv 0 pulse(0 {vdd} {REF_DELAY_S:.6e} {REF_EDGE_S:.3e} "
+                 f"{REF_EDGE_S:.3e} {half - REF_EDGE_S:.6e} {1 / REF_HZ:.6e})")
     lines.append("rref REF_drv REF 50")
 
-    lines.append("* control pins")
+    lines.append("* control pins: the sequencer's after the search, LOOPEN and then PFDEN")
     pins = {
-        "EN": f"{vdd}", "FAST": "0", "LOOPEN": f"{vdd}",
-        "PFDEN": level_pwl([(0, 0)] + ([(pfden_at, 1)] if pfden_at is not None else []), vdd),
+        "EN": f"{vdd}", "FAST": "0",
+        "LOOPEN": level_pwl([(0, 0), (loopen, 1)], vdd),
+        "PFDEN": level_pwl([(0, 0), (pfden, 1)], vdd),
         "R6": "0", "R7": "0", "R8": f"{vdd}",
         "RSTN": level_pwl([(0, 0), (RESET_RELEASE_S, 1)], vdd),
         "D0": "0", "D1": "0", "D2": "0", "D3": "0", "OE": f"{vdd}",
@@ -1105,109 +1537,36 @@ def pll_deck(setup, name, stop, code, vd, pfden_at, ref_start, probes):
         lines.append(f"cwire{clock.lower()} {clock} 0 30f")
     lines += logic_load()
 
-    # Vd is preset by floating sources across the op-amp's outputs and inputs,
-    # switched off at 100 ps; forcing the nodes themselves would also force both
-    # common modes and drive the CM loops to a rail in the operating point
-    lines.append("* preset Vd, released at 100 ps, and a kick for the ring")
-    lines.append(f"vpreset preset 0 pwl(0 {vdd} 50p {vdd} 100p 0)")
-    lines.append(".model preset_switch sw(vt={0} vh={1} ron=1 roff=1e13)".format(vdd / 2, vdd / 10))
-    lines.append("spreout xpll.xana.vcp preout preset 0 preset_switch")
-    lines.append(f"vpreout preout xpll.xana.vcn dc {vd:.5f}")
-    lines.append("sprein xpll.xana.xcpf.inp prein preset 0 preset_switch")
-    lines.append("vprein prein xpll.xana.xcpf.inn dc 0")
-    # The virtual grounds have no DC path of their own with the filter open, so their common
-    # mode is preset at VDD/2 too, where the pump's own loop holds it; left free, the
-    # operating point put them at 0.15 V at slow, with the op-amp's input pair off.
-    lines.append("sprecm xpll.xana.xcpf.inp precm preset 0 preset_switch")
-    lines.append(f"vprecm precm 0 dc {vdd / 2}")
+    lines.append("* a kick for the ring, and the phase buffers' keepers latched")
     lines.append(f".ic v(xpll.xana.s1p)={vdd} v(xpll.xana.s1n)=0")
     lines += buffer_start(setup.netlists, setup.vdd, "xpll.xana.")
 
     step = 1 / (LOCK_TARGET_HZ * LOCK_STEPS_PER_CYCLE)
     data = os.path.join(setup.run_dir, f"{name}.dat")
     vectors = " ".join(PROBES[p] for p in probes)
-    lines += [
-        TRAN_OPTIONS,
-        ".control",
-        "set num_threads=1",
-        f"save {vectors}",
-        f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-        "set wr_singlescale=false",
-        f"wrdata {data} {vectors}",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", data
+    lines += [TRAN_OPTIONS, ".control", "set num_threads=1", f"save {vectors}"]
+    lines += control(step)
+    lines += ["set wr_singlescale=false", f"wrdata {data} {vectors}",
+              "rusage totiter tranpoints", "quit", ".endc", ".end"]
+    return "\n".join(with_kit_cells(setup, lines)) + "\n", data
 
 
-def simulate(setup, name, stop, code, vd, pfden_at=None, ref_start=OPEN_REF_START_S,
-             probes=("ref", "fb", "clk0")):
-    """Run one whole-loop deck in the run folder and return its waveforms."""
-    text, data = pll_deck(setup, name, stop, code, vd, pfden_at, ref_start, probes)
-    setup.say(f"{name}: {stop * 1e9:.0f} ns of the whole loop")
-    run_ngspice(setup, name, text, outputs=[os.path.basename(data)])
-    return read_wrdata(data, list(probes))
+def closed_loop(setup, code):
+    """The whole loop from the hand-over, run until its phase error has settled."""
+    loopen, pfden = handover_times()
+    checks = settle_checks(pfden, LOCK_RUN_MAX_S)
+    stop = check_time(checks[-1]) + 0.05 / REF_HZ
 
+    def control(step):
+        return ([f"stop when time > {check_time(checks[0]):.6e}",
+                 f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"] + settle_control(checks, setup.vdd))
 
-def preset(setup, code, f_zero, kvco):
-    """Vd for the target on the lock band, refined on the whole loop with the PFD off."""
-    points = [(0.0, f_zero)]
-    vd = float(np.clip((LOCK_TARGET_HZ - f_zero) / kvco, -VD_REACH_V, VD_REACH_V))
-    for attempt in range(PRESET_TRIES):
-        stop = ENABLE_AFTER_S + 25e-9
-        wave = simulate(setup, f"open_preset{attempt}", stop, code, vd)
-        edges = crossings(wave["time"], wave["clk0"], setup.vdd / 2)
-        if edges[edges > stop - 15e-9].size < 3:
-            raise BenchError(f"CLK0 crosses VDD/2 {edges.size} times in {stop * 1e9:.0f} ns of the "
-                             f"whole loop (band {code}, Vd = {vd:+.3f} V, loop open): the output "
-                             "does not follow the ring")
-        frequency = mean_frequency(edges, stop - 15e-9, stop)
-        setup.say(f"preset Vd = {vd:+.4f} V gives {frequency / 1e6:.2f} MHz")
-        if abs(frequency / LOCK_TARGET_HZ - 1) <= PRESET_TOLERANCE:
-            return vd, wave, frequency
-        points.append((vd, frequency))
-        (v0, f0), (v1, f1) = sorted(points, key=lambda p: abs(p[1] - LOCK_TARGET_HZ))[:2]
-        slope = (f1 - f0) / (v1 - v0) if v1 != v0 else kvco
-        vd = float(np.clip(v0 + (LOCK_TARGET_HZ - f0) / slope, -VD_REACH_V, VD_REACH_V))
-    raise BenchError(f"no preset Vd within {PRESET_TOLERANCE:.0%} of the target at band {code}")
-
-
-def closed_run_length(params, code):
-    """The closed run's length after the PFD is enabled: the model's settling into the lock
-    window, then the window's REF cycles and a margin, between the shortest and longest runs.
-
-    The model settled later than the transistors in every lock run so far (it overshoots
-    more), so its settling time leaves the lock window inside the run."""
-    period = 1 / REF_HZ
-    times = np.arange(int(round(SETTLE_RUN_S / period))) * period
-    predicted = phase_model.phase_step_response(params, code, 8, STEP_S, times)
-    settle = settling_time(times, predicted, LOCK_WINDOW_S, 0.0)
-    if settle is None:
-        return SETTLE_RUN_S
-    length = settle + (LOCK_CYCLES + SETTLE_MARGIN_CYCLES) * period
-    return float(np.clip(length, SETTLE_RUN_MIN_S, SETTLE_RUN_S))
-
-
-def closed_loop(setup, code, vd, open_wave, length=SETTLE_RUN_S):
-    """The whole loop from the preset, with a 1 ns phase step at the first compare."""
-    vdd = setup.vdd
-    fb_edges = crossings(open_wave["time"], open_wave["fb"], vdd / 2)
-    ref_edges = crossings(open_wave["time"], open_wave["ref"], vdd / 2)
-    later = fb_edges[fb_edges > ENABLE_AFTER_S]
-    if later.size == 0:
-        raise BenchError("no FB edge after the enable time in the open-loop run")
-    first_fb = later[0]
-    # the driver's delay from the source's mid-edge to the PFD pin, from the open-loop run
-    ref_delay = ref_edges[0] - OPEN_REF_START_S - REF_EDGE_S / 2
-    first_ref = first_fb + STEP_S
-    ref_start = (first_ref - ref_delay - REF_EDGE_S / 2) % (1 / REF_HZ)
-    enable = first_fb - 2e-9
-    stop = enable + length
-    setup.say(f"closed loop: PFD enabled at {enable * 1e9:.2f} ns, first FB at {first_fb * 1e9:.2f} ns")
-    wave = simulate(setup, "closed", stop, code, vd, pfden_at=enable, ref_start=ref_start,
-                    probes=tuple(PROBES))
-    return wave, enable
+    text, data = pll_deck(setup, "closed", code, tuple(PROBES), control)
+    setup.say(f"closed: band {code}, LOOPEN at {loopen * 1e9:.2f} ns, PFDEN at "
+              f"{pfden * 1e9:.2f} ns, until settled, {stop * 1e9:.0f} ns at most")
+    log = run_deck(setup, "closed", text, outputs=[os.path.basename(data)], halts=True)
+    deck_settled = log_values(log, ["settled"])["settled"]
+    return read_wrdata(data, list(PROBES)), loopen, pfden, deck_settled
 
 
 def phase_trace(wave, enable, vdd):
@@ -1217,35 +1576,68 @@ def phase_trace(wave, enable, vdd):
     return phase_errors(ref_edges, fb_edges, enable)
 
 
-def lock_figures(wave, enable, vdd):
-    """Lock figures of one closed-loop run."""
+def handover_offset(wave, t_from, t_to, vdd):
+    """The output's frequency over [t_from, t_to] as a fraction above N fref."""
+    edges = crossings(wave["time"], wave["clk0"], vdd / 2)
+    return mean_frequency(edges, t_from, t_to) / LOCK_TARGET_HZ - 1
+
+
+def longest_run(flags):
+    """The longest run of consecutive true values."""
+    best = count = 0
+    for flag in flags:
+        count = count + 1 if flag else 0
+        best = max(best, count)
+    return best
+
+
+def lock_figures(wave, enable, vdd, perr_window):
+    """Lock figures of one run from the hand-over, read on its last LOCK_CYCLES REF edges.
+
+    `settled` is 1 when the phase error there stays inside the lock window and spans at most
+    SETTLED_SPAN_S; `perr_at_step` is 1 when PERR rises while the acquisition's phase error
+    is beyond PERR's window (perr_window, from the pfd deck), and 0 when it never rises or the
+    error never leaves the window; `perr_held_cycles` is the longest run of REF edges that
+    find PERR high."""
     period = 1 / REF_HZ
-    clk_edges = crossings(wave["time"], wave["clk0"], vdd / 2)
+    level = vdd / 2
+    clk_edges = crossings(wave["time"], wave["clk0"], level)
     times, errors = phase_trace(wave, enable, vdd)
     if times.size < LOCK_CYCLES + 2:
         raise BenchError("run too short for the lock window")
     end = times[-1]
     last = slice(times.size - LOCK_CYCLES, times.size)
     frequency = mean_frequency(clk_edges, times[last][0], end)
-    locked = (np.all(np.abs(errors[last]) <= LOCK_WINDOW_S)
-              and abs(frequency / LOCK_TARGET_HZ - 1) <= FREQ_TOLERANCE)
+    inside = bool(np.all(np.abs(errors[last]) <= LOCK_WINDOW_S))
+    span = float(np.ptp(errors[last]))
+    locked = inside and abs(frequency / LOCK_TARGET_HZ - 1) <= FREQ_TOLERANCE
     settle = settling_time(times, errors, LOCK_WINDOW_S, enable)
     power = average_power(wave["time"], wave["ivdd"], vdd, end - POWER_CYCLES * period, end)
     jitter_edges = clk_edges[(clk_edges >= end - JITTER_CYCLES * period) & (clk_edges <= end)]
     dj = timing_error_pp(jitter_edges)
-    perr_level = vdd / 2
-    step_window = (wave["time"] >= enable) & (wave["time"] <= enable + 2 * period)
+    beyond = np.nonzero(np.abs(errors) > perr_window)[0]
+    if beyond.size:
+        acquisition = (wave["time"] >= enable) & (wave["time"] <= times[beyond[-1]] + period)
+        perr_at_step = int(np.max(wave["perr"][acquisition]) > level)
+    else:
+        perr_at_step = 0
+    perr_at_edges = np.interp(times, wave["time"], wave["perr"]) > level
     lock_window = wave["time"] >= times[last][0]
     return {
         "locked": int(locked),
+        "settled": int(inside and span <= SETTLED_SPAN_S),
         "power_mw": power * 1e3,
         "dj_pp_ps": dj * 1e12,
         "settling_residue_ps": float(np.mean(errors[last])) * 1e12,
+        "settled_span_ps": span * 1e12,
         "settle_ns": (settle * 1e9) if settle is not None else float("nan"),
         "freq_mhz": frequency / 1e6,
-        "perr_at_step": int(np.max(wave["perr"][step_window]) > perr_level),
-        "perr_in_lock": int(np.max(wave["perr"][lock_window]) > perr_level),
+        "perr_at_step": perr_at_step,
+        "perr_held_cycles": longest_run(perr_at_edges),
+        "perr_in_lock": int(np.max(wave["perr"][lock_window]) > level),
         "first_err_ps": errors[0] * 1e12,
+        "excursion_ps": float(errors[np.argmax(np.abs(errors))]) * 1e12,
+        "run_ns": (end - enable) * 1e9,
     }
 
 
@@ -1255,75 +1647,107 @@ def write_trace(path, times, errors, predicted, vd):
                header="time_ns phase_error_ps model_ps vd_v", fmt="%.6g")
 
 
+class ProbedBands:
+    """Band frequencies at Vd = 0 that a band search asks for, each measured on its first
+    request by a ring deck of its own, so that the lock bench runs only the bands the
+    search visits."""
+
+    def __init__(self, setup):
+        self.setup = setup
+        self.measured = {}
+
+    def __len__(self):
+        return BANDS
+
+    def __getitem__(self, code):
+        if code not in self.measured:
+            stop = BAND_WINDOWS[-1][1]
+            self.setup.say(f"search: band {code} at Vd = 0, {stop * 1e9:.0f} ns")
+            wave = ring_deck(self.setup, f"band{code}",
+                             [(code, stop, RING_TOP_HZ * RING_COARSE)], [(0.0, 0.0)])[code]
+            self.measured[code] = ring_zero(wave)["f_zero"]
+            self.setup.say(f"band {code}: {self.measured[code] / 1e6:.1f} MHz")
+        return self.measured[code]
+
+
 def lock_params(setup):
-    """The model's parameters on the band that the lock run uses, measured again here."""
-    bands = {}
-    # bands probed upward a group a deck, each deck's set-up costing as much as two bands
-    for first in range(0, BANDS, LOCK_PROBE_GROUP):
-        codes = list(range(first, min(first + LOCK_PROBE_GROUP, BANDS)))
-        setup.say(f"lock band search: bands {codes[0]} to {codes[-1]} at Vd = 0")
-        waves = ring_deck(setup, f"bands{first}",
-                          [(code, RING_ZERO[1], RING_TOP_HZ * RING_COARSE) for code in codes],
-                          [(0.0, 0.0)])
-        for code in codes:
-            bands[code] = ring_zero(waves[code])
-            setup.say(f"band {code}: {bands[code]['f_zero'] / 1e6:.1f} MHz")
-        if max(bands[code]["f_zero"] for code in codes) >= LOCK_TARGET_HZ:
-            break
-    probed = sorted(bands)
-    code = probed[nearest_band([bands[c]["f_zero"] for c in probed], LOCK_TARGET_HZ)]
-    gain = ring_gains(setup, [code], {code: bands[code]["f_zero"]})[code]
+    """The band that the search keeps at /8, and the model's parameters on it, measured
+    again here (benches share no results)."""
+    probed = ProbedBands(setup)
+    code, counted = band_search(probed, LOCK_RATIO)
+    setup.say("search at /" + str(LOCK_RATIO) + ": " + ", ".join(
+        f"band {band} counts {count}" for band, count in counted) + f"; band {code} kept")
+    kept_hz = probed[code]
+    gain = ring_gains(setup, [code], {code: kept_hz})[code]
     (up, down), = pump_run(setup, [gain["irep"]])
     r3, c1, c2 = filter_run(setup)
     pfd = pfd_run(setup, gain["irep"])
     frequency, transimpedance = response_run(setup, r3, c1, c2)
-    # only the lock band matters to the comparison; the others are placeholders that rise
-    band_hz = [gain["f_zero"] * RING_PLACEHOLDER_STEP ** (c - code) for c in range(BANDS)]
+    # only the kept band enters the comparison; the others are placeholders that rise, with
+    # its Kvco/f
+    band_hz = [kept_hz * RING_PLACEHOLDER_STEP ** (c - code) for c in range(BANDS)]
     params = LoopParams(
         corner=setup.corner, band_hz=band_hz,
-        kvco_hz_per_v=[gain["kvco"] * f / gain["f_zero"] for f in band_hz],
+        kvco_hz_per_v=[gain["kvco"] * f / kept_hz for f in band_hz],
         icp_a=(up + down) / 2, r3_ohm=r3, c1_f=c1, c2_f=c2, loop_delay_s=pfd["pfd_delay_s"],
         vco_pole_hz=1 / (2 * math.pi * gain["step_tau"]), reset_pulse_s=pfd["reset_pulse_s"],
         perr_window_s=(pfd["perr_window_up_s"] + pfd["perr_window_down_s"]) / 2,
         vd_limit_v=VD_REACH_V, fref_hz=REF_HZ)
-    crossover = phase_model.figures(params, code, 8)["fc_mhz"] * 1e6
+    crossover = phase_model.figures(params, code, LOCK_RATIO)["fc_mhz"] * 1e6
     amplifier, _ = excess_delay(frequency, transimpedance, r3, c1, c2, crossover)
     params = dataclasses.replace(params, loop_delay_s=pfd["pfd_delay_s"] + amplifier)
-    return code, gain, params
+    return code, counted, gain, params
 
 
 def lock(setup):
-    """The whole transistor loop from a preset band and Vd, against the model."""
+    """The whole transistor loop from the sequencer's hand-over, against the model."""
     vdd = setup.vdd
-    code, gain, params = lock_params(setup)
-    setup.say(f"lock band {code}: {gain['f_zero'] / 1e6:.1f} MHz, Kvco {gain['kvco'] / 1e6:.1f} "
-              f"MHz/V, Icp {params.icp_a * 1e6:.2f} uA")
-    vd, open_wave, open_hz = preset(setup, code, gain["f_zero"], gain["kvco"])
-    # the preset leaves the ring a little off the target; the model starts from the same offset
-    offset = open_hz / LOCK_TARGET_HZ - 1
-    length = closed_run_length(params, code)
-    setup.say(f"closed run: {length * 1e9:.0f} ns, the model's settling within "
-              f"{LOCK_WINDOW_S * 1e12:.0f} ps and {LOCK_CYCLES} REF cycles of lock window after it")
-    wave, enable = closed_loop(setup, code, vd, open_wave, length)
-    result = lock_figures(wave, enable, vdd)
-
-    times, errors = phase_trace(wave, enable, vdd)
+    code, counted, gain, params = lock_params(setup)
+    setup.say(f"lock band {code}: {params.band_hz[code] / 1e6:.1f} MHz, Kvco "
+              f"{gain['kvco'] / 1e6:.1f} MHz/V, Icp {params.icp_a * 1e6:.2f} uA")
+    wave, loopen, pfden, deck_settled = closed_loop(setup, code)
+    times, errors = phase_trace(wave, pfden, vdd)
+    # the ring's offset before LOOPEN, and between LOOPEN and PFDEN, where the pump has not
+    # acted yet: the model starts from the latter, with the first compare's phase error
+    open_offset = handover_offset(wave, *OFFSET_WINDOW_S, vdd)
+    offset = handover_offset(wave, loopen + HANDOVER_SETTLE_S, pfden, vdd)
+    result = lock_figures(wave, pfden, vdd, params.perr_window_s)
     since = times - times[0]
-    predicted = phase_model.phase_step_response(params, code, 8, -errors[0], since, offset=offset)
+    predicted = phase_model.phase_step_response(params, code, LOCK_RATIO, -errors[0], since,
+                                                offset=offset)
     error = model_error(since, errors, predicted)
-    figures = phase_model.figures(params, code, 8)
+    figures = phase_model.figures(params, code, LOCK_RATIO)
     vd_trace = np.interp(times, wave["time"], wave["vcp"] - wave["vcn"])
     write_trace(os.path.join(setup.run_dir, "lock_trace.txt"), since, errors, predicted, vd_trace)
     with open(os.path.join(setup.run_dir, "lock_params.json"), "w") as handle:
         handle.write(params.to_json())
+    setup.say(f"closed: first compare at {times[0] * 1e9:.2f} ns, {result['first_err_ps']:+.0f} "
+              f"ps; largest excursion {result['excursion_ps']:+.0f} ps; the deck saw the error "
+              f"settle by REF edge {deck_settled:.0f}")
     setup.say(f"model: bw {figures['bw_mhz']:.2f} MHz, PM {figures['pm_deg']:.1f} deg; largest "
-              f"difference from the transistors {error:.1%} of the step")
+              f"difference from the transistors {error:.1%} of their largest excursion")
 
-    print_figures({"band": code, "vd_preset_v": vd, "preset_offset_pct": 100 * offset,
+    print("# the run starts at the sequencer's hand-over: Vd = 0 on the band the search keeps, "
+          f"LOOPEN at {loopen * 1e9:.2f} ns, PFDEN one REF cycle later, REF's first edge at "
+          f"{REF_DELAY_S * 1e9:g} ns", flush=True)
+    print_figures({"band": code, "search_count": dict(counted)[code],
+                   "open_offset_pct": 100 * open_offset, "handover_offset_pct": 100 * offset,
                    "kvco_mhz_per_v": gain["kvco"] / 1e6,
                    "icp_ua": params.icp_a * 1e6, "model_bw_mhz": figures["bw_mhz"],
                    "model_pm_deg": figures["pm_deg"]})
     settle = result.pop("settle_ns")
+    settled = result.pop("settled")
+    print_figures({"locked": result.pop("locked")})
+    if not settled:
+        raise BenchError(f"the phase error had not settled at the run's end: it spans "
+                         f"{result['settled_span_ps']:.1f} ps over the last {LOCK_CYCLES} REF "
+                         f"cycles (at most {SETTLED_SPAN_S * 1e12:.0f} ps, inside "
+                         f"+-{LOCK_WINDOW_S * 1e12:.0f} ps), so dj_pp_ps and the residue are not "
+                         "read")
+    print("# dj_pp_ps, the residue and the lock figures are read on the last "
+          f"{LOCK_CYCLES} REF cycles, once the phase error spans at most "
+          f"{SETTLED_SPAN_S * 1e12:.0f} ps there; model_err_pct is over the largest excursion",
+          flush=True)
     print_figures(result)
     if np.isnan(settle):
         print("lock bench: settle_ns has no value, the error never stayed within the window",
@@ -1331,6 +1755,10 @@ def lock(setup):
     else:
         print_figures({"settle_ns": settle})
     print_figures({"model_err_pct": 100 * error})
+    if not result["perr_at_step"]:
+        print("lock bench: perr_at_step is 0: PERR did not rise, or the acquisition's phase "
+              f"error never passed PERR's window of {params.perr_window_s * 1e12:.0f} ps",
+              file=sys.stderr)
 
 
 # ---------------------------------------------------------------- the model's parameters
@@ -1345,24 +1773,16 @@ def interpolated_gains(band_hz, measured):
             float(np.interp(code, codes, ratios)) * band_hz[code] for code in range(len(band_hz))]
 
 
-def nearest_band(band_hz, target):
-    """The band that the search keeps: the one nearest the target at Vd = 0."""
-    return int(np.argmin([abs(frequency - target) for frequency in band_hz]))
-
-
 def measure(setup):
     """Every parameter of the model at this corner, from the blocks."""
     bands = ring_bands(setup)
     band_hz = [bands[code]["f_zero"] for code in range(BANDS)]
-    used = {ratio: nearest_band(band_hz, TARGETS_HZ[ratio]) for ratio in RATIOS}
+    used = {ratio: band_search(band_hz, ratio)[0] for ratio in RATIOS}
     measured = sorted({0, BANDS - 1} | set(used.values()))
     lock_band = used[8]
     gains = ring_gains(setup, measured, band_hz, full=[lock_band])
-    band_hz[lock_band] = gains[lock_band]["f_zero"]
     if any(high <= low for low, high in zip(band_hz, band_hz[1:])):
         raise BenchError("the band frequencies do not rise with the band code")
-    if nearest_band(band_hz, TARGETS_HZ[8]) != lock_band:
-        raise BenchError("the band used at /8 moved after its frequency was measured again")
     kvco = interpolated_gains(band_hz, {code: gains[code]["kvco"] for code in measured})
 
     currents = pump_run(setup, [bands[code]["irep"] for code in range(BANDS)])
@@ -1420,7 +1840,9 @@ def sources(setup, lock_band, op_amp_limit, measured):
         "kvco_hz_per_v": f"{run}: ring deck, Vd = +-{RING_PROBE_V} V, on bands {measured}; "
                          "the other bands' Kvco/f interpolated between them",
         "band_hz": f"{run}: ring deck, each band from its operating point, Vd = 0, mean frequency "
-                   f"of S1P - S1N (band {lock_band} after its Kvco run's probes)",
+                   f"of S1P - S1N over {BAND_WINDOWS[-1][0] * 1e9:g} to "
+                   f"{BAND_WINDOWS[-1][1] * 1e9:g} ns, settled within {BAND_SETTLED:.1%} of the "
+                   "window before",
         "icp_a": f"{run}: pump deck at the IREP of band {lock_band} (used at /8), "
                  "outputs at the virtual ground",
         "r3_ohm": f"{run}: lfrc's transfer admittance, fitted",
@@ -1499,17 +1921,11 @@ def noise_by_source(setup, params, extra):
     vd = float(np.clip((LOCK_TARGET_HZ - params.band_hz[code]) / kvco, -VD_REACH_V, VD_REACH_V))
     frequency, control, _ = filter_noise(setup)
     pump_grid, pump = pump_noise(setup, extra["irep_a"][code], params.reset_pulse_s * REF_HZ)
-    fm_grid, fm, _ = fm_run(setup, code, vd, LOCK_TARGET_HZ)
+    runs, kicks = ring_runs(setup, code, vd)
+    fm_grid, fm, _ = fm_noise(setup, code, vd, runs)
     frequency = same_grid(frequency, pump_grid, fm_grid)
-
-    shared = extra["shared_voltages"] = {}
-    base = os.path.join(setup.run_dir, "fm_0.dat")
-    wave = read_wrdata(base, ["s1p", "s1n"] + [f"node{k}" for k in range(len(SHARED_NODES))])
-    edges = crossings(wave["time"], wave["s1p"] - wave["s1n"], 0.0)
-    ring_hz = mean_frequency(edges, *RING_ZERO)
-    for k, node in enumerate(SHARED_NODES):
-        shared[node] = window_mean(wave["time"], wave[f"node{k}"], *RING_ZERO)
-    phases, sensitivity, cycle = isf_run(setup, code, vd, ring_hz)
+    shared = extra["shared_voltages"] = dict(runs[0][1])
+    phases, sensitivity, cycle, coverage = kicks
     white, flicker = node_noise(setup, code, vd, cycle, shared)
     points = np.arange(NOISE_POINTS_CYCLE) / NOISE_POINTS_CYCLE
     ring = phase_noise.ring_phase(frequency, periodic_interp(phases, sensitivity, points),
@@ -1540,7 +1956,8 @@ def noise_by_source(setup, params, extra):
                       + " | ".join(names) + " | total", fmt="%.6e")
     setup.say(f"noise: spectra written to {path}")
     return jitter, frequency, total, {"isf_rms": float(np.sqrt(np.mean(sensitivity ** 2))),
-                                      "isf_mean": float(np.mean(sensitivity))}
+                                      "isf_mean": float(np.mean(sensitivity)),
+                                      "isf_coverage": coverage}
 
 
 def lock_from_reset(setup, params):
@@ -1603,7 +2020,8 @@ def print_model(setup, params, extra, figures, times, jitter):
             ("ring_white", jitter[0]["ring nodes, white"]),
             ("ring_flicker", jitter[0]["ring nodes, flicker"]))})
         print_figures({"isf_rms_rad_per_pc": jitter[3]["isf_rms"] * 1e-12,
-                       "isf_mean_rad_per_pc": jitter[3]["isf_mean"] * 1e-12})
+                       "isf_mean_rad_per_pc": jitter[3]["isf_mean"] * 1e-12,
+                       "isf_coverage": jitter[3]["isf_coverage"]})
     at_lock = [result for ratio, band, _, result in figures if ratio == 8 and band == lock_band][0]
     print_figures({
         "k_per_s": at_lock["k_per_s"], "fc_mhz": at_lock["fc_mhz"], "fz_mhz": at_lock["fz_mhz"],
@@ -1673,7 +2091,17 @@ def main():
             lock(setup)
     except (BenchError, ParamError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
+        cpu_summary(setup)
         sys.exit(1)
+    cpu_summary(setup)
+
+
+def cpu_summary(setup):
+    """The CPU seconds that each deck took, largest first, and their sum."""
+    spent = getattr(setup, "cpu", {})
+    ranked = sorted(spent.items(), key=lambda item: -item[1])
+    setup.say(f"CPU: {sum(spent.values()):.0f} s in ngspice: "
+              + ", ".join(f"{name} {seconds:.0f}" for name, seconds in ranked))
 
 
 if __name__ == "__main__":

@@ -36,7 +36,8 @@ def main():
     bottom.set_ylabel("Vd at REF edges (mV)")
     bottom.set_xlabel("time from the first compare (ns)")
     bottom.grid(True, alpha=0.3)
-    figure.suptitle(f"Lock at {args.corner}, /8, 800 MHz, 1 ns step, schematic\n{args.run}", fontsize=8)
+    figure.suptitle(f"Lock at {args.corner}, /8, 800 MHz, from the hand-over (Vd = 0, REF at a "
+                    f"fixed phase), schematic\n{args.run}", fontsize=8)
     figure.tight_layout()
     os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
     figure.savefig(args.out)

@@ -1,5 +1,4 @@
 """Lock bench measurements"""
-import dataclasses
 import json
 import os
 import sys
@@ -23,11 +22,26 @@ def test_phase_error_sign_and_pairing():
     assert errors == pytest.approx([0.2, -0.1])
 
 
+def test_phase_error_beyond_half_a_cycle_keeps_its_sign():
+    # FB leads REF by 5.7, 5.6 and 4.9 ns, then settles: the first two are nearer the next FB
+    ref = 10.0 * np.arange(1, 7)
+    fb = np.array([4.3, 14.4, 25.1, 37.0, 49.5, 60.0, 70.0])
+    times, errors = loop.phase_errors(ref, fb, start=5.0)
+    assert errors == pytest.approx([-5.7, -5.6, -4.9, -3.0, -0.5, 0.0])
+    # and lagging by more than half a cycle, the other way round
+    lag = np.array([5.7, 5.6, 4.9, 3.0, 0.5, 0.0])
+    times, errors = loop.phase_errors(ref, np.concatenate(([0.5], ref + lag)), start=5.0)
+    assert errors == pytest.approx(lag)
+
+
 def test_phase_error_needs_edges():
     with pytest.raises(ngbench.BenchError):
         loop.phase_errors([1.0, 2.0], [], start=0.0)
     with pytest.raises(ngbench.BenchError):
         loop.phase_errors([1.0, 2.0], [1.0], start=5.0)
+    # a first REF edge with no FB edge left to pair
+    with pytest.raises(ngbench.BenchError):
+        loop.phase_errors([10.0, 20.0, 30.0], [20.0, 30.0], start=5.0)
 
 
 @pytest.mark.parametrize("errors, expected", [
@@ -64,55 +78,104 @@ def test_average_power_sign_and_scale():
         loop.average_power(time, current, 1.8, 3e-9, 5e-9)
 
 
-@pytest.mark.parametrize("name", ["lock_locked", "lock_offset"])
+KNOWN_RUNS = ["lock_locked", "lock_offset", "lock_wobble", "lock_perr_late", "lock_small"]
+
+
+@pytest.mark.parametrize("name", KNOWN_RUNS)
 def test_figures_on_known_runs(name):
     wave = ngbench.read_wrdata(os.path.join(CASES, f"{name}.dat"), list(loop.PROBES))
     with open(os.path.join(CASES, f"{name}.json")) as handle:
         answer = json.load(handle)
     print(f"measuring {name}")
-    result = loop.lock_figures(wave, answer["enable_s"], 1.8)
-    assert result["locked"] == answer["locked"]
-    assert result["perr_at_step"] == answer["perr_at_step"]
-    assert result["perr_in_lock"] == answer["perr_in_lock"]
+    result = loop.lock_figures(wave, answer["enable_s"], 1.8, answer["perr_window_s"])
+    for flag in ("locked", "settled", "perr_at_step", "perr_held_cycles", "perr_in_lock"):
+        assert result[flag] == answer[flag], flag
     assert result["freq_mhz"] == pytest.approx(answer["freq_mhz"], rel=1e-4)
     assert result["power_mw"] == pytest.approx(answer["power_mw"], rel=0.01)
     assert result["dj_pp_ps"] == pytest.approx(answer["dj_pp_ps"], rel=0.1)
-    assert result["settling_residue_ps"] == pytest.approx(answer["settling_residue_ps"], abs=0.5)
-    assert result["first_err_ps"] == pytest.approx(answer["first_err_ps"], abs=0.5)
+    for name_ps in ("settling_residue_ps", "settled_span_ps", "first_err_ps", "excursion_ps"):
+        assert result[name_ps] == pytest.approx(answer[name_ps], abs=0.5), name_ps
+    assert result["run_ns"] == pytest.approx(answer["run_ns"], abs=0.01)
     if answer["settle_ns"] is None:
         assert np.isnan(result["settle_ns"])
     else:
         assert result["settle_ns"] == pytest.approx(answer["settle_ns"], abs=0.01)
 
 
-def plant_params(**changes):
-    """The plant's test parameters, with changes."""
-    from model.params import LoopParams
-    with open(os.path.join(CASES, "model_plant.json")) as handle:
-        params = LoopParams.from_json(handle.read())
-    return dataclasses.replace(params, **changes)
+def test_known_runs_cover_each_outcome():
+    # the cases hold a run of each kind the figures tell apart
+    answers = {}
+    for name in KNOWN_RUNS:
+        with open(os.path.join(CASES, f"{name}.json")) as handle:
+            answers[name] = json.load(handle)
+    assert answers["lock_locked"]["settled"] == 1 and answers["lock_locked"]["perr_at_step"] == 1
+    assert answers["lock_wobble"]["locked"] == 1 and answers["lock_wobble"]["settled"] == 0
+    assert answers["lock_offset"]["locked"] == 0
+    assert answers["lock_perr_late"]["perr_at_step"] == 0
+    assert answers["lock_perr_late"]["perr_in_lock"] == 1
+    assert answers["lock_small"]["perr_at_step"] == 0
+    # the largest excursion keeps its sign, either way round
+    assert answers["lock_locked"]["excursion_ps"] < 0 < answers["lock_offset"]["excursion_ps"]
 
 
-def test_closed_run_length_is_the_model_settling_and_the_window():
-    # the plant's parameters on band 2 at /8 settle within 60 ps of a 1 ns step at 280 ns
-    params = plant_params()
+def test_model_error_over_the_largest_excursion():
+    times = np.arange(4) * 1e-8
+    errors = np.array([0.1e-9, 1.5e-9, 0.3e-9, 0.0])
+    predicted = np.array([0.1e-9, 1.2e-9, 0.3e-9, 0.0])
+    # 0.3 ns off at the peak of 1.5 ns, not over the first error of 0.1 ns
+    assert loop.model_error(times, errors, predicted) == pytest.approx(0.2)
+    assert loop.model_error(times, -errors, -predicted) == pytest.approx(0.2)
+    late = np.array([0.1e-9, 1.5e-9, 0.3e-9, 0.6e-9])
+    assert loop.model_error(times, errors, late) == pytest.approx(0.4)
+
+
+def test_longest_run():
+    assert loop.longest_run([0, 1, 1, 0, 1]) == 2
+    assert loop.longest_run([1, 1, 1]) == 3
+    assert loop.longest_run([]) == 0
+
+
+def test_handover_times_follow_ref():
+    loopen, pfden = loop.handover_times()
     period = 1 / loop.REF_HZ
-    times = np.arange(60) * period
-    predicted = loop.phase_model.phase_step_response(params, 2, 8, loop.STEP_S, times)
-    assert loop.settling_time(times, predicted, loop.LOCK_WINDOW_S, 0.0) == pytest.approx(
-        280e-9, abs=1e-12)
-    expected = 280e-9 + (loop.LOCK_CYCLES + loop.SETTLE_MARGIN_CYCLES) * period
-    assert loop.closed_run_length(params, 2) == pytest.approx(expected, abs=1e-12)
+    # LOOPEN a logic delay after the first REF edge at or after the hand-over, PFDEN a cycle on
+    first = loop.REF_DELAY_S + np.ceil((loop.HANDOVER_AFTER_S - loop.REF_DELAY_S) / period) * period
+    assert loopen == pytest.approx(first + loop.LOGIC_DELAY_S, abs=1e-15)
+    assert pfden - loopen == pytest.approx(period, abs=1e-15)
+    assert loop.ref_edge_after(loop.REF_DELAY_S + 3 * period) == pytest.approx(
+        loop.REF_DELAY_S + 3 * period, abs=1e-15)
+    assert loop.ref_edge_after(loop.REF_DELAY_S + 3.01 * period) == pytest.approx(
+        loop.REF_DELAY_S + 4 * period, abs=1e-15)
 
 
-def test_closed_run_length_held_between_its_bounds():
-    # a tenth of the pump current settles slowly: the longest run
-    slow = plant_params(icp_a=plant_params().icp_a / 10)
-    assert loop.closed_run_length(slow, 2) == pytest.approx(loop.SETTLE_RUN_S, abs=1e-12)
-    # half the zero's time constant settles within 70 ns: the shortest run
-    base = plant_params()
-    quick = plant_params(r3_ohm=base.r3_ohm * 3, c2_f=base.c2_f / 6, c1_f=base.c1_f / 6)
-    assert loop.closed_run_length(quick, 2) == pytest.approx(loop.SETTLE_RUN_MIN_S, abs=1e-12)
+def test_settle_checks_start_with_a_full_window():
+    period = 1 / loop.REF_HZ
+    pfden = loop.REF_DELAY_S + 5.05 * period
+    checks = loop.settle_checks(pfden, 30 * period)
+    # the first compare is REF edge 6; the first check has LOCK_CYCLES compares behind it
+    assert checks[0] == 6 + loop.LOCK_CYCLES - 1
+    assert np.all(np.diff(checks) == loop.CHECK_CYCLES)
+    assert loop.check_time(checks[-1]) <= pfden + 30 * period
+    assert loop.check_time(checks[0]) == pytest.approx(
+        loop.REF_DELAY_S + (checks[0] + 0.9) * period, abs=1e-15)
+
+
+HALTED = """Circuit: test
+1 : condition met: stop  when time > 1e-08
+doAnalyses: pause requested
+
+tran simulation interrupted
+cycle = 1.25e-09
+"""
+
+
+def test_a_requested_halt_is_no_failure():
+    assert loop.halt_failures(HALTED) == []
+    # an interruption that no stop condition asked for fails, and so does an error
+    assert loop.halt_failures("tran simulation interrupted\n")
+    assert loop.halt_failures(HALTED + "tran simulation interrupted\n")
+    assert loop.halt_failures(HALTED + "Error: measure  fb_at  when(WHEN) : out of interval\n")
+    assert loop.halt_failures(HALTED.replace("cycle", "timestep too small, cycle"))
 
 
 VCO_TOP = """* cells
@@ -183,3 +246,62 @@ def test_buffer_latches_left_free_without_their_nodes(tmp_path):
     setup = ngbench.Run(bench="model", header="h", netlists=[str(cells)], run_dir=str(tmp_path),
                         vdd=1.8, temp=27, corner="tt")
     assert ngbench.buffer_start(setup.netlists, setup.vdd) == []
+
+
+def test_settle_control_is_balanced_and_checks_the_window():
+    checks = loop.settle_checks(loop.handover_times()[1], 0.5e-6)
+    lines = loop.settle_control(checks, 1.8)
+    opened = sum(line.split()[0] in ("while", "if") for line in lines)
+    closed = sum(line.strip() == "end" for line in lines)
+    assert opened == closed == 5
+    text = "\n".join(lines)
+    assert f"let edge = {checks[0]}" in text and f"while edge <= {checks[-1]}" in text
+    assert f"{loop.SETTLED_SPAN_S:.4e}" in text and f"{loop.LOCK_WINDOW_S:.4e}" in text
+    # every halt that the loop asks for is deleted before the next is set
+    assert text.count("delete all") == text.count("stop when") == 1
+
+
+def test_isf_lines_place_each_kick_on_the_measured_period():
+    lines = loop.isf_lines(1 / 800e6, "isf.dat", "v(s1p) v(s1n)")
+    text = "\n".join(lines)
+    quiet_from, halt = loop.kick_window(1 / 800e6)
+    assert lines[0] == f"stop when time > {halt:.6e}"
+    assert quiet_from < halt < loop.KICK_START_S
+    # each pass measures the period, places the kick, sets the next halt and resumes
+    body = text[text.index("while kick"):text.index("let kick = kick + 1")]
+    order = ["rise=LAST", "let period_now", "let kick_at", "alter @ikick[pwl]", "delete all",
+             "stop when time > $&next", "resume"]
+    assert [body.index(mark) for mark in order] == sorted(body.index(mark) for mark in order)
+    assert f"kick / {loop.KICK_COUNT}" in body
+    opened = sum(line.split()[0] in ("while", "if") for line in lines)
+    assert opened == sum(line.strip() == "end" for line in lines) == 2
+    assert text.rstrip().endswith("wrdata isf.dat v(s1p) v(s1n)")
+
+
+def test_printed_values_in_order():
+    log = "kick_at = 1.5e-08\nperiod_now = 1.25e-09\nkick_at = 2.4e-08\nkick_at=3e-08\n"
+    assert loop.printed_values(log, "kick_at") == [1.5e-08, 2.4e-08, 3e-08]
+    assert loop.printed_values(log, "cycle") == []
+
+
+def test_kick_charges_of_known_kicks():
+    time = np.arange(0, 100e-12 * 300, 2e-12)
+    kicks = np.array([5e-9, 12e-9, 19e-9])
+    current = np.zeros(time.shape)
+    for kick, scale in zip(kicks, (1.0, 0.5, 1.0)):
+        # the kick's trapezoid, 2 ps edges over 10 ps, 0.25 fC at full scale
+        current += scale * np.interp(time, kick + np.array([0, 2, 8, 10]) * 1e-12,
+                                     [0, 31.25e-6, 31.25e-6, 0], left=0, right=0)
+    charges = loop.kick_charges(time, current, kicks)
+    assert charges == pytest.approx([0.25e-15, 0.125e-15, 0.25e-15], rel=1e-6)
+    with pytest.raises(ngbench.BenchError):
+        loop.kick_charges(time, current, [1.0])
+
+
+def test_kick_source_breakpoints_span_the_run():
+    lines = loop.kick_source(1 / 800e6)
+    source = [line for line in lines if line.startswith("vkickbreak")][0]
+    times = [float(value) for value in source[source.index("(") + 1:-1].split()[::2]]
+    assert times[0] == pytest.approx(loop.kick_window(1 / 800e6)[1])
+    assert np.diff(times) == pytest.approx(loop.KICK_BREAK_CYCLES / 800e6)
+    assert times[-1] > loop.kick_longest(1 / 800e6) - loop.KICK_BREAK_CYCLES / 800e6

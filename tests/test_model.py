@@ -309,11 +309,163 @@ def test_model_error_takes_the_largest_difference():
         bench.model_error(times, errors, errors[:3])
 
 
-def test_nearest_band():
-    bands = [520e6, 690e6, 830e6, 960e6, 1080e6, 1170e6, 1260e6, 1330e6]
-    assert bench.nearest_band(bands, 800e6) == 2
-    assert bench.nearest_band(bands, 700e6) == 1
-    assert bench.nearest_band(bands, 600e6) == 0
+TT_BANDS = [490.0e6, 606.8e6, 712.2e6, 808.1e6, 924.6e6, 1058.2e6, 1231.4e6, 1417.9e6]
+
+
+def test_search_count_of_known_frequencies():
+    # 32 REF cycles hold 800 MHz / 8 x 320 ns = 32 FB edges
+    assert bench.search_count(800e6, 8) == 32
+    assert bench.search_count(600e6, 6) == 32
+    assert bench.search_count(812.4e6, 8) == 32
+    assert bench.search_count(812.6e6, 8) == 33
+    assert bench.search_count(787.6e6, 8) == 32
+    assert bench.search_count(787.4e6, 8) == 31
+
+
+def test_band_search_as_the_logic_does_it():
+    # /8: band 4 counts 37, band 2 28, band 3 32; its neighbour 4 counts 37; band 3 kept
+    band, counted = bench.band_search(TT_BANDS, 8)
+    assert band == 3
+    assert counted == [(4, 37), (2, 28), (3, 32), (4, 37)]
+    # /6: 4 counts 49, 2 38, 1 32, then its neighbour 2
+    band, counted = bench.band_search(TT_BANDS, 6)
+    assert band == 1
+    assert [b for b, _ in counted] == [4, 2, 1, 2]
+    assert bench.band_search(TT_BANDS, 7)[0] == 2
+
+
+@pytest.mark.parametrize("low_count, high_count", [(30, 34), (34, 30)])
+def test_band_search_tie_keeps_the_lower_band(low_count, high_count):
+    # bands 2 and 3 count 30 and 34 or 34 and 30 from either side: equally far from 32
+    per_count = 8 * 100e6 / 32
+    bands = [f * per_count for f in (18, 22, 30, 34, 38, 42, 46, 50)]
+    if low_count > high_count:
+        bands = [f * per_count for f in (18, 22, 26, 30, 34, 38, 42, 46)]
+    band, counted = bench.band_search(bands, 8)
+    counts = dict(counted)
+    assert abs(counts[band] - 32) == 2
+    assert band == min(b for b, c in counted if abs(c - 32) == 2)
+
+
+def test_band_search_nearer_band_wins_either_side():
+    per_count = 8 * 100e6 / 32
+    # band 3 counts 31 and band 4 35: band 3, found from above
+    bands = [f * per_count for f in (19, 23, 27, 31, 35, 39, 43, 47)]
+    assert bench.band_search(bands, 8)[0] == 3
+    # band 3 counts 29 and band 4 33: band 4
+    bands = [f * per_count for f in (17, 21, 25, 29, 33, 37, 41, 45)]
+    assert bench.band_search(bands, 8)[0] == 4
+
+
+def test_band_search_top_band_without_neighbour_and_reach():
+    per_count = 8 * 100e6 / 32
+    slow = [f * per_count for f in (10, 12, 14, 16, 18, 20, 21, 22)]
+    with pytest.raises(BenchError, match="low"):
+        bench.band_search(slow, 8)
+    near = [f * per_count for f in (10, 12, 14, 16, 18, 20, 22, 30)]
+    band, counted = bench.band_search(near, 8)
+    assert band == 7 and len(counted) == 3
+    fast = [f * per_count for f in (45, 50, 55, 60, 65, 70, 75, 80)]
+    with pytest.raises(BenchError, match="high"):
+        bench.band_search(fast, 8)
+    # every band fast: the search walks down to band 1 and counts band 0 as its neighbour
+    near_fast = [f * per_count for f in (36, 50, 55, 60, 65, 70, 75, 80)]
+    band, counted = bench.band_search(near_fast, 8)
+    assert band == 0 and counted == [(4, 65), (2, 55), (1, 50), (0, 36)]
+    with pytest.raises(BenchError):
+        bench.band_search(TT_BANDS[:7], 8)
+
+
+def band_run(f_end, tail, tau, step=5e-12):
+    """S1P and S1N of a band run whose frequency settles as f_end (1 + tail exp(-t / tau))."""
+    stop = bench.BAND_WINDOWS[-1][1]
+    time = np.arange(0, stop + 2 * step, step)
+    frequency = f_end * (1 + tail * np.exp(-time / tau))
+    phase = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * step)))
+    swing = 0.2 * np.sin(2 * np.pi * (phase + 0.1))
+    return {"time": time, "s1p": 0.9 + swing, "s1n": 0.9 - swing,
+            "irep": np.full(time.shape, 16e-6)}
+
+
+def test_band_frequency_is_read_once_settled():
+    # a tail of 0.5 % with a 5 ns time constant is 0.01 % by the last window
+    result = bench.ring_zero(band_run(800e6, 5e-3, 5e-9))
+    last = bench.BAND_WINDOWS[-1]
+    expected = 800e6 * (1 + 5e-3 * 5e-9 * (np.exp(-last[0] / 5e-9) - np.exp(-last[1] / 5e-9))
+                        / (last[1] - last[0]))
+    assert result["f_zero"] == pytest.approx(expected, rel=2e-4)
+    assert result["irep"] == pytest.approx(16e-6)
+    # the same tail with a 30 ns time constant still moves 0.1 % between the windows
+    with pytest.raises(BenchError, match="settled"):
+        bench.ring_zero(band_run(800e6, 1e-2, 30e-9))
+
+
+# ---------------------------------------------------------------- the kicks' coverage
+
+def test_phase_coverage_of_known_phases():
+    even = np.arange(20) / 20
+    assert bench.phase_coverage(even) == pytest.approx(0.95)
+    rng = np.random.default_rng(1)
+    assert bench.phase_coverage(rng.permutation(even)) == pytest.approx(0.95)
+    # the review's case: 20 phases from 0.20 to 0.44 cover 0.24 of the cycle
+    crowded = np.linspace(0.20, 0.44, 20)
+    assert bench.phase_coverage(crowded) == pytest.approx(0.24)
+    assert bench.phase_coverage(crowded[::-1]) == pytest.approx(0.24)
+    # the largest gap may wrap through zero, or lie inside the cycle
+    assert bench.phase_coverage([0.95, 0.05, 0.5]) == pytest.approx(0.55)
+    assert bench.phase_coverage([0.1, 0.2, 0.9]) == pytest.approx(0.3)
+    assert bench.phase_coverage([1.1, 0.2, -0.1]) == pytest.approx(0.3)
+    for bad in ([0.5], [0.1, np.nan], []):
+        with pytest.raises(BenchError):
+            bench.phase_coverage(bad)
+
+
+def kicked_ring(period, kicks, shift_of, step=2e-12):
+    """The ring's eight nodes with each kick moving its later edges by shift_of(phase) rad."""
+    stop = kicks[-1] + (bench.KICK_SPACING + 1) * period
+    time = np.arange(0, stop, step)
+    phase = time / period
+    moved = 0.0
+    for kick in kicks:
+        # the kick meets the ring at its phase after the kicks before it
+        shift = shift_of((kick / period + moved) % 1.0) / (2 * np.pi)
+        phase = phase + np.where(time > kick, shift, 0.0)
+        moved += shift
+    wave = {"time": time}
+    for index, node in enumerate(bench.RING_NODES):
+        offset = index // 2 / 8 + (index % 2) / 2
+        wave[node.lower()] = 0.9 + 0.2 * np.sin(2 * np.pi * (phase - offset))
+    return wave
+
+
+@pytest.mark.parametrize("ratio", [1.0, 804.8 / 808.9])
+def test_kicks_spaced_off_the_ring_period_are_refused(ratio):
+    # kicks spaced on a period `ratio` of the ring's own: the review's 808.9 MHz against the
+    # 804.8 MHz the ring ran at walks the kicks over a quarter of the cycle only
+    period = 1 / 804.8e6
+    kick_period = (bench.KICK_SPACING + 1 / bench.KICK_COUNT) * period * ratio
+    kicks = 15e-9 + np.arange(bench.KICK_COUNT) * kick_period
+    wave = kicked_ring(period, kicks, lambda phase: 1e-3 * np.sin(2 * np.pi * phase))
+    quiet = (15e-9 - 6 * period, 15e-9 - 0.5 * period)
+    if ratio == 1.0:
+        phases, sensitivity, cycle, coverage = bench.kick_sensitivity(wave, kicks, period, quiet)
+        assert coverage == pytest.approx(0.95, abs=0.01)
+        # an earlier edge is a phase lead, positive; the phase is read at the kick's centre
+        at = phases - bench.KICK_WIDTH_S / 2 / period
+        expected = 1e-3 * np.sin(2 * np.pi * at) / bench.KICK_CHARGE_C
+        assert sensitivity == pytest.approx(expected, rel=1e-3, abs=1e-3 * np.max(expected))
+        assert sorted(cycle) == sorted(bench.RING_NODES)
+    else:
+        with pytest.raises(BenchError, match="cover"):
+            bench.kick_sensitivity(wave, kicks, period, quiet)
+
+
+def test_kick_run_refused_when_the_deck_period_is_not_the_ring_period():
+    period = 1 / 804.8e6
+    kicks = 15e-9 + np.arange(bench.KICK_COUNT) * (bench.KICK_SPACING + 0.05) * period
+    wave = kicked_ring(period, kicks, lambda phase: 0.0 * phase)
+    with pytest.raises(BenchError, match="disagrees"):
+        bench.kick_sensitivity(wave, kicks, period * 1.01, (15e-9 - 6 * period, 15e-9))
 
 
 # ---------------------------------------------------------------- noise
@@ -452,7 +604,7 @@ def test_fm_sensitivity_solves_the_coupled_nodes(order):
 
 def test_kick_response_of_known_shifts():
     period, kicks = 1.25e-9, 12
-    times = bench.kick_times(10e-9, period, kicks, bench.KICK_SPACING)
+    times = 10e-9 + np.arange(kicks) * (bench.KICK_SPACING + 1 / kicks) * period
     # each kick delays every later edge by lag(k), the ring drifting slowly as well
     lags = 3e-12 * np.sin(2 * np.pi * np.arange(kicks) / kicks)
     edges, t, k = [], 5e-9, 0

@@ -37,15 +37,17 @@ def write_case(name, signals, stop, answers):
         handle.write("\n")
 
 
-def lock_case(name, decay, settled_error, clock_hz, dj_amplitude):
-    """REF at 100 MHz, FB with a decaying error, CLK0 with a sine timing error."""
+def lock_case(name, errors_of, perr_cycles, clock_hz, dj_amplitude, perr_window=0.55e-9):
+    """REF at 100 MHz from 1 ns, FB at errors_of(k) from REF after the enable (k = 0 at the
+    first compare), PERR high over the REF cycles in perr_cycles, CLK0 with a sine timing
+    error. The known answers are worked from the construction, as lock_figures defines them."""
     enable = 39e-9
     stop = enable + 400e-9
     refs = 1e-9 + 10e-9 * np.arange(64)
     refs = refs[refs < stop - 2e-9]
     after = refs > enable
     k = np.cumsum(after) - 1
-    error = np.where(after, -1e-9 * decay ** np.maximum(k, 0) + settled_error, 0.0)
+    error = np.where(after, [errors_of(max(index, 0)) for index in k], 0.0)
     fbs = refs + error
 
     # CLK0: its own frequency, timing error 2*dj_amplitude peak to peak over every 8 edges
@@ -58,8 +60,21 @@ def lock_case(name, decay, settled_error, clock_hz, dj_amplitude):
     ripple = clock_points(refs, 5e-9)
     ivdd = [(t, -5e-3 - 1e-3 * (v / VDD - 0.5) * 2) for t, v in ripple]
 
-    perr = [(0, 0), (enable + 5e-9, 0), (enable + 5e-9 + RAMP, VDD),
-            (enable + 15e-9, VDD), (enable + 15e-9 + RAMP, 0), (stop, 0)]
+    # PERR rises 3 ns after a flagged cycle's REF edge and falls 3 ns after the next one's;
+    # flagged cycles in a row make one pulse
+    compares = refs[after]
+    perr_cycles = sorted(perr_cycles)
+    pulses = []
+    for cycle in perr_cycles:
+        if pulses and pulses[-1][1] == cycle - 1:
+            pulses[-1][1] = cycle
+        else:
+            pulses.append([cycle, cycle])
+    perr = [(0, 0)]
+    for first, last_cycle in pulses:
+        rise, fall = compares[first] + 3e-9, compares[last_cycle] + 13e-9
+        perr += [(rise, 0), (rise + RAMP, VDD), (fall, VDD), (fall + RAMP, 0)]
+    perr.append((stop, 0))
     signals = {
         "ref": clock_points(refs, 5e-9),
         "fb": clock_points(fbs, 5e-9),
@@ -75,29 +90,56 @@ def lock_case(name, decay, settled_error, clock_hz, dj_amplitude):
     window = 60e-12
     outside = np.nonzero(np.abs(errors) > window)[0]
     if outside.size == 0:
-        settle = refs[after][0] - enable
+        settle = compares[0] - enable
     elif outside[-1] == errors.size - 1:
         settle = None
     else:
-        settle = refs[after][outside[-1] + 1] - enable
+        settle = compares[outside[-1] + 1] - enable
     last = errors[-20:]
-    locked = bool(np.all(np.abs(last) <= window) and abs(clock_hz / 800e6 - 1) <= 1e-3)
+    inside = bool(np.all(np.abs(last) <= window))
+    locked = inside and abs(clock_hz / 800e6 - 1) <= 1e-3
+    beyond = np.nonzero(np.abs(errors) > perr_window)[0]
+    # PERR flags the excursion when a flagged cycle starts before the last one beyond the window
+    flagged = bool(beyond.size) and any(cycle <= beyond[-1] for cycle in perr_cycles)
+    # REF edges that find PERR high: the cycle after each flagged one
+    high = sorted({cycle + 1 for cycle in perr_cycles})
+    held = run = 0
+    for index in range(len(compares)):
+        run = run + 1 if index in high else 0
+        held = max(held, run)
     # over any 10 REF cycles the sine is sampled at all eight phases
     dj = dj_amplitude * (np.sin(2 * np.pi * 2 / 8) - np.sin(2 * np.pi * 6 / 8))
     answers = {
         "generated_by": "tests/cases/make_cases.py",
         "enable_s": enable,
+        "perr_window_s": perr_window,
         "locked": int(locked),
+        "settled": int(inside and np.ptp(last) <= 10e-12),
         "settle_ns": None if settle is None else settle * 1e9,
         "settling_residue_ps": float(np.mean(last)) * 1e12,
+        "settled_span_ps": float(np.ptp(last)) * 1e12,
         "freq_mhz": clock_hz / 1e6,
         "dj_pp_ps": dj * 1e12,
         "power_mw": 5e-3 * VDD * 1e3,
-        "perr_at_step": 1,
-        "perr_in_lock": 0,
+        "perr_at_step": int(flagged),
+        "perr_held_cycles": held,
+        "perr_in_lock": int(any(compares[last_cycle] + 13e-9 + RAMP / 2 > compares[-20]
+                                for _, last_cycle in pulses)),
         "first_err_ps": errors[0] * 1e12,
+        "excursion_ps": float(errors[np.argmax(np.abs(errors))]) * 1e12,
+        "run_ns": (compares[-1] - enable) * 1e9,
     }
     write_case(name, signals, stop, answers)
+
+
+def acquisition(first, peak, settled_error, decay=0.8, ripple=0.0):
+    """A phase error from `first` through `peak` at the third compare, then decaying to
+    settled_error, with a small alternating ripple on top."""
+    def error(k):
+        if k < 3:
+            return first + (peak - first) * k / 3
+        return settled_error + (peak - settled_error) * decay ** (k - 3) + ripple * (-1) ** k
+    return error
 
 
 def garbled_case():
@@ -129,10 +171,21 @@ def plant_case():
 
 
 if __name__ == "__main__":
-    print("writing lock_locked: settles from -1 ns to 0, 800 MHz, 10 ps of timing error")
-    lock_case("lock_locked", decay=0.8, settled_error=0.0, clock_hz=800e6, dj_amplitude=5e-12)
-    print("writing lock_offset: settles to +80 ps, 801 MHz, 20 ps of timing error")
-    lock_case("lock_offset", decay=0.7, settled_error=80e-12, clock_hz=801e6, dj_amplitude=10e-12)
+    print("writing lock_locked: from +0.4 ns through -1.5 ns to 0, PERR over the excursion, "
+          "800 MHz, 10 ps of timing error")
+    lock_case("lock_locked", acquisition(0.4e-9, -1.5e-9, 0.0, decay=0.7), range(1, 7), 800e6,
+              5e-12)
+    print("writing lock_offset: from -0.3 ns through +1.2 ns to +80 ps, 801 MHz, 20 ps of "
+          "timing error")
+    lock_case("lock_offset", acquisition(-0.3e-9, 1.2e-9, 80e-12, decay=0.7), range(2, 5),
+              801e6, 10e-12)
+    print("writing lock_wobble: settles inside the window but still moves 16 ps cycle to cycle")
+    lock_case("lock_wobble", acquisition(1.0e-9, 1.4e-9, 0.0, ripple=8e-12), range(0, 6),
+              800e6, 5e-12)
+    print("writing lock_perr_late: PERR flags only cycles after the excursion")
+    lock_case("lock_perr_late", acquisition(0.4e-9, -1.5e-9, 0.0), range(20, 22), 800e6, 5e-12)
+    print("writing lock_small: an excursion that never leaves PERR's window")
+    lock_case("lock_small", acquisition(0.1e-9, 0.3e-9, 0.0), [], 800e6, 5e-12)
     print("writing garbled")
     garbled_case()
     print("writing model_plant: loop parameters for the plant's tests")
