@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from ngbench import (FBL_ROUTE_F, BenchError, Run, crossings, logic_load, print_figures,
-                     pwl_text, read_wrdata, run_ngspice, window_mean)
+from ngbench import (FBL_ROUTE_F, BenchError, Run, crossings, log_values, logic_load,
+                     print_figures, pwl_text, read_wrdata, run_ngspice, window_mean)
 
 REF_HZ = 100e6
 RATIO = 8
@@ -24,12 +24,18 @@ RSTN_AT_S = 1.4e-9
 PHASE_TOLERANCE_S = 100e-12
 
 # start-up as the sequencer does it: LOOPEN, then PFD EN one REF cycle later, both mid-cycle
-# and after ENABLE_AFTER_S, when the divider has settled into its count
-ENABLE_AFTER_S = 8e-9
+# and after ENABLE_AFTER_S. Before LOOPEN only the divider moves, so LOOPEN may follow RSTN:
+# against 8 ns (one REF cycle later at every corner), 3 ns with KLU moved no spe_ps of the 36
+# samples by more than 0.006 ps
+ENABLE_AFTER_S = 3e-9
 
-# the first run finds FB's edges with the PFD held off; REF is then placed against the last two
-FIND_CYCLES = 3
+# the first run finds FB's edges with the PFD held off; REF is then placed against the last two,
+# which any span of two REF periods holds (the run ends FIND_MARGIN_S after it). With fewer
+# instances before it, its divider draws other mismatch than the second run's, so FB comes up to
+# tens of ps off the plan there; the fit takes the offsets at the pins
+FIND_CYCLES = 2
 FIND_FROM_S = 5e-9
+FIND_MARGIN_S = 0.5e-9
 
 # REF leads FB by each offset for CYCLES_EACH cycles, after WARM_CYCLES at the first offset;
 # then two long UP pulses give the pump's gain where it is linear, for comparison
@@ -38,19 +44,31 @@ WARM_CYCLES = 1
 CYCLES_EACH = 1
 LONG_OFFSETS_S = [1000e-12, 2000e-12]
 
-# largest time step: the PFD pulses are 200 ps; finding FB's phase needs less
+# largest time step: the PFD pulses are 200 ps; finding FB's phase needs less. The 10 ps run
+# is not converged in its step (tt sample 1: -5.37 ps, at 5 ps -5.98, at 20 ps -6.31), so every
+# run keeps this one step everywhere
 TRAN_STEP_S = 10e-12
 FIND_STEP_S = 25e-12
+
+# KLU, and the sparse solver if KLU stops
+SOLVERS = ("klu", "")
 
 # charge of each side, C1 V1 + C2 V2 over C1, read in the quiet part of each cycle: from 3 ns
 # after the later of REF and FB to 8 ns after REF
 QUIET_S = (3e-9, 8e-9)
+END_MARGIN_S = 50e-12
 RATIO_RANGE = (5.0, 50.0)
 
 # the vco's V-to-I inputs on each op-amp output (estimate), PERR to one logic gate
 VCO_LOAD_F = 200e-15
 PERR_LOAD_F = 5e-15
 FB_WIRE_F = 10e-15
+
+# Development only (review V3): PFDCP_FBL_ROUTE_FF=0 or 60 loads the logic's branch of FB
+# with that route in place of the 30 fF estimate. Every figure of such a run carries the route in
+# its name (spe_ps_fbl60ff), so no row reads it: a CI run is always the estimate
+ROUTE_VARIABLE = "PFDCP_FBL_ROUTE_FF"
+ROUTE_RANGE_FF = (0.0, 200.0)
 
 PROBES = ["v(ref)", "v(fb)", "v(vcp)", "v(vcn)", "v(xcpf.inp)", "v(xcpf.inn)",
           "v(xcpf.xrc.midp)", "v(xcpf.xrc.midn)", "v(up)", "v(dn)"]
@@ -74,7 +92,7 @@ def ref_points(rises, vdd):
     return points
 
 
-def deck(run, ref_rises, stop, pfden_at, data):
+def deck(run, ref_rises, stop, pfden_at, data, route_f=FBL_ROUTE_F, solver=SOLVERS[0]):
     """PFD on a REF source and on the divider's FB, into the pump, op-amp and filter."""
     vdd = run.vdd
     loopen_at = pfden_at - 1 / REF_HZ
@@ -109,7 +127,7 @@ def deck(run, ref_rises, stop, pfden_at, data):
         f"rrstn rstn_drv rstn {DRIVE_OHM}",
         "xdiv ck r6 r7 r8 rstn fb fbl vdd 0 div",
         f"cfbwire fb 0 {FB_WIRE_F:.3e}",
-        *logic_load("fbl", "vdd", FBL_ROUTE_F),
+        *logic_load("fbl", "vdd", route_f),
         "* PFD EN and LOOPEN as the sequencer drives them",
         f"vpfden pfden_drv 0 {pwl_text(pfden, vdd)}",
         f"rpfden pfden_drv pfden {DRIVE_OHM}",
@@ -121,13 +139,14 @@ def deck(run, ref_rises, stop, pfden_at, data):
         f"cvcp vcp 0 {VCO_LOAD_F:.3e}",
         f"cvcn vcn 0 {VCO_LOAD_F:.3e}",
         f"cperr perr 0 {PERR_LOAD_F:.3e}",
-        ".options method=trap wnflag=1",
+        f".options method=trap wnflag=1 {solver}".rstrip(),
         ".control",
         "set num_threads=1",
         "set wr_singlescale=false",
         f"save {' '.join(PROBES)}",
         f"tran {TRAN_STEP_S:.3e} {stop:.6e}",
         f"wrdata {data} {' '.join(PROBES)}",
+        "rusage all",
         "quit",
         ".endc",
         ".end",
@@ -135,7 +154,7 @@ def deck(run, ref_rises, stop, pfden_at, data):
     return "\n".join(lines) + "\n"
 
 
-def find_deck(run, stop, data):
+def find_deck(run, stop, data, route_f=FBL_ROUTE_F, solver=SOLVERS[0]):
     """The divider alone on its clock, loaded by the PFD held off: FB's phase, cheaply."""
     vdd = run.vdd
     rstn = [(RSTN_AT_S, 0.0), (RSTN_AT_S + EDGE_S, vdd)]
@@ -153,17 +172,18 @@ def find_deck(run, stop, data):
         f"rrstn rstn_drv rstn {DRIVE_OHM}",
         "xdiv ck r6 r7 r8 rstn fb fbl vdd 0 div",
         f"cfbwire fb 0 {FB_WIRE_F:.3e}",
-        *logic_load("fbl", "vdd", FBL_ROUTE_F),
+        *logic_load("fbl", "vdd", route_f),
         "vref ref 0 0",
         "vpfden pfden 0 0",
         "xpfd ref fb pfden up upb dn dnb perr vdd 0 pfd",
-        ".options method=trap wnflag=1",
+        f".options method=trap wnflag=1 {solver}".rstrip(),
         ".control",
         "set num_threads=1",
         "set wr_singlescale=false",
         "save v(fb)",
         f"tran {FIND_STEP_S:.3e} {stop:.6e}",
         f"wrdata {data} v(fb)",
+        "rusage all",
         "quit",
         ".endc",
         ".end",
@@ -318,15 +338,52 @@ def measure(wave, pfden_at, vdd, say=print):
 
 # ---------------------------------------------------------------- bench
 
+def route_setting(environ):
+    """The logic branch's route capacitance and the suffix of every figure's name: the estimate
+    and no suffix unless ROUTE_VARIABLE is set (a development run)."""
+    text = environ.get(ROUTE_VARIABLE)
+    if text is None:
+        return FBL_ROUTE_F, ""
+    try:
+        route_ff = float(text)
+    except ValueError:
+        raise BenchError(f"{ROUTE_VARIABLE}={text!r} is not a number of fF") from None
+    if not ROUTE_RANGE_FF[0] <= route_ff <= ROUTE_RANGE_FF[1]:
+        raise BenchError(f"{ROUTE_VARIABLE}={text} lies outside {ROUTE_RANGE_FF[0]:g} to"
+                         f" {ROUTE_RANGE_FF[1]:g} fF")
+    return route_ff * 1e-15, f"_fbl{route_ff:g}ff"
+
+
+def simulate(run, name, make_deck, data, names):
+    """Run a deck with each solver of SOLVERS in turn until one finishes; say its counts."""
+    for index, solver in enumerate(SOLVERS):
+        tag = name if index == 0 else f"{name}_{solver or 'sparse'}"
+        try:
+            log = run_ngspice(run, tag, make_deck(data, solver), outputs=[data])
+        except BenchError as error:
+            if index == len(SOLVERS) - 1:
+                raise
+            run.say(f"{tag}: {error}; again with the {SOLVERS[index + 1] or 'sparse'} solver")
+            continue
+        counts = log_values(log, ["Transient timepoints", "Transient iterations"])
+        run.say(f"{tag}: {counts['Transient timepoints']:.0f} time points,"
+                f" {counts['Transient iterations']:.0f} iterations ({solver or 'sparse'})")
+        return read_wrdata(os.path.join(run.run_dir, data), names)
+    raise BenchError("no solver to try")
+
+
 def main():
     run = Run.from_env("pfdcp")
-    run.say(f"VDD {run.vdd} V, {run.temp} C")
+    route_f, suffix = route_setting(os.environ)
+    run.say(f"VDD {run.vdd} V, {run.temp} C, FBL route {route_f * 1e15:g} fF"
+            + (f" ({ROUTE_VARIABLE}, a development run)" if suffix else ""))
     period = 1 / REF_HZ
 
     # find FB's phase on the divider alone; the figure comes from the second run only
-    find_stop = FIND_FROM_S + (FIND_CYCLES + 0.5) * period
-    run_ngspice(run, "find", find_deck(run, find_stop, "find.dat"), outputs=["find.dat"])
-    found = read_wrdata(os.path.join(run.run_dir, "find.dat"), ["fb"])
+    find_stop = FIND_FROM_S + FIND_CYCLES * period + FIND_MARGIN_S
+    found = simulate(run, "find",
+                     lambda data, solver: find_deck(run, find_stop, data, route_f, solver),
+                     "find.dat", ["fb"])
     edges = fb_edges(found, run.vdd, FIND_FROM_S)
 
     # FB's edges to come, PFD EN half a cycle before one of them, REF placed against each
@@ -342,15 +399,15 @@ def main():
         plan[low:low + CYCLES_EACH] = offset
     plan[start + cycles_small:start + cycles_after] = LONG_OFFSETS_S
     rises = (grid - plan)[:start + cycles_after]
-    stop = rises[-1] + QUIET_S[1] + 0.5e-9
+    stop = rises[-1] + QUIET_S[1] + END_MARGIN_S
     run.say(f"FB edges found; PFD EN at {pfden_at * 1e9:.2f} ns, {cycles_after} cycles to"
             f" {stop * 1e9:.0f} ns")
 
-    run_ngspice(run, "offsets", deck(run, rises, stop, pfden_at, "offsets.dat"),
-                outputs=["offsets.dat"])
-    wave = read_wrdata(os.path.join(run.run_dir, "offsets.dat"), NAMES)
-
-    print_figures(measure(wave, pfden_at, run.vdd, run.say))
+    wave = simulate(run, "offsets",
+                    lambda data, solver: deck(run, rises, stop, pfden_at, data, route_f, solver),
+                    "offsets.dat", NAMES)
+    figures = measure(wave, pfden_at, run.vdd, run.say)
+    print_figures({name + suffix: value for name, value in figures.items()})
 
 
 if __name__ == "__main__":

@@ -122,3 +122,82 @@ def test_pulse_width_and_a_pulse_that_never_ends():
         pfdcp.pulse_width(wave, "dn", 1.8, 1e-9)
     with pytest.raises(ngbench.BenchError):
         pfdcp.pulse_width(wave, "up", 1.8, 3e-9)
+
+
+def test_route_setting_is_the_estimate_unless_asked():
+    assert pfdcp.route_setting({}) == (ngbench.FBL_ROUTE_F, "")
+    route, suffix = pfdcp.route_setting({pfdcp.ROUTE_VARIABLE: "60"})
+    assert route == pytest.approx(60e-15) and suffix == "_fbl60ff"
+    route, suffix = pfdcp.route_setting({pfdcp.ROUTE_VARIABLE: "0"})
+    assert route == 0.0 and suffix == "_fbl0ff"
+
+
+@pytest.mark.parametrize("text", ["sixty", "", "60e-15x", "-1", "201", "nan"])
+def test_route_setting_refuses_a_garbled_or_unlikely_route(text):
+    with pytest.raises(ngbench.BenchError):
+        pfdcp.route_setting({pfdcp.ROUTE_VARIABLE: text})
+
+
+def fake_run(tmp_path):
+    return ngbench.Run(bench="pfdcp", header=str(tmp_path / "header.spice"),
+                       netlists=[str(tmp_path / "cells.spice")], run_dir=str(tmp_path),
+                       vdd=1.8, temp=27.0, corner="tt")
+
+
+def test_decks_carry_the_route_and_the_solver(tmp_path):
+    run = fake_run(tmp_path)
+    rises = [10e-9, 20e-9]
+    text = pfdcp.deck(run, rises, 30e-9, 15e-9, "offsets.dat", 60e-15, "klu")
+    assert "cfblroute fbl 0 6e-14" in text
+    assert ".options method=trap wnflag=1 klu\n" in text
+    assert "\nrusage all\n" in text
+    text = pfdcp.find_deck(run, 30e-9, "find.dat", 0.0, "")
+    assert "cfblroute fbl 0 0\n" in text
+    assert ".options method=trap wnflag=1\n" in text
+    assert pfdcp.deck(run, rises, 30e-9, 15e-9, "offsets.dat").count("6e-14") == 0
+    assert "cfblroute fbl 0 3e-14" in pfdcp.deck(run, rises, 30e-9, 15e-9, "offsets.dat")
+
+
+COUNTS = "Transient timepoints = 9788\nTransient iterations = 33823\n"
+
+
+def test_a_solver_that_stops_hands_over_to_the_next(tmp_path, monkeypatch):
+    source = os.path.join(CASES, "pfdcp_known", "offsets.dat")
+    tried = []
+
+    def ngspice(run, name, text, outputs=()):
+        tried.append((name, text.splitlines()[-1]))
+        if len(tried) == 1:
+            raise ngbench.BenchError("ngspice failed in offsets (exit 1): timestep too small")
+        with open(source) as handle, open(os.path.join(run.run_dir, outputs[0]), "w") as out:
+            out.write(handle.read())
+        return COUNTS
+
+    monkeypatch.setattr(pfdcp, "run_ngspice", ngspice)
+    said = []
+    run = fake_run(tmp_path)
+    run.say = said.append
+    wave = pfdcp.simulate(run, "offsets", lambda data, solver: f"{data}\n{solver or 'sparse'}",
+                          "offsets.dat", pfdcp.NAMES)
+    assert [name for name, _ in tried] == ["offsets", "offsets_sparse"]
+    assert [solver for _, solver in tried] == ["klu", "sparse"]
+    assert wave["ref"].size > 100
+    assert any("9788 time points, 33823 iterations (sparse)" in text for text in said)
+
+
+def test_when_every_solver_stops_or_the_counts_are_missing_the_run_fails(tmp_path, monkeypatch):
+    def stops(run, name, text, outputs=()):
+        raise ngbench.BenchError("ngspice failed")
+
+    monkeypatch.setattr(pfdcp, "run_ngspice", stops)
+    run = fake_run(tmp_path)
+    run.say = lambda text: None
+    with pytest.raises(ngbench.BenchError):
+        pfdcp.simulate(run, "find", lambda data, solver: "", "find.dat", ["fb"])
+
+    def no_counts(run, name, text, outputs=()):
+        return "No. of Data Rows : 1502\n"
+
+    monkeypatch.setattr(pfdcp, "run_ngspice", no_counts)
+    with pytest.raises(ngbench.BenchError):
+        pfdcp.simulate(run, "find", lambda data, solver: "", "find.dat", ["fb"])
