@@ -171,6 +171,53 @@ earlier session). The transistors settled at 253 ns, while the model's 350 ns se
 length. Not met. A cut not made: end the closed run once the transistors have held lock for 20
 cycles (about 120 ns at tt), which needs ngspice's `stop when` and a shared-module change.
 
+**The ISF kicks sampled a quarter of the cycle** (review V4; model bench, slow): they were spaced on
+808.9 MHz read in another deck while the ring settled, against 804.8 MHz in the ISF deck, so 20
+kicks sat at phases 0.20 to 0.44. Attempt 1, kicks spaced once on the period read before the first
+kick (development run 06:49): coverage 0.413, because the period still drifted 0.8 % from 14 to 60
+ns. Attempt 2, each kick re-timed at a halt (07:05): ISF rms 58 to 60 rad/pC with every other kick
+near zero, since ngspice schedules an altered source's new corners only at a later breakpoint and
+some 10 ps kicks fell between time points. Fix: the deck halts half a cycle after each kick,
+measures the period on its last four crossings and places the next kick at phase k/20 by a PWL
+whose first corner lies after the halt, with a breakpoint source every two cycles; each kick's
+charge is checked within 1 %, and a run whose kicks cover less than 0.9 of a cycle (1 less the
+largest circular gap) is refused. Coverage now 0.936 at slow.
+
+**The old kicks delivered 0.8 of their stated charge** (model bench): the current was Q/W on a
+trapezoid of area I·(W − E), so the ISF and the ring's noise read 20 % low in amplitude. Fix:
+Q/(W − E), checked per kick. With both fixes `rj_ps` at slow reads 49.65 ps against 48.16 (an
+estimate): ring white 8.56 → 15.25 ps, ring flicker 6.03 → 3.63, vco bias and V-to-I 45.0 → 45.1,
+bias line 13.3 (the review's rerun gave ring white 11.6 with the old charge; × 1.25 ≈ 14.5).
+
+**Band frequencies read before the ring settled** (review V4): the band decks read 6 to 13 ns after
+the operating point, 0.3 to 0.5 % high. Fix: each band runs 27 ns, is read at 20 to 27 ns and is
+refused if it moved more than 0.1 % from the 13 to 20 ns window. A continuous band sweep from one
+operating point (bands switched every 15 ns, slow) was no faster to settle (band 4 crept 757.4 →
+780.7 MHz over 3 ns windows) and was not kept. The settled bands move `lock_us` by up to 0.27 µs
+(tt ÷6 2.427 → 2.677, slow ÷7 2.567 → 2.837 µs, still under 5 µs): replayed on the current RTL, the
+new band frequencies alone give the new times, the other parameters alone the old ones.
+
+**The lock run never started where the logic hands over** (review V7): it preset Vd so that the
+ring sat within 0.1 % of 800 MHz and placed REF 1 ns after FB. Fix: the run starts with LOOPEN = 0
+on the band that the RTL's search keeps (the bench repeats the search on its own ring decks),
+LOOPEN rises 0.5 ns after the REF edge at 43 ns and PFDEN one REF cycle later, REF's first edge at
+3 ns, no preset; the model starts from the offset measured between LOOPEN and PFDEN and from the
+first compare's error, and `model_err_pct` is taken over the largest transistor excursion. Offsets
+at the hand-over +1.10 / −2.34 / −0.92 %, first errors −5.6 / −2.0 / −7.2 ns, PERR held 18 / 30 /
+35 cycles at tt / slow / fast; every lock row met. A nearest-edge pairing of FB and REF read the
+wrong sign beyond half a cycle (tt, FB 5.7 ns ahead read +4.41 ns where the PFD compared −5.68);
+FB and REF are now paired by edge count from the run's end.
+
+**Lock and model benches over their CPU share, attempt 7** (signoff sim, -j 1, load 4 to 5,
+2026-12-23): model 5.7 / 9.5 / 7.8 CPU-minutes at tt / slow / fast (before 5.0 / 11.4 / 7.3), lock
+15.0 / 16.7 / 19.5 (before 15.0 / 16.0 / 23.1 with the preset), against about 5 and 8. The closed
+run is 85 % of the lock bench: from the hand-over the phase error needs about 1 µs to settle to a
+10 ps span over 20 compares (a tail of 200 to 250 ns near the filter zero), 37 to 53 k time points
+against 26 k. Kept: the closed run ends once its last 20 compares sit within ±60 ps and span at
+most 10 ps (checked every two REF cycles, 1.6 µs at most), decks include only the kit cells they
+use, the fm and ISF runs share one deck, and the gain and fm steps have a margin of 1.1 in place of
+1.3 (Kvco within 0.6 %, bw within 0.04 MHz). Not met.
+
 ## control logic
 
 Logic bench (tb/run_logic.py), model/corners/tt.json unless named.
@@ -341,6 +388,29 @@ against 13.33 from a 5 ps run (the 10 ps bench 13.94), gain ratio 2.07 against 1
 core-minutes over three corners for a less converged slow corner, it was not kept: the bench stays
 at 10 ps everywhere (itself 0.6 to 1.8 ps off a 5 ps run: fast sample 8 2.92 against 4.68 ps, inside
 the ±40 ps row's margin). KLU stopped once on "timestep too small". Not met.
+
+**FB's second load was in no bench** (review V3): the divider drove FB with a W = 1.26 / 0.63 µm
+pair that was also the logic's FB clock. Fix: a clock buffer at the divider with one branch to the
+PFD (FB) and one to the logic (FBL), which every bench loads with one kit flip-flop's clock pin
+and a 30 fF route estimate. `static_phase_error` after it (pfdcp, 12 samples, 2026-12-23): −25.0..
++18.9 / −34.6..+26.7 / −21.5..+14.1 ps at tt / slow / fast (−18.9..18.1 / −29.7..21.5 / −12.8..14.2
+before), met, partly from the new devices' mismatch draws. With the logic branch at 0, 30 and 60 fF
+(`PFDCP_FBL_ROUTE_FF`, development runs) no sample's `spe_ps` moved by more than 0.76 ps (tt), 0.52
+(slow), 0.64 (fast), within the bench's own resolution; FB's edge at the PFD pin moved −2.1, −3.2
+and −1.4 ps from 0 to 60 fF (−22 and −31 ps at tt and slow before the buffer).
+
+**pfdcp bench CPU, attempt 6** (signoff sim, -j 1, 12 samples, load 2 to 6, 2026-12-23): 412 / 463
+/ 468 CPU-s at tt / slow / fast before and 360 / 349 / 302 after; side by side at load 2 to 3, 24 %
+(tt, slow) and 15 % (fast) less a sample. Kept: KLU with a sparse fallback, a find deck of two REF
+periods, the loop enabled a REF cycle earlier, the offsets deck ended 50 ps after its last quiet
+window; `spe_ps` within 0.006 ps a sample. Not kept: device bypass (tt sample 1 moved from −5.37 to
+−12.27 ps), looser tolerances (0.5 to 3 % fewer iterations: the 3.45 iterations a point are not set
+by them), a 20 ps step (−5.37 → −6.31 ps), a reduced kit include, dropping the warm cycle and a
+shorter last quiet window (both moved `gain_ratio` and `c2_over_c1`). Not met against 3 CPU-minutes
+a corner. Open: the find deck has fewer instances before `xdiv`, so its divider draws other
+mismatch (MF5's delvto +5.4 mV there, −17.0 mV in the offsets deck) and FB lands 3 to 33 ps off the
+plan; the fit uses the measured offsets, so `spe_ps` stands, and REF placed from the offsets deck's
+own edges moved samples by up to 1.95 ps (slow) without changing the 3σ ranges much.
 
 ## opamp
 
