@@ -19,7 +19,7 @@ are labelled so. The specification's rows and their state are in the README's re
 
 | pin | dir | function |
 |---|---|---|
-| REF | in | 100 MHz reference, CMOS levels; also PCLK of the register port |
+| REF | in | 100 MHz reference, CMOS levels, duty 20 to 80 %; also PCLK of the register port |
 | RSTN | in | reset, active low, asserted asynchronously, released on REF |
 | PSEL, PENABLE, PWRITE, PADDR[3:0], PWDATA[31:0] | in | APB3 register port (byte addresses) |
 | PRDATA[31:0], PREADY, PSLVERR | out | APB3; PREADY is always 1; PSLVERR on a refused transfer |
@@ -39,7 +39,7 @@ are labelled so. The specification's rows and their state are in the README's re
 | R6, R7, R8 | logic | ratio, one-hot |
 | D0 to D3 | logic | duty trim of the four outputs, two's complement (D3 weighs −8); 0000 is no trim |
 | OE | logic | output enable, applied on each phase's own low level |
-| FB | macro | divider output as seen by the phase detector |
+| FBL | macro | divider output, the logic's branch of the divider's clock buffer (the phase detector has its own branch inside the macro); the logic's FB clock pin and route, about 30 fF, load it |
 | PERR | macro | 1 for a cycle whose UP or DN pulse outlasted the detector's window |
 
 ## Registers
@@ -87,11 +87,24 @@ CTRL.RATIO, which restarts the sequence. Times are REF cycles of 10 ns.
 At ÷8 the loop closes 1.94 µs after RSTN release. Loss of lock is a cycle slip (the FB − REF count
 reaching ±2) or PERR on 64 consecutive REF edges; a shorter PERR burst, as the loop makes while it
 corrects a phase step of a whole output cycle, keeps LOCK. With AUTO_RELOCK the search runs again,
-at most twice; the next loss fails with CAUSE = 0. With no FB edge in a search window the sequencer
-drops EN for 4 cycles (FAST = 1), biases again and recounts once before it fails with CAUSE = 3. If
-REF stops while locked, a watchdog clocked by FB drops PFDEN and LOCK within 7 FB edges so that the
-integrator holds Vd; when REF returns the loop resumes on the same band (STATUS shows LOL and
-REFLOST). `rtl/README.md` has the state table and the clock crossings for synthesis.
+at most twice in a row; the next loss fails with CAUSE = 0. The relock count clears once LOCK has
+held for 4096 REF cycles (41 µs), so losses far apart never add up to FAIL. With no FB edge in a
+search window the sequencer drops EN for 4 cycles (FAST = 1), biases again and recounts once before
+it fails with CAUSE = 3.
+
+The logic counts FB edges between REF's falling edges, half a cycle from FB's edges in lock, which
+is why REF's duty must lie between 20 and 80 %. A REF pulse that is missing while locked puts two or
+more FB edges into one interval with PERR clear before it: that is a REF gap, not a slip. LOCK and
+OE stay high, the band and the loop are kept, no search runs and no relock is counted; once PERR
+has been clear for 8 cycles STATUS shows REFLOST (without LOL). Note that the loop gives back the
+missing cycle: in the logic bench (model parameters, FB jittered ±100 ps) a gap of one or two pulses
+gave a peak phase error of about 6 ns at the phase detector and ran the ring up to 19 % (tt) and
+21 % (fast) slow for a few REF cycles, with PERR on for 34 to 40 REF edges, so the PHY sees that
+excursion on its clock. If REF stops for longer, a watchdog clocked by FB drops PFDEN and LOCK on
+the 7th FB edge without REF so that the integrator holds Vd; when REF returns the loop resumes on
+the same band (STATUS shows LOL and REFLOST). Gaps of 1 and 2 pulses always ride through, 5 or more
+always take the watchdog's holdover, and 3 or 4 take either, depending on where FB sits against
+REF. `rtl/README.md` has the state table, the gap rules and the clock crossings for synthesis.
 
 ## Figures of the analog macro
 
