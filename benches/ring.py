@@ -8,81 +8,93 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ngbench import (BenchError, Run, crossings, logic_load, mean_frequency, pin_sources,
-                     print_figures, read_wrdata, run_ngspice)
+from ngbench import (BenchError, Run, crossings, log_values, logic_load, mean_frequency,
+                     pin_sources, print_figures, read_wrdata, run_ngspice)
 
 TARGETS_HZ = (600e6, 700e6, 800e6)
 VD_REACH_V = 0.4
 VD_LEVELS = (-0.4, 0.0, 0.4)
 VD_ENDS = (-0.4, 0.4)
 BANDS = tuple(range(8))
-# Every band that the search can keep for 600, 700 or 800 MHz at some end of the temperature and
-# supply ranges is measured at -0.4, 0 and +0.4 V at every point. Kept in the ring bench runs of
-# this set: bands 1 to 3 at tt, 1 to 4 at slow (800 MHz nearest band 4, 781 to 830 MHz at
-# Vd = 0), 0 to 2 at fast (600 MHz nearest band 0 at 1.89 V). chosen_band refuses a result where
-# an unmeasured neighbour could be nearer.
+# The corner run measures every near band at -0.4, 0 and +0.4 V. The point runs measure every
+# near band at Vd = 0, for pushing, temperature drift and the search's neighbours, and at -0.4
+# and +0.4 V the near bands that the search can keep at an end point whose frequencies lie
+# within POINT_DEVIATION of the corner's (point_bands). drift refuses a result that needs a
+# band left out, and the bench then measures every near band at every end point. The end
+# points lay within 6.7 % (tt), 6.1 % (slow) and 4.3 % (fast) of the corner at Vd = 0, and the
+# point runs kept bands 1 to 3, 1 to 4 and 0 to 3 (ring bench runs of 2026-12-23).
 NEAR_BANDS = (0, 1, 2, 3, 4)
 UPPER_BANDS = (5, 6, 7)
+POINT_DEVIATION = 0.08
 TEMPS_C = (-40.0, 105.0)
 SUPPLIES_V = (1.71, 1.89)
 RATIOS = (6, 7, 8)
 
-# In the corner run EN rises at EN_AT_S and FAST falls 32 REF cycles later, as the sequencer
-# drives it. Each step holds a band, Vd and supply for STEP_S and is measured over its last
-# MEASURE_S (or its last whole period, within LONG_MEASURE_S, where the ring is too slow for
-# MEASURE_S); a Vd move of 0.4 V or a supply move first waits out a dwell.
-EN_AT_S = 5e-9
-FAST_S = 32 / 100e6
-CORNER_START_S = 170e-9
-RESET_RELEASE_S = 20e-9
+# Each step holds a band, Vd and supply for STEP_S and is measured over its last MEASURE_S (or
+# its last whole period, within LONG_MEASURE_S, where the ring is too slow for MEASURE_S); a Vd
+# move of 0.4 V first waits out a dwell.
 STEP_S = 10e-9
 MEASURE_S = 5e-9
 LONG_MEASURE_S = 8e-9
 
-# The points at the other ends of the temperature and supply ranges are one transient each,
-# started from the operating point with EN and FAST high, so the bias starts settled: an EN start
-# took about 75 ns to start the bias and left it 6 % high 80 ns later (tt, -40 C), and a supply
-# step inside a run left it moving 1.5 % over the next 40 ns. A 5 fC kick out of S1P starts the
-# ring (full swing within 5 ns; the frequency 20 ns later was within 0.02 % of that at 60 ns).
-POINT_START_S = 20e-9
+# The corner runs and the point runs start from the operating point with EN and FAST high, so
+# the bias starts settled: an EN start took about 75 ns to start the bias and left it 6 % high
+# 80 ns later (tt, -40 C), the phase buffers' bias NB_BUF was still 7 % low 165 ns after EN
+# (tt), and a supply step inside a run left the bias moving 1.5 % over the next 40 ns. A 5 fC
+# kick out of S1P starts the ring: full swing within 5 ns, and over 15 to 30 ns after it band 1
+# at -0.4 V (tt, -40 C, 1.71 V) read within 0.03 % of its frequency at 25 to 30 ns. In the
+# corner run FAST falls where the sequencer dropped it in the EN-started corner run before (32
+# REF cycles after EN, 155 ns after its first step): 2 ns into the window of band 2 at +0.4 V.
+# The upper bands and bands 4 and 3 at +0.4 V are measured with FAST high, the rest with it low.
+EN_AT_S = 5e-9
+POINT_START_S = 12e-9
+CORNER_FAST_AFTER_S = 155e-9
+RESET_RELEASE_S = 20e-9
 POINT_RESET_RELEASE_S = 5e-9
 KICK_A = 50e-6
 KICK_AT_S = 1e-9
+KICK_EDGE_S = 20e-12
 KICK_WIDTH_S = 100e-12
 VD_DWELL_S = 8e-9
-SUPPLY_DWELL_S = 20e-9
 SUPPLY_EDGE_S = 5e-9
 PIN_EDGE_S = 100e-12
 VD_EDGE_S = 200e-12
 RATIO_SETTLE_S = 4e-9
 RATIO_STEP_S = 20e-9
 WALK_S = 4e-9
-# The decks sit at their maximum step, so each costs about its length over the step. Trap reads a
-# ring low by about 550 / N^2 % at N steps a cycle (point run at tt, -40 C, 1.71 V: band 4 at
-# +0.4 V, 1187.4 MHz at 15 ps, 0.21 % lower at 22 ps and 0.31 % at 25 ps). The corner run holds
-# band 7, 2317 MHz at +0.4 V at fast, so 15 ps gives it 29 steps a cycle; the point runs hold
-# bands 0 to 4 only, at most 1450 MHz (fast, -40 C, 1.89 V), so 22 ps gives them 31. Each deck
-# must keep MIN_STEPS_A_CYCLE on the fastest step it measures, or the bench fails.
+# The runs sit at their maximum step, so each costs about its length over the step. Trap reads
+# a ring low by about 550 / N^2 % at N steps a cycle (point run at tt, -40 C, 1.71 V: band 4 at
+# +0.4 V, 1187.4 MHz at 15 ps, 0.21 % lower at 22 ps and 0.31 % at 25 ps). The corner run
+# holds band 7, 2317 MHz at +0.4 V at fast, so 15 ps gives it 29 steps a cycle; at 22 ps its
+# near bands at +0.4 V read 0.2 to 0.6 % lower (tt), so it keeps 15 ps throughout. The point
+# runs take the step that gives POINT_STEPS_A_CYCLE on the fastest step they measure, at the
+# corner's frequency raised by POINT_DEVIATION, and no more than POINT_STEP_MAX_S (22 ps would
+# give 31 steps at the near bands' 1450 MHz, fast, -40 C, 1.89 V). Each run must keep
+# MIN_STEPS_A_CYCLE on the fastest step it measures, or the bench fails.
 STEP_MAX_S = 15e-12
-POINT_STEP_MAX_S = 22e-12
+POINT_STEP_MAX_S = 30e-12
+POINT_STEPS_A_CYCLE = 31
 MIN_STEPS_A_CYCLE = 28
 # abstol and vntol below the defaults' 1 pA and 1 uV cut Newton iterations from 3.95 to 3.6 a
 # point (tt, -40 C, 1.71 V point run, bands 0 to 4 at -0.4 V: the same frequencies to 1 kHz;
-# the tt corner run's 21 within 0.002 %)
-OPTIONS = "reltol=3e-3 abstol=1e-10 vntol=1e-5"
+# the tt corner run's 21 within 0.002 %); reltol 1e-2 against 3e-3 cut them 4 % more (tt,
+# -40 C, 1.71 V point run on bands 1 to 3: its 11 frequencies within 0.0002 %)
+OPTIONS = "reltol=1e-2 abstol=1e-10 vntol=1e-5"
 PARALLEL = 2
 
-# The start runs only decide whether the ring runs, so they use a coarse step and a loose
-# tolerance. Their frequency reads low where the stage's time constant nears the step (0.3 %
-# at tt on band 0, 36 % at fast on band 0), so a start asks for a swing at 0.4 to 1.5
-# times the band's frequency from the fine run, over its last 15 ns. Each runs to 25 ns past
-# the corner run's first swing (band 5's), and to 80 ns at least. The bands' first swings lie
-# within 6 ns of band 5's (slow: 121 to 129 ns after EN); the baseline start runs of 775d615,
-# cut there, passed on every band at tt, slow and fast (they had run to 35 ns past, and to
-# 120 ns, with a 25 ns window).
+# The start runs only decide whether the ring runs from EN rising, so they use a coarse step and
+# a loose tolerance. Their frequency reads low where the stage's time constant nears the step
+# (0.3 % at tt on band 0, 36 % at fast on band 0), so a start asks for a swing at 0.4 to 1.5
+# times the band's frequency from the fine run, over its last 15 ns. The first start (band 0,
+# the last to swing at tt, slow and fast) runs to START_PROBE_S; the others end 25 ns past its
+# first swing, and 80 ns past EN at least (the bands' first swings lay within 7 ns of one
+# another; slow: 121 to 128 ns after EN). A start that fails with no swing 25 ns before its end
+# is run again to START_RETRY_S.
 START_STOP_S = 80e-9
 START_MARGIN_S = 25e-9
 START_WINDOW_S = 15e-9
+START_PROBE_S = 170e-9
+START_RETRY_S = 400e-9
 START_STEP_MAX_S = 60e-12
 START_OPTIONS = "reltol=1e-2 abstol=1e-10 vntol=1e-5"
 START_SWING_V = 0.2
@@ -98,6 +110,10 @@ PROBES = ("s1p", "s1n", "fb", "dck", "ivco", "irep")
 SAVES = ("v(s1p)", "v(s1n)", "v(fb)", "v(dck)", "i(vddv)", "i(virep)")
 
 
+class UnmeasuredBand(BenchError):
+    """The search may keep a band that a point run left out."""
+
+
 @dataclass(frozen=True)
 class Step:
     band: int
@@ -108,24 +124,53 @@ class Step:
     length: float = STEP_S
 
 
+@dataclass(frozen=True)
+class Analysis:
+    """One transient of a run: its steps from start, maximum step, when FAST falls (inf: never),
+    whether it starts settled with a kick, its options, and its end (None: the steps' end)."""
+    name: str
+    steps: tuple
+    start: float
+    step_max: float
+    fast_fall: float = float("inf")
+    settled: bool = True
+    options: str = OPTIONS
+    stop: float = None
+
+    @property
+    def end(self):
+        return step_times(self.steps, self.start)[1] if self.stop is None else self.stop
+
+
 # ---------------------------------------------------------------- schedules
 
 def vd_major(bands, levels, vdd, ratio=8):
     """Steps over bands at each Vd level in turn, alternating the band order, so that each
     step moves one band or, with a dwell first (longer for a longer move), one Vd level."""
-    steps = []
-    for index, vd in enumerate(levels):
-        order = bands if index % 2 == 0 else tuple(reversed(bands))
-        if steps:
-            dwell = VD_DWELL_S * max(1.0, abs(vd - steps[-1].vd) / 0.4)
-            steps.append(Step(order[0], vd, vdd, ratio, measure=False, length=dwell))
-        steps += [Step(band, vd, vdd, ratio) for band in order]
-    return steps
+    return rows_steps([(vd, bands) for vd in levels], vdd, ratio)
 
 
-def supply_move(step, vdd):
-    """A dwell that carries the last step's band and Vd to a new supply."""
-    return Step(step.band, step.vd, vdd, measure=False, length=SUPPLY_DWELL_S)
+def rows_steps(rows, vdd, ratio=8):
+    """Steps over rows of (Vd, bands). Each row after the first runs from the end nearer the last
+    band; the ring moves to its Vd, and by one band at most, in a dwell (longer for a longer Vd
+    move), and walks any farther in unmeasured steps of WALK_S at the last Vd first. The first
+    row runs in the direction that needs fewer walks."""
+    def path(first):
+        steps = []
+        for index, (vd, bands) in enumerate(rows):
+            bands = tuple(bands) if index or first else tuple(bands)[::-1]
+            if steps:
+                last = steps[-1].band
+                if abs(bands[-1] - last) < abs(bands[0] - last):
+                    bands = bands[::-1]
+                way = 1 if bands[0] > last else -1
+                steps += [Step(band, steps[-1].vd, vdd, ratio, measure=False, length=WALK_S)
+                          for band in range(last + way, bands[0], way)]
+                dwell = VD_DWELL_S * max(1.0, abs(vd - steps[-1].vd) / 0.4)
+                steps.append(Step(bands[0], vd, vdd, ratio, measure=False, length=dwell))
+            steps += [Step(band, vd, vdd, ratio) for band in bands]
+        return steps
+    return min((path(True), path(False)), key=lambda steps: step_times(steps, 0.0)[1])
 
 
 def step_times(steps, start):
@@ -259,10 +304,10 @@ def chosen_band(frequencies, target, steps=None):
     here = frequencies[(band, 0.0)]
     if band == bands[-1] and here < target and band != BANDS[-1]:
         if steps is None or abs(here * steps[band] - target) < target - here:
-            raise BenchError(f"band {band + 1} was not measured but may be nearer {target / 1e6:.0f} MHz")
+            raise UnmeasuredBand(f"band {band + 1} was not measured but may be nearer {target / 1e6:.0f} MHz")
     if band == bands[0] and here > target and band != BANDS[0]:
         if steps is None or abs(here / steps[band - 1] - target) < here - target:
-            raise BenchError(f"band {band - 1} was not measured but may be nearer {target / 1e6:.0f} MHz")
+            raise UnmeasuredBand(f"band {band - 1} was not measured but may be nearer {target / 1e6:.0f} MHz")
     return band
 
 
@@ -283,8 +328,9 @@ def drift(points, calibrations, targets=TARGETS_HZ, steps=None):
             band = chosen_band(points[where], target, steps)
             residual = max(residual, 100 * abs(points[where][(band, 0.0)] / target - 1))
             for label, measured in points.items():
-                if not curve(measured, band):
-                    raise BenchError(f"band {band} was not measured at {label}")
+                levels = {vd for vd, _ in curve(measured, band)}
+                if not (min(levels, default=0) < 0 < max(levels, default=0)):
+                    raise UnmeasuredBand(f"band {band} was not measured on both sides of Vd = 0 at {label}")
                 needed = abs(vd_for(curve(measured, band), target))
                 if needed > worst[0]:
                     worst = (needed, (where, target, band, label))
@@ -348,6 +394,32 @@ def write_table(path, points):
                 handle.write(f"{temp:g} {vdd:g} {band} {vd:+.3f} {frequency / 1e6:.3f}\n")
 
 
+def point_bands(centres, targets=TARGETS_HZ, deviation=POINT_DEVIATION):
+    """The near bands that the search can keep at an end point whose Vd = 0 frequencies are the
+    corner's, centres {band: Hz}, all scaled by one factor within 1 +- deviation.
+
+    A band is kept for a target when the span where it is the nearest band (between the
+    midpoints to its neighbours) meets target / (1 + deviation) to target * (1 + deviation).
+    Returns the bands from the lowest kept to the highest."""
+    bands = sorted(centres)
+    if not bands or bands != list(range(bands[0], bands[-1] + 1)):
+        raise BenchError(f"the corner's bands at Vd = 0 are not adjacent: {bands}")
+    frequency = [centres[band] for band in bands]
+    if np.any(np.diff(frequency) <= 0):
+        raise BenchError("the corner's bands do not rise at Vd = 0")
+    middles = [(low + high) / 2 for low, high in zip(frequency[:-1], frequency[1:])]
+    spans = list(zip([-np.inf] + middles, middles + [np.inf]))
+    kept = [band for band, (low, high) in zip(bands, spans)
+            for target in targets if low <= target * (1 + deviation) and target / (1 + deviation) <= high]
+    return tuple(range(min(kept), max(kept) + 1))
+
+
+def start_undecided(result, window=START_MARGIN_S):
+    """True when a start run failed but its ring first swung later than window before the run's
+    end (or not at all), so a longer run might still see it start."""
+    return (not result["ok"]) and not (result["first_s"] + EN_AT_S <= result["stop"] - window)
+
+
 # ---------------------------------------------------------------- decks
 
 def held(changes, edge):
@@ -380,45 +452,71 @@ def pwl(points):
     return "pwl(" + " ".join(out) + ")"
 
 
-def deck(run, name, steps, start, stop, step_max, fast_fall, temp=None, options="", settled=False):
-    """One transient of bias, vco, eight phase buffers and divider, stepping band, Vd, supply
-    and ratio; every supply and control pin follows the stepped VDD.
+def stimulus(analysis):
+    """Every stepped source of one analysis, {source: PWL text}: the supplies, EN and FAST, the
+    band bits and ratio as the sequencer drives them, Vd and the kick. Every supply and control
+    pin follows the stepped VDD.
 
     settled: EN and FAST are high from the operating point, so the bias starts settled, and a
-    kick out of S1P starts the ring (the point runs); otherwise EN rises at EN_AT_S."""
+    kick out of S1P starts the ring; otherwise EN rises at EN_AT_S."""
+    steps = analysis.steps
+    times, _ = step_times(steps, analysis.start)
+    times[0] = 0.0
+    supply = [(t, s.vdd) for t, s in zip(times, steps)]
+    rail = pwl(held(supply, SUPPLY_EDGE_S))
+    waves = {"vddv": rail, "vdd": rail, "vddl": rail}
+    enable = [(0, 1)] if analysis.settled else [(0, 0), (EN_AT_S, 1)]
+    fast = enable + ([(analysis.fast_fall, 0)] if analysis.fast_fall < analysis.end else [])
+    release = POINT_RESET_RELEASE_S if analysis.settled else RESET_RELEASE_S
+    pins = {"EN": enable, "FAST": fast, "RSTN": [(0, 0), (release, 1)], "OE": [(0, 1)]}
+    for bit in range(3):
+        pins[f"B{bit}"] = [(t, (s.band >> bit) & 1) for t, s in zip(times, steps)]
+    for ratio in RATIOS:
+        pins[f"R{ratio}"] = [(t, int(s.ratio == ratio)) for t, s in zip(times, steps)]
+    for pin, events in pins.items():
+        waves[f"v{pin.lower()}"] = on_supply(events, supply)
+    half = pwl(held([(t, s.vd / 2) for t, s in zip(times, steps)], VD_EDGE_S))
+    waves["vvdp"] = half
+    waves["vvdn"] = half
+    if analysis.settled:
+        kick = [(0, 0), (KICK_AT_S, 0), (KICK_AT_S + KICK_EDGE_S, KICK_A),
+                (KICK_AT_S + KICK_EDGE_S + KICK_WIDTH_S, KICK_A),
+                (KICK_AT_S + 2 * KICK_EDGE_S + KICK_WIDTH_S, 0)]
+    else:
+        kick = [(0, 0)]
+    waves["ikick"] = pwl(kick)
+    return waves
+
+
+def alter_lines(before, after):
+    """Control lines that move each source whose PWL differs from before to after."""
+    lines = []
+    for source, wave in after.items():
+        if wave != before[source]:
+            lines.append(f"alter @{source}[pwl] = [ {wave[4:-1]} ]")
+    return lines
+
+
+def netlist(run, name, waves, temp=None):
+    """Bias, vco, eight phase buffers, divider and loads, with the sources of one analysis."""
     lines = [f"* ring bench, {name}"]
     lines += run.includes(load_cells=True)
     if temp is not None:
         lines.append(f".temp {temp:g}")
 
-    times, _ = step_times(steps, start)
-    times[0] = 0.0
-    supply = [(t, s.vdd) for t, s in zip(times, steps)]
-
     lines.append("* supplies: the vco's own (its current is printed), the IP's and the loads'")
-    rail = pwl(held(supply, SUPPLY_EDGE_S)) if len({v for _, v in supply}) > 1 else f"{steps[0].vdd}"
     for source, node in (("vddv", "VDDV"), ("vdd", "VDD"), ("vddl", "VDDL")):
-        lines.append(f"{source} {node} 0 {rail}")
+        lines.append(f"{source} {node} 0 {waves[source]}")
 
     lines.append("* EN and FAST, band bits and ratio, as the sequencer drives them")
-    enable = [(0, 1)] if settled else [(0, 0), (EN_AT_S, 1)]
-    pins = {
-        "EN": on_supply(enable, supply),
-        "FAST": on_supply(enable + ([(fast_fall, 0)] if fast_fall < stop else []), supply),
-        "RSTN": on_supply([(0, 0), (POINT_RESET_RELEASE_S if settled else RESET_RELEASE_S, 1)], supply),
-        "OE": on_supply([(0, 1)], supply),
-        "D0": "0", "D1": "0", "D2": "0", "D3": "0",
-    }
-    for bit in range(3):
-        pins[f"B{bit}"] = on_supply([(t, (s.band >> bit) & 1) for t, s in zip(times, steps)], supply)
-    for ratio in RATIOS:
-        pins[f"R{ratio}"] = on_supply([(t, int(s.ratio == ratio)) for t, s in zip(times, steps)], supply)
+    pins = {pin: waves[f"v{pin.lower()}"] for pin in
+            ("EN", "FAST", "RSTN", "OE", "B0", "B1", "B2", "R6", "R7", "R8")}
+    pins.update({"D0": "0", "D1": "0", "D2": "0", "D3": "0"})
     lines += pin_sources(pins)
 
     lines.append("* Vd around the bias cell's VCM, each side through the op-amp's output resistance")
-    half = pwl(held([(t, s.vd / 2) for t, s in zip(times, steps)], VD_EDGE_S))
-    lines.append(f"vvdp VCP_drv VCM {half}")
-    lines.append(f"vvdn VCM VCN_drv {half}")
+    lines.append(f"vvdp VCP_drv VCM {waves['vvdp']}")
+    lines.append(f"vvdn VCM VCN_drv {waves['vvdn']}")
     lines.append(f"rvcp VCP_drv VCP {VD_SOURCE_OHM}")
     lines.append(f"rvcn VCN_drv VCN {VD_SOURCE_OHM}")
 
@@ -427,9 +525,8 @@ def deck(run, name, steps, start, stop, step_max, fast_fall, temp=None, options=
                  "pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0")
     lines.append("virep IREPD IREP 0")
 
-    if settled:
-        lines.append("* a kick out of S1P starts the ring from its balanced operating point")
-        lines.append(f"ikick S1P 0 pulse(0 {KICK_A:g} {KICK_AT_S:.3e} 20p 20p {KICK_WIDTH_S:.3e})")
+    lines.append("* a kick out of S1P starts a settled ring from its balanced operating point")
+    lines.append(f"ikick S1P 0 {waves['ikick']}")
 
     lines.append("* bias, ring, phase buffers as in pll_analog, divider")
     lines.append("xbias EN FAST NB_OA NB_VI NB_BUF VCM VDD 0 bias")
@@ -451,35 +548,79 @@ def deck(run, name, steps, start, stop, step_max, fast_fall, temp=None, options=
     lines.append("xfbrx FB 0 0 VDDL VDDL FB_L sky130_fd_sc_hd__inv_2")
     lines.append("cwirefb FB 0 10f")
     lines += logic_load()
+    return lines
 
-    data = f"{name}.dat"
+
+def deck(run, name, analyses, temp=None, probe=False):
+    """One ngspice run of several transients on one netlist, each from its own operating point:
+    the sources move between them by alter, so the kit's models are read and expanded once.
+
+    probe: the first analysis is the first start run; the ones after it end START_MARGIN_S past
+    its first swing (at least START_STOP_S past EN, at most START_PROBE_S), which the run
+    prints as start_stop. Returns the deck and its data files, one an analysis."""
+    waves = [stimulus(analysis) for analysis in analyses]
+    lines = netlist(run, name, waves[0], temp)
     vectors = " ".join(SAVES)
     lines += [
-        f".options method=trap wnflag=1 klu {options}".rstrip(),
+        f".options method=trap wnflag=1 klu {analyses[0].options}".rstrip(),
         ".control",
         "set num_threads=1",
-        f"save {vectors}",
-        f"tran {step_max:.3e} {stop:.6e} 0 {step_max:.3e}",
         "set wr_singlescale=false",
-        f"wrdata {data} {vectors}",
-        "quit",
-        ".endc",
-        ".end",
+        f"save {vectors}",
     ]
+    data = []
+    for index, analysis in enumerate(analyses):
+        if index:
+            lines += alter_lines(waves[index - 1], waves[index])
+            if analysis.options != analyses[index - 1].options:
+                lines.append(f"option {analysis.options}")
+        stop = "$start_stop" if probe and index else f"{analysis.end:.6e}"
+        lines.append(f"tran {analysis.step_max:.3e} {stop} 0 {analysis.step_max:.3e}")
+        lines.append("rusage traniter tranpoints")
+        data.append(f"{analysis.name}.dat")
+        lines.append(f"wrdata {data[-1]} {vectors}")
+        if probe and index == 0:
+            lines += [
+                "* the end of the other start runs, from this one's first swing",
+                f"let start_swing = abs(v(s1p) - v(s1n)) gt {START_SWING_V / 2:g}",
+                "let start_first = vecmin(time + (1 - start_swing))",
+                f"let start_last = start_first + {START_MARGIN_S:.6e}",
+                f"let start_least = {EN_AT_S + START_STOP_S:.6e}",
+                f"let start_most = {START_PROBE_S:.6e}",
+                "let start_last = start_last * (start_last gt start_least) + start_least * (start_last le start_least)",
+                "let start_last = start_last * (start_last lt start_most) + start_most * (start_last ge start_most)",
+                "set start_stop = $&start_last",
+                "echo start_stop = $start_stop",
+            ]
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", data
 
 
-def simulate(run, name, steps, start, step_max, fast_fall, temp=None, options="", stop=None,
-             settled=False):
-    _, end = step_times(steps, start)
-    stop = end if stop is None else stop
-    text, data = deck(run, name, steps, start, stop, step_max, fast_fall, temp, options, settled)
-    run.say(f"{name}: {stop * 1e9:.0f} ns, {sum(s.measure for s in steps)} measured steps")
-    if not REUSE[0]:
-        run_ngspice(run, name, text, outputs=[data])
-    wave = read_wrdata(os.path.join(run.run_dir, data), list(PROBES))
-    wave["diff"] = wave["s1p"] - wave["s1n"]
-    return wave
+def simulate(run, name, analyses, temp=None, probe=False):
+    """Run one deck of analyses; returns their waveforms, each checked to reach its end."""
+    text, data = deck(run, name, analyses, temp, probe)
+    if probe and len(analyses) > 1:
+        run.say(f"{name}: {analyses[0].name} {analyses[0].end * 1e9:.0f} ns, then "
+                f"{', '.join(a.name for a in analyses[1:])} to {START_MARGIN_S * 1e9:.0f} ns past its first swing")
+    else:
+        run.say(f"{name}: " + ", ".join(f"{a.name} {a.end * 1e9:.0f} ns" for a in analyses))
+    if REUSE[0]:
+        with open(os.path.join(run.run_dir, f"{name}.log")) as handle:
+            log = handle.read()
+    else:
+        log = run_ngspice(run, name, text, outputs=data)
+    ends = [analysis.end for analysis in analyses]
+    if probe and len(analyses) > 1:
+        ends[1:] = [log_values(log, ["start_stop"])["start_stop"]] * (len(analyses) - 1)
+    waves = []
+    for analysis, path, end in zip(analyses, data, ends):
+        wave = read_wrdata(os.path.join(run.run_dir, path), list(PROBES))
+        if abs(wave["time"][-1] - end) > analysis.step_max:
+            raise BenchError(f"{analysis.name} ends at {wave['time'][-1] * 1e9:.3f} ns, not at "
+                             f"{end * 1e9:.3f} ns")
+        wave["diff"] = wave["s1p"] - wave["s1n"]
+        waves.append(wave)
+    return waves
 
 
 def steps_a_cycle(frequencies, step_max):
@@ -487,62 +628,78 @@ def steps_a_cycle(frequencies, step_max):
     return 1 / (max(frequencies.values()) * step_max)
 
 
-def sweep_job(run, name, steps, start, fast_fall, temp=None, settled=False, step_max=STEP_MAX_S):
-    wave = simulate(run, name, steps, start, step_max, fast_fall, temp, OPTIONS, settled=settled)
+def sweep_result(analysis, wave):
+    """Frequencies, period spread, division and the first Vd = 0 step's currents of one sweep."""
+    steps, start = analysis.steps, analysis.start
     frequencies, spread = step_frequencies(wave["time"], wave["diff"], steps, start)
-    steps_per_cycle = steps_a_cycle(frequencies, step_max)
+    steps_per_cycle = steps_a_cycle(frequencies, analysis.step_max)
     if steps_per_cycle < MIN_STEPS_A_CYCLE:
-        raise BenchError(f"{name}: {steps_per_cycle:.1f} steps a cycle at its "
+        raise BenchError(f"{analysis.name}: {steps_per_cycle:.1f} steps a cycle at its "
                          f"fastest step, under {MIN_STEPS_A_CYCLE}; lower its maximum step")
     errors, checked, lost = division_errors(wave["time"], wave["diff"], wave["fb"], wave["dck"], steps,
                                             start, steps[0].vdd)
+    result = {"frequencies": frequencies, "spread": spread, "division": (errors, checked, lost)}
     times, _ = step_times(steps, start)
-    begin = next(t for t, s in zip(times, steps) if s.measure and s.vd == 0.0)
-    window = (wave["time"] >= begin) & (wave["time"] <= begin + STEP_S)
-    return {"frequencies": frequencies, "spread": spread,
-            "first_s": first_swing(wave["time"], wave["diff"]) - EN_AT_S,
-            "vco_ma": -np.mean(wave["ivco"][window]) * 1e3,
-            "irep_ua": np.mean(wave["irep"][window]) * 1e6,
-            "division": (errors, checked, lost)}
+    begin = next((t for t, s in zip(times, steps) if s.measure and s.vd == 0.0), None)
+    if begin is not None:
+        window = (wave["time"] >= begin) & (wave["time"] <= begin + STEP_S)
+        result["vco_ma"] = -np.mean(wave["ivco"][window]) * 1e3
+        result["irep_ua"] = np.mean(wave["irep"][window]) * 1e6
+    return result
 
 
-def start_stop(first_s):
-    """End of the start runs, from the corner run's first swing after EN (nan if none)."""
-    if np.isnan(first_s):
-        return EN_AT_S + START_STOP_S
-    return EN_AT_S + max(START_STOP_S, first_s + START_MARGIN_S)
-
-
-def start_job(run, band, vdd, expected_hz, stop):
-    steps = [Step(band, 0.0, vdd)]
-    wave = simulate(run, f"start_b{band}", steps, stop, START_STEP_MAX_S, stop,
-                    options=START_OPTIONS, stop=stop)
+def start_result(wave, expected_hz):
+    stop = wave["time"][-1]
     return {"ok": started(wave["time"], wave["diff"], stop, expected_hz),
-            "first_s": first_swing(wave["time"], wave["diff"]) - EN_AT_S}
+            "first_s": first_swing(wave["time"], wave["diff"]) - EN_AT_S, "stop": stop}
 
 
 # ---------------------------------------------------------------- main
 
-def corner_steps(vdd, other_vdd=None):
-    """The corner's own run: the upper bands at -0.4 and +0.4 V (from before FAST falls, as
-    they enter no drift figure), the top of band 7 at /6 and /7, the near bands after FAST, and
-    (other_vdd, development only) the near bands again at another supply; the bench measures
-    the other end of the supply range in a point run."""
+def corner_steps(vdd):
+    """The corner's own run: the upper bands at -0.4 and +0.4 V, the top of band 7 at /6 and /7,
+    a walk down, and the near bands at +0.4, 0 and -0.4 V; the point runs measure the other ends
+    of the temperature and supply ranges."""
     steps = vd_major(UPPER_BANDS, VD_ENDS, vdd)
     steps += [Step(BANDS[-1], VD_LEVELS[-1], vdd, ratio, measure=False, length=RATIO_STEP_S)
               for ratio in (6, 7)]
-    for band in range(BANDS[-1] - 1, NEAR_BANDS[-1] - 1, -1):
-        steps.append(Step(band, VD_LEVELS[-1], vdd, measure=False, length=WALK_S))
+    steps += [Step(band, VD_LEVELS[-1], vdd, measure=False, length=WALK_S)
+              for band in range(BANDS[-1] - 1, NEAR_BANDS[-1] - 1, -1)]
     steps += vd_major(NEAR_BANDS[::-1], VD_LEVELS[::-1], vdd)
-    if other_vdd is not None:
-        steps.append(supply_move(steps[-1], other_vdd))
-        steps += vd_major(NEAR_BANDS, VD_LEVELS, other_vdd)
     return steps
 
 
-def point_steps(vdd):
-    """A point run: the near bands at -0.4, 0 and +0.4 V at one supply."""
-    return vd_major(NEAR_BANDS, VD_LEVELS, vdd)
+def corner_analyses(vdd):
+    """The corner's own run, at the step its fastest band needs."""
+    return [Analysis("corner", tuple(corner_steps(vdd)), POINT_START_S, STEP_MAX_S,
+                     fast_fall=POINT_START_S + CORNER_FAST_AFTER_S)]
+
+
+def point_step(frequencies, bands, vdd, deviation=POINT_DEVIATION):
+    """Maximum step of the point runs: POINT_STEPS_A_CYCLE on the fastest step they measure, at
+    the corner's frequency (frequencies, keyed (band, vd, vdd)) raised by deviation."""
+    fastest = max([frequencies[(band, vd, vdd)] for band in bands for vd in VD_ENDS]
+                  + [frequencies[(band, 0.0, vdd)] for band in NEAR_BANDS])
+    step = 1 / (POINT_STEPS_A_CYCLE * fastest * (1 + deviation))
+    return min(POINT_STEP_MAX_S, np.floor(step * 1e13) / 1e13)
+
+
+def point_steps(vdd, bands=NEAR_BANDS):
+    """A point run at one supply: every near band at Vd = 0, for pushing and temperature drift,
+    and bands at -0.4 and +0.4 V, for the search."""
+    return rows_steps([(VD_LEVELS[0], bands), (0.0, NEAR_BANDS), (VD_LEVELS[-1], bands)], vdd)
+
+
+def point_analysis(temp, vdd, bands, step_max):
+    return Analysis(point_name(temp, vdd), tuple(point_steps(vdd, bands)), POINT_START_S, step_max)
+
+
+def start_analyses(vdd, bands=BANDS, stop=None):
+    """One start run a band from EN rising, with no kick; the first ends at START_PROBE_S, or
+    all at stop."""
+    return [Analysis(f"start_b{band}", (Step(band, 0.0, vdd),), 0.0, START_STEP_MAX_S,
+                     settled=False, options=START_OPTIONS,
+                     stop=START_PROBE_S if stop is None else stop) for band in bands]
 
 
 def other_points(temp, vdd):
@@ -554,6 +711,67 @@ def other_points(temp, vdd):
 def point_name(temp, vdd):
     """point_m40c_1v71 for -40 C, 1.71 V."""
     return f"point_{temp:+.0f}c_".replace("+", "p").replace("-", "m") + f"{vdd:.2f}".replace(".", "v")
+
+
+def point_runs(pool, run, bands, step_max, name="points"):
+    """Point runs at every other end point, one ngspice run a temperature, started in pool."""
+    jobs = {}
+    for temp in TEMPS_C:
+        here = [(t, v) for t, v in other_points(run.temp, run.vdd) if t == temp]
+        if here:
+            analyses = [point_analysis(t, v, bands, step_max) for t, v in here]
+            tag = point_name(temp, 0).rsplit("_", 1)[0].replace("point", name)
+            jobs[tag] = (analyses, pool.submit(simulate, run, tag, analyses, temp))
+    return jobs
+
+
+def collect(jobs, points):
+    """Merge point runs into points; returns their (spread, division) sums."""
+    spread, division = 0.0, np.zeros(3, dtype=int)
+    for analyses, job in jobs.values():
+        for analysis, wave in zip(analyses, job.result()):
+            result = sweep_result(analysis, wave)
+            temp = next(t for t in TEMPS_C if analysis.name == point_name(t, analysis.steps[0].vdd))
+            points.update(by_point(result["frequencies"], temp))
+            spread = max(spread, result["spread"])
+            division += result["division"]
+    return spread, division
+
+
+def figures_of(points, here, corner, spread, division, starts, vdd):
+    mine = points[here]
+    low = [mine[(band, -VD_REACH_V)] for band in BANDS]
+    high = [mine[(band, VD_REACH_V)] for band in BANDS]
+    boxes = [(temp, supply) for temp in TEMPS_C for supply in SUPPLIES_V]
+    missing = [label for label in boxes if label not in points]
+    if missing:
+        raise BenchError(f"no run at {missing}")
+    ratios = [(high[b + 1] + low[b + 1]) / (high[b] + low[b]) for b in BANDS[:-1]]
+    worst_vd, case, residual = drift(points, boxes, steps=ratios)
+    errors, checked, lost = (int(value) for value in division)
+    figures = {
+        "f_low_mhz": low[0] / 1e6,
+        "f_high_mhz": high[-1] / 1e6,
+        "overlap_pct": overlap_pct(low, high),
+        "drift_vd_v": worst_vd,
+        "start_ok": int(all(result["ok"] for result in starts.values())),
+        "push_pct": max((pushing(points, band, temp) for band in NEAR_BANDS for temp in TEMPS_C),
+                        key=abs),
+        "temp_drift_pct": max((temperature_drift_pct(points, band, supply)
+                               for band in NEAR_BANDS for supply in SUPPLIES_V), key=abs),
+        "residual_pct": residual,
+    }
+    for band in BANDS:
+        figures[f"kvco_f_b{band}"] = (high[band] - low[band]) / (VD_REACH_V * (high[band] + low[band]))
+    figures["div_errors"] = errors
+    figures["div_periods_checked"] = checked
+    figures["divbuf_lost_steps"] = lost
+    figures["div_top_mhz"] = high[-1] / 1e6
+    figures["period_spread_pct"] = 100 * spread
+    figures["start_ns"] = 1e9 * max(result["first_s"] for result in starts.values())
+    figures["iunit_ua"] = corner["irep_ua"]
+    figures["vco_power_mw"] = corner["vco_ma"] * vdd
+    return figures, case
 
 
 def main():
@@ -573,84 +791,64 @@ def main():
 
     try:
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-            corner_job = pool.submit(sweep_job, run, "corner", corner_steps(run.vdd),
-                                     CORNER_START_S, EN_AT_S + FAST_S)
-            point_jobs = {(temp, vdd): pool.submit(sweep_job, run, point_name(temp, vdd),
-                                                   point_steps(vdd), POINT_START_S, float("inf"),
-                                                   temp, settled=True, step_max=POINT_STEP_MAX_S)
-                          for temp, vdd in other_points(run.temp, run.vdd)}
-            corner = corner_job.result()
+            corners = corner_analyses(run.vdd)
+            corner_job = pool.submit(simulate, run, "corner", corners)
+            starts_list = start_analyses(run.vdd)
+            start_job = pool.submit(simulate, run, "start", starts_list, probe=True)
+            corner = sweep_result(corners[0], corner_job.result()[0])
             frequencies = corner["frequencies"]
-            stop = start_stop(corner["first_s"])
-            start_jobs = {band: pool.submit(start_job, run, band, run.vdd,
-                                            middle_frequency(frequencies, band, run.vdd), stop)
-                          for band in BANDS if band != UPPER_BANDS[0]}
+            centres = {band: frequencies[(band, 0.0, run.vdd)] for band in NEAR_BANDS}
+            bands = point_bands(centres)
+            step_max = point_step(frequencies, bands, run.vdd)
+            run.say(f"point runs on bands {bands[0]} to {bands[-1]} at {step_max * 1e12:.1f} ps")
+            jobs = point_runs(pool, run, bands, step_max)
+
+            starts = {}
+            for analysis, wave in zip(starts_list, start_job.result()):
+                band = analysis.steps[0].band
+                starts[band] = start_result(wave, middle_frequency(frequencies, band, run.vdd))
+            late = [band for band, result in starts.items() if start_undecided(result)]
+            if late:
+                run.say(f"start runs again to {START_RETRY_S * 1e9:.0f} ns on bands {late}")
+                retries = start_analyses(run.vdd, late, START_RETRY_S)
+                for analysis, wave in zip(retries, pool.submit(simulate, run, "start_retry", retries).result()):
+                    band = analysis.steps[0].band
+                    starts[band] = start_result(wave, middle_frequency(frequencies, band, run.vdd))
+
             points = by_point(frequencies, run.temp)
-            spread = corner["spread"]
-            errors, checked, lost = corner["division"]
-            for (temp, _), job in point_jobs.items():
-                result = job.result()
-                points.update(by_point(result["frequencies"], temp))
-                spread = max(spread, result["spread"])
-                errors += result["division"][0]
-                checked += result["division"][1]
-                lost += result["division"][2]
-            starts = {band: job.result() for band, job in start_jobs.items()}
-    except BenchError as error:
-        print(f"ring bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
-    starts[UPPER_BANDS[0]] = {"ok": not np.isnan(corner["first_s"]), "first_s": corner["first_s"]}
-
-    try:
-        mine = points[here]
-        low = [mine[(band, -VD_REACH_V)] for band in BANDS]
-        high = [mine[(band, VD_REACH_V)] for band in BANDS]
-        boxes = [(temp, vdd) for temp in TEMPS_C for vdd in SUPPLIES_V]
-        missing = [label for label in boxes if label not in points]
-        if missing:
-            raise BenchError(f"no run at {missing}")
-        ratios = [(high[b + 1] + low[b + 1]) / (high[b] + low[b]) for b in BANDS[:-1]]
-        worst_vd, case, residual = drift(points, boxes, steps=ratios)
-        figures = {
-            "f_low_mhz": low[0] / 1e6,
-            "f_high_mhz": high[-1] / 1e6,
-            "overlap_pct": overlap_pct(low, high),
-            "drift_vd_v": worst_vd,
-            "start_ok": int(all(result["ok"] for result in starts.values())),
-            "push_pct": max((pushing(points, band, temp) for band in NEAR_BANDS for temp in TEMPS_C),
-                            key=abs),
-            "temp_drift_pct": max((temperature_drift_pct(points, band, vdd)
-                                   for band in NEAR_BANDS for vdd in SUPPLIES_V), key=abs),
-            "residual_pct": residual,
-        }
-        for band in BANDS:
-            figures[f"kvco_f_b{band}"] = (high[band] - low[band]) / (VD_REACH_V * (high[band] + low[band]))
-        figures["div_errors"] = errors
-        figures["div_periods_checked"] = checked
-        figures["divbuf_lost_steps"] = lost
-        figures["div_top_mhz"] = high[-1] / 1e6
-        figures["period_spread_pct"] = 100 * spread
-        figures["start_ns"] = 1e9 * max(result["first_s"] for result in starts.values())
-        figures["iunit_ua"] = corner["irep_ua"]
-        figures["vco_power_mw"] = corner["vco_ma"] * run.vdd
+            spread, division = collect(jobs, points)
+            spread = max(spread, corner["spread"])
+            division += corner["division"]
+            try:
+                figures, case = figures_of(points, here, corner, spread, division, starts, run.vdd)
+            except UnmeasuredBand as error:
+                run.say(f"{error}: point runs again on every near band")
+                points = by_point(frequencies, run.temp)
+                step_max = point_step(frequencies, NEAR_BANDS, run.vdd)
+                spread, division = collect(point_runs(pool, run, NEAR_BANDS, step_max, "points_all"),
+                                           points)
+                spread = max(spread, corner["spread"])
+                division += corner["division"]
+                figures, case = figures_of(points, here, corner, spread, division, starts, run.vdd)
     except BenchError as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 
+    mine = points[here]
     write_table(os.path.join(run.run_dir, TABLE), points)
     for band in BANDS:
         middle = f"{mine[(band, 0.0)] / 1e6:.1f}" if (band, 0.0) in mine else "-"
-        run.say(f"band {band}: {low[band] / 1e6:.1f} / {middle} / {high[band] / 1e6:.1f} MHz "
-                f"at Vd = -0.4 / 0 / +0.4 V")
+        run.say(f"band {band}: {mine[(band, -VD_REACH_V)] / 1e6:.1f} / {middle} / "
+                f"{mine[(band, VD_REACH_V)] / 1e6:.1f} MHz at Vd = -0.4 / 0 / +0.4 V")
     where, target, band, label = case
     run.say(f"worst hold: calibrated at {where[0]:g} C, {where[1]:g} V on band {band} for "
-            f"{target / 1e6:.0f} MHz, |Vd| = {worst_vd:.3f} V at {label[0]:g} C, {label[1]:g} V")
+            f"{target / 1e6:.0f} MHz, |Vd| = {figures['drift_vd_v']:.3f} V at {label[0]:g} C, {label[1]:g} V")
     for band, result in sorted(starts.items()):
         run.say(f"start on band {band}: {'yes' if result['ok'] else 'NO'}, "
                 f"first swing {result['first_s'] * 1e9:.0f} ns after EN")
-    run.say(f"divider: {errors} of {checked} FB periods miscounted; clock buffer lost edges in "
-            f"{lost} steps")
-    if checked == 0:
+    run.say(f"divider: {figures['div_errors']} of {figures['div_periods_checked']} FB periods "
+            f"miscounted; clock buffer lost edges in {figures['divbuf_lost_steps']} steps")
+    if figures["div_periods_checked"] == 0:
         print("ring bench: the divider gave no FB period to check (its clock buffer passed no "
               "clock); the band figures above do not depend on it", file=sys.stderr)
     try:

@@ -229,31 +229,143 @@ def test_every_end_point_measures_every_near_band():
         assert len(set(ring.point_name(*p) for p in points)) == len(points)
     measured = {(s.band, s.vd) for s in ring.point_steps(1.71) if s.measure}
     assert measured == {(b, v) for b in ring.NEAR_BANDS for v in ring.VD_LEVELS}
-    corner = {(s.band, s.vd) for s in ring.corner_steps(1.71) if s.measure}
+    corner = {(s.band, s.vd) for a in ring.corner_analyses(1.71) for s in a.steps if s.measure}
     assert measured <= corner
     assert {(b, v) for b in ring.BANDS for v in ring.VD_ENDS} <= corner
 
 
-def test_settled_deck_starts_enabled_with_a_kick(tmp_path):
+def dev_run(tmp_path, vdd=1.71, temp=-40.0):
     from ngbench import Run
-    run = Run(bench="ring", header="h.spice", netlists=["c.spice"], run_dir=str(tmp_path), vdd=1.71,
-              temp=-40.0, corner="dev")
-    steps = ring.point_steps(1.71)
-    text, _ = ring.deck(run, "p", steps, ring.POINT_START_S, 200e-9, ring.STEP_MAX_S, float("inf"),
-                        -40.0, settled=True)
+    return Run(bench="ring", header="h.spice", netlists=["c.spice"], run_dir=str(tmp_path), vdd=vdd,
+               temp=temp, corner="dev")
+
+
+def test_settled_deck_starts_enabled_with_a_kick(tmp_path):
+    run = dev_run(tmp_path)
+    text, data = ring.deck(run, "p", [ring.point_analysis(-40.0, 1.71, (1, 2, 3), 28e-12)], -40.0)
+    assert data == ["point_m40c_1v71.dat"]
     assert (start_level(text, "ven"), start_level(text, "vfast")) == (1.71, 1.71)
-    assert "ikick S1P 0 pulse" in text
-    text, _ = ring.deck(run, "c", steps, ring.CORNER_START_S, 600e-9, ring.STEP_MAX_S, 325e-9)
-    assert "ikick" not in text
+    assert max(pwl_levels(text, "ikick")) == pytest.approx(ring.KICK_A)
+    text, _ = ring.deck(run, "s", ring.start_analyses(1.71, (3,)))
+    assert max(pwl_levels(text, "ikick")) == 0.0
     assert (start_level(text, "ven"), start_level(text, "vfast")) == (0.0, 0.0)
+    assert (start_level(text, "vb0"), start_level(text, "vb1"), start_level(text, "vb2")) == (1.71, 1.71, 0.0)
+
+
+def test_corner_fast_falls_within_the_band_step_it_fell_in_before():
+    # the EN-started corner run of 9677969: steps from 170 ns, FAST low at 325 ns, 2 ns into the
+    # window of band 2 at +0.4 V
+    (corner,) = ring.corner_analyses(1.8)
+    assert corner.step_max == ring.STEP_MAX_S and corner.settled
+    times, _ = ring.step_times(corner.steps, corner.start)
+    index = int(np.searchsorted(times, corner.fast_fall, side="right")) - 1
+    assert (corner.steps[index].band, corner.steps[index].vd) == (2, 0.4)
+    window = times[index] + corner.steps[index].length - ring.MEASURE_S
+    assert corner.fast_fall - window == pytest.approx(2e-9)
+    assert corner.fast_fall - corner.start == pytest.approx(325e-9 - 170e-9)
+    falls = [t for t, v in zip(*pwl_points(ring.stimulus(corner)["vfast"])) if v == 0.0]
+    assert falls and falls[0] == pytest.approx(corner.fast_fall + ring.PIN_EDGE_S)
+    measured = {(s.band, s.vd) for s in corner.steps if s.measure}
+    assert measured == ({(b, v) for b in ring.BANDS for v in ring.VD_ENDS}
+                        | {(b, 0.0) for b in ring.NEAR_BANDS})
+    assert {s.ratio for s in corner.steps} == set(ring.RATIOS)
+
+
+def test_point_step_gives_its_steps_a_cycle_to_the_fastest_step():
+    frequencies = {(b, v, 1.8): TT_CENTRES[b] * (1 + v) for b in ring.NEAR_BANDS for v in ring.VD_LEVELS}
+    # bands 1 to 3 at the ends and 0 to 4 at 0: band 3 at +0.4 V, 1133 MHz, is the fastest
+    step = ring.point_step(frequencies, (1, 2, 3), 1.8, deviation=0.08)
+    assert step == pytest.approx(1 / (ring.POINT_STEPS_A_CYCLE * 809.4e6 * 1.4 * 1.08), abs=1e-13)
+    assert step <= 1 / (ring.POINT_STEPS_A_CYCLE * 809.4e6 * 1.4 * 1.08)
+    slow = {key: f / 4 for key, f in frequencies.items()}
+    assert ring.point_step(slow, (1, 2, 3), 1.8) == ring.POINT_STEP_MAX_S
+    with pytest.raises(KeyError):
+        ring.point_step({k: f for k, f in frequencies.items() if k[0] != 4}, (1, 2, 3), 1.8)
+
+
+def test_one_netlist_many_analyses_alter_only_what_moves(tmp_path):
+    run = dev_run(tmp_path)
+    analyses = [ring.point_analysis(-40.0, 1.71, (1, 2, 3), 28e-12),
+                ring.point_analysis(-40.0, 1.89, (1, 2, 3), 28e-12)]
+    text, data = ring.deck(run, "points", analyses, -40.0)
+    lines = text.splitlines()
+    assert data == ["point_m40c_1v71.dat", "point_m40c_1v89.dat"]
+    assert sum(line.startswith("tran ") for line in lines) == 2
+    assert sum(line.startswith(".include") for line in lines) == 3
+    altered = [line.split()[1] for line in lines if line.startswith("alter")]
+    # the supply moves and every pin that follows it; the band bits' and Vd's timing stays
+    assert {"@vddv[pwl]", "@vdd[pwl]", "@vddl[pwl]", "@ven[pwl]", "@vb0[pwl]"} <= set(altered)
+    assert "@vvdp[pwl]" not in altered and "@ikick[pwl]" not in altered
+    first = ring.stimulus(analyses[1])["vddv"]
+    line = next(line for line in lines if line.startswith("alter @vddv[pwl]"))
+    assert line == f"alter @vddv[pwl] = [ {first[4:-1]} ]"
+    assert "1.89" in line and "1.71" not in line
+
+
+def test_start_deck_ends_the_others_past_the_first_swing(tmp_path):
+    run = dev_run(tmp_path)
+    text, data = ring.deck(run, "start", ring.start_analyses(1.71), probe=True)
+    trans = [line for line in text.splitlines() if line.startswith("tran ")]
+    assert len(trans) == len(ring.BANDS) == len(data)
+    assert float(trans[0].split()[2]) == pytest.approx(ring.START_PROBE_S)
+    assert all(line.split()[2] == "$start_stop" for line in trans[1:])
+    assert text.index("echo start_stop") < text.index(trans[1])
+    assert "option reltol=" not in text
+
+
+def test_start_undecided():
+    stop = 113e-9
+    early = stop - ring.EN_AT_S - ring.START_MARGIN_S - 1e-9
+    late = early + 2e-9
+    assert not ring.start_undecided({"ok": True, "first_s": late, "stop": stop})
+    assert not ring.start_undecided({"ok": False, "first_s": early, "stop": stop})
+    assert ring.start_undecided({"ok": False, "first_s": late, "stop": stop})
+    assert ring.start_undecided({"ok": False, "first_s": float("nan"), "stop": stop})
+
+
+def write_wave(path, time, diff):
+    columns = [time, diff / 2, time, -diff / 2] + [time, np.zeros_like(time)] * 4
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_simulate_refuses_a_run_that_stopped_short(tmp_path, monkeypatch):
+    run = dev_run(tmp_path)
+    analyses = ring.start_analyses(1.71, (0, 1))
+    monkeypatch.setattr(ring, "REUSE", [True])
+    time = np.linspace(0, ring.START_PROBE_S, 2001)
+    write_wave(tmp_path / "start_b0.dat", time, np.sin(2e9 * time))
+    short = np.linspace(0, 100e-9, 2001)
+    write_wave(tmp_path / "start_b1.dat", short, np.sin(2e9 * short))
+    (tmp_path / "start.log").write_text("start_stop = 1.0000E-07\n")
+    waves = ring.simulate(run, "start", analyses, probe=True)
+    assert waves[1]["time"][-1] == pytest.approx(100e-9)
+    (tmp_path / "start.log").write_text("start_stop = 1.2000E-07\n")
+    with pytest.raises(BenchError, match="ends at"):
+        ring.simulate(run, "start", analyses, probe=True)
+    (tmp_path / "start.log").write_text("no value\n")
+    with pytest.raises(BenchError):
+        ring.simulate(run, "start", analyses, probe=True)
+    (tmp_path / "start_b1.dat").write_text("1 2 3\n")
+    (tmp_path / "start.log").write_text("start_stop = 1.0000E-07\n")
+    with pytest.raises(BenchError):
+        ring.simulate(run, "start", analyses, probe=True)
 
 
 def start_level(text, source):
     """A PWL source's level at t = 0 in a deck."""
+    times, levels = pwl_points(next(line for line in text.splitlines() if line.split()[0] == source))
+    assert times[0] == 0.0
+    return levels[0]
+
+
+def pwl_points(text):
+    values = [float(x) for x in text[text.index("pwl(") + 4:text.rindex(")")].split()]
+    return values[0::2], values[1::2]
+
+
+def pwl_levels(text, source):
     line = next(line for line in text.splitlines() if line.split()[0] == source)
-    values = line[line.index("pwl(") + 4:line.rindex(")")].split()
-    assert float(values[0]) == 0.0
-    return float(values[1])
+    return pwl_points(line)[1]
 
 
 def test_step_frequencies_read_a_slow_ring_over_its_last_period():
@@ -320,29 +432,98 @@ def test_first_swing():
 
 
 def test_each_deck_keeps_its_steps_a_cycle():
-    # the fastest steps of the baseline runs (775d615, fast): band 7 at +0.4 V in the corner run,
-    # band 4 at +0.4 V, -40 C, 1.89 V in the point runs
+    # the fastest steps of the runs before the shared decks (fast): band 7 at +0.4 V in the corner
+    # run, band 4 at +0.4 V, -40 C, 1.89 V among the near bands
     assert ring.steps_a_cycle({(7, 0.4, 1.89): 2316.9e6}, ring.STEP_MAX_S) >= ring.MIN_STEPS_A_CYCLE
-    assert ring.steps_a_cycle({(4, 0.4, 1.89): 1450.3e6}, ring.POINT_STEP_MAX_S) >= ring.MIN_STEPS_A_CYCLE
+    assert ring.steps_a_cycle({(4, 0.4, 1.89): 1450.3e6}, 22e-12) >= ring.MIN_STEPS_A_CYCLE
     assert ring.steps_a_cycle({(0, 0.0, 1.8): 1e9, (1, 0.0, 1.8): 2e9}, 25e-12) == pytest.approx(20)
 
 
-def test_sweep_refuses_a_deck_too_coarse_for_its_fastest_step(monkeypatch):
-    steps = [ring.Step(4, 0.0, 1.89), ring.Step(4, 0.4, 1.89)]
+def test_sweep_refuses_a_deck_too_coarse_for_its_fastest_step():
+    steps = (ring.Step(4, 0.0, 1.89), ring.Step(4, 0.4, 1.89))
     start = ring.POINT_START_S
     time, diff = differential([(start + ring.STEP_S, 1.2e9), (ring.STEP_S, 1.6e9)], step_s=2e-12)
     wave = {"time": time, "diff": diff, "s1p": diff / 2, "s1n": -diff / 2, "fb": np.zeros_like(time),
             "dck": np.zeros_like(time), "ivco": np.full_like(time, -1e-3), "irep": np.full_like(time, 16e-6)}
-    monkeypatch.setattr(ring, "simulate", lambda *args, **kwargs: wave)
-    result = ring.sweep_job(None, "p", steps, start, float("inf"), step_max=ring.POINT_STEP_MAX_S)
+    analysis = ring.Analysis("p", steps, start, 22e-12)
+    result = ring.sweep_result(analysis, wave)
     assert result["frequencies"][(4, 0.4, 1.89)] == pytest.approx(1.6e9, rel=2e-3)
+    assert result["irep_ua"] == pytest.approx(16.0) and result["vco_ma"] == pytest.approx(1.0)
     with pytest.raises(BenchError, match="steps a cycle"):
-        ring.sweep_job(None, "p", steps, start, float("inf"), step_max=30e-12)
+        ring.sweep_result(ring.Analysis("p", steps, start, 30e-12), wave)
 
 
-def test_start_runs_end_past_the_corner_runs_first_swing():
-    assert ring.start_stop(float("nan")) == pytest.approx(ring.EN_AT_S + ring.START_STOP_S)
-    assert ring.start_stop(10e-9) == pytest.approx(ring.EN_AT_S + ring.START_STOP_S)
-    late = ring.START_STOP_S
-    assert ring.start_stop(late) == pytest.approx(ring.EN_AT_S + late + ring.START_MARGIN_S)
-    assert ring.START_MARGIN_S > ring.START_WINDOW_S
+TT_CENTRES = {0: 494.4e6, 1: 608.4e6, 2: 714.0e6, 3: 809.4e6, 4: 925.0e6}
+
+
+def test_point_bands_known_answer():
+    # spans where each band is nearest: b1 551-661, b2 661-761.7, b3 761.7-867.2 MHz
+    assert ring.point_bands(TT_CENTRES, deviation=0.06) == (1, 2, 3)
+    assert ring.point_bands(TT_CENTRES, deviation=0.0) == (1, 2, 3)
+    # 600 / 1.09 = 550.5 reaches band 0's span, 800 * 1.09 = 872 band 4's
+    assert ring.point_bands(TT_CENTRES, deviation=0.09) == (0, 1, 2, 3, 4)
+    assert ring.point_bands(TT_CENTRES, targets=(800e6,), deviation=0.0) == (3,)
+    # one band between two kept ones is kept too
+    assert ring.point_bands(TT_CENTRES, targets=(600e6, 800e6), deviation=0.0) == (1, 2, 3)
+    reversed_order = dict(reversed(list(TT_CENTRES.items())))
+    assert ring.point_bands(reversed_order, deviation=0.06) == (1, 2, 3)
+
+
+@pytest.mark.parametrize("centres", [{0: 500e6, 1: 600e6, 3: 800e6}, {0: 500e6, 1: 480e6, 2: 700e6}, {}])
+def test_point_bands_refuse_garbled_centres(centres):
+    with pytest.raises(BenchError):
+        ring.point_bands(centres)
+
+
+@pytest.mark.parametrize("bands, walks", [((1, 2, 3), 0), ((0, 1, 2), 1), ((2, 3, 4), 1), ((0, 1), 2),
+                                          (ring.NEAR_BANDS, 0)])
+def test_point_steps_measure_every_near_band_at_zero_and_the_kept_ones_at_the_ends(bands, walks):
+    steps = ring.point_steps(1.71, bands)
+    measured = [(s.band, s.vd) for s in steps if s.measure]
+    assert sorted(measured) == sorted([(b, v) for b in bands for v in ring.VD_ENDS]
+                                      + [(b, 0.0) for b in ring.NEAR_BANDS])
+    for before, after in zip(steps[:-1], steps[1:]):
+        assert abs(before.band - after.band) <= 1
+        if before.vd != after.vd:
+            assert not after.measure and after.length == ring.VD_DWELL_S
+        elif before.band != after.band and not after.measure:
+            assert after.length == ring.WALK_S
+        if after.measure:
+            assert (before.band == after.band) != (before.vd == after.vd) or not before.measure
+    assert sum(s.length == ring.WALK_S for s in steps) == walks
+    assert ring.step_times(steps, 0.0)[1] == pytest.approx(len(measured) * ring.STEP_S + 2 * ring.VD_DWELL_S
+                                                           + walks * ring.WALK_S)
+
+
+def test_drift_refuses_a_band_measured_at_zero_only():
+    cold, hot = (-40.0, 1.8), (105.0, 1.8)
+    points = {cold: point([600e6, 700e6, 800e6]), hot: point([600e6, 700e6, 800e6], 1.01)}
+    points[hot] = {key: f for key, f in points[hot].items() if key[0] != 2 or key[1] == 0.0}
+    with pytest.raises(ring.UnmeasuredBand, match="band 2"):
+        ring.drift(points, [cold, hot], targets=(800e6,))
+    worst, _, _ = ring.drift(points, [cold, hot], targets=(700e6,))
+    assert worst == pytest.approx(1.2 * (1 - 1 / 1.01))
+
+
+def test_figures_refuse_a_point_run_that_left_out_a_band_the_search_keeps():
+    centres = [494e6, 608e6, 714e6, 809e6, 925e6, 1050e6, 1200e6, 1350e6]
+    here = (27.0, 1.8)
+    points = {here: point(centres)}
+    for (temp, vdd), scale in zip([(t, v) for t in ring.TEMPS_C for v in ring.SUPPLIES_V],
+                                  (0.95, 0.97, 0.96, 1.0)):
+        points[(temp, vdd)] = {key: f for key, f in point(centres[:5], scale).items()
+                               if key[1] == 0.0 or key[0] in (1, 2, 3)}
+    corner = {"irep_ua": 16.5, "vco_ma": 1.0}
+    starts = {band: {"ok": True, "first_s": 80e-9} for band in ring.BANDS}
+    figures, _ = ring.figures_of(points, here, corner, 0.01, (0, 10, 0), starts, 1.8)
+    assert figures["start_ok"] == 1 and figures["iunit_ua"] == 16.5
+    assert figures["f_low_mhz"] == pytest.approx(494 * (1 - 0.4 / VG))
+    # 800 MHz at 0.95: band 3 (768.6) and band 4 (878.8); at 1.0 band 3 is kept everywhere
+    assert figures["drift_vd_v"] == pytest.approx(VG * (800 / (809 * 0.95) - 1), rel=1e-6)
+    cut = {label: {key: f for key, f in measured.items() if label == here or key[0] != 3 or key[1] == 0.0}
+           for label, measured in points.items()}
+    with pytest.raises(ring.UnmeasuredBand):
+        ring.figures_of(cut, here, corner, 0.01, (0, 10, 0), starts, 1.8)
+    starts[4] = {"ok": False, "first_s": 80e-9}
+    figures, _ = ring.figures_of(points, here, corner, 0.01, (0, 10, 0), starts, 1.8)
+    assert figures["start_ok"] == 0
