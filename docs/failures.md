@@ -850,6 +850,34 @@ past band 5's first swing (80 ns at least) with a 15 ns window. Figures within 0
 286.4 against 285.5 MHz); push_pct +0.014 %/% at slow and fast, where one supply end now comes from a
 15 ps run and the other from a 22 ps run. Not met.
 
+**Ring bench CPU, attempt 6** (signoff sim, -j 2, 2026-12-23; before runs by hand with signoff's
+start-up file, figures equal to signoff's): 292.6 / 252.9 / 267.4 k Newton iterations at tt / slow /
+fast before, 216.4 / 200.6 / 224.7 k after (−26 / −21 / −16 %), 10.9 / 10.2 / 11.7 CPU-minutes after
+(host speed moved about 30 % between runs). Kept: four decks a corner (corner, starts, one for each
+other end point), each deck holding several transients with their sources moved by `alter` and
+each its own operating point (a second altered analysis re-run alone was bit-identical); the
+corner run from the settled EN = FAST = 1 point with a kick, in place of a 170 ns EN pre-roll; the
+eight start runs in one deck, the seven after band 0 ending 25 ns past band 0's first swing, and a
+start that fails without having swung re-run to 400 ns; point runs at ±0.4 V only on the bands
+the search can keep (every near band still at Vd = 0; a drift or band choice that needs another
+re-runs every near band); reltol 1e-2 (4 % fewer iterations, frequencies within 0.0002 %). Not kept:
+the near bands in a separate 22 ps run (+0.4 V cells −0.4 to −0.6 %, kvco_f_b4 −1.1 %), device
+bypass (frequencies ±0.5 to 0.8 %), `stop when` on each start (ngbench takes ngspice's "simulation
+interrupted" for a failure). Decks run by hand without signoff's `.spiceinit` (`ngbehavior=hsa`)
+read the kit cells' `w=420000u` in metres, which spoiled the first profile. Not met against about 8
+CPU-minutes a corner.
+
+**The upper bands read while the buffers' bias still settled** (ring bench, found in attempt 6):
+the EN-started corner run measured bands 5 to 7 from 165 to 245 ns after EN, with NB_BUF at 0.725 V
+on its way to 0.783 V. The same deck with FAST held and the sweep repeated read 1828.2 MHz at 170
+ns and 1794.9 / 1793.8 MHz at 376 / 536 ns, against 1793.3 in the settled run. Fix: the corner run
+starts settled, so `f_high_mhz` reads 1793.3 / 1429.3 / 2288.0 MHz at tt / slow / fast (1828.2 /
+1460.8 / 2316.8 before) and kvco_f_b5 to b7 up to 7 % higher; at slow the near bands read 0.2 to
+0.8 % high before (band 1 at Vd = 0: 539.3 MHz at 300 ns, 531.5 at 540 ns, 531.3 to 531.7 settled),
+so `f_low_mhz` moved −0.34 % and `drift_vd_v` +0.008 V (0.163 V, met). Open: the −0.4 V cells still
+move within their 10 ns step (slow band 2 from 367 to 374 MHz), and FAST still falls 2 ns into the
+measuring window of band 2 at +0.4 V in the corner run.
+
 ## Whole sign-off
 
 **The last whole run ended SIGNOFF FAIL** (`signoff run signoff/pll.toml`, working tree of commit
