@@ -17,11 +17,12 @@ the loop rows and the random-jitter estimate.
                  ▲  matched receivers,   fully diff.,    R3 + C2, C1 each side    │ V-to-I, 3-bit band units,
                  │  reset delay, PERR    own CM loop     (virtual ground)         │ 4-stage diff. ring
                  │                        ▲ IREP (Icp = α·Iunit) ◄────────────────┤
-                 └──── FB ◄── DIV /6/7/8 (TSPC) ◄── PHBUF (stage 2) ◄─────────────┤ 8 phases
+                 └──── FB ◄── DIV /6/7/8 (TSPC), FB buffer ◄── PHBUF (stage 2) ◄──┤ 8 phases
+                              FBL (logic branch) ──► CTRL                         │
                                                     PHBUF x8 (OE, duty trim) ◄────┘ ──► CLK0/90/180/270
  BIAS: beta multiplier with start-up, filtered ring line with FAST bypass, VCM = VDD/2
  CTRL (rtl/): sequencer, Gray FB counter, lock/LOL detector, REF watchdog, APB3 registers ──► EN FAST
-              LOOPEN PFDEN B[2:0] R6/R7/R8 D[3:0] OE LOCK;  ◄── FB PERR
+              LOOPEN PFDEN B[2:0] R6/R7/R8 D[3:0] OE LOCK;  ◄── FBL PERR
 ```
 
 ## Results
@@ -29,58 +30,85 @@ the loop rows and the random-jitter estimate.
 Every row of the specification and of the project, with its limit. All figures come from the
 transistor schematics (junction areas, estimated wire loads) or from the model measured on them;
 nothing is extracted yet. Random jitter is a model estimate. A row that is missed or not built
-stands in `signoff/pending` with its reason. The runs are named below the table.
+stands in `signoff/pending` with its reason. The figure column is run F; the column before it is
+run E, the previous clean-clone run, so that each row's move is shown. The runs are named below
+the table.
 
-| row | limit | figure (tt / slow / fast where judged) | source | run |
+| row | limit | figure, run F (tt / slow / fast where judged) | run E, before | source |
 |---|---|---|---|---|
-| `band_low` | ≤ 600 MHz | 309.9 / 286.4 / 343.1 MHz (band 0 at −0.4 V) | schematic | E |
-| `band_high` | ≥ 800 MHz | 1828.2 / 1460.7 / 2316.8 MHz (band 7 at +0.4 V) | schematic | E |
-| `band_overlap` | ≥ 10 % | 79.0 / 78.2 / 80.5 % | schematic | E |
-| `ring_drift` (project) | ≤ 0.4 V | 0.055 / 0.155 / 0.177 V | schematic | E |
-| `ring_start` (project) | 1 | 1 / 1 / 1 (every band, from EN, no `.ic`) | schematic | E |
-| `loop_bandwidth` | 3 to 8 MHz | 4.72–6.18 / 3.97–5.16 / 5.55–6.62 MHz (each ratio on its band, bands 0 and 7) | model on the schematic | E |
-| `phase_margin` | ≥ 50° | 56.8–57.9 / 55.8–57.4 / 57.7–57.8° | model on the schematic | E |
-| `lock_time` | ≤ 5 µs | 2.43–2.65 / 2.47–2.71 / 2.62–2.75 µs (÷6, ÷7, ÷8, the logic's own sequence) | model and RTL | E |
-| `random_jitter` (estimate) | ≤ 8 ps rms, slow | 48.2 ps: **missed** (pending) | model on the schematic | E |
-| `static_phase_error` | ±40 ps, 3σ of 12 | −18.9..18.1 / −29.7..21.5 / −12.8..14.2 ps | schematic | E |
-| `quadrature` | ±12 ps, 3σ of 12 | −21.1..23.4 / −16.3..20.1 / −27.9..21.0 ps: **missed** (pending) | schematic | E |
-| `duty_cycle` | 47 to 53 %, 3σ of 12 | 48.4..50.8 / 50.4..51.7 / 47.8..49.0 % | schematic | E |
-| `lock_typical` | 1 at tt | 1 | schematic | E |
-| `lock_every_corner` | 1 | 1 / 1 / 1 | schematic | E |
-| `model_agreement` | ≤ 20 % | 4.74 / 6.59 / 4.81 % of the 1 ns step | schematic and model | E |
-| `power` | ≤ 12 mW at tt | 6.77 mW (analog macro at 800 MHz; 5.74 / 8.72 mW at slow / fast) | schematic | E |
-| `reference_jitter` | ≤ 18 ps at slow | 1.30 ps p-p (schematic; judged again after extraction, `ring_layout`) | schematic | E |
-| `lock_perr_step`, `lock_perr_settled` (project) | 1, 0 | 1, 0 at every corner | schematic | E |
-| `pump_headroom`, `pump_min_pulse`, `pump_symmetry`, `handover_mv` | ≥ 2, ≤ 150 ps, ≤ 2 %, ≤ 10 mV | tt 2.92 / 125 / 0.25 / 0; slow 3.86 / 125 / 0.13 / 0; fast 2.45 / 125 / 0.56 / 0 | schematic | E |
-| `logic_bench`, `logic_reset` | 0, 0 | failures 0, x_outputs 0 (30 cases) | RTL | E |
-| `flow_setup`, `flow_hold`, `flow_routing` | ≥ 0, ≥ 0, 0 | not built (pending) | | |
+| `band_low` | ≤ 600 MHz | 309.8 / 284.5 / 343.0 MHz (band 0 at −0.4 V) | 309.9 / 286.4 / 343.1 | schematic |
+| `band_high` | ≥ 800 MHz | 1793.3 / 1429.3 / 2288.0 MHz (band 7 at +0.4 V) | 1828.2 / 1460.7 / 2316.8 | schematic |
+| `band_overlap` | ≥ 10 % | 78.93 / 77.47 / 80.49 % | 79.0 / 78.2 / 80.5 | schematic |
+| `ring_drift` (project) | ≤ 0.4 V | 0.055 / 0.163 / 0.178 V | 0.055 / 0.155 / 0.177 | schematic |
+| `ring_start` (project) | 1 | 1 / 1 / 1 (every band, from EN, no `.ic`) | 1 / 1 / 1 | schematic |
+| `loop_bandwidth` | 3 to 8 MHz | 4.71–6.14 / 3.97–5.15 / 5.54–6.61 MHz (each ratio on its band, bands 0 and 7) | 4.72–6.18 / 3.97–5.16 / 5.55–6.62 | model on the schematic |
+| `phase_margin` | ≥ 50° | 56.8–57.9 / 55.9–57.4 / 57.8–57.8° | 56.8–57.9 / 55.8–57.4 / 57.7–57.8 | model on the schematic |
+| `lock_time` | ≤ 5 µs | 2.43–2.68 / 2.49–2.84 / 2.65–2.71 µs (÷6, ÷7, ÷8, the logic's own sequence) | 2.43–2.65 / 2.47–2.71 / 2.62–2.75 | model and RTL |
+| `random_jitter` (estimate) | ≤ 8 ps rms, slow | 49.65 ps: **missed** (pending) | 48.2 | model on the schematic |
+| `static_phase_error` | ±40 ps, 3σ of 12 | −25.0..18.9 / −34.6..26.7 / −21.5..14.1 ps | −18.9..18.1 / −29.7..21.5 / −12.8..14.2 | schematic |
+| `quadrature` | ±12 ps, 3σ of 12 | −21.1..23.5 / −16.1..20.6 / −27.4..23.2 ps: **missed** (pending) | −21.1..23.4 / −16.3..20.1 / −27.9..21.0 | schematic |
+| `duty_cycle` | 47 to 53 %, 3σ of 12 | 48.4..50.8 / 50.4..51.7 / 47.8..49.0 % | 48.4..50.8 / 50.4..51.7 / 47.8..49.0 | schematic |
+| `lock_typical` | 1 at tt | 1 (from the hand-over) | 1 (from a preset) | schematic |
+| `lock_every_corner` | 1 | 1 / 1 / 1 (from the hand-over) | 1 / 1 / 1 (from a preset) | schematic |
+| `model_agreement` | ≤ 20 % | 4.68 / 5.25 / 6.43 % of the largest excursion | 4.74 / 6.59 / 4.81 % of a 1 ns step | schematic and model |
+| `power` | ≤ 12 mW at tt | 6.79 mW (analog macro at 800 MHz; 5.76 / 8.74 mW at slow / fast) | 6.77 (5.74 / 8.72) | schematic |
+| `reference_jitter` | ≤ 18 ps at slow | 1.01 ps p-p (schematic; judged again after extraction, `ring_layout`) | 1.30 | schematic |
+| `lock_perr_step`, `lock_perr_settled` (project) | 1, 0 | 1, 0 at every corner | 1, 0 | schematic |
+| `pump_headroom`, `pump_min_pulse`, `pump_symmetry`, `handover_mv` | ≥ 2, ≤ 150 ps, ≤ 2 %, ≤ 10 mV | tt 2.92 / 125 / 0.25 / 0; slow 3.86 / 125 / 0.13 / 0; fast 2.45 / 125 / 0.56 / 0 | the same | schematic |
+| `logic_bench`, `logic_reset` | 0, 0 | failures 0, x_outputs 0 (41 cases) | 0, 0 (30 cases) | RTL |
+| `flow_setup`, `flow_hold`, `flow_routing` | ≥ 0, ≥ 0, 0 | not built (pending) | not built | |
 
-Run **E** is the clean-clone `.ci/run` of commit f7e8016 (`git clone` of the repository into
-/tmp, an empty HOME; `make`, `make test` with 242 passed, then `signoff run -j 4 signoff/pll.toml`),
-2026-12-23 00:28 to 01:45 on 8 cores: **SIGNOFF OPEN** (exit 0), every failing item on
-`signoff/pending` (random jitter, quadrature, the three flow rows), **77.3 minutes wall and 311
-CPU-minutes** (309.3 user, 1.8 system). Its CPU, read from each deck's start and end, was ring 98,
-lock 67, phases 60, pfdcp 43, model 35 and cpfilter 6 core-minutes over the three corners: still
-far over the 180 core-minutes that would let CI finish in 120 minutes on 2 cores (not met; the
-attempts are in docs/failures.md, whole sign-off). Every figure of the table is from run E; the
-benches are deterministic (fixed netlists and seeds), and the `signoff sim` runs of the same code
-before it (2026-12-22 22:59 to 00:24) gave the same ring and phases figures. The earlier
-clean-clone run of 775d615 (2026-12-22, 93.0 minutes wall, 371 CPU-minutes) ended SIGNOFF FAIL on
-`duty_cycle`, whose start biased the buffers' inputs; that start is gone.
+Run **F** is the clean-clone `.ci/run` of commit cfd6004 (`git clone` of the repository into
+/tmp, an empty HOME; `make`, `make test` with 332 passed, then `signoff run -j 4
+signoff/pll.toml`), 2026-12-23 10:01 to 10:44 on 8 cores: **SIGNOFF OPEN** (exit 0), 23 of 28
+items passed, every failing item on `signoff/pending` (random jitter, quadrature, the three flow
+rows). **43.4 minutes wall and 146.9 CPU-minutes** (145.5 user, 1.4 system, the shell's `times`
+as `.ci/run` prints it), inside the 180 core-minutes that let CI end within 120 minutes on 2
+cores. The machine was not idle: one to three development ngspice runs of the lock bench ran
+beside it (load up to 7 on 8 cores). Its CPU per bench over the three corners, from each deck's
+start and end and the benches' own CPU figures (estimates, the split is not exact): lock 52,
+ring about 37, model 22, phases 16, pfdcp about 15, cpfilter 3, tests, logic and build about 2
+core-minutes (run E: ring 98, lock 67, phases 60, pfdcp 43, model 35, cpfilter 6; 311 in all).
+The lock bench took 15 to 19 minutes wall a corner.
 
-The lock transient at tt with the model's response over it (lock bench, development run of
-2026-12-22 16:27 on the committed cells):
+Run **E** is the clean-clone `.ci/run` of commit f7e8016, 2026-12-23 00:28 to 01:45 on 8 cores:
+SIGNOFF OPEN, 77.3 minutes wall, 311 CPU-minutes, 242 tests passed.
+
+The benches are deterministic (fixed netlists and seeds): repeated runs of the same code gave the
+same figures (the lock bench's development runs of commit 81568a7 and run F, the ring and phases
+`signoff sim` runs before run E and run E), so a row's run-to-run spread is nil. Between E and F
+the code changed, and these rows moved by more than rounding, each for
+a reason of this issue (docs/review.md, V1 to V7; docs/failures.md):
+
+- `band_high` 1.2 to 2.1 % lower: the ring bench read bands 5 to 7 while the phase buffers' bias
+  was still settling; it now reads them settled (a measurement correction, review V4). At slow
+  the near bands also read 0.2 to 0.8 % high before, so `band_low` at slow moved −0.7 %,
+  `ring_drift` at slow +0.008 V and `band_overlap` at slow −0.7 points. `lock_time`'s range ends
+  moved by up to +0.13 µs: the logic runs on the plant with the model's corner files, which the
+  model bench wrote again from settled bands (run E's figure for each ratio was not kept, so the
+  move of each ratio is not known).
+- `random_jitter` 48.2 → 49.65 ps: the model bench's impulse-sensitivity kicks now cover 0.94 of
+  the ring's cycle (a quarter before, review V4).
+- `static_phase_error`: FB now leaves the divider through a clock buffer with a branch to the
+  logic (review V3); its devices draw their own mismatch, which widened the 3σ ranges by up to 8.7
+  ps (met). The logic branch's load itself moves no sample by more than 0.76 ps from 0 to 60 fF.
+- `model_agreement`, `reference_jitter`, `power`, and the lock rows: the lock run now starts from
+  the hand-over (Vd = 0 on the band the search keeps, no preset; review V7) and ends once the phase
+  error has settled, and `model_agreement` is taken over the run's largest excursion.
+- `quadrature` and `duty_cycle`: the 3σ ends moved by up to 2.2 ps (quadrature at fast) and less
+  than 0.1 points. The FB buffer's new devices shifted the mismatch draws of the devices after
+  them; the phases bench's new start (flops held by switches, three measured cycles) moved each
+  sample of the same draws by at most 0.22 ps and 0.011 % (docs/failures.md, phbuf and div).
+
+The lock transient at tt with the model's response over it (lock bench at tt, run F):
 
 ![Lock at tt](docs/img/lock_tt.png)
 
-The tuning curves at tt, slow and fast (ring bench, `signoff sim` runs of 2026-12-22 16:07 to 17:20,
-the same netlists; the ring bench of commit 775d615, before its point runs moved to 22 ps steps,
-which moved its frequencies by up to 0.3 %):
+The tuning curves at tt, slow and fast (ring bench, run F):
 
 ![Tuning curves](docs/img/tuning.png)
 
-Phase noise by source at slow, an estimate of the model (model bench development run of 2026-12-22
-16:36 on the committed cells):
+Phase noise by source at slow, an estimate of the model (model bench at slow, run F):
 
 ![Phase noise by source at slow](docs/img/phase_noise_slow.png)
 
@@ -93,7 +121,7 @@ command that judges every row. Only a run whose last line is SIGNOFF PASS is sig
 OPEN means that everything failing is listed in `signoff/pending`, with its reason.
 
 Set up, build the netlists and run the lock at the typical corner (the lock bench at tt took about
-25 minutes wall in run E, with other benches running beside it):
+15 minutes wall in run F, with other benches running beside it):
 
     python3 -m pip install numpy scipy control matplotlib pytest cocotb && make lock
 

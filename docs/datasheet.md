@@ -9,9 +9,9 @@ stock-flow run of the logic is not done yet (`flow_*` in `signoff/pending`).
 
 Every figure below names the run that made it and whether it comes from the model, the transistor
 schematic (with junction areas and estimated wire loads, in ngspice 45 with the kit's models) or
-the extracted layout. Nothing has been extracted yet: the drawn ring is the next piece of work
-(`ring_layout` in `signoff/pending`). Random jitter and phase noise are estimates of the model and
-are labelled so. The specification's rows and their state are in the README's results table.
+the extracted layout. Nothing has been extracted yet: the ring is redesigned first (random jitter
+and quadrature), and then drawn (`ring_layout` in `signoff/pending`). Random jitter and phase
+noise are estimates of the model and are labelled so. The specification's rows and their state are in the README's results table.
 
 ## Pins
 
@@ -108,57 +108,82 @@ REF. `rtl/README.md` has the state table, the gap rules and the clock crossings 
 
 ## Figures of the analog macro
 
-From the transistor schematics (no extraction yet), each from a `signoff sim signoff/pll.toml BENCH
---corner C` run of this session (2026-12-22, 16:04 to 17:53) on the committed cells, unless named;
-the README's results table gives the rows as the whole sign-off run judged them.
+From the transistor schematics (no extraction yet), each from run F, the clean-clone `.ci/run` of
+commit cfd6004 (2026-12-23 10:01 to 10:44, `signoff run signoff/pll.toml`; README, results),
+unless named. The README's results table gives the rows as that run judged them.
 
 ### Ring: bands, pushing and drift (ring bench)
 
-From the ring bench of run E (the clean-clone `.ci/run` of commit f7e8016, below in the README):
-point runs at 22 ps steps and the corner run at 15 ps (benches/ring.py).
+The corner run starts from the settled operating point with EN = FAST = 1 and reads every band
+with the ring and the phase buffers' bias settled; point runs at ±0.4 V at each end of
+temperature and supply on the bands the search can keep (benches/ring.py).
 
 | corner | band 0 at −0.4 V | band 7 at +0.4 V | overlap | Kvco/f, band 0 to 7 | pushing | fixed-band drift, −40 to 105 °C | worst hold `drift_vd_v` | vco power |
 |---|---|---|---|---|---|---|---|---|
-| tt | 309.9 MHz | 1828.2 MHz | 79.0 % | 0.92 to 0.75 /V | 0.42 %/% | 3.6 % | 0.055 V | 1.86 mW |
-| slow | 286.4 MHz | 1460.7 MHz | 78.2 % | 0.86 to 0.71 /V | 0.45 %/% | −3.5 % | 0.155 V | 1.39 mW |
-| fast | 343.1 MHz | 2316.8 MHz | 80.5 % | 0.91 to 0.82 /V | 0.43 %/% | 4.4 % | 0.177 V | 2.42 mW |
+| tt | 309.8 MHz | 1793.3 MHz | 78.9 % | 0.92 to 0.76 /V | 0.43 %/% | 3.5 % | 0.055 V | 1.86 mW |
+| slow | 284.5 MHz | 1429.3 MHz | 77.5 % | 0.86 to 0.72 /V | 0.46 %/% | −3.4 % | 0.163 V | 1.39 mW |
+| fast | 343.0 MHz | 2288.0 MHz | 80.5 % | 0.91 to 0.83 /V | 0.44 %/% | 4.5 % | 0.178 V | 2.42 mW |
 
 Pushing is the frequency change per % of VDD on a fixed band and Vd (worst of bands 0 to 4 over
 1.71 to 1.89 V at each temperature end), over the plan's 0.3 %/% (three attempts in
-`docs/failures.md`); at slow and fast one end of a supply pair comes from the 15 ps corner run and the
-other from a 22 ps point run, which reads about 0.014 %/% higher than runs at one step (ring bench
-attempt 5 in `docs/failures.md`). The fixed-band drift is the change of a band at Vd = 0 from −40 to 105 °C;
+`docs/failures.md`). The fixed-band drift is the change of a band at Vd = 0 from −40 to 105 °C;
 `drift_vd_v` is the largest |Vd| that holds 600, 700 and 800 MHz on the band the search keeps at
-either end of the temperature or supply range (at most 0.4 V). Bands: see the tuning curves in the
-README. The schematic band 7 top at slow, 1461 MHz, is short of the 1780 MHz that an extraction
-factor of 0.45 asks for (plan U4): the drawn ring's work re-centres the bands.
+either end of the temperature or supply range (at most 0.4 V). Run E, before the settled start,
+read band 7 at +0.4 V 1.2 to 2.1 % higher (1828.2 / 1460.7 / 2316.8 MHz) while the buffers' bias
+still settled. Bands: see the tuning curves in the README. The divider counted every FB period
+of the ring bench's checks (71 / 58 / 78 periods, to band 7's top at ÷6, ÷7, ÷8). The schematic
+band 7 top at slow, 1429 MHz, is short of the 1780 MHz that an extraction factor of 0.45 asks for
+(plan U4): the ring's redesign and the drawn ring's work re-centre the bands.
 
 ### Loop (model bench, model measured on the transistors)
 
 | corner | bw_mhz (bands used at ÷6 / ÷7 / ÷8) | bands 0 and 7 as if used | phase margin | lock_us ÷6 / ÷7 / ÷8 |
 |---|---|---|---|---|
-| tt | 6.02 / 5.82 / 5.55 | 6.18 / 4.71 | 56.8 to 57.9° | 2.43 / 2.55 / 2.64 |
-| slow | 4.78 / 4.45 / 4.23 | 5.16 / 3.97 | 55.9 to 57.5° | 2.48 / 2.55 / 2.70 |
-| fast | 5.73 / 6.29 / 6.62 | 6.45 / 5.55 | 57.7 to 57.8° | 2.75 / 2.73 / 2.66 |
+| tt | 6.01 / 5.82 / 5.53 (bands 1, 2, 3) | 6.14 / 4.71 | 56.8 to 57.9° | 2.68 / 2.43 / 2.57 |
+| slow | 4.78 / 4.45 / 4.23 (bands 2, 3, 4) | 5.15 / 3.97 | 55.9 to 57.4° | 2.49 / 2.84 / 2.83 |
+| fast | 5.72 / 6.28 / 6.61 (bands 0, 1, 2) | 6.44 / 5.54 | 57.8 to 57.8° | 2.70 / 2.71 / 2.65 |
 
-(tt and slow from development runs of `benches/loop.py model` on signoff's models for the corner,
-fast from `signoff sim`.) Random jitter at slow, 10 kHz to 50 MHz at 800 MHz, is an estimate: 48.3
-ps rms, over the 8 ps row; by source: vco bias and V-to-I 45.0, bias line 13.3, ring white 8.8,
-ring flicker 6.6, R3 2.2, op-amp 1.5, pump 0.8 ps.
+`lock_us` is from RSTN release to LOCK, the control logic in Icarus closed around the model's
+event-driven plant. Random jitter at slow, 10 kHz to 50 MHz at 800 MHz, is an estimate: 49.65 ps
+rms, over the 8 ps row; by source: vco bias and V-to-I 45.1, ring white 15.2, bias line 13.3, ring
+flicker 3.6, R3 2.2, op-amp 1.5, pump 0.8 ps. The ring's impulse sensitivity is measured with
+charge kicks placed from the ISF run's own edges, which covered 0.936 of the cycle (a run under
+0.9 is refused); before, they covered about a quarter of it (model bench development runs of
+2026-12-22: ring white 8.8 and flicker 6.6 ps, 48.3 in all; run E 48.2).
 
-### Lock, power and phases
+### Lock from the hand-over, power and phases
 
-The lock bench at tt (development run of `benches/loop.py lock`, 16:27 to 17:08): locked, model
-error 4.74 % of the 1 ns step, 6.77 mW from VDD at 800 MHz (analog macro without the logic),
-settled within 253 ns of the step, PERR 1 during the step and 0 in lock. At slow and fast (`signoff sim`, 17:41 to
-18:21): locked, model error 6.50 / 5.03 %, 5.74 / 8.72 mW, PERR 1 and 0, settled within 243 / 223
-ns; reference-induced jitter 1.29 ps peak to peak at slow (1.89 at fast). The phases bench (12
-mismatch samples a corner, `signoff sim` runs of 2026-12-22/23, 23:51 to 00:24): duty 48.4 to 50.8 % at tt,
-50.4 to 51.7 % at slow and 47.8 to 49.0 % at fast (mean ± 3σ of the worst output), met; quadrature
-−21.1 to +23.4, −16.3 to +20.1 and −27.9 to +21.0 ps against ±12 ps, missed (the ring's own spacing).
-Each sample starts from a `.nodeset` of the buffers' OE flops and keepers, never an `.ic`, with up
-to three starts tried in turn (benches/phases.py). The four phase buffers draw 0.54 to
-0.56 mW at tt.
+The lock bench starts where the sequencer hands over: the bench searches the band as the RTL does
+(each band tried measured at Vd = 0 on its own ring deck, its 32-cycle FB count at ÷8 taken from
+that frequency, the binary search from band 4 and the nearer of the two neighbours kept), then
+runs the whole macro from the operating point with LOOPEN = 0 (Vd = 0 on that band), LOOPEN rising at 43.5 ns and PFDEN a REF cycle later, REF's first edge at 3 ns and
+no preset of Vd. The run ends once the last 20 REF compares lie within ±60 ps and span at most
+10 ps (1.6 µs at most), and `dj_pp_ps`, the settling residue and power are read on those cycles.
+The model is given the same start (the ring's frequency offset measured between LOOPEN and PFDEN,
+and the first compare's phase error), and `model_err_pct` is its largest difference from the
+transistors over the run, as a share of the run's largest excursion.
+
+| corner | band kept | offset at hand-over | first phase error | PERR held | within ±60 ps after PFDEN | run after PFDEN | model error | `dj_pp_ps` | residue | power |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 | +1.10 % | −5.57 ns | 18 cycles | 480 ns | 820 ns | 4.68 % | 2.07 ps | 18.6 ps | 6.79 mW |
+| slow | 4 | −2.34 % | −2.02 ns | 30 cycles | 710 ns | 1220 ns | 5.25 % | 1.01 ps | 16.4 ps | 5.76 mW |
+| fast | 2 | −0.92 % | −7.23 ns | 35 cycles | 430 ns | 740 ns | 6.43 % | 3.18 ps | 6.0 ps | 8.74 mW |
+
+Locked at every corner (800 MHz within 0.1 % and the phase error inside ±60 ps), PERR 1 during
+the acquisition and 0 in lock; PERR's longest run (35 REF edges) is under the detector's 64, so
+the acquisition from the hand-over does not trip loss of lock. Reference-induced jitter is
+`dj_pp_ps` at slow, 1.01 ps peak to peak (row ≤ 18 ps). The residue is the mean phase error over
+the last 20 cycles; over them it still falls by 2.9 / 5.1 / 2.4 ps per 100 ns at tt / slow /
+fast (a straight line through run F's traces), so it is an upper figure of the settled error. Power is the analog macro at 800 MHz without the logic. The lock transient at tt with the
+model over it is in the README.
+
+The phases bench (12 mismatch samples a corner): duty 48.4 to 50.8 % at tt, 50.4 to 51.7 % at
+slow and 47.8 to 49.0 % at fast (mean ± 3σ of the worst output), met; quadrature −21.1 to +23.5,
+−16.1 to +20.6 and −27.4 to +23.2 ps against ±12 ps, missed (the ring's own spacing; the ring's
+redesign is the next piece of work). Each sample starts from the operating point with its
+buffers' OE flops held by switches that open 1 ps into the transient, never an `.ic`, with two
+starts tried in turn (benches/phases.py). The four phase buffers draw 0.54 to 0.56 mW at tt (0.47
+to 0.50 at slow, 0.69 to 0.71 at fast) over the 12 samples.
 
 ## The model, for the chip team
 
@@ -178,7 +203,8 @@ In Python, from the project's root (the parameter file of a corner, a band and a
     print(figures(p, band=1, ratio=8))    # K, b, fz, fp, crossover, delay, bw_mhz, pm_deg, peaking
 
 With `model/corners/tt.json` as committed (written by the model bench at tt on the CML ring, the
-run its `source` field names) this prints bw 6.02 / 5.12 / 4.46 MHz and PM 57.0 / 57.7 / 57.9° on
+run its `source` field names; run F's model bench measured the same values) this prints bw 6.01 /
+5.11 / 4.45 MHz and PM 57.0 / 57.7 / 57.9° on
 band 1 at ÷6 / ÷7 / ÷8 (each ratio taken on band 1 here to show the call; the bench takes each
 ratio on the band that the search would keep). `phase_step_response` gives the loop's answer to a
 phase step at REF edges, `model/noise.py` the phase noise by source, and

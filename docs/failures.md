@@ -218,6 +218,16 @@ most 10 ps (checked every two REF cycles, 1.6 µs at most), decks include only t
 use, the fm and ISF runs share one deck, and the gain and fm steps have a margin of 1.1 in place of
 1.3 (Kvco within 0.6 %, bw within 0.04 MHz). Not met.
 
+**Lock bench CPU, attempt 8, stopped before it landed** (2026-12-23, development runs only): a
+second round aimed at about 9 CPU-minutes a corner by reading `dj_pp_ps` against a cubic trend
+with the REF cycle's pattern kept (a settling tail of 60 ps with an 80 ns time constant leaves 7 ps
+against a straight line over 100 ns and 0.07 ps against a cubic), so that the run could end before
+the 10 ps span; and by halting at REF's edges, which are breakpoints already (halted 1 ns before a
+REF edge, the closed run at tt read `dj_pp_ps` up to 0.8 ps above the same run without halts;
+both figures are that round's own development runs and were not repeated). It was stopped before its figures were compared at every corner and before a clean-clone run, so
+none of it is in the code: the lock bench stays as attempt 7 (run F: 15 to 19 CPU-minutes a
+corner, the whole sign-off inside 180 CPU-minutes). Open for a later round.
+
 ## control logic
 
 Logic bench (tb/run_logic.py), model/corners/tt.json unless named.
@@ -919,3 +929,18 @@ with three copies beside it, so a less loaded machine does not run these decks f
 minutes wall on 2 cores, over CI's 120. Not met; next, in order of saving: the ring's point runs
 only on the bands the search can keep, the lock run's end once the error is in the window and
 flat, and the open preset merged into the closed run.
+
+**Whole sign-off CPU, met** (run F of the README, the clean-clone `.ci/run` of cfd6004, 2026-12-23
+10:01 to 10:44, `signoff run -j 4` on 8 cores with one to three development ngspice runs beside
+it, load up to 7): SIGNOFF OPEN, 23 of 28 items, every failing item on `signoff/pending`; 43.4
+minutes wall and 146.9 CPU-minutes (145.5 user, 1.4 system) against 180, from 311 in run E. Per
+bench over three corners, estimated from each deck's CPU and start and end: lock 52, ring about
+37, model 22, phases 16, pfdcp about 15, cpfilter 3, tests, logic and build about 2. What did it:
+the ring's decks with several transients moved by `alter` and point runs only on the bands the
+search can keep (ring bench attempt 6), the phases bench's switched holds and search runs ended at
+their last crossing (attempt 3), KLU and a shorter find deck in pfdcp (attempt 6), the lock run
+ended once settled and the model bench's shared decks (attempt 7). Each row's before and after is
+in the README; the rows that moved beyond rounding moved for a change of this round (the settled
+band reading, the ISF kicks' coverage, FB's buffer, the lock run from the hand-over), not for
+spread. On 2 cores at the same CPU this is about 75 minutes of wall, if the benches' parallel
+jobs keep both cores busy; not run on a 2-core machine.
