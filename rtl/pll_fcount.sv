@@ -39,9 +39,10 @@ module pll_fcount #(
         end
 
     // Gray count into REF; a dead FB reads as no count
-    // The first flop samples on REF's falling edge, half a cycle away from FB's edges in lock,
-    // so that each interval's count is exact there. The second flop takes it on the rising edge
-    // half a cycle later, which leaves whole-cycle paths to the logic that reads the count.
+    // The first flop samples on REF's falling edge, away from FB's edges in lock (REF's duty
+    // 25 to 80 %), so that each interval's count is exact there; it settles over REF's low time.
+    // The second flop takes it on REF's next rising edge, which leaves whole-cycle paths to the
+    // logic that reads the count.
     logic [WIDTH-1:0] fb_gray_meta, fb_gray_sync;
 
     always_ff @(negedge ref_clk or negedge ref_rst_n)

@@ -30,8 +30,9 @@ module pll_lockdet #(
             perr_sync <= perr_meta;
         end
 
-    // PERR of the samples before this one. This sample is left out: the REF edge that ends a
-    // gap also ends the PFD's long DN pulse, and PERR rises only a reset delay after it.
+    // PERR of the samples before this one. This sample is left out: PERR changes a reset delay
+    // after a REF edge, so it still carries the compare before the gap, and the gap's own long
+    // DN pulse reaches perr_sync an edge later.
     logic [PERR_BEFORE-1:0] perr_history;
     logic                   perr_before;
 

@@ -98,7 +98,7 @@ module pll_seq #(
     assign band_top = band[2];
 
     // Relocks are forgiven once LOCK has held LOCK_HELD_CYCLES, so that only losses that
-    // follow one another add up to FAIL
+    // follow one another add up to FAIL; a holdover drops LOCK and restarts the count
     localparam int HELD_WIDTH = $clog2(LOCK_HELD_CYCLES);
     localparam logic [HELD_WIDTH-1:0] HELD_END = HELD_WIDTH'(LOCK_HELD_CYCLES - 1);
 

@@ -681,7 +681,9 @@ def check_after_gap(loop, gap_ps, band, relocks, what):
     final_phase_ok(loop, f"{what}: phase error settled within 100 ps")
 
 
-def case_gap(pulses, about=f"FB +-{LOCKED_JITTER_PS} ps around REF"):
+def case_gap(pulses, about=f"FB +-{LOCKED_JITTER_PS} ps around REF", holdover=None):
+    """A gap of `pulses` REF pulses while locked; `holdover` True or False demands that
+    outcome, None takes either where the rules allow both (gaps of 3 and 4)."""
     async def run(loop):
         checks = loop.checks
         start = await boot(loop)
@@ -699,6 +701,9 @@ def case_gap(pulses, about=f"FB +-{LOCKED_JITTER_PS} ps around REF"):
             checks.check(not held, f"gap of {pulses}: no holdover (the watchdog needs 7 FB edges)")
         if pulses >= 5:
             checks.check(held, f"gap of {pulses}: holdover (the watchdog fires)")
+        if holdover is not None:
+            checks.check(held == holdover, f"gap of {pulses}: "
+                         + ("holdover" if holdover else "ridden through, no holdover"))
         if held:
             lock_off = loop.first(lambda e: e["LOCK"] == 0, gap_at)
             pfd_off = loop.first(lambda e: e["PFDEN"] == 0, gap_at)
@@ -822,8 +827,9 @@ CASES = {
     **{f"gap_{n}": (case_gap(n), tt, {"fb_jitter_ps": LOCKED_JITTER_PS, "seed": n})
        for n in (1, 2, 4, 5)},
     # FB 0.3 ns late on every edge: the watchdog's synchroniser sees REF back before the
-    # 7th FB edge, so a gap of 3 always rides through
-    "gap_3_late": (case_gap(3, "FB a fixed 0.3 ns after REF"), tt, {"fb_offset_ps": 300}),
+    # 7th FB edge, so a gap of 3 rides through
+    "gap_3_late": (case_gap(3, "FB a fixed 0.3 ns after REF", holdover=False), tt,
+                   {"fb_offset_ps": 300}),
     # at slow a single gap is taken without giving back an FB cycle
     "gap_1_slow": (case_gap(1, f"slow, FB +-{LOCKED_JITTER_PS} ps around REF"),
                    lambda: corner("slow"), {"fb_jitter_ps": LOCKED_JITTER_PS, "seed": 12}),
@@ -832,7 +838,19 @@ CASES = {
     "gap_twice": (case_gaps(1000, f"FB +-{LOCKED_JITTER_PS} ps around REF"), tt,
                   {"fb_jitter_ps": LOCKED_JITTER_PS, "seed": 7}),
     "gap_late": (case_gaps(300, "FB a fixed 0.3 ns after REF"), tt, {"fb_offset_ps": 300}),
-    # a sudden slip looks like a gap on its first interval: still LOL, and REFLOST stays 0
+    # REF's duty at the ends of the datasheet's 25 to 80 %: the FB count is sampled on REF's
+    # falling edge, 2.5 or 8 ns after its rise
+    "gap_1_duty25": (case_gap(1, "REF duty 25 %, FB a fixed 0.3 ns after REF"), tt,
+                     {"fb_offset_ps": 300, "ref_duty": 0.25}),
+    "gap_2_duty25": (case_gap(2, f"fast, REF duty 25 %, FB +-{LOCKED_JITTER_PS} ps around REF"),
+                     lambda: corner("fast"),
+                     {"fb_jitter_ps": LOCKED_JITTER_PS, "seed": 14, "ref_duty": 0.25}),
+    "gap_1_duty80": (case_gap(1, "REF duty 80 %, FB a fixed 0.3 ns after REF"), tt,
+                     {"fb_offset_ps": 300, "ref_duty": 0.8}),
+    "gap_2_duty80": (case_gap(2, f"slow, REF duty 80 %, FB +-{LOCKED_JITTER_PS} ps around REF"),
+                     lambda: corner("slow"),
+                     {"fb_jitter_ps": LOCKED_JITTER_PS, "seed": 15, "ref_duty": 0.8}),
+    # a sudden slip with FB jittered: still LOL, and REFLOST stays 0
     "slip_jitter": (case_slip, tt, {"fb_jitter_ps": LOCKED_JITTER_PS, "seed": 11}),
     "kick_6": (case_kick(6, +1), tt, {}),
     "kick_8": (case_kick(8, -1), tt, {}),

@@ -82,9 +82,14 @@ class Loop:
     Times are ps from the case's own start, so that cases can share a simulation.
 
     fb_offset_ps and fb_jitter_ps put the logic's FB (its own branch from the divider) that
-    far after REF in lock, each edge jittered by a seeded uniform draw."""
+    far after REF in lock, each edge jittered by a seeded uniform draw; ref_duty is REF's high
+    time over its period."""
 
-    def __init__(self, dut, params, fb_dead=False, fb_offset_ps=0, fb_jitter_ps=0, seed=1):
+    def __init__(self, dut, params, fb_dead=False, fb_offset_ps=0, fb_jitter_ps=0, seed=1,
+                 ref_duty=0.5):
+        if not 0 < ref_duty < 1:
+            raise ValueError(f"REF's duty must lie between 0 and 1, not {ref_duty}")
+        self.ref_high_ps = round(ref_duty * PERIOD_PS)
         self.dut = dut
         self.plant = Plant(params, fb_dead=fb_dead)
         self.fb_offset_ps = fb_offset_ps
@@ -204,11 +209,11 @@ class Loop:
             events += [(start + 1, "PSEL", 0), (start + 1, "PENABLE", 0)]
             self.apb_idle = True
 
-        # REF falls at mid-period: the logic samples the FB count on that edge, half a
-        # cycle away from FB's edges in lock. FB falls with the next event after its rise,
-        # or at mid-period, since the logic uses its rising edges only; this saves a timer.
+        # REF falls after its high time (mid-period at 50 %): the logic samples the FB count
+        # on that edge, away from FB's edges in lock. FB falls with the next event after its
+        # rise, or at mid-period, since the logic uses its rising edges only; this saves a timer.
         if self.ref_high:
-            events.append((end - PERIOD_PS // 2, "REF", 0))
+            events.append((end - PERIOD_PS + self.ref_high_ps, "REF", 0))
         events = [(min(max(t, start + 1), end), name, value) for t, name, value in events]
         if not any(t < end for t, _, _ in events):
             events.append((end - PERIOD_PS // 2, "NONE", None))

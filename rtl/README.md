@@ -66,7 +66,8 @@ BAND write restarts it. EN = 0 holds everything off (STATE 0). CAUSE 1 (band low
 the kept band runs too slow even at its best, so FB counts fewer than 24 in the 32-cycle window;
 CAUSE 2 (band high) means it runs too fast (more than 40). REFLOST tells you that REF has
 missed pulses since the last clear: with LOL, the watchdog held the loop over; without LOL, a
-short gap was ridden through with LOCK kept (see REF gaps). Writing 1 to bit 4 clears both.
+short gap was ridden through with LOCK kept (see REF gaps; a second gap of two pulses within
+about 50 cycles of the first shows as LOL without REFLOST). Writing 1 to bit 4 clears both.
 
 | STATE | name | outputs |
 |---|---|---|
@@ -113,11 +114,17 @@ CAUSE = 3.
 ## Loss of lock
 
 The detector counts FB edges between REF's falling edges. FB's Gray count is sampled on REF's
-falling edge, passes a second flop on the rising edge half a cycle later, and the logic takes
-the difference of two samples, so every path after the synchroniser is a whole cycle. In
-lock FB's edges sit within PERR's ±0.55 ns of REF's rising edge, so they are 4.4 ns from the
-sampling edge and every interval counts exactly one. REF's duty must lie between 20 % and
-80 %, which keeps its falling edge at least 1.45 ns from FB's edges in lock. A count sampled on
+falling edge, passes a second flop on REF's next rising edge, and the logic takes the difference
+of two samples, so every path after the synchroniser is a whole cycle. The first flop has REF's
+low time to settle, 2 ns at 80 % duty against a whole cycle before; FB sweeps every phase during
+the search, the acquisition and a gap's recovery, so that flop does go metastable. No MTBF figure
+has been worked out for it (the kit's flop time constant is not at hand). In lock FB's edges sit
+within PERR's ±0.55 ns of REF's rising edge, so at 50 % duty they are 4.4 ns from the sampling
+edge and every interval counts exactly one. REF's duty must lie between 25 % and 80 %: at 20 %
+the sampling edge comes 2 ns after REF's rise, inside the loop's swing while it gives back a
+missing cycle, and a development run of the `gap_late` case at 20 % duty read its one-pulse gap
+as a slip (LOL and a search). The logic bench's `gap_*_duty25` and `gap_*_duty80` cases hold
+both ends. A count sampled on
 REF's rising edge would be ambiguous by one edge from cycle to cycle with FB jittered ±100 ps
 around REF, and a missing REF pulse would then look like a slip.
 
@@ -127,7 +134,8 @@ makes while it corrects a phase step of a whole output cycle, keeps LOCK. With A
 search runs again (without a new bias); a loss that comes when two relocks are already counted
 fails with CAUSE = 0. The relock count clears once the loop has stayed locked for
 LOCK_HELD_CYCLES = 4096 REF cycles (41 µs), so only losses that follow one another add up to
-FAIL. That is about ten times the longest relock (a search of 160 cycles and up to 256 to
+FAIL. A REF loss long enough for the watchdog's holdover (5 pulses or more) drops LOCK and
+restarts that time, so slips far apart with such losses between them can still add up. That is about ten times the longest relock (a search of 160 cycles and up to 256 to
 lock), so a relock that fails again while it settles still counts, and it is short against the
 time between recovered disturbances such as temperature drift or REF faults. RESTART and
 EN = 0 clear it too. Without AUTO_RELOCK the loop stays closed and LOCK returns when the
@@ -139,8 +147,10 @@ search sweeps the ring. LOCK is never 1 while FAIL is 1.
 A missing REF pulse puts two or more FB edges into one interval while the phase was clean. The
 detector calls an interval of 2 or more FB edges a REF gap when PERR was clear on the
 PERR_BEFORE = 4 REF edges before it, and a slip otherwise (the phase walked half a cycle first,
-with PERR up). The edge that reads the interval is left out of that test: the REF edge that
-ends the gap also ends the PFD's long DN pulse, and PERR rises only a reset delay after it.
+with PERR up). The edge that reads the interval is left out of that test: PERR changes a reset delay after
+a REF edge, so the sample taken there still carries the compare before the gap, and the gap's
+own long DN pulse reaches the detector an edge later; leaving the sample out only drops the
+last clean compare before the gap.
 
 On a gap the running difference restarts from 0 and LOCK, OE, PFDEN, the band and Vd stay as
 they are: the loop rides through, no search runs and no relock is counted. The PFD pairs REF's
@@ -150,22 +160,30 @@ been clear for GAP_QUIET = 8 consecutive cycles, a difference above 0 or below �
 (LOL, search). A frequency step large enough to slip within a cycle or two looks like a gap on
 its first interval and shows as a slip within the next few. Once PERR has been clear
 for 8 cycles the difference is re-zeroed and REFLOST sets, without LOL. A second gap before
-then is taken as a slip.
+then (within about 50 REF cycles of the first, while PERR is still up) is not told from a slip.
+In development runs of a copy of the bench at tt (a second gap 3 to 45 cycles after a one-pulse
+gap, REF at 50 %), a second gap of one pulse brought the difference back to 0 and was ridden
+through with the first (REFLOST set once for both); a second gap of two pulses was a slip (LOL, a search, a relock
+counted, and REFLOST not set). No case of the logic bench puts a second gap inside that time;
+`gap_late` and `gap_twice` space them 3 and 10 µs apart.
 
 The logic bench (`python3 tb/run_logic.py`, its `gap_*` cases at /8 with FB jittered ±100 ps
 around REF and the model's corner parameters) gives these figures for gaps ridden through:
 
 | corner | gap | peak phase error | REF edges with PERR | longest FB period | settled within 100 ps |
 |---|---|---|---|---|---|
-| tt | 1 | 5.86 ns | 40 | 12.05 ns | 0.61 µs |
-| tt | 2 | 5.93 ns | 39 | 12.08 ns | 0.61 µs |
-| tt | 3 (FB 0.3 ns late) | 5.84 ns | 38 | 12.32 ns | 0.60 µs |
+| tt | 1 | 5.85 ns | 40 | 12.04 ns | 0.61 µs |
+| tt | 2 | 5.92 ns | 39 | 12.07 ns | 0.61 µs |
+| tt | 3 (FB 0.3 ns late) | 5.85 ns | 38 | 12.32 ns | 0.60 µs |
+| tt | 4 | 5.83 ns | 36 | 12.71 ns | 0.60 µs |
 | slow | 1 | 1.33 ns | 11 | 10.59 ns | 0.19 µs |
 | fast | 2 | 5.80 ns | 34 | 12.64 ns | 0.46 µs |
 
 PERR is never up on 64 edges in a row, so LOCK holds. At slow a single gap is taken without
-giving back a cycle. Where the cycle is given back, the ring runs up to 19 % (tt) or 21 % (fast)
-slow for a few REF cycles, which the PHY sees on its clock although OE stays high.
+giving back a cycle. Where the cycle is given back, the ring runs up to 17 % (tt, gaps of 1
+and 2) to 21 % (tt, a gap of 4; fast, a gap of 2) slow for a few REF cycles, which the PHY sees on
+its clock although OE stays high. The figures are from the logic bench of the clean-clone run F
+(docs/review.md) with the model's corner files of that run.
 
 The watchdog below decides between riding through and holdover: gaps of 1 and 2 pulses always
 ride through; 3 and 4 ride through or hold over depending on where FB's edges sit against REF's
