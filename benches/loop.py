@@ -152,8 +152,11 @@ POWER_CYCLES = 10
 JITTER_CYCLES = 10
 # The run ends once the phase error has stayed inside the lock window and moved by no more
 # than SETTLED_SPAN_S over the last LOCK_CYCLES REF edges, checked every CHECK_CYCLES by the
-# deck itself; dj_pp_ps, the residue and the lock figures are read on those cycles.
+# deck itself; the residue and the lock flags are read on those cycles, dj_pp_ps and power on
+# the last JITTER_CYCLES and POWER_CYCLES of them.
 SETTLED_SPAN_S = 10e-12
+# the fewest compares that the lock figures read: the window and two before it
+LEAST_COMPARES = LOCK_CYCLES + 2
 CHECK_CYCLES = 2
 LOCK_RUN_MAX_S = 1.6e-6
 # the search's count: FB edges in 32 REF cycles against 32, 8 counts of reach either way
@@ -1438,11 +1441,11 @@ def handover_times():
 
 def settle_checks(pfden, longest):
     """The REF edges (counted from REF's first) at whose end the deck checks the settling:
-    from the first with LOCK_CYCLES compares behind it, every CHECK_CYCLES, up to `longest`
-    after PFDEN."""
+    from the first with LEAST_COMPARES compares behind it, as many as lock_figures reads, every
+    CHECK_CYCLES, up to `longest` after PFDEN."""
     period = 1 / REF_HZ
     first_compare = math.ceil(round((pfden - REF_DELAY_S) / period, 9))
-    first = first_compare + LOCK_CYCLES - 1
+    first = first_compare + LEAST_COMPARES - 1
     last = math.floor(round((pfden + longest - REF_DELAY_S) / period, 9)) - 1
     return list(range(first, last + 1, CHECK_CYCLES))
 
@@ -1591,19 +1594,30 @@ def longest_run(flags):
     return best
 
 
+def perr_phase(params):
+    """The phase error beyond which PERR rises: PERR's window is on the earlier of the UP and
+    DN pulses, which lasts the phase error and the reset pulse."""
+    phase = params.perr_window_s - params.reset_pulse_s
+    if not phase > 0:
+        raise BenchError(f"PERR's window of {params.perr_window_s * 1e12:.0f} ps is no longer "
+                         f"than the reset pulse of {params.reset_pulse_s * 1e12:.0f} ps")
+    return phase
+
+
 def lock_figures(wave, enable, vdd, perr_window):
-    """Lock figures of one run from the hand-over, read on its last LOCK_CYCLES REF edges.
+    """Lock figures of one run from the hand-over: the lock flags and the residue on its last
+    LOCK_CYCLES REF edges, power and dj_pp_ps on the last POWER_CYCLES and JITTER_CYCLES.
 
     `settled` is 1 when the phase error there stays inside the lock window and spans at most
     SETTLED_SPAN_S; `perr_at_step` is 1 when PERR rises while the acquisition's phase error
-    is beyond PERR's window (perr_window, from the pfd deck), and 0 when it never rises or the
-    error never leaves the window; `perr_held_cycles` is the longest run of REF edges that
-    find PERR high."""
+    is beyond `perr_window`, the phase error at which PERR rises (perr_phase), and 0 when it
+    never rises or the error never leaves that window; `perr_held_cycles` is the longest run
+    of REF edges that find PERR high."""
     period = 1 / REF_HZ
     level = vdd / 2
     clk_edges = crossings(wave["time"], wave["clk0"], level)
     times, errors = phase_trace(wave, enable, vdd)
-    if times.size < LOCK_CYCLES + 2:
+    if times.size < LEAST_COMPARES:
         raise BenchError("run too short for the lock window")
     end = times[-1]
     last = slice(times.size - LOCK_CYCLES, times.size)
@@ -1711,7 +1725,7 @@ def lock(setup):
     # acted yet: the model starts from the latter, with the first compare's phase error
     open_offset = handover_offset(wave, *OFFSET_WINDOW_S, vdd)
     offset = handover_offset(wave, loopen + HANDOVER_SETTLE_S, pfden, vdd)
-    result = lock_figures(wave, pfden, vdd, params.perr_window_s)
+    result = lock_figures(wave, pfden, vdd, perr_phase(params))
     since = times - times[0]
     predicted = phase_model.phase_step_response(params, code, LOCK_RATIO, -errors[0], since,
                                                 offset=offset)
@@ -1744,9 +1758,10 @@ def lock(setup):
                          f"cycles (at most {SETTLED_SPAN_S * 1e12:.0f} ps, inside "
                          f"+-{LOCK_WINDOW_S * 1e12:.0f} ps), so dj_pp_ps and the residue are not "
                          "read")
-    print("# dj_pp_ps, the residue and the lock figures are read on the last "
+    print("# the residue and the lock flags are read on the last "
           f"{LOCK_CYCLES} REF cycles, once the phase error spans at most "
-          f"{SETTLED_SPAN_S * 1e12:.0f} ps there; model_err_pct is over the largest excursion",
+          f"{SETTLED_SPAN_S * 1e12:.0f} ps there, dj_pp_ps and power on the last "
+          f"{JITTER_CYCLES} and {POWER_CYCLES}; model_err_pct is over the largest excursion",
           flush=True)
     print_figures(result)
     if np.isnan(settle):
@@ -1757,7 +1772,7 @@ def lock(setup):
     print_figures({"model_err_pct": 100 * error})
     if not result["perr_at_step"]:
         print("lock bench: perr_at_step is 0: PERR did not rise, or the acquisition's phase "
-              f"error never passed PERR's window of {params.perr_window_s * 1e12:.0f} ps",
+              f"error never passed PERR's window in phase, {perr_phase(params) * 1e12:.0f} ps",
               file=sys.stderr)
 
 

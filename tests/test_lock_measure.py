@@ -2,6 +2,7 @@
 import json
 import os
 import sys
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -152,12 +153,38 @@ def test_settle_checks_start_with_a_full_window():
     period = 1 / loop.REF_HZ
     pfden = loop.REF_DELAY_S + 5.05 * period
     checks = loop.settle_checks(pfden, 30 * period)
-    # the first compare is REF edge 6; the first check has LOCK_CYCLES compares behind it
-    assert checks[0] == 6 + loop.LOCK_CYCLES - 1
+    # the first compare is REF edge 6; the first check has as many compares behind it as
+    # lock_figures reads, so a run that the deck ends is never too short for the figures
+    assert checks[0] == 6 + loop.LEAST_COMPARES - 1
+    assert loop.LEAST_COMPARES >= loop.LOCK_CYCLES
     assert np.all(np.diff(checks) == loop.CHECK_CYCLES)
     assert loop.check_time(checks[-1]) <= pfden + 30 * period
     assert loop.check_time(checks[0]) == pytest.approx(
         loop.REF_DELAY_S + (checks[0] + 0.9) * period, abs=1e-15)
+
+
+def test_a_run_ended_at_the_first_check_has_enough_compares():
+    # as many compares as the first check sees, one a REF cycle: lock_figures reads them
+    wave = ngbench.read_wrdata(os.path.join(CASES, "lock_locked.dat"), list(loop.PROBES))
+    with open(os.path.join(CASES, "lock_locked.json")) as handle:
+        answer = json.load(handle)
+    times, _ = loop.phase_trace(wave, answer["enable_s"], 1.8)
+    keep = wave["time"] <= times[loop.LEAST_COMPARES - 1] + 1e-9
+    short = {name: values[keep] for name, values in wave.items()}
+    loop.lock_figures(short, answer["enable_s"], 1.8, answer["perr_window_s"])
+    fewer = wave["time"] <= times[loop.LEAST_COMPARES - 2] + 1e-9
+    with pytest.raises(loop.BenchError):
+        loop.lock_figures({name: values[fewer] for name, values in wave.items()},
+                          answer["enable_s"], 1.8, answer["perr_window_s"])
+
+
+def test_perr_rises_at_the_window_less_the_reset_pulse():
+    # the earlier pulse lasts the phase error and the reset pulse
+    params = SimpleNamespace(perr_window_s=550e-12, reset_pulse_s=190e-12)
+    assert loop.perr_phase(params) == pytest.approx(360e-12, abs=1e-15)
+    for reset in (550e-12, 600e-12):
+        with pytest.raises(loop.BenchError):
+            loop.perr_phase(SimpleNamespace(perr_window_s=550e-12, reset_pulse_s=reset))
 
 
 HALTED = """Circuit: test
