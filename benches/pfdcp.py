@@ -32,7 +32,9 @@ ENABLE_AFTER_S = 3e-9
 # the first run finds FB's edges with the PFD held off; REF is then placed against the last two,
 # which any span of two REF periods holds (the run ends FIND_MARGIN_S after it). With fewer
 # instances before it, its divider draws other mismatch than the second run's, so FB comes up to
-# tens of ps off the plan there; the fit takes the offsets at the pins
+# tens of ps off the plan there; the fit takes the offsets at the pins. When the zero-charge
+# offset then lies outside the offsets sampled, the second run is made again with REF moved by
+# FB's measured shift (its draws are the same), and a zero still outside them is refused
 FIND_CYCLES = 2
 FIND_FROM_S = 5e-9
 FIND_MARGIN_S = 0.5e-9
@@ -258,6 +260,27 @@ def zero_charge_offset(offsets, charges):
     return -intercept / slope, slope, residual
 
 
+class OffCentre(BenchError):
+    """The zero-charge offset lies outside the offsets sampled; `shift` is how far FB came
+    from the plan, on average."""
+
+    def __init__(self, zero, sampled, shift):
+        super().__init__(f"the zero-charge offset {zero * 1e12:+.2f} ps lies outside the offsets "
+                         f"sampled, {min(sampled) * 1e12:+.2f} to {max(sampled) * 1e12:+.2f} ps "
+                         f"(FB {shift * 1e12:+.2f} ps off the plan)")
+        self.shift = shift
+
+
+def check_sampled(zero, sampled, planned):
+    """Refuse a zero-charge offset found outside the offsets sampled (an extrapolation)."""
+    sampled = np.asarray(sampled, dtype=float)
+    planned = np.asarray(planned, dtype=float)
+    if sampled.shape != planned.shape or sampled.size < 2:
+        raise BenchError("the sampled and planned offsets do not pair")
+    if not sampled.min() <= zero <= sampled.max():
+        raise OffCentre(zero, sampled, float(np.mean(sampled - planned)))
+
+
 def extra_pulses(wave, vdd, t_from, t_to):
     """UP pulses beyond one a REF edge and DN pulses beyond one an FB edge in [t_from, t_to]."""
     counts = {}
@@ -319,6 +342,7 @@ def measure(wave, pfden_at, vdd, say=print):
     if np.any(np.abs(np.array(offsets[:small]) - planned) > PHASE_TOLERANCE_S):
         raise BenchError("FB did not come where the first run put it (the divider took another phase)")
     spe, slope, residual = zero_charge_offset(offsets[:small], charges[:small])
+    check_sampled(spe, offsets[:small], planned)
     linear = long_gain(offsets[small:], charges[small:])
     shorter = [min(pulse_width(wave, "up", vdd, edge - 1e-9), pulse_width(wave, "dn", vdd, edge - 1e-9))
                for edge in cycle_refs[WARM_CYCLES:cycles_small]]
@@ -398,15 +422,24 @@ def main():
         low = start + WARM_CYCLES + index * CYCLES_EACH
         plan[low:low + CYCLES_EACH] = offset
     plan[start + cycles_small:start + cycles_after] = LONG_OFFSETS_S
-    rises = (grid - plan)[:start + cycles_after]
-    stop = rises[-1] + QUIET_S[1] + END_MARGIN_S
-    run.say(f"FB edges found; PFD EN at {pfden_at * 1e9:.2f} ns, {cycles_after} cycles to"
-            f" {stop * 1e9:.0f} ns")
+    run.say(f"FB edges found; PFD EN at {pfden_at * 1e9:.2f} ns, {cycles_after} cycles")
 
-    wave = simulate(run, "offsets",
-                    lambda data, solver: deck(run, rises, stop, pfden_at, data, route_f, solver),
-                    "offsets.dat", NAMES)
-    figures = measure(wave, pfden_at, run.vdd, run.say)
+    shift = 0.0
+    for name in ("offsets", "offsets_again"):
+        rises = (grid + shift - plan)[:start + cycles_after]
+        stop = rises[-1] + QUIET_S[1] + END_MARGIN_S
+        wave = simulate(run, name,
+                        lambda data, solver: deck(run, rises, stop, pfden_at, data, route_f,
+                                                  solver),
+                        f"{name}.dat", NAMES)
+        try:
+            figures = measure(wave, pfden_at, run.vdd, run.say)
+            break
+        except OffCentre as error:
+            if name == "offsets_again":
+                raise
+            run.say(f"{error}; REF moved by that much and the run made again")
+            shift = error.shift
     print_figures({name + suffix: value for name, value in figures.items()})
 
 

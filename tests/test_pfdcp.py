@@ -58,6 +58,24 @@ def test_zero_charge_offset_refuses_a_falling_line_and_too_few_points():
         pfdcp.zero_charge_offset(np.zeros(3), np.array([1.0, 2.0, 3.0]))
 
 
+def test_a_zero_outside_the_offsets_sampled_is_refused_with_fb_shift():
+    planned = np.array([-40e-12, -15e-12, 15e-12, 40e-12])
+    sampled = planned + 33e-12
+    # inside the sampled span, at either end too: accepted
+    for zero in (-6.99e-12, 72.99e-12, 10e-12):
+        pfdcp.check_sampled(zero, sampled, planned)
+    # below or above it: refused, with FB's mean shift from the plan
+    for zero in (-18.8e-12, 80e-12):
+        with pytest.raises(pfdcp.OffCentre) as refused:
+            pfdcp.check_sampled(zero, sampled, planned)
+        assert refused.value.shift == pytest.approx(33e-12)
+    with pytest.raises(pfdcp.OffCentre) as refused:
+        pfdcp.check_sampled(50e-12, planned - 12e-12, planned)
+    assert refused.value.shift == pytest.approx(-12e-12)
+    with pytest.raises(ngbench.BenchError):
+        pfdcp.check_sampled(0.0, sampled[:3], planned)
+
+
 def test_long_gain():
     assert pfdcp.long_gain([1e-9, 2e-9], [12e-3, 24e-3]) == pytest.approx(1.2e7)
     with pytest.raises(ngbench.BenchError):
