@@ -40,7 +40,7 @@ LONG_MEASURE_S = 8e-9
 # The corner runs and the point runs start from the operating point with EN and FAST high, so
 # the bias starts settled: an EN start took about 75 ns to start the bias and left it 6 % high
 # 80 ns later (tt, -40 C), the phase buffers' bias NB_BUF was still 7 % low 165 ns after EN
-# (tt), and a supply step inside a run left the bias moving 1.5 % over the next 40 ns. A 5 fC
+# (tt), and a supply step inside a run left the bias moving 1.5 % over the next 40 ns. A 6 fC
 # kick out of S1P starts the ring: full swing within 5 ns, and over 15 to 30 ns after it band 1
 # at -0.4 V (tt, -40 C, 1.71 V) read within 0.03 % of its frequency at 25 to 30 ns. In the
 # corner run FAST falls where the sequencer dropped it in the EN-started corner run before (32
