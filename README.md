@@ -78,7 +78,7 @@ The benches are deterministic (fixed netlists and seeds): repeated runs of the s
 same figures (the lock bench's development runs of commit 81568a7 and run F, the ring and phases
 `signoff sim` runs before run E and run E), so a row's run-to-run spread is nil. Between E and F
 the code changed, and these rows moved by more than rounding, each for
-a reason of this issue (docs/review.md, V1 to V7; docs/failures.md):
+a change of this round (docs/review.md, V1 to V7; docs/failures.md):
 
 - `band_high` 1.2 to 2.1 % lower: the ring bench read bands 5 to 7 while the phase buffers' bias
   was still settling; it now reads them settled (a measurement correction, review V4). At slow

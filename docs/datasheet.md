@@ -19,7 +19,7 @@ noise are estimates of the model and are labelled so. The specification's rows a
 
 | pin | dir | function |
 |---|---|---|
-| REF | in | 100 MHz reference, CMOS levels, duty 20 to 80 %; also PCLK of the register port |
+| REF | in | 100 MHz reference, CMOS levels, duty 25 to 80 %; also PCLK of the register port |
 | RSTN | in | reset, active low, asserted asynchronously, released on REF |
 | PSEL, PENABLE, PWRITE, PADDR[3:0], PWDATA[31:0] | in | APB3 register port (byte addresses) |
 | PRDATA[31:0], PREADY, PSLVERR | out | APB3; PREADY is always 1; PSLVERR on a refused transfer |
@@ -39,7 +39,7 @@ noise are estimates of the model and are labelled so. The specification's rows a
 | R6, R7, R8 | logic | ratio, one-hot |
 | D0 to D3 | logic | duty trim of the four outputs, two's complement (D3 weighs −8); 0000 is no trim |
 | OE | logic | output enable, applied on each phase's own low level |
-| FBL | macro | divider output, the logic's branch of the divider's clock buffer (the phase detector has its own branch inside the macro); the logic's FB clock pin and route, about 30 fF, load it |
+| FBL | macro | divider output, the logic's branch of the divider's clock buffer (the phase detector has its own branch inside the macro). It is benched with one kit flip-flop's clock pin and 30 fF of route (60 fF in development runs, no sample's static phase error moved by more than 0.76 ps); the logic clocks about 36 flip-flops on FB, so its synthesis must drive them through a clock buffer or tree from FBL, not from FBL directly |
 | PERR | macro | 1 for a cycle whose UP or DN pulse outlasted the detector's window |
 
 ## Registers
@@ -88,19 +88,23 @@ At ÷8 the loop closes 1.94 µs after RSTN release. Loss of lock is a cycle slip
 reaching ±2) or PERR on 64 consecutive REF edges; a shorter PERR burst, as the loop makes while it
 corrects a phase step of a whole output cycle, keeps LOCK. With AUTO_RELOCK the search runs again,
 at most twice in a row; the next loss fails with CAUSE = 0. The relock count clears once LOCK has
-held for 4096 REF cycles (41 µs), so losses far apart never add up to FAIL. With no FB edge in a
+held for 4096 REF cycles (41 µs), so losses far apart never add up to FAIL unless REF drops out
+for 5 pulses or more between them (the watchdog's holdover drops LOCK and restarts that time). With no FB edge in a
 search window the sequencer drops EN for 4 cycles (FAST = 1), biases again and recounts once before
 it fails with CAUSE = 3.
 
-The logic counts FB edges between REF's falling edges, half a cycle from FB's edges in lock, which
-is why REF's duty must lie between 20 and 80 %. A REF pulse that is missing while locked puts two or
+The logic counts FB edges between REF's falling edges, away from FB's edges in lock, which is why
+REF's duty must lie between 25 and 80 % (the logic bench holds gaps at both ends; at 20 % a
+development run read a one-pulse gap as a slip). A REF pulse that is missing while locked puts two or
 more FB edges into one interval with PERR clear before it: that is a REF gap, not a slip. LOCK and
 OE stay high, the band and the loop are kept, no search runs and no relock is counted; once PERR
 has been clear for 8 cycles STATUS shows REFLOST (without LOL). Note that the loop gives back the
-missing cycle: in the logic bench (model parameters, FB jittered ±100 ps) a gap of one or two pulses
-gave a peak phase error of about 6 ns at the phase detector and ran the ring up to 19 % (tt) and
-21 % (fast) slow for a few REF cycles, with PERR on for 34 to 40 REF edges, so the PHY sees that
-excursion on its clock. If REF stops for longer, a watchdog clocked by FB drops PFDEN and LOCK on
+missing cycle: in the logic bench (model parameters, FB jittered ±100 ps, run F) a gap of one or
+two pulses gave a peak phase error of about 6 ns at the phase detector and ran the ring up to 17 %
+(tt) and 21 % (fast) slow for a few REF cycles, with PERR on for 34 to 40 REF edges, so the PHY
+sees that excursion on its clock. A second gap within about 50 REF cycles of the first is not told
+from a slip: one pulse more rides through with it, two or more give LOL and a search without
+REFLOST. If REF stops for longer, a watchdog clocked by FB drops PFDEN and LOCK on
 the 7th FB edge without REF so that the integrator holds Vd; when REF returns the loop resumes on
 the same band (STATUS shows LOL and REFLOST). Gaps of 1 and 2 pulses always ride through, 5 or more
 always take the watchdog's holdover, and 3 or 4 take either, depending on where FB sits against
@@ -158,7 +162,8 @@ The lock bench starts where the sequencer hands over: the bench searches the ban
 that frequency, the binary search from band 4 and the nearer of the two neighbours kept), then
 runs the whole macro from the operating point with LOOPEN = 0 (Vd = 0 on that band), LOOPEN rising at 43.5 ns and PFDEN a REF cycle later, REF's first edge at 3 ns and
 no preset of Vd. The run ends once the last 20 REF compares lie within ±60 ps and span at most
-10 ps (1.6 µs at most), and `dj_pp_ps`, the settling residue and power are read on those cycles.
+10 ps (1.6 µs at most); the settling residue is read on those 20 cycles, `dj_pp_ps` and power on
+their last 10.
 The model is given the same start (the ring's frequency offset measured between LOOPEN and PFDEN,
 and the first compare's phase error), and `model_err_pct` is its largest difference from the
 transistors over the run, as a share of the run's largest excursion.
@@ -170,8 +175,12 @@ transistors over the run, as a share of the run's largest excursion.
 | fast | 2 | −0.92 % | −7.23 ns | 35 cycles | 430 ns | 740 ns | 6.43 % | 3.18 ps | 6.0 ps | 8.74 mW |
 
 Locked at every corner (800 MHz within 0.1 % and the phase error inside ±60 ps), PERR 1 during
-the acquisition and 0 in lock; PERR's longest run (35 REF edges) is under the detector's 64, so
-the acquisition from the hand-over does not trip loss of lock. Reference-induced jitter is
+the acquisition and 0 in lock. In the logic, PERR during the acquisition only restarts the 32
+clean cycles that LOCK waits for (the 64-edge PERR rule applies once LOCK is set), and the
+sequencer fails an acquisition without LOCK within 256 REF cycles of LOOPEN. The lock bench runs
+no logic, so this is read from its PERR trace, not run: PERR was last high 29 / 38 / 35 REF cycles
+after PFDEN at tt / slow / fast (run F's waveforms), well inside 256 less the 32 clean cycles and
+the synchroniser's 2. Reference-induced jitter is
 `dj_pp_ps` at slow, 1.01 ps peak to peak (row ≤ 18 ps). The residue is the mean phase error over
 the last 20 cycles; over them it still falls by 2.9 / 5.1 / 2.4 ps per 100 ns at tt / slow /
 fast (a straight line through run F's traces), so it is an upper figure of the settled error. Power is the analog macro at 800 MHz without the logic. The lock transient at tt with the

@@ -66,6 +66,6 @@ made.
 | V2 | The relock count clears only on RESTART or EN = 0, so three recovered losses days apart end in FAIL | the clock stops until software restarts it | The count clears once LOCK has held 4096 REF cycles (41 µs; datasheet, lock detector) | Logic bench `relock_spread` (three slips, each after more than the clear time locked: each relocks, no FAIL) and `relock_cap` (losses in a row: FAIL with CAUSE = 0) | Built in `rtl/pll_seq.sv`; both cases pass in run F |
 | V3 | FB is driven by a small pair and is also the logic's clock, whose load no bench carries; 60 fF more would move the static phase error by up to 31 ps | `static_phase_error` at risk at slow | A clock buffer on FB at the divider, one branch to the PFD (FB) and one to the logic (FBL); every bench loads FBL with a kit flip-flop's clock pin and a 30 fF route estimate | pfdcp bench at tt, slow, fast (12 samples) in run F; development runs with the branch at 0, 30 and 60 fF (`PFDCP_FBL_ROUTE_FF`) | Built in `cells/div.sch`. `static_phase_error` −25.0..18.9 / −34.6..26.7 / −21.5..14.1 ps, met (run F; wider than run E by the new devices' mismatch draws). From 0 to 60 fF no sample's `spe_ps` moved by more than 0.76 / 0.52 / 0.64 ps at tt / slow / fast (development runs, docs/failures.md) |
 | V4 | The ISF kicks were spaced on a period read from another deck and covered 0.20 to 0.44 of the cycle; band windows read while the ring settled | the jitter estimate and the bands skewed | Kicks placed from the ISF run's own edges, their phase coverage printed and a run under 0.9 refused; bands read after the ring and the buffers' bias have settled | Model bench `isf_coverage`, `rj_ps` and noise by source at slow; `tests/test_model.py` (coverage of known phases, kicks off the ring's period refused); ring bench's settled corner run | Built. Run F at slow: coverage 0.936, `rj_ps` 49.65 ps (estimate; ring white 15.2, ring flicker 3.6, vco bias and V-to-I 45.1, bias line 13.3, R3 2.2, op-amp 1.5, pump 0.8 ps), against the review's rerun of 48.5 (ring white 11.6, flicker 3.1). `band_high` 1.2 to 2.1 % lower read settled. `random_jitter` stays missed (V5) |
-| V5 | The CML ring's frequency is set by a ratio of small currents that a fast loop copies onto it; its low swing sets both its noise and its spacing error | `random_jitter` and `quadrature` missed | A ring whose frequency is set only by large or filtered quantities (the next issue) | Next issue: the two candidate cores, then `rj_ps` and `quadrature` at every corner | Open: the ring's redesign is the next issue; `random_jitter` 49.65 ps and `quadrature` −27.4..23.5 ps stay in `signoff/pending` (run F) |
+| V5 | The CML ring's frequency is set by a ratio of small currents that a fast loop copies onto it; its low swing sets both its noise and its spacing error | `random_jitter` and `quadrature` missed | A ring whose frequency is set only by large or filtered quantities, redesigned before the ring is drawn | The ring's redesign: two candidate cores compared on numbers, then `rj_ps` and `quadrature` at every corner | Open: the ring's redesign is the next piece of work; `random_jitter` 49.65 ps and `quadrature` −27.4..23.5 ps stay in `signoff/pending` (run F) |
 | V6 | The clean-clone sign-off took 311 CPU-minutes (195 idle): over CI's 120 minutes on 2 cores | nothing lands on a small machine | Point runs only where a row or the search needs them, runs that end once settled, shorter mismatch transients, set-ups shared | The whole clean-clone `.ci/run`, CPU by the shell's `times` | Met: run F took 146.9 CPU-minutes and 43.4 minutes wall on 8 cores with one to three other ngspice runs beside it (run E 311); each row's before and after is in the README |
 | V7 | The lock run started from a preset 1 ns step at the right frequency, so the acquisition from the hand-over ran nowhere; `dj_pp_ps` and the residue were read on a tail still settling | lock rows judged on a start the chip never has | The lock run starts at the hand-over: Vd = 0 on the band the bench's own search keeps (as the RTL does it), LOOPEN, then PFDEN a REF cycle later, REF at a fixed phase, no preset; it ends once the last 20 compares lie within ±60 ps and span at most 10 ps; the model takes the same start and `model_err_pct` is over the largest excursion | Lock bench at tt, slow, fast (run F); `tests/test_lock_measure.py` (hand-over times, settle checks, the model error over the largest excursion) | Built. Run F: locked 1 at every corner, `model_err_pct` 4.68 / 5.25 / 6.43 %, `dj_pp_ps` 2.07 / 1.01 / 3.18 ps, `perr_at_step` 1 (PERR held 18 / 30 / 35 cycles), `perr_in_lock` 0, run after PFDEN about 0.82 / 1.22 / 0.74 µs. Open: the settling residue (18.6 / 16.4 / 6.0 ps) still falls by 2.9 / 5.1 / 2.4 ps per 100 ns over the 20 compares it is read on; a round to read `dj_pp_ps` against a slower trend was stopped before a clean-clone run and did not land (docs/failures.md) |
