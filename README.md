@@ -30,11 +30,11 @@ the loop rows and the random-jitter estimate.
 Every row of the specification and of the project, with its limit. All figures come from the
 transistor schematics (junction areas, estimated wire loads) or from the model measured on them;
 nothing is extracted yet. Random jitter is a model estimate. A row that is missed or not built
-stands in `signoff/pending` with its reason. The figure column is run F; the column before it is
-run E, the previous clean-clone run, so that each row's move is shown. The runs are named below
+stands in `signoff/pending` with its reason. The figure column is run G; the column before it is
+run E, the clean-clone run before this round's CPU work, so that each row's move is shown. The runs are named below
 the table.
 
-| row | limit | figure, run F (tt / slow / fast where judged) | run E, before | source |
+| row | limit | figure, run G (tt / slow / fast where judged) | run E, before | source |
 |---|---|---|---|---|
 | `band_low` | ≤ 600 MHz | 309.8 / 284.5 / 343.0 MHz (band 0 at −0.4 V) | 309.9 / 286.4 / 343.1 | schematic |
 | `band_high` | ≥ 800 MHz | 1793.3 / 1429.3 / 2288.0 MHz (band 7 at +0.4 V) | 1828.2 / 1460.7 / 2316.8 | schematic |
@@ -45,7 +45,7 @@ the table.
 | `phase_margin` | ≥ 50° | 56.8–57.9 / 55.9–57.4 / 57.8–57.8° | 56.8–57.9 / 55.8–57.4 / 57.7–57.8 | model on the schematic |
 | `lock_time` | ≤ 5 µs | 2.43–2.68 / 2.49–2.84 / 2.65–2.71 µs (÷6, ÷7, ÷8, the logic's own sequence) | 2.43–2.65 / 2.47–2.71 / 2.62–2.75 | model and RTL |
 | `random_jitter` (estimate) | ≤ 8 ps rms, slow | 49.65 ps: **missed** (pending) | 48.2 | model on the schematic |
-| `static_phase_error` | ±40 ps, 3σ of 12 | −25.0..18.9 / −34.6..26.7 / −21.5..14.1 ps | −18.9..18.1 / −29.7..21.5 / −12.8..14.2 | schematic |
+| `static_phase_error` | ±40 ps, 3σ of 12 | −25.0..18.9 / −34.5..27.1 / −21.5..14.1 ps | −18.9..18.1 / −29.7..21.5 / −12.8..14.2 | schematic |
 | `quadrature` | ±12 ps, 3σ of 12 | −21.1..23.5 / −16.1..20.6 / −27.4..23.2 ps: **missed** (pending) | −21.1..23.4 / −16.3..20.1 / −27.9..21.0 | schematic |
 | `duty_cycle` | 47 to 53 %, 3σ of 12 | 48.4..50.8 / 50.4..51.7 / 47.8..49.0 % | 48.4..50.8 / 50.4..51.7 / 47.8..49.0 | schematic |
 | `lock_typical` | 1 at tt | 1 (from the hand-over) | 1 (from a preset) | schematic |
@@ -55,30 +55,43 @@ the table.
 | `reference_jitter` | ≤ 18 ps at slow | 1.01 ps p-p (schematic; judged again after extraction, `ring_layout`) | 1.30 | schematic |
 | `lock_perr_step`, `lock_perr_settled` (project) | 1, 0 | 1, 0 at every corner | 1, 0 | schematic |
 | `pump_headroom`, `pump_min_pulse`, `pump_symmetry`, `handover_mv` | ≥ 2, ≤ 150 ps, ≤ 2 %, ≤ 10 mV | tt 2.92 / 125 / 0.25 / 0; slow 3.86 / 125 / 0.13 / 0; fast 2.45 / 125 / 0.56 / 0 | the same | schematic |
-| `logic_bench`, `logic_reset` | 0, 0 | failures 0, x_outputs 0 (41 cases) | 0, 0 (30 cases) | RTL |
+| `logic_bench`, `logic_reset` | 0, 0 | failures 0, x_outputs 0 (45 cases) | 0, 0 (30 cases) | RTL |
 | `flow_setup`, `flow_hold`, `flow_routing` | ≥ 0, ≥ 0, 0 | not built (pending) | not built | |
 
-Run **F** is the clean-clone `.ci/run` of commit cfd6004 (`git clone` of the repository into
-/tmp, an empty HOME; `make`, `make test` with 332 passed, then `signoff run -j 4
-signoff/pll.toml`), 2026-12-23 10:01 to 10:44 on 8 cores: **SIGNOFF OPEN** (exit 0), 23 of 28
-items passed, every failing item on `signoff/pending` (random jitter, quadrature, the three flow
-rows). **43.4 minutes wall and 146.9 CPU-minutes** (145.5 user, 1.4 system, the shell's `times`
-as `.ci/run` prints it), inside the 180 core-minutes that let CI end within 120 minutes on 2
-cores. The machine was not idle: one to three development ngspice runs of the lock bench ran
-beside it (load up to 7 on 8 cores). Its CPU per bench over the three corners, from each deck's
-start and end and the benches' own CPU figures (estimates, the split is not exact): lock 52,
-ring about 37, model 22, phases 16, pfdcp about 15, cpfilter 3, tests, logic and build about 2
-core-minutes (run E: ring 98, lock 67, phases 60, pfdcp 43, model 35, cpfilter 6; 311 in all).
-The lock bench took 15 to 19 minutes wall a corner.
+Run **G** is the clean-clone `.ci/run` of commit 7404317 (`git clone` of the repository into
+/tmp, an empty HOME; `make`, `make test` with 335 passed, then `signoff run -j 4
+signoff/pll.toml`), 2026-12-23 12:58 to 13:38 on 8 cores: **SIGNOFF OPEN**, 23 of 28 items
+passed, every failing item on `signoff/pending` (random jitter, quadrature, the three flow rows);
+`.ci/run` exits 0 on that verdict (its status was not captured by the shell that started it).
+**40.0 minutes wall and 142.3 CPU-minutes** (140.8 user, 1.5 system, the shell's `times` as
+`.ci/run` prints it), inside the 180 core-minutes that let CI end within 120 minutes on 2 cores.
+Nothing else ran beside it (load about 4, its own four jobs). Its CPU per bench over the three
+corners, from each deck's CPU figures and each bench's start and end (estimates, the split is
+not exact): lock 47.6, model 20.9, phases 14.9, ring and pfdcp together about 53 (ring about 37),
+cpfilter about 3.5, tests, logic and build about 2 core-minutes (run E: ring 98, lock 67, phases
+60, pfdcp 43, model 35, cpfilter 6; 311 in all). The lock bench took 14 to 17 minutes wall a
+corner.
+
+Run **F** is the clean-clone `.ci/run` of commit cfd6004, 2026-12-23 10:01 to 10:44: SIGNOFF OPEN,
+43.4 minutes wall, 146.9 CPU-minutes with one to three development ngspice runs beside it (load
+up to 7), 332 tests passed. Between F and G the lock bench read PERR's window in phase and moved
+its first settle check, the pfdcp bench re-ran a sample whose zero-charge offset lay outside the
+offsets sampled, and the logic bench gained four REF-duty cases; every other bench's figures are
+equal in the two runs.
 
 Run **E** is the clean-clone `.ci/run` of commit f7e8016, 2026-12-23 00:28 to 01:45 on 8 cores:
 SIGNOFF OPEN, 77.3 minutes wall, 311 CPU-minutes, 242 tests passed.
 
 The benches are deterministic (fixed netlists and seeds): repeated runs of the same code gave the
 same figures (the lock bench's development runs of commit 81568a7 and run F, the ring and phases
-`signoff sim` runs before run E and run E), so a row's run-to-run spread is nil. Between E and F
-the code changed, and these rows moved by more than rounding, each for
-a change of this round (docs/review.md, V1 to V7; docs/failures.md):
+`signoff sim` runs before run E and run E, the ring, model, phases and cpfilter benches in runs F
+and G), so a row's run-to-run spread on the same code is nil. The lock bench halts its run to
+check the settling, and a halt restarts the integration: with its first check two REF cycles
+later (run G against run F, the same end) `dj_pp_ps` moved 2.07 → 2.12 / 1.011 → 1.011 / 3.18 →
+3.23 ps and the residue at fast 6.0 → 5.0 ps, `model_agreement` by under 0.001 points; that is
+its spread under a change of its time steps. Between E and G the code changed, and these rows
+moved by more than that, each for a change of this round (docs/review.md, V1 to V7;
+docs/failures.md):
 
 - `band_high` 1.2 to 2.1 % lower: the ring bench read bands 5 to 7 while the phase buffers' bias
   was still settling; it now reads them settled (a measurement correction, review V4). At slow
@@ -92,6 +105,9 @@ a change of this round (docs/review.md, V1 to V7; docs/failures.md):
 - `static_phase_error`: FB now leaves the divider through a clock buffer with a branch to the
   logic (review V3); its devices draw their own mismatch, which widened the 3σ ranges by up to 8.7
   ps (met). The logic branch's load itself moves no sample by more than 0.76 ps from 0 to 60 fF.
+  In run G two samples at slow whose line crossed zero outside the offsets they sampled were run
+  again centred (−18.82 → −16.87 and +16.77 → +18.29 ps), so slow's range is −34.5..27.1 ps
+  (−34.6..26.7 in run F).
 - `model_agreement`, `reference_jitter`, `power`, and the lock rows: the lock run now starts from
   the hand-over (Vd = 0 on the band the search keeps, no preset; review V7) and ends once the phase
   error has settled, and `model_agreement` is taken over the run's largest excursion.
@@ -100,15 +116,17 @@ a change of this round (docs/review.md, V1 to V7; docs/failures.md):
   them; the phases bench's new start (flops held by switches, three measured cycles) moved each
   sample of the same draws by at most 0.22 ps and 0.011 % (docs/failures.md, phbuf and div).
 
-The lock transient at tt with the model's response over it (lock bench at tt, run F):
+The lock transient at tt with the model's response over it (lock bench at tt, run F; run G's
+phase-error trace at tt is the same to 0.26 ps):
 
 ![Lock at tt](docs/img/lock_tt.png)
 
-The tuning curves at tt, slow and fast (ring bench, run F):
+The tuning curves at tt, slow and fast (ring bench, run F; run G's figures are equal):
 
 ![Tuning curves](docs/img/tuning.png)
 
-Phase noise by source at slow, an estimate of the model (model bench at slow, run F):
+Phase noise by source at slow, an estimate of the model (model bench at slow, run F; run G's
+figures are equal):
 
 ![Phase noise by source at slow](docs/img/phase_noise_slow.png)
 
@@ -121,7 +139,7 @@ command that judges every row. Only a run whose last line is SIGNOFF PASS is sig
 OPEN means that everything failing is listed in `signoff/pending`, with its reason.
 
 Set up, build the netlists and run the lock at the typical corner (the lock bench at tt took about
-15 minutes wall in run F, with other benches running beside it):
+14 minutes wall in run G, with other benches running beside it):
 
     python3 -m pip install numpy scipy control matplotlib pytest cocotb && make lock
 

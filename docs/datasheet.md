@@ -99,7 +99,7 @@ development run read a one-pulse gap as a slip). A REF pulse that is missing whi
 more FB edges into one interval with PERR clear before it: that is a REF gap, not a slip. LOCK and
 OE stay high, the band and the loop are kept, no search runs and no relock is counted; once PERR
 has been clear for 8 cycles STATUS shows REFLOST (without LOL). Note that the loop gives back the
-missing cycle: in the logic bench (model parameters, FB jittered ±100 ps, run F) a gap of one or
+missing cycle: in the logic bench (model parameters, FB jittered ±100 ps, run G) a gap of one or
 two pulses gave a peak phase error of about 6 ns at the phase detector and ran the ring up to 17 %
 (tt) and 21 % (fast) slow for a few REF cycles, with PERR on for 34 to 40 REF edges, so the PHY
 sees that excursion on its clock. A second gap within about 50 REF cycles of the first is not told
@@ -112,9 +112,10 @@ REF. `rtl/README.md` has the state table, the gap rules and the clock crossings 
 
 ## Figures of the analog macro
 
-From the transistor schematics (no extraction yet), each from run F, the clean-clone `.ci/run` of
-commit cfd6004 (2026-12-23 10:01 to 10:44, `signoff run signoff/pll.toml`; README, results),
-unless named. The README's results table gives the rows as that run judged them.
+From the transistor schematics (no extraction yet), each from run G, the clean-clone `.ci/run` of
+commit 7404317 (2026-12-23 12:58 to 13:38, `signoff run signoff/pll.toml`; README, results),
+unless named. The README's results table gives the rows as that run judged them. The ring, model
+and phases benches gave the same figures in run F, the clean-clone run of cfd6004.
 
 ### Ring: bands, pushing and drift (ring bench)
 
@@ -170,21 +171,23 @@ transistors over the run, as a share of the run's largest excursion.
 
 | corner | band kept | offset at hand-over | first phase error | PERR held | within ±60 ps after PFDEN | run after PFDEN | model error | `dj_pp_ps` | residue | power |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | +1.10 % | −5.57 ns | 18 cycles | 480 ns | 820 ns | 4.68 % | 2.07 ps | 18.6 ps | 6.79 mW |
+| tt | 3 | +1.10 % | −5.57 ns | 18 cycles | 480 ns | 820 ns | 4.68 % | 2.12 ps | 18.6 ps | 6.79 mW |
 | slow | 4 | −2.34 % | −2.02 ns | 30 cycles | 710 ns | 1220 ns | 5.25 % | 1.01 ps | 16.4 ps | 5.76 mW |
-| fast | 2 | −0.92 % | −7.23 ns | 35 cycles | 430 ns | 740 ns | 6.43 % | 3.18 ps | 6.0 ps | 8.74 mW |
+| fast | 2 | −0.92 % | −7.23 ns | 35 cycles | 430 ns | 740 ns | 6.43 % | 3.23 ps | 5.0 ps | 8.74 mW |
 
 Locked at every corner (800 MHz within 0.1 % and the phase error inside ±60 ps), PERR 1 during
 the acquisition and 0 in lock. In the logic, PERR during the acquisition only restarts the 32
 clean cycles that LOCK waits for (the 64-edge PERR rule applies once LOCK is set), and the
 sequencer fails an acquisition without LOCK within 256 REF cycles of LOOPEN. The lock bench runs
 no logic, so this is read from its PERR trace, not run: PERR was last high 29 / 38 / 35 REF cycles
-after PFDEN at tt / slow / fast (run F's waveforms), well inside 256 less the 32 clean cycles and
-the synchroniser's 2. Reference-induced jitter is
-`dj_pp_ps` at slow, 1.01 ps peak to peak (row ≤ 18 ps). The residue is the mean phase error over
-the last 20 cycles; over them it still falls by 2.9 / 5.1 / 2.4 ps per 100 ns at tt / slow /
-fast (a straight line through run F's traces), so it is an upper figure of the settled error. Power is the analog macro at 800 MHz without the logic. The lock transient at tt with the
-model over it is in the README.
+after PFDEN at tt / slow / fast (run G's waveforms), well inside 256 less the 32 clean cycles and
+the synchroniser's 2. Reference-induced jitter is `dj_pp_ps` at slow, 1.01 ps peak to peak (row
+≤ 18 ps). The residue is the mean phase error over the last 20 cycles; over them it still falls
+by 3.0 / 5.1 / 1.6 ps per 100 ns at tt / slow / fast (a straight line through run G's traces), so
+it is an upper figure of the settled error. The bench halts its run to check the settling, and
+a halt restarts the integration: run F, with one check more, read `dj_pp_ps` 2.07 / 1.01 / 3.18
+ps and the residue at fast 6.0 ps. Power is the analog macro at 800 MHz without the logic. The
+lock transient at tt with the model over it is in the README.
 
 The phases bench (12 mismatch samples a corner): duty 48.4 to 50.8 % at tt, 50.4 to 51.7 % at
 slow and 47.8 to 49.0 % at fast (mean ± 3σ of the worst output), met; quadrature −21.1 to +23.5,
@@ -212,9 +215,8 @@ In Python, from the project's root (the parameter file of a corner, a band and a
     print(figures(p, band=1, ratio=8))    # K, b, fz, fp, crossover, delay, bw_mhz, pm_deg, peaking
 
 With `model/corners/tt.json` as committed (written by the model bench at tt on the CML ring, the
-run its `source` field names; run F's model bench measured the same values) this prints bw 6.01 /
-5.11 / 4.45 MHz and PM 57.0 / 57.7 / 57.9° on
-band 1 at ÷6 / ÷7 / ÷8 (each ratio taken on band 1 here to show the call; the bench takes each
+run its `source` field names; the model benches of runs F and G measured the same values) this
+prints bw 6.01 / 5.11 / 4.45 MHz and PM 57.0 / 57.7 / 57.9° on band 1 at ÷6 / ÷7 / ÷8 (each ratio taken on band 1 here to show the call; the bench takes each
 ratio on the band that the search would keep). `phase_step_response` gives the loop's answer to a
 phase step at REF edges, `model/noise.py` the phase noise by source, and
 `python3 tb/locktime.py model/corners/tt.json FOLDER 6 7 8` runs the control logic in Icarus around

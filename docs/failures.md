@@ -228,6 +228,32 @@ both figures are that round's own development runs and were not repeated). It wa
 none of it is in the code: the lock bench stays as attempt 7 (run F: 15 to 19 CPU-minutes a
 corner, the whole sign-off inside 180 CPU-minutes). Open for a later round.
 
+**PERR's window compared with the phase error, not the pulse** (lock bench, found by reading the
+code against run F's waveforms): the pfd deck measures PERR's window on the width of the earlier
+UP or DN pulse, which lasts the phase error and the reset pulse, and the plant uses it so, but
+the lock figures took a phase error beyond the window itself as "beyond PERR's window" (tt: PERR
+still high at a 344 ps error, the bench's acquisition ending at 575 ps). An acquisition whose
+largest error lay between the two would have read `perr_at_step` 0. Fix: the window in phase is
+the window less the reset pulse. The deck's first settle check also came with 20 compares where
+the figures need 22, which would have failed a run that settled at once; it now comes at 22.
+In run G (the clean-clone run after both) the PERR figures, the run ends and `model_err_pct`
+stood as in run F (errors of 2 to 7 ns at the hand-over); the check's move changed where the
+run is halted, and a halt restarts the integration, so `dj_pp_ps` moved 2.07 → 2.12 (tt) and
+3.18 → 3.23 ps (fast) and the residue at fast 6.0 → 5.0 ps.
+
+Open (model and lock benches, found by reading the code against run F's logs): Kvco's upper
+probe is read 8 to 15 ns into the gain run, in the ring's start-up tail (at slow, band 4's own
+run sits 0.21 % above its settled value in that window), and the ISF run's quiet window (3.9 to
+10 ns) and the shared-node window (6 to 13 ns) lie in the same tail (the node-noise period at
+slow 1237.3 ps against 1246.1 ps over the kicks); not measured how far they move Kvco and the
+noise estimate. The lower probe is read 8 to 15 ns after the step to −probe, where the ring's
+response of 2.74 ns (tt, band 3, run F) leaves on average about 2 % of the step (an estimate from
+that time constant), which pulls Kvco the other way; the two are not measured apart. The lock bench's search takes each band's count as the nearest whole number of
+its frequency, where the RTL reads the integer below or above by FB's phase, so near a tie the
+two can keep different bands (none of run F's kept bands was near one: counts 32.29 / 31.20 /
+31.65); and its band frequencies come from the ring deck, 0.20 to 0.23 % below the whole
+macro's open-loop frequency.
+
 ## control logic
 
 Logic bench (tb/run_logic.py), model/corners/tt.json unless named.
@@ -313,6 +339,18 @@ in a row) still ends in FAIL with CAUSE = 0.
 **The logic bench's CPU doubled** with the new cases: 41 cases, 36,559 REF periods, 32 CPU-s (30
 cases and 12.7 s before), of which `relock_spread` is 11.6 s; the mid-period REF fall costs one more
 Icarus timer a period (about 21 % a period).
+
+**A REF gap at 20 % duty read as a slip** (logic bench, development runs in a copy of the bench
+with REF's duty set, 2026-12-23): the FB count is sampled on REF's falling edge, 2 ns after its
+rise at 20 % duty, inside the loop's swing while it gives back the missing cycle, so the
+difference reached −2: LOL, a search and a relock, REFLOST not set (11 of 50 runs at /8 over
+tt, slow and fast with 1 or 2 pulses; 2 of 58 at 22 %; none at 25 to 80 %). The datasheet had
+allowed 20 to 80 %. Fix: REF's duty is 25 to 80 %, and the logic bench holds gaps at both ends
+(`gap_1_duty25`, `gap_2_duty25`, `gap_1_duty80`, `gap_2_duty80`); `gap_late` at 20 % misses, as
+a development run of the case showed again. Also found there and written into rtl/README and the
+datasheet, not changed: a second gap within about 50 REF cycles of the first is not told from a
+slip (two pulses give LOL without REFLOST), and a holdover drops LOCK and so restarts the relock
+count's clear time (three slips 61 µs apart with a 6-pulse REF dropout every 30 µs ended in FAIL).
 
 ## bias
 
@@ -401,13 +439,16 @@ the ±40 ps row's margin). KLU stopped once on "timestep too small". Not met.
 
 **FB's second load was in no bench** (review V3): the divider drove FB with a W = 1.26 / 0.63 µm
 pair that was also the logic's FB clock. Fix: a clock buffer at the divider with one branch to the
-PFD (FB) and one to the logic (FBL), which every bench loads with one kit flip-flop's clock pin
-and a 30 fF route estimate. `static_phase_error` after it (pfdcp, 12 samples, 2026-12-23): −25.0..
+PFD (FB) and one to the logic (FBL), which every sign-off bench loads with one kit flip-flop's
+clock pin and a 30 fF route estimate (the development deck `dev_div.spice` with 30 fF alone). `static_phase_error` after it (pfdcp, 12 samples, 2026-12-23): −25.0..
 +18.9 / −34.6..+26.7 / −21.5..+14.1 ps at tt / slow / fast (−18.9..18.1 / −29.7..21.5 / −12.8..14.2
 before), met, partly from the new devices' mismatch draws. With the logic branch at 0, 30 and 60 fF
 (`PFDCP_FBL_ROUTE_FF`, development runs) no sample's `spe_ps` moved by more than 0.76 ps (tt), 0.52
 (slow), 0.64 (fast), within the bench's own resolution; FB's edge at the PFD pin moved −2.1, −3.2
-and −1.4 ps from 0 to 60 fF (−22 and −31 ps at tt and slow before the buffer).
+and −1.4 ps from 0 to 60 fF (−22 and −31 ps at tt and slow before the buffer). Open: the logic
+clocks about 36 flip-flops on FB (the count, its synchronisers and the watchdog), about 64 fF of
+clock pins at tt before route, more than the branch was benched with; the datasheet asks the
+logic's synthesis to drive them through a clock buffer or tree from FBL.
 
 **pfdcp bench CPU, attempt 6** (signoff sim, -j 1, 12 samples, load 2 to 6, 2026-12-23): 412 / 463
 / 468 CPU-s at tt / slow / fast before and 360 / 349 / 302 after; side by side at load 2 to 3, 24 %
@@ -418,9 +459,18 @@ window; `spe_ps` within 0.006 ps a sample. Not kept: device bypass (tt sample 1 
 by them), a 20 ps step (−5.37 → −6.31 ps), a reduced kit include, dropping the warm cycle and a
 shorter last quiet window (both moved `gain_ratio` and `c2_over_c1`). Not met against 3 CPU-minutes
 a corner. Open: the find deck has fewer instances before `xdiv`, so its divider draws other
-mismatch (MF5's delvto +5.4 mV there, −17.0 mV in the offsets deck) and FB lands 3 to 33 ps off the
-plan; the fit uses the measured offsets, so `spe_ps` stands, and REF placed from the offsets deck's
-own edges moved samples by up to 1.95 ps (slow) without changing the 3σ ranges much.
+mismatch (MF5's delvto +5.4 mV there, −17.0 mV in the offsets deck) and FB lands 0.3 to 33 ps off
+the plan; the fit uses the measured offsets.
+
+**The static phase error extrapolated past the offsets sampled** (pfdcp, run F, found by reading
+its logs): with FB 33 ps off the plan, slow sample 5 sampled −7.0 to +73.0 ps and its line crossed
+zero at −18.8 ps, 11.9 ps outside them (slow sample 12 by 0.6 ps), and nothing checked it. Fix: an
+offsets run whose zero lies outside the offsets sampled is made again with REF moved by FB's mean
+shift (the same deck, so the same draws), and a zero still outside them is refused. Slow sample 5
+(signoff sim, 5 samples, 2026-12-23): offsets −40.0 to +40.1 ps on the second run, `spe_ps`
+−16.87 against −18.82 ps; samples 1 to 4 unchanged. Run G: slow samples 5 and 12 re-run (−16.87
+and +18.29 ps against −18.82 and +16.77), slow's 3σ range −34.5..27.1 ps (−34.6..26.7 in run F),
+no other sample re-run, met.
 
 ## opamp
 
@@ -886,7 +936,16 @@ starts settled, so `f_high_mhz` reads 1793.3 / 1429.3 / 2288.0 MHz at tt / slow 
 0.8 % high before (band 1 at Vd = 0: 539.3 MHz at 300 ns, 531.5 at 540 ns, 531.3 to 531.7 settled),
 so `f_low_mhz` moved −0.34 % and `drift_vd_v` +0.008 V (0.163 V, met). Open: the −0.4 V cells still
 move within their 10 ns step (slow band 2 from 367 to 374 MHz), and FAST still falls 2 ns into the
-measuring window of band 2 at +0.4 V in the corner run.
+measuring window of band 2 at +0.4 V in the corner run. Run F's corner run, read period by
+period, shows that the Vd = 0 cells move within their step too: slow band 1 at Vd = 0 rose 530.3 →
+533.8 → 535.4 MHz and read 534.6 MHz, 0.6 % over the 531.5 MHz of the long run above, and tt band
+1 wandered 606.2 to 609.2 MHz; slow band 0 at −0.4 V (`f_low_mhz`) fell 288.9 → 284.5 MHz, so it
+reads on the high side, which is the conservative side for `band_low`. FAST falling at 167 ns
+restarts the filtered bias line's settling, so the corner run is settled against EN, not against
+FAST. The point runs' coarser step (up to 30 ps, 28.1 / 30.0 / 23.8 ps at tt / slow / fast, with
+reltol 1e-2) scatters their ±0.4 V cells period to period (slow, −40 °C, 1.89 V, band 4 at +0.4 V:
+1068 to 1107 MHz over one step), `period_spread_pct` up to 2.30 % at slow; ±0.5 % on those cells
+moves `drift_vd_v` by at most 0.003 V (recomputed from run F's tuning tables), no verdict.
 
 ## Whole sign-off
 
@@ -944,3 +1003,10 @@ in the README; the rows that moved beyond rounding moved for a change of this ro
 band reading, the ISF kicks' coverage, FB's buffer, the lock run from the hand-over), not for
 spread. On 2 cores at the same CPU this is about 75 minutes of wall, if the benches' parallel
 jobs keep both cores busy; not run on a 2-core machine.
+
+**Whole sign-off after the review's repairs** (run G of the README, the clean-clone `.ci/run` of
+7404317, 2026-12-23 12:58 to 13:38, `signoff run -j 4` on 8 cores, nothing else running): SIGNOFF
+OPEN, 23 of 28 items, every failing item on `signoff/pending`; 40.0 minutes wall and 142.3
+CPU-minutes (140.8 user, 1.5 system): lock 47.6, model 20.9, phases 14.9, ring and pfdcp about
+53, cpfilter about 3.5, tests, logic and build about 2. Against run F: the ring, model, phases and
+cpfilter figures equal; the lock and pfdcp changes as above.

@@ -13,10 +13,10 @@ benches are deterministic (fixed netlists and seeds). "bench, corner" is a `sign
 session named.
 
 A fourth review after the corners (V1 to V7) read the landed design whole, checked the jitter
-estimate by a second route and ran held-out lock runs. Its table, at the end, names run F, the
-clean-clone `.ci/run` of commit cfd6004 (README, results), and the development runs of
-2026-12-23 that docs/failures.md records; the rows above keep the figures of run C where they were
-made.
+estimate by a second route and ran held-out lock runs. Its table, at the end, names run G, the
+clean-clone `.ci/run` of commit 7404317, and run F, that of cfd6004 (README, results), and the
+development runs of 2026-12-23 that docs/failures.md records; the rows above keep the figures of
+run C where they were made.
 
 ## First plan
 
@@ -62,10 +62,10 @@ made.
 
 | id | failing case | severity | fix | test or run | status |
 |---|---|---|---|---|---|
-| V1 | A REF gap of 1 to 4 pulses while locked steps the FB − REF count by 2: a slip, a full band search and a relock; a fixed FB lag left a permanent +1 in the count | the PHY loses its clock for about 2 µs where the loop would ride through | FB's Gray count sampled on REF's falling edge; two or more FB edges between REF edges, with PERR clear on the four REF edges before, is a REF gap: the difference re-zeroed, LOCK and the band kept, no search, and REFLOST set once PERR has stayed clear for 8 REF cycles after it | Logic bench cases `gap_1`, `gap_2`, `gap_4`, `gap_5` (FB ±100 ps around REF), `gap_3_late` (FB a fixed 0.3 ns late), `gap_1_slow`, `gap_2_fast`, `gap_twice` (two single-pulse gaps 10 µs apart), `gap_late` (3 µs apart, FB late), `slip_jitter`; `tests/test_logic_gaps.py` | Built in `rtl/pll_lockdet.sv` and `rtl/pll_seq.sv`. Every gap case passes in run F (no search, band and relock count kept, REFLOST set; the 5-pulse gap also meets the watchdog's holdover); `logic_bench` 0 and `logic_reset` 0 over 41 cases |
-| V2 | The relock count clears only on RESTART or EN = 0, so three recovered losses days apart end in FAIL | the clock stops until software restarts it | The count clears once LOCK has held 4096 REF cycles (41 µs; datasheet, lock detector) | Logic bench `relock_spread` (three slips, each after more than the clear time locked: each relocks, no FAIL) and `relock_cap` (losses in a row: FAIL with CAUSE = 0) | Built in `rtl/pll_seq.sv`; both cases pass in run F |
-| V3 | FB is driven by a small pair and is also the logic's clock, whose load no bench carries; 60 fF more would move the static phase error by up to 31 ps | `static_phase_error` at risk at slow | A clock buffer on FB at the divider, one branch to the PFD (FB) and one to the logic (FBL); every bench loads FBL with a kit flip-flop's clock pin and a 30 fF route estimate | pfdcp bench at tt, slow, fast (12 samples) in run F; development runs with the branch at 0, 30 and 60 fF (`PFDCP_FBL_ROUTE_FF`) | Built in `cells/div.sch`. `static_phase_error` −25.0..18.9 / −34.6..26.7 / −21.5..14.1 ps, met (run F; wider than run E by the new devices' mismatch draws). From 0 to 60 fF no sample's `spe_ps` moved by more than 0.76 / 0.52 / 0.64 ps at tt / slow / fast (development runs, docs/failures.md) |
-| V4 | The ISF kicks were spaced on a period read from another deck and covered 0.20 to 0.44 of the cycle; band windows read while the ring settled | the jitter estimate and the bands skewed | Kicks placed from the ISF run's own edges, their phase coverage printed and a run under 0.9 refused; bands read after the ring and the buffers' bias have settled | Model bench `isf_coverage`, `rj_ps` and noise by source at slow; `tests/test_model.py` (coverage of known phases, kicks off the ring's period refused); ring bench's settled corner run | Built. Run F at slow: coverage 0.936, `rj_ps` 49.65 ps (estimate; ring white 15.2, ring flicker 3.6, vco bias and V-to-I 45.1, bias line 13.3, R3 2.2, op-amp 1.5, pump 0.8 ps), against the review's rerun of 48.5 (ring white 11.6, flicker 3.1). `band_high` 1.2 to 2.1 % lower read settled. `random_jitter` stays missed (V5) |
+| V1 | A REF gap of 1 to 4 pulses while locked steps the FB − REF count by 2: a slip, a full band search and a relock; a fixed FB lag left a permanent +1 in the count | the PHY loses its clock for about 2 µs where the loop would ride through | FB's Gray count sampled on REF's falling edge; two or more FB edges between REF edges, with PERR clear on the four REF edges before, is a REF gap: the difference re-zeroed, LOCK and the band kept, no search, and REFLOST set once PERR has stayed clear for 8 REF cycles after it | Logic bench cases `gap_1`, `gap_2`, `gap_4`, `gap_5` (FB ±100 ps around REF), `gap_3_late` (FB a fixed 0.3 ns late), `gap_1_slow`, `gap_2_fast`, `gap_twice` (two single-pulse gaps 10 µs apart), `gap_late` (3 µs apart, FB late), `gap_1_duty25`, `gap_2_duty25`, `gap_1_duty80`, `gap_2_duty80` (REF's duty at 25 and 80 %), `slip_jitter`; `tests/test_logic_gaps.py` | Built in `rtl/pll_lockdet.sv` and `rtl/pll_seq.sv`. Every gap case passes in run G (no search, band and relock count kept, REFLOST set; the 5-pulse gap also meets the watchdog's holdover); `logic_bench` 0 and `logic_reset` 0 over 45 cases. REF's duty is 25 to 80 %: at 20 % a one-pulse gap was read as a slip (development runs, docs/failures.md). Open, written in rtl/README: a second gap within about 50 REF cycles of the first is not told from a slip (two pulses give LOL without REFLOST), and no case covers it |
+| V2 | The relock count clears only on RESTART or EN = 0, so three recovered losses days apart end in FAIL | the clock stops until software restarts it | The count clears once LOCK has held 4096 REF cycles (41 µs; datasheet, lock detector) | Logic bench `relock_spread` (three slips, each after more than the clear time locked: each relocks, no FAIL) and `relock_cap` (losses in a row: FAIL with CAUSE = 0) | Built in `rtl/pll_seq.sv`; both cases pass in run G. A holdover (REF lost for 5 pulses or more) drops LOCK and restarts the clear time, so slips far apart with such losses between them still add up (development run; rtl/README and the datasheet say so) |
+| V3 | FB is driven by a small pair and is also the logic's clock, whose load no bench carries; 60 fF more would move the static phase error by up to 31 ps | `static_phase_error` at risk at slow | A clock buffer on FB at the divider, one branch to the PFD (FB) and one to the logic (FBL); every bench loads FBL with a kit flip-flop's clock pin and a 30 fF route estimate | pfdcp bench at tt, slow, fast (12 samples) in run G; development runs with the branch at 0, 30 and 60 fF (`PFDCP_FBL_ROUTE_FF`) | Built in `cells/div.sch`. `static_phase_error` −25.0..18.9 / −34.5..27.1 / −21.5..14.1 ps, met (run G, where two slow samples whose line crossed zero outside the offsets sampled were run again centred; wider than run E by the new devices' mismatch draws). From 0 to 60 fF no sample's `spe_ps` moved by more than 0.76 / 0.52 / 0.64 ps at tt / slow / fast (development runs, docs/failures.md). Open: the logic clocks about 36 flip-flops on FB, more than the branch is benched with; the datasheet asks its synthesis to drive them through a clock buffer or tree from FBL |
+| V4 | The ISF kicks were spaced on a period read from another deck and covered 0.20 to 0.44 of the cycle; band windows read while the ring settled | the jitter estimate and the bands skewed | Kicks placed from the ISF run's own edges, their phase coverage printed and a run under 0.9 refused; bands read after the ring and the buffers' bias have settled | Model bench `isf_coverage`, `rj_ps` and noise by source at slow; `tests/test_model.py` (coverage of known phases, kicks off the ring's period refused); ring bench's settled corner run | Built. Runs F and G at slow: coverage 0.936, `rj_ps` 49.65 ps (estimate; ring white 15.2, ring flicker 3.6, vco bias and V-to-I 45.1, bias line 13.3, R3 2.2, op-amp 1.5, pump 0.8 ps), against the review's rerun of 48.5 (ring white 11.6, flicker 3.1). `band_high` 1.2 to 2.1 % lower read settled. `random_jitter` stays missed (V5) |
 | V5 | The CML ring's frequency is set by a ratio of small currents that a fast loop copies onto it; its low swing sets both its noise and its spacing error | `random_jitter` and `quadrature` missed | A ring whose frequency is set only by large or filtered quantities, redesigned before the ring is drawn | The ring's redesign: two candidate cores compared on numbers, then `rj_ps` and `quadrature` at every corner | Open: the ring's redesign is the next piece of work; `random_jitter` 49.65 ps and `quadrature` −27.4..23.5 ps stay in `signoff/pending` (run F) |
-| V6 | The clean-clone sign-off took 311 CPU-minutes (195 idle): over CI's 120 minutes on 2 cores | nothing lands on a small machine | Point runs only where a row or the search needs them, runs that end once settled, shorter mismatch transients, set-ups shared | The whole clean-clone `.ci/run`, CPU by the shell's `times` | Met: run F took 146.9 CPU-minutes and 43.4 minutes wall on 8 cores with one to three other ngspice runs beside it (run E 311); each row's before and after is in the README |
-| V7 | The lock run started from a preset 1 ns step at the right frequency, so the acquisition from the hand-over ran nowhere; `dj_pp_ps` and the residue were read on a tail still settling | lock rows judged on a start the chip never has | The lock run starts at the hand-over: Vd = 0 on the band the bench's own search keeps (as the RTL does it), LOOPEN, then PFDEN a REF cycle later, REF at a fixed phase, no preset; it ends once the last 20 compares lie within ±60 ps and span at most 10 ps; the model takes the same start and `model_err_pct` is over the largest excursion | Lock bench at tt, slow, fast (run F); `tests/test_lock_measure.py` (hand-over times, settle checks, the model error over the largest excursion) | Built. Run F: locked 1 at every corner, `model_err_pct` 4.68 / 5.25 / 6.43 %, `dj_pp_ps` 2.07 / 1.01 / 3.18 ps, `perr_at_step` 1 (PERR held 18 / 30 / 35 cycles), `perr_in_lock` 0, run after PFDEN about 0.82 / 1.22 / 0.74 µs. Open: the settling residue (18.6 / 16.4 / 6.0 ps) still falls by 2.9 / 5.1 / 2.4 ps per 100 ns over the 20 compares it is read on; a round to read `dj_pp_ps` against a slower trend was stopped before a clean-clone run and did not land (docs/failures.md) |
+| V6 | The clean-clone sign-off took 311 CPU-minutes (195 idle): over CI's 120 minutes on 2 cores | nothing lands on a small machine | Point runs only where a row or the search needs them, runs that end once settled, shorter mismatch transients, set-ups shared | The whole clean-clone `.ci/run`, CPU by the shell's `times` | Met: run G took 142.3 CPU-minutes and 40.0 minutes wall on 8 cores with nothing else running (run F 146.9 and 43.4 with one to three other ngspice runs beside it; run E 311); each row's before and after is in the README |
+| V7 | The lock run started from a preset 1 ns step at the right frequency, so the acquisition from the hand-over ran nowhere; `dj_pp_ps` and the residue were read on a tail still settling | lock rows judged on a start the chip never has | The lock run starts at the hand-over: Vd = 0 on the band the bench's own search keeps (as the RTL does it), LOOPEN, then PFDEN a REF cycle later, REF at a fixed phase, no preset; it ends once the last 20 compares lie within ±60 ps and span at most 10 ps; the model takes the same start and `model_err_pct` is over the largest excursion | Lock bench at tt, slow, fast (run G); `tests/test_lock_measure.py` (hand-over times, settle checks, the model error over the largest excursion, PERR's window in phase, a run ended at the first check) | Built. Run G: locked 1 at every corner, `model_err_pct` 4.68 / 5.25 / 6.43 %, `dj_pp_ps` 2.12 / 1.01 / 3.23 ps, `perr_at_step` 1 (PERR held 18 / 30 / 35 cycles, PERR's window read in phase as the window less the reset pulse), `perr_in_lock` 0, run after PFDEN about 0.82 / 1.22 / 0.74 µs. Open: the settling residue (18.6 / 16.4 / 5.0 ps) still falls by 3.0 / 5.1 / 1.6 ps per 100 ns over the 20 compares it is read on; a round to read `dj_pp_ps` against a slower trend was stopped before a clean-clone run and did not land (docs/failures.md) |
