@@ -82,11 +82,20 @@ def test_average_power_sign_and_scale():
 KNOWN_RUNS = ["lock_locked", "lock_offset", "lock_wobble", "lock_perr_late", "lock_small"]
 
 
+def known_answer(name):
+    with open(os.path.join(CASES, f"{name}.json")) as handle:
+        return json.load(handle)
+
+
+def known_run(name):
+    """A known run's waveforms and its answers."""
+    wave = ngbench.read_wrdata(os.path.join(CASES, f"{name}.dat"), list(loop.PROBES))
+    return wave, known_answer(name)
+
+
 @pytest.mark.parametrize("name", KNOWN_RUNS)
 def test_figures_on_known_runs(name):
-    wave = ngbench.read_wrdata(os.path.join(CASES, f"{name}.dat"), list(loop.PROBES))
-    with open(os.path.join(CASES, f"{name}.json")) as handle:
-        answer = json.load(handle)
+    wave, answer = known_run(name)
     print(f"measuring {name}")
     result = loop.lock_figures(wave, answer["enable_s"], 1.8, answer["perr_window_s"])
     for flag in ("locked", "settled", "perr_at_step", "perr_held_cycles", "perr_in_lock"):
@@ -105,10 +114,7 @@ def test_figures_on_known_runs(name):
 
 def test_known_runs_cover_each_outcome():
     # the cases hold a run of each kind the figures tell apart
-    answers = {}
-    for name in KNOWN_RUNS:
-        with open(os.path.join(CASES, f"{name}.json")) as handle:
-            answers[name] = json.load(handle)
+    answers = {name: known_answer(name) for name in KNOWN_RUNS}
     assert answers["lock_locked"]["settled"] == 1 and answers["lock_locked"]["perr_at_step"] == 1
     assert answers["lock_wobble"]["locked"] == 1 and answers["lock_wobble"]["settled"] == 0
     assert answers["lock_offset"]["locked"] == 0
@@ -165,9 +171,7 @@ def test_settle_checks_start_with_a_full_window():
 
 def test_a_run_ended_at_the_first_check_has_enough_compares():
     # as many compares as the first check sees, one a REF cycle: lock_figures reads them
-    wave = ngbench.read_wrdata(os.path.join(CASES, "lock_locked.dat"), list(loop.PROBES))
-    with open(os.path.join(CASES, "lock_locked.json")) as handle:
-        answer = json.load(handle)
+    wave, answer = known_run("lock_locked")
     times, _ = loop.phase_trace(wave, answer["enable_s"], 1.8)
     keep = wave["time"] <= times[loop.LEAST_COMPARES - 1] + 1e-9
     short = {name: values[keep] for name, values in wave.items()}

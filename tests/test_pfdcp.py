@@ -61,7 +61,7 @@ def test_zero_charge_offset_refuses_a_falling_line_and_too_few_points():
 def test_a_zero_outside_the_offsets_sampled_is_refused_with_fb_shift():
     planned = np.array([-40e-12, -15e-12, 15e-12, 40e-12])
     sampled = planned + 33e-12
-    # inside the sampled span, at either end too: accepted
+    # inside the sampled span, next to either end too: accepted
     for zero in (-6.99e-12, 72.99e-12, 10e-12):
         pfdcp.check_sampled(zero, sampled, planned)
     # below or above it: refused, with FB's mean shift from the plan
