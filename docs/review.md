@@ -1,8 +1,9 @@
 # Design review
 
-The plan was reviewed three times: before design work by reading the requirements and the plan
+The plan was reviewed five times: before design work by reading the requirements and the plan
 (R1 to R10, and the cases of a second reading, S1 and S2), after the first transistor loop (T1 to
-T7, and T8 from the first ring's noise estimate), and once more on the revised plan (U1 to U5).
+T7, and T8 from the first ring's noise estimate), once more on the revised plan (U1 to U5), after
+the corners (V1 to V7) and on the plan for the ring's redesign (W1 to W5).
 Each finding is listed below with the test or run that covers it and where it stands now. "Met"
 names the run that shows it; a case whose test belongs to a part not built yet says which part
 brings it, and that part stands in `signoff/pending`. Runs are named as in the README's results
@@ -69,3 +70,18 @@ run C where they were made.
 | V5 | The CML ring's frequency is set by a ratio of small currents that a fast loop copies onto it; its low swing sets both its noise and its spacing error | `random_jitter` and `quadrature` missed | A ring whose frequency is set only by large or filtered quantities, redesigned before the ring is drawn | The ring's redesign: two candidate cores compared on numbers, then `rj_ps` and `quadrature` at every corner | Open: the ring's redesign is the next piece of work; `random_jitter` 49.65 ps and `quadrature` −27.4..23.5 ps stay in `signoff/pending` (run F) |
 | V6 | The clean-clone sign-off took 311 CPU-minutes (195 idle): over CI's 120 minutes on 2 cores | nothing lands on a small machine | Point runs only where a row or the search needs them, runs that end once settled, shorter mismatch transients, set-ups shared | The whole clean-clone `.ci/run`, CPU by the shell's `times` | Met: run G took 142.3 CPU-minutes and 40.0 minutes wall on 8 cores with nothing else running (run F 146.9 and 43.4 with one to three other ngspice runs beside it; run E 311); each row's before and after is in the README |
 | V7 | The lock run started from a preset 1 ns step at the right frequency, so the acquisition from the hand-over ran nowhere; `dj_pp_ps` and the residue were read on a tail still settling | lock rows judged on a start the chip never has | The lock run starts at the hand-over: Vd = 0 on the band the bench's own search keeps (as the RTL does it), LOOPEN, then PFDEN a REF cycle later, REF at a fixed phase, no preset; it ends once the last 20 compares lie within ±60 ps and span at most 10 ps; the model takes the same start and `model_err_pct` is over the largest excursion | Lock bench at tt, slow, fast (run G); `tests/test_lock_measure.py` (hand-over times, settle checks, the model error over the largest excursion, PERR's window in phase, a run ended at the first check) | Built. Run G: locked 1 at every corner, `model_err_pct` 4.68 / 5.25 / 6.43 %, `dj_pp_ps` 2.12 / 1.01 / 3.23 ps, `perr_at_step` 1 (PERR held 18 / 30 / 35 cycles, PERR's window read in phase as the window less the reset pulse), `perr_in_lock` 0, run after PFDEN about 0.82 / 1.22 / 0.74 µs. Open: the settling residue (18.6 / 16.4 / 5.0 ps) still falls by 3.0 / 5.1 / 1.6 ps per 100 ns over the 20 compares it is read on; a round to read `dj_pp_ps` against a slower trend was stopped before a clean-clone run and did not land (docs/failures.md) |
+
+## Revised ring plan
+
+One reader of the plan for the ring's redesign (W1 to W5). None is built yet: the ring's redesign
+(review V5) is the next piece of work, and each row names the test or run that will judge it.
+Until then `random_jitter` and `quadrature` stand in `signoff/pending`.
+
+| id | failing case | severity | fix | test or run | status |
+|---|---|---|---|---|---|
+| W1 | IREP copies a DC unit only, so the loop gain moves with Vd (0.75× to 1.5× over ±0.4 V) and with γ < 1 | bandwidth and phase-margin rows missed on a part calibrated cold and run hot | IREP copies a whole unit, its DC part and its V-to-I share | Ring bench γ for every band at ±0.4 V at every corner; model bandwidth and phase margin at the worst `ring_drift` Vd; `imax_ratio` at Icp for Vd = +0.4 V | Open: not built (ring redesign) |
+| W2 | Raising the unit current by a third neither covers an extraction factor of 0.45 nor keeps the reach | 800 MHz out of reach after extraction | One scale k = (0.6/0.45)^(1/γ) on each unit's DC and V-to-I parts together; bands planned for 0.6 at slow without wire estimates | Band 7's top at ss, 1.71 V, both temperature ends, at the planned and the raised scale; divider at 1.1 × the raised fast top | Open: not built (ring redesign; the present bands are planned for 0.45) |
+| W3 | Kvco/f of about 0.5 /V contradicts the reach rule, and the loop's noise line is already full | lock reach or jitter budget missed | Kvco/f from the kept core's measured drift and pushing by the reach rule; V-to-I its own 2 ps line | Ring bench drift and pushing of the kept core; model `rj_ps` by source at slow | Open: not built (ring redesign) |
+| W4 | FAST cannot reach the vco's filters, so a filtered ring can stay dead or move through the search | ring dead or counts spoiled at start | FAST as a vco port and a pin of `pll_analog` that charges the filters | Start case at ss, 1.71 V, both temperature ends: each band within 0.5 % of settled when FAST falls and at the first count; the RTL's bias wait, the model's cold start and the retry set from it | Open: not built (ring redesign) |
+| W5 | The candidate comparison leaves out what sank the full-swing ring before | a core kept that fails pushing, drift or start | Go or no-go on numbers against that ring's recorded figures | Both cores at slow on short decks: figure of merit, pushing, drift, γ spread, band 7 at the raised scale, no latched DC solution, a band 7 → 0 step, spacing σ through each core's buffer, power, recorded in docs/failures.md | Open: not run (ring redesign) |
+
