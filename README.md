@@ -72,6 +72,11 @@ cpfilter about 3.5, tests, logic and build about 2 core-minutes (run E: ring 98,
 60, pfdcp 43, model 35, cpfilter 6; 311 in all). The lock bench took 14 to 17 minutes wall a
 corner.
 
+Run **H**, the clean-clone `.ci/run` of commit bde39a7 (tests and the review table changed after
+run G, no bench), 2026-12-23 13:41 to 14:17, gave every figure of run G unchanged: SIGNOFF OPEN,
+23 of 28, `.ci/run` exit 0, 335 tests passed, **35.1 minutes wall and 124.7 CPU-minutes** (123.4
+user, 1.3 system), nothing else running.
+
 Run **F** is the clean-clone `.ci/run` of commit cfd6004, 2026-12-23 10:01 to 10:44: SIGNOFF OPEN,
 43.4 minutes wall, 146.9 CPU-minutes with one to three development ngspice runs beside it (load
 up to 7), 332 tests passed. Between F and G the lock bench read PERR's window in phase and moved

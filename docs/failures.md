@@ -1009,4 +1009,5 @@ jobs keep both cores busy; not run on a 2-core machine.
 OPEN, 23 of 28 items, every failing item on `signoff/pending`; 40.0 minutes wall and 142.3
 CPU-minutes (140.8 user, 1.5 system): lock 47.6, model 20.9, phases 14.9, ring and pfdcp about
 53, cpfilter about 3.5, tests, logic and build about 2. Against run F: the ring, model, phases and
-cpfilter figures equal; the lock and pfdcp changes as above.
+cpfilter figures equal; the lock and pfdcp changes as above. Run H (bde39a7, tests and the review table
+changed, 13:41 to 14:17): every figure of run G, 35.1 minutes wall, 124.7 CPU-minutes, exit 0.
