@@ -38,7 +38,7 @@ virep irepd irep 0
 
 * the cells: bias, vco, and two phase buffers a stage as in pll_analog (no trim, enabled)
 xbias en fast nboa nbvi nbbuf vcm vdd 0 bias
-xvco vcp vcn b0 b1 b2 en nbvi irep s1p s1n s2p s2n s3p s3n s4p s4n vddv 0 vco
+xvco vcp vcn b0 b1 b2 en fast nbvi irep s1p s1n s2p s2n s3p s3n s4p s4n vddv 0 vco
 xb1p s1p s1n 0 0 0 0 vdd nbbuf o1p vdd 0 phbuf
 xb1n s1n s1p 0 0 0 0 vdd nbbuf o1n vdd 0 phbuf
 xb2p s2p s2n 0 0 0 0 vdd nbbuf o2p vdd 0 phbuf

@@ -493,7 +493,7 @@ def ring_body(setup, vd_steps, code=0, fast=True):
         f"vvcp VCP 0 pwl({' '.join(points_p)})",
         f"vvcn VCN 0 pwl({' '.join(points_n)})",
         "xbias EN FAST NB_OA NB_VI NB_BUF VCM VDD 0 bias",
-        "xvco VCP VCN B0 B1 B2 EN NB_VI IREP_RING S1P S1N S2P S2N S3P S3N S4P S4N VDD 0 vco",
+        "xvco VCP VCN B0 B1 B2 EN FAST NB_VI IREP_RING S1P S1N S2P S2N S3P S3N S4P S4N VDD 0 vco",
         "* IREP into the pump, whose outputs sit at the virtual ground",
         "virep IREP IREP_RING 0",
         "xcp UP UPB DN DNB INP INN IREP LOOPEN VCM VDD 0 cp",
@@ -855,7 +855,7 @@ def response_run(setup, r3, c1, c2):
              "* the pump's current, one amp in at INP and out at INN",
              "iinj INN INP dc 0 ac 1",
              "* the vco's control inputs, its ring held off",
-             "xvco VCP VCN 0 0 0 0 NB_VI IREP_RING S1P S1N S2P S2N S3P S3N S4P S4N VDD 0 vco",
+             "xvco VCP VCN 0 0 0 0 FAST NB_VI IREP_RING S1P S1N S2P S2N S3P S3N S4P S4N VDD 0 vco",
              f"virep IREP_RING 0 {vdd / 2}"]
     low, high = RESPONSE_FREQUENCIES_HZ
 
@@ -985,7 +985,7 @@ def filter_noise(setup):
              "xrc INP INN VCP VCN LOOPEN VDD 0 lfrc",
              "rdcp VCN INP 1e9", "rdcn VCP INN 1e9",
              "iinj INN INP dc 0 ac 1",
-             "xvco VCP VCN 0 0 0 0 NB_VI IREP_RING S1P S1N S2P S2N S3P S3N S4P S4N VDD 0 vco",
+             "xvco VCP VCN 0 0 0 0 FAST NB_VI IREP_RING S1P S1N S2P S2N S3P S3N S4P S4N VDD 0 vco",
              f"virep IREP_RING 0 {vdd / 2}"]
     setup.say("noise: Vd from the op-amp and the filter")
     frequency, devices, flicker = noise_parts(noise_deck(setup, "filter_noise", body,

@@ -303,7 +303,7 @@ def circuit(run):
                  " IREP into a pump-like input diode")
     lines.append(f"ikick S1P 0 pwl(0 0 {KICK_AT_S:.4e} 0 {KICK_AT_S + KICK_WIDTH_S / 2:.4e} "
                  f"{KICK_A:g} {KICK_AT_S + KICK_WIDTH_S:.4e} 0)")
-    lines.append("xvco VCP VCN B0 B1 B2 EN NB_VI IREP S1P S1N S2P S2N S3P S3N S4P S4N VDD 0 vco")
+    lines.append("xvco VCP VCN B0 B1 B2 EN FAST NB_VI IREP S1P S1N S2P S2N S3P S3N S4P S4N VDD 0 vco")
     lines.append("xirep IREP IREP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10")
 
     lines.append("* output phases on their own supply; divider clock and dummies as in the analog core")

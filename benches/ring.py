@@ -530,7 +530,7 @@ def netlist(run, name, waves, temp=None):
 
     lines.append("* bias, ring, phase buffers as in pll_analog, divider")
     lines.append("xbias EN FAST NB_OA NB_VI NB_BUF VCM VDD 0 bias")
-    lines.append("xvco VCP VCN B0 B1 B2 EN NB_VI IREP S1P S1N S2P S2N S3P S3N S4P S4N VDDV 0 vco")
+    lines.append("xvco VCP VCN B0 B1 B2 EN FAST NB_VI IREP S1P S1N S2P S2N S3P S3N S4P S4N VDDV 0 vco")
     lines.append("xclk0 S1P S1N D0 D1 D2 D3 OE NB_BUF CLK0 VDD 0 phbuf")
     lines.append("xclk180 S1N S1P D0 D1 D2 D3 OE NB_BUF CLK180 VDD 0 phbuf")
     lines.append("xclk90 S3P S3N D0 D1 D2 D3 OE NB_BUF CLK90 VDD 0 phbuf")

@@ -11,7 +11,7 @@ xpfd REF FB PFDEN UP UPB DN DNB PERR VDD VSS pfd
 xcpf UP UPB DN DNB IREP LOOPEN VCM NB_OA VCP VCN VDD VSS cpfilter
 
 * ring oscillator
-xvco VCP VCN B0 B1 B2 EN NB_VI IREP S1P S1N S2P S2N S3P S3N S4P S4N VDD VSS vco
+xvco VCP VCN B0 B1 B2 EN FAST NB_VI IREP S1P S1N S2P S2N S3P S3N S4P S4N VDD VSS vco
 
 * output phases: stage 1 gives 0/180, stage 3 gives 90/270
 xclk0 S1P S1N D0 D1 D2 D3 OE NB_BUF CLK0 VDD VSS phbuf

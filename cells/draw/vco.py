@@ -21,7 +21,7 @@ P = dict(
 
 def build(p=P):
     ports = [("VCP", "I"), ("VCN", "I"), ("B0", "I"), ("B1", "I"), ("B2", "I"), ("EN", "I"),
-             ("NB_VI", "I"), ("IREP", "O")] + \
+             ("FAST", "I"), ("NB_VI", "I"), ("IREP", "O")] + \
             [(f"S{k}{s}", "O") for k in range(1, 5) for s in "PN"] + [("VDD", "B"), ("VSS", "B")]
     c = Cell("vco", "vco: V-to-I, steered band units, replica-biased four-stage CML ring", ports)
 
