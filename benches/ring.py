@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
-"""Ring bench: bands, reach, drift, pushing, start-up and division of the vco on its loads."""
+"""Ring bench: bands, gamma, reach, drift, pushing, start-up, the start from FAST and division of
+the vco on its loads."""
 import argparse
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
 
-from ngbench import (BenchError, Run, crossings, log_values, logic_load, mean_frequency,
-                     pin_sources, print_figures, read_wrdata, run_ngspice)
+from ngbench import (ROOT, BenchError, Run, crossings, log_values, logic_load, mean_frequency,
+                     pin_sources, print_figures, read_wrdata, run_ngspice, window_mean)
 
 TARGETS_HZ = (600e6, 700e6, 800e6)
 VD_REACH_V = 0.4
@@ -104,10 +106,45 @@ START_BAND = (0.4, 1.5)
 # output; VCP and VCN draw no DC current, so it only shapes the edge of each Vd step
 VD_SOURCE_OHM = 1000
 
+# gamma, the ring's exponent in f ~ I^gamma, from IREP's current on each band over -0.4 to 0 V
+# and 0 to +0.4 V. A current ratio whose log is within GAMMA_MIN_LOG of 0 gives no gamma: IREP
+# then does not follow the ring's current with Vd. A unit with Vg = 1.2 V moves by ln 1.33 =
+# 0.29 or more over 0.4 V; the DC-only IREP moved by 0.0005 to 0.022 in ln, against the
+# ring's 0.27 to 0.76, which a floor of 1e-3 passed as gammas of -130 to +186 (fast corner run).
+GAMMA_MIN_LOG = 0.05
+
+# The start case, at the slow corner only (ss, 1.71 V, both temperature ends; review W4): EN
+# rises with FAST high, FAST falls after the sequencer's bias wait, then bands 0 to 7 at Vd = 0
+# for START_BAND_S each, then the search's first trial band is held through its first count,
+# which the sequencer times from FAST's fall. The reference run starts settled with FAST low
+# and runs the same bands, then holds the trial band for START_HOLD_S. Both runs take the start
+# runs' coarse step, so trap's error, which reads a fast band low, is the same in each.
+START_CORNER = "slow"
+START_CASE_VDD = 1.71
+REF_PERIOD_S = 10e-9
+START_BAND_S = 8e-9
+START_TRIAL_BAND = 4
+START_HOLD_S = 40e-9
+# trap reads a band low by about 550 / N^2 % at N steps a cycle, alike in both runs: at 10
+# steps a 0.5 % departure reads within 0.06 % of itself
+START_MIN_STEPS_A_CYCLE = 10
+SEQUENCER = os.path.join(ROOT, "rtl", "pll_seq.sv")
+
+# The divider at the top, at the fast corner only (review W2): its clock buffer and the divider
+# on their loads, fed from two sines through 50 ohm at 1.1 times the top of band 7 raised by the
+# re-centring scale, between S2P's and S2N's levels in the corner run at band 7, +0.4 V. The
+# deck takes DIV_STEPS_A_CYCLE steps a cycle of that clock.
+DIVIDER_CORNER = "fast"
+DIV_TOP_MARGIN = 1.1
+RECENTRE_SCALE = 0.6 / 0.45
+DIV_TOP_BAND = 7
+DIV_SOURCE_OHM = 50
+DIV_STEPS_A_CYCLE = 50
+
 TABLE = "tuning.txt"
 REUSE = [False]
-PROBES = ("s1p", "s1n", "fb", "dck", "ivco", "irep")
-SAVES = ("v(s1p)", "v(s1n)", "v(fb)", "v(dck)", "i(vddv)", "i(virep)")
+PROBES = ("s1p", "s1n", "fb", "dck", "ivco", "irep", "s2p", "s2n")
+SAVES = ("v(s1p)", "v(s1n)", "v(fb)", "v(dck)", "i(vddv)", "i(virep)", "v(s2p)", "v(s2n)")
 
 
 class UnmeasuredBand(BenchError):
@@ -126,8 +163,9 @@ class Step:
 
 @dataclass(frozen=True)
 class Analysis:
-    """One transient of a run: its steps from start, maximum step, when FAST falls (inf: never),
-    whether it starts settled with a kick, its options, and its end (None: the steps' end)."""
+    """One transient of a run: its steps from start, maximum step, when FAST falls (inf: never;
+    0 in a settled run: low from the operating point), whether it starts settled with a kick, its
+    options, and its end (None: the steps' end)."""
     name: str
     steps: tuple
     start: float
@@ -249,6 +287,144 @@ def division_errors(time, diff, fb, dck, steps, start, vdd, settle=RATIO_SETTLE_
             clocks = np.count_nonzero((clock_edges > window[0]) & (clock_edges <= window[1]))
             lost += int(abs(rings - clocks) > 1)
     return errors, checked, lost
+
+
+def step_currents(time, current, steps, start, slack=0.0, measure=MEASURE_S):
+    """Mean of a current over the window in which each measured step's frequency is read,
+    {(band, vd, vdd): A}. A window may end up to slack (the run's maximum step) past the run's
+    last point, which ngspice places within a step of the end."""
+    times, _ = step_times(steps, start)
+    currents = {}
+    for begin, step in zip(times, steps):
+        if step.measure:
+            end = begin + step.length
+            if time[-1] < end <= time[-1] + slack:
+                end = time[-1]
+            currents[(step.band, step.vd, step.vdd)] = window_mean(time, current, end - measure, end)
+    return currents
+
+
+def gamma(f_from, f_to, i_from, i_to, min_log=GAMMA_MIN_LOG):
+    """The exponent in f ~ I^gamma between two points, ln(f_to / f_from) / ln(i_to / i_from).
+
+    A current that keeps its value within min_log in ln gives none."""
+    if not np.all(np.isfinite([f_from, f_to, i_from, i_to])):
+        raise BenchError("gamma needs finite frequencies and currents")
+    if min(f_from, f_to) <= 0:
+        raise BenchError("gamma needs two positive frequencies")
+    if i_from * i_to <= 0:
+        raise BenchError("IREP carries no current, or changes sign, between the two points")
+    log_current = np.log(i_to / i_from)
+    if abs(log_current) <= min_log:
+        raise BenchError(f"IREP does not move with Vd (ln of its ratio {log_current:+.1e}, "
+                         f"within {min_log:g} of 0)")
+    return float(np.log(f_to / f_from) / log_current)
+
+
+def gamma_figures(frequencies, currents, vdd, bands=BANDS):
+    """gamma_bN_low over Vd = -0.4 to 0 V and gamma_bN_high over 0 to +0.4 V on every band, and
+    their spread gamma_min and gamma_max once every band gave both. frequencies and currents are
+    keyed (band, vd, vdd). Returns the figures and, for each one missing, why."""
+    figures, missing = {}, []
+    spans = {"low": (VD_LEVELS[0], 0.0), "high": (0.0, VD_LEVELS[-1])}
+    for band in bands:
+        for side, levels in spans.items():
+            name = f"gamma_b{band}_{side}"
+            keys = [(band, vd, vdd) for vd in levels]
+            absent = [key for key in keys if key not in frequencies or key not in currents]
+            if absent:
+                missing.append(f"{name}: band {band} was not measured at Vd = {absent[0][1]:+.1f} V")
+                continue
+            try:
+                figures[name] = gamma(*(frequencies[key] for key in keys), *(currents[key] for key in keys))
+            except BenchError as error:
+                missing.append(f"{name}: {error}")
+    if figures and not missing:
+        figures["gamma_min"] = min(figures.values())
+        figures["gamma_max"] = max(figures.values())
+    return figures, missing
+
+
+def rtl_parameter(name, path=SEQUENCER):
+    """An integer parameter of the sequencer, `parameter int NAME = N`, which must be set once."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    found = re.findall(rf"\bparameter\s+int\s+{re.escape(name)}\s*=\s*(\d+)\s*[,;)]", text)
+    if len(found) != 1:
+        raise BenchError(f"{path} sets {name} {len(found)} times, not once")
+    return int(found[0])
+
+
+def window_frequency(time, diff, begin, end):
+    """Frequency of the differential output over the whole periods between begin and end, from
+    both crossings."""
+    edges = both_crossings(time, diff)
+    inside = edges[(edges >= begin) & (edges <= end)]
+    if inside.size % 2 == 0:
+        inside = inside[1:]
+    if inside.size < 3:
+        raise BenchError(f"no whole period from {begin * 1e9:.1f} to {end * 1e9:.1f} ns")
+    return (inside.size - 1) / (2 * (inside[-1] - inside[0]))
+
+
+def settled_error_pct(found, settled):
+    """Worst |found / settled - 1| in % over every key of settled, which found must hold too."""
+    if not settled:
+        raise BenchError("no settled frequency to compare with")
+    absent = sorted(set(settled) - set(found))
+    if absent:
+        raise BenchError(f"no frequency at {absent[0]} to compare with its settled value")
+    return max(100 * abs(found[key] / settled[key] - 1) for key in settled)
+
+
+def start_case_figures(cases, temps=TEMPS_C):
+    """start_fall_pct and start_count_pct, each the worse of the temperatures in cases
+    {temp: (at FAST's fall, over the first count)}, and start_settled_pct, the larger of the
+    two."""
+    absent = [temp for temp in temps if temp not in cases]
+    if absent:
+        raise BenchError(f"no start case at {absent[0]:g} C")
+    fall = max(cases[temp][0] for temp in temps)
+    count = max(cases[temp][1] for temp in temps)
+    return {"start_fall_pct": fall, "start_count_pct": count, "start_settled_pct": max(fall, count)}
+
+
+def step_levels(time, value, steps, start, band, vd, measure=MEASURE_S):
+    """Lowest and highest value of a node over the measure window of the measured step at band
+    and Vd."""
+    times, _ = step_times(steps, start)
+    found = [begin + step.length for begin, step in zip(times, steps)
+             if step.measure and step.band == band and step.vd == vd]
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} measured steps at band {band}, Vd = {vd:+.2f} V, not one")
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    inside = value[(time >= found[0] - measure) & (time <= found[0])]
+    if inside.size < 2 or not np.all(np.isfinite(inside)):
+        raise BenchError(f"no levels at band {band}, Vd = {vd:+.2f} V")
+    low, high = inside.min(), inside.max()
+    if high - low < START_SWING_V / 4:
+        raise BenchError(f"the node does not swing at band {band}, Vd = {vd:+.2f} V")
+    return low, high
+
+
+def div_test_hz(frequencies, vdd):
+    """The divider's test clock: 1.1 times band 7's top at +0.4 V, raised by the re-centring
+    scale."""
+    return DIV_TOP_MARGIN * RECENTRE_SCALE * frequencies[(DIV_TOP_BAND, VD_LEVELS[-1], vdd)]
+
+
+def top_division_errors(time, diff, fb, dck, steps, start, vdd, clock_hz, settle=RATIO_SETTLE_S):
+    """Errors of the divider at the top: the FB periods that division_errors finds miscounted,
+    the steps in which the buffer lost edges, and the FB periods short of the fewest that
+    clock_hz gives each step outside the settling after a ratio change. Returns (errors, FB
+    periods checked)."""
+    errors, checked, lost = division_errors(time, diff, fb, dck, steps, start, vdd, settle)
+    least = sum(max(0, int((step.length - settle) * clock_hz / step.ratio) - 1) for step in steps)
+    return errors + lost + max(0, least - checked), checked
 
 
 def overlap_pct(low, high):
@@ -457,8 +633,8 @@ def stimulus(analysis):
     band bits and ratio as the sequencer drives them, Vd and the kick. Every supply and control
     pin follows the stepped VDD.
 
-    settled: EN and FAST are high from the operating point, so the bias starts settled, and a
-    kick out of S1P starts the ring; otherwise EN rises at EN_AT_S."""
+    settled: EN and FAST are high from the operating point (FAST low where it falls at 0), so the
+    bias starts settled, and a kick out of S1P starts the ring; otherwise EN rises at EN_AT_S."""
     steps = analysis.steps
     times, _ = step_times(steps, analysis.start)
     times[0] = 0.0
@@ -467,6 +643,8 @@ def stimulus(analysis):
     waves = {"vddv": rail, "vdd": rail, "vddl": rail}
     enable = [(0, 1)] if analysis.settled else [(0, 0), (EN_AT_S, 1)]
     fast = enable + ([(analysis.fast_fall, 0)] if analysis.fast_fall < analysis.end else [])
+    if analysis.settled and analysis.fast_fall <= 0:
+        fast = [(0, 0)]
     release = POINT_RESET_RELEASE_S if analysis.settled else RESET_RELEASE_S
     pins = {"EN": enable, "FAST": fast, "RSTN": [(0, 0), (release, 1)], "OE": [(0, 1)]}
     for bit in range(3):
@@ -576,7 +754,7 @@ def deck(run, name, analyses, temp=None, probe=False):
                 lines.append(f"option {analysis.options}")
         stop = "$start_stop" if probe and index else f"{analysis.end:.6e}"
         lines.append(f"tran {analysis.step_max:.3e} {stop} 0 {analysis.step_max:.3e}")
-        lines.append("rusage traniter tranpoints")
+        lines.append("rusage traniter tranpoints time")
         data.append(f"{analysis.name}.dat")
         lines.append(f"wrdata {data[-1]} {vectors}")
         if probe and index == 0:
@@ -609,6 +787,7 @@ def simulate(run, name, analyses, temp=None, probe=False):
             log = handle.read()
     else:
         log = run_ngspice(run, name, text, outputs=data)
+    say_cpu(run, name, log)
     ends = [analysis.end for analysis in analyses]
     if probe and len(analyses) > 1:
         ends[1:] = [log_values(log, ["start_stop"])["start_stop"]] * (len(analyses) - 1)
@@ -621,6 +800,83 @@ def simulate(run, name, analyses, temp=None, probe=False):
         wave["diff"] = wave["s1p"] - wave["s1n"]
         waves.append(wave)
     return waves
+
+
+def say_cpu(run, name, log):
+    """Report the CPU time that ngspice gave its analyses in one run."""
+    try:
+        seconds = log_values(log, ["Total analysis time (seconds)"])["Total analysis time (seconds)"]
+    except BenchError:
+        return
+    run.say(f"{name}: {seconds:.0f} CPU-s in its analyses")
+
+
+def divider_deck(run, analysis, levels, clock_hz):
+    """The divider's clock buffer as the ring decks place it, the divider and their loads; the
+    buffer's inputs come from two sines through DIV_SOURCE_OHM, each between its node's levels
+    (low, high) in levels (S2P's, S2N's). Returns the deck and its data file."""
+    waves = stimulus(analysis)
+    lines = ["* ring bench, divider at the top"]
+    lines += run.includes(load_cells=True)
+    lines.append("* supplies: the IP's and the loads'")
+    for source, node in (("vdd", "VDD"), ("vddl", "VDDL")):
+        lines.append(f"{source} {node} 0 {waves[source]}")
+    lines.append("* EN, FAST, reset and ratio, as the sequencer drives them")
+    lines += pin_sources({pin: waves[f"v{pin.lower()}"] for pin in ("EN", "FAST", "RSTN", "R6", "R7", "R8")})
+    lines.append("* stage 2 of the ring, as two sines in opposite phase between its levels")
+    for node, (low, high), phase in (("S2P", levels[0], 0), ("S2N", levels[1], 180)):
+        lines.append(f"v{node.lower()} {node}_drv 0 sin({(high + low) / 2:.6g} {(high - low) / 2:.6g} "
+                     f"{clock_hz:.6e} 0 0 {phase})")
+        lines.append(f"r{node.lower()} {node}_drv {node} {DIV_SOURCE_OHM}")
+    lines.append("* bias, the divider's clock buffer and the divider")
+    lines.append("xbias EN FAST NB_OA NB_VI NB_BUF VCM VDD 0 bias")
+    lines.append("xdivbuf S2P S2N 0 0 0 0 VDD NB_BUF DCK VDD 0 phbuf")
+    lines.append("xdiv DCK R6 R7 R8 RSTN FB FBL VDD 0 div")
+    lines.append("* loads: the PFD's receiver on FB")
+    lines.append("xfbrx FB 0 0 VDDL VDDL FB_L sky130_fd_sc_hd__inv_2")
+    lines.append("cwirefb FB 0 10f")
+    lines += logic_load()
+    data = f"{analysis.name}.dat"
+    vectors = "v(s2p) v(s2n) v(fb) v(dck)"
+    lines += [
+        f".options method=trap wnflag=1 klu {analysis.options}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale=false",
+        f"save {vectors}",
+        f"tran {analysis.step_max:.3e} {analysis.end:.6e} 0 {analysis.step_max:.3e}",
+        "rusage traniter tranpoints time",
+        f"wrdata {data} {vectors}",
+        "quit", ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n", data
+
+
+def divider_analysis(vdd, clock_hz):
+    """/8, /6 and /7 in turn, at the step that gives DIV_STEPS_A_CYCLE of the clock; FAST low."""
+    steps = tuple(Step(DIV_TOP_BAND, VD_LEVELS[-1], vdd, ratio, length=RATIO_STEP_S) for ratio in (8, 6, 7))
+    step_max = np.floor(1e13 / (DIV_STEPS_A_CYCLE * clock_hz)) / 1e13
+    return Analysis("div_top", steps, POINT_START_S, step_max, fast_fall=0.0)
+
+
+def simulate_divider(run, analysis, levels, clock_hz):
+    """Run the divider deck; returns its waveform, checked to reach its end."""
+    name = analysis.name
+    text, data = divider_deck(run, analysis, levels, clock_hz)
+    run.say(f"{name}: {clock_hz / 1e6:.0f} MHz, /8, /6 and /7, {analysis.end * 1e9:.0f} ns at "
+            f"{analysis.step_max * 1e12:.1f} ps")
+    if REUSE[0] and os.path.exists(os.path.join(run.run_dir, f"{name}.log")):
+        with open(os.path.join(run.run_dir, f"{name}.log")) as handle:
+            log = handle.read()
+    else:
+        log = run_ngspice(run, name, text, outputs=[data])
+    say_cpu(run, name, log)
+    wave = read_wrdata(os.path.join(run.run_dir, data), ["s2p", "s2n", "fb", "dck"])
+    if abs(wave["time"][-1] - analysis.end) > analysis.step_max:
+        raise BenchError(f"{name} ends at {wave['time'][-1] * 1e9:.3f} ns, not at "
+                         f"{analysis.end * 1e9:.3f} ns")
+    wave["diff"] = wave["s2p"] - wave["s2n"]
+    return wave
 
 
 def steps_a_cycle(frequencies, step_max):
@@ -700,6 +956,55 @@ def start_analyses(vdd, bands=BANDS, stop=None):
     return [Analysis(f"start_b{band}", (Step(band, 0.0, vdd),), 0.0, START_STEP_MAX_S,
                      settled=False, options=START_OPTIONS,
                      stop=START_PROBE_S if stop is None else stop) for band in bands]
+
+
+def upper_analysis(vdd):
+    """The upper bands at Vd = 0, which the corner run leaves out, for gamma: a second transient
+    in the corner's deck, settled with FAST high as the corner run measures them at +-0.4 V."""
+    return Analysis("corner_upper", tuple(vd_major(UPPER_BANDS, (0.0,), vdd)), POINT_START_S, STEP_MAX_S)
+
+
+def start_case_analyses(vdd, bias_cycles, settle_cycles, count_cycles, name="start_case",
+                        step_max=START_STEP_MAX_S):
+    """The start case's reference run and start run, and the start run's count window.
+
+    The reference starts settled with FAST low, steps the bands and holds the trial band for
+    START_HOLD_S. The start run raises EN and FAST at EN_AT_S, drops FAST bias_cycles REF
+    periods later, steps the same bands from there and holds the trial band to the end of the
+    search's first count, settle_cycles + count_cycles REF periods after FAST's fall."""
+    sweep = [Step(band, 0.0, vdd, length=START_BAND_S) for band in BANDS]
+    fall = EN_AT_S + bias_cycles * REF_PERIOD_S
+    held_from = fall + len(sweep) * START_BAND_S
+    window = (fall + settle_cycles * REF_PERIOD_S, fall + (settle_cycles + count_cycles) * REF_PERIOD_S)
+    if window[0] < held_from + START_BAND_S:
+        raise BenchError("the band steps after FAST's fall run into the search's first count")
+    hold = Step(START_TRIAL_BAND, 0.0, vdd, measure=False, length=window[1] - held_from)
+    settled_hold = Step(START_TRIAL_BAND, 0.0, vdd, measure=False, length=START_HOLD_S)
+    reference = Analysis(f"{name}_reference", tuple(sweep + [settled_hold]), POINT_START_S, step_max,
+                         fast_fall=0.0, options=START_OPTIONS)
+    start = Analysis(f"{name}_run", tuple(sweep + [hold]), fall, step_max, fast_fall=fall, settled=False,
+                     options=START_OPTIONS)
+    return reference, start, window
+
+
+def start_case_result(reference, start, window, waves):
+    """The start case at one temperature from its two waveforms: the worst departure in % of the
+    bands at FAST's fall ("fall_pct") and of the trial band over the count window ("count_pct")
+    from their values in the reference run, which holds the trial band settled over the end of
+    its hold."""
+    settled, _ = step_frequencies(waves[0]["time"], waves[0]["diff"], reference.steps, reference.start)
+    found, _ = step_frequencies(waves[1]["time"], waves[1]["diff"], start.steps, start.start)
+    for analysis, frequencies in ((reference, settled), (start, found)):
+        steps_per_cycle = steps_a_cycle(frequencies, analysis.step_max)
+        if steps_per_cycle < START_MIN_STEPS_A_CYCLE:
+            raise BenchError(f"{analysis.name}: {steps_per_cycle:.1f} steps a cycle at its fastest band, "
+                             f"under {START_MIN_STEPS_A_CYCLE}")
+    end = reference.end
+    trial = window_frequency(waves[0]["time"], waves[0]["diff"], end - START_HOLD_S + START_BAND_S, end)
+    counted = window_frequency(waves[1]["time"], waves[1]["diff"], *window)
+    return {"fall_pct": settled_error_pct(found, settled),
+            "count_pct": settled_error_pct({"trial": counted}, {"trial": trial}),
+            "settled": settled, "found": found, "trial": trial, "counted": counted}
 
 
 def other_points(temp, vdd):
@@ -791,17 +1096,50 @@ def main():
 
     try:
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-            corners = corner_analyses(run.vdd)
+            corners = corner_analyses(run.vdd) + [upper_analysis(run.vdd)]
             corner_job = pool.submit(simulate, run, "corner", corners)
             starts_list = start_analyses(run.vdd)
             start_job = pool.submit(simulate, run, "start", starts_list, probe=True)
-            corner = sweep_result(corners[0], corner_job.result()[0])
+            corner_waves = corner_job.result()
+            corner = sweep_result(corners[0], corner_waves[0])
             frequencies = corner["frequencies"]
             centres = {band: frequencies[(band, 0.0, run.vdd)] for band in NEAR_BANDS}
             bands = point_bands(centres)
             step_max = point_step(frequencies, bands, run.vdd)
             run.say(f"point runs on bands {bands[0]} to {bands[-1]} at {step_max * 1e12:.1f} ps")
             jobs = point_runs(pool, run, bands, step_max)
+
+            # gamma from the corner's deck: its own run, and the upper bands at Vd = 0
+            gamma_frequencies, gamma_currents = dict(frequencies), {}
+            for analysis, wave in zip(corners, corner_waves):
+                if analysis is not corners[0]:
+                    gamma_frequencies.update(step_frequencies(wave["time"], wave["diff"], analysis.steps,
+                                                              analysis.start)[0])
+                gamma_currents.update(step_currents(wave["time"], wave["irep"], analysis.steps,
+                                                    analysis.start, analysis.step_max))
+            gammas, no_gamma = gamma_figures(gamma_frequencies, gamma_currents, run.vdd)
+
+            # the start case, at the slow corner
+            start_case_jobs = {}
+            if run.corner == START_CORNER:
+                cycles = [rtl_parameter(name) for name in ("BIAS_CYCLES", "SETTLE_CYCLES", "COUNT_CYCLES")]
+                for temp in TEMPS_C:
+                    tag = point_name(temp, START_CASE_VDD).replace("point", "start_case")
+                    reference, start_run, window = start_case_analyses(START_CASE_VDD, *cycles, name=tag)
+                    job = pool.submit(simulate, run, tag, [reference, start_run], temp)
+                    start_case_jobs[temp] = (reference, start_run, window, job)
+
+            # the divider at the top, at the fast corner
+            divider_job = None
+            if run.corner == DIVIDER_CORNER:
+                clock_hz = div_test_hz(frequencies, run.vdd)
+                levels = [step_levels(corner_waves[0]["time"], corner_waves[0][node], corners[0].steps,
+                                      corners[0].start, DIV_TOP_BAND, VD_LEVELS[-1])
+                          for node in ("s2p", "s2n")]
+                run.say(f"div_top: S2P {levels[0][0]:.3f} to {levels[0][1]:.3f} V, S2N {levels[1][0]:.3f} "
+                        f"to {levels[1][1]:.3f} V at band {DIV_TOP_BAND}, Vd = {VD_LEVELS[-1]:+.1f} V")
+                divider = divider_analysis(run.vdd, clock_hz)
+                divider_job = pool.submit(simulate_divider, run, divider, levels, clock_hz)
 
             starts = {}
             for analysis, wave in zip(starts_list, start_job.result()):
@@ -830,6 +1168,21 @@ def main():
                 spread = max(spread, corner["spread"])
                 division += corner["division"]
                 figures, case = figures_of(points, here, corner, spread, division, starts, run.vdd)
+
+            figures.update(gammas)
+            cases = {}
+            for temp, (reference, start_run, window, job) in start_case_jobs.items():
+                cases[temp] = start_case_result(reference, start_run, window, job.result())
+            if cases:
+                figures.update(start_case_figures({temp: (result["fall_pct"], result["count_pct"])
+                                                   for temp, result in cases.items()}))
+            if divider_job is not None:
+                wave = divider_job.result()
+                errors, checked = top_division_errors(wave["time"], wave["diff"], wave["fb"], wave["dck"],
+                                                       divider.steps, divider.start, run.vdd, clock_hz)
+                run.say(f"div_top: {errors} errors over {checked} FB periods checked at /8, /6 and /7")
+                figures["div_test_mhz"] = clock_hz / 1e6
+                figures["div_top_errors"] = errors
     except BenchError as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         sys.exit(1)
@@ -846,6 +1199,15 @@ def main():
     for band, result in sorted(starts.items()):
         run.say(f"start on band {band}: {'yes' if result['ok'] else 'NO'}, "
                 f"first swing {result['first_s'] * 1e9:.0f} ns after EN")
+    for temp, result in sorted(cases.items()):
+        moved = {band: 100 * (result["found"][key] / f - 1) for key, f in result["settled"].items()
+                 for band in key[:1]}
+        worst = max(moved, key=lambda band: abs(moved[band]))
+        run.say(f"start case at {temp:g} C: band {worst} {moved[worst]:+.3f} % at FAST's fall, band "
+                f"{START_TRIAL_BAND} {100 * (result['counted'] / result['trial'] - 1):+.3f} % over the "
+                f"first count ({result['trial'] / 1e6:.1f} MHz settled)")
+    for reason in no_gamma:
+        print(f"ring bench: no {reason}", file=sys.stderr)
     run.say(f"divider: {figures['div_errors']} of {figures['div_periods_checked']} FB periods "
             f"miscounted; clock buffer lost edges in {figures['divbuf_lost_steps']} steps")
     if figures["div_periods_checked"] == 0:

@@ -324,7 +324,7 @@ def test_start_undecided():
 
 
 def write_wave(path, time, diff):
-    columns = [time, diff / 2, time, -diff / 2] + [time, np.zeros_like(time)] * 4
+    columns = [time, diff / 2, time, -diff / 2] + [time, np.zeros_like(time)] * (len(ring.PROBES) - 2)
     np.savetxt(path, np.column_stack(columns))
 
 
@@ -527,3 +527,276 @@ def test_figures_refuse_a_point_run_that_left_out_a_band_the_search_keeps():
     starts[4] = {"ok": False, "first_s": 80e-9}
     figures, _ = ring.figures_of(points, here, corner, 0.01, (0, 10, 0), starts, 1.8)
     assert figures["start_ok"] == 0
+
+
+# ---------------------------------------------------------------- gamma
+
+def test_step_currents_known_answer():
+    steps = [ring.Step(0, -0.4, 1.8), ring.Step(0, 0.0, 1.8, measure=False), ring.Step(0, 0.4, 1.8)]
+    time = np.linspace(0, 40e-9, 4001)
+    # 10 uA over the first step's end, 99 uA while unmeasured, 14 uA over the last step's end
+    current = np.where(time < 20.5e-9, 10e-6, np.where(time < 30e-9, 99e-6, 14e-6))
+    found = ring.step_currents(time, current, steps, 10e-9)
+    assert found == {(0, -0.4, 1.8): pytest.approx(10e-6), (0, 0.4, 1.8): pytest.approx(14e-6)}
+    # a run whose last point falls within its step of the end, and one that stopped short
+    short = ring.step_currents(time[:-2], current[:-2], steps, 10e-9, slack=30e-12)
+    assert short[(0, 0.4, 1.8)] == pytest.approx(14e-6)
+    with pytest.raises(BenchError):
+        ring.step_currents(time[:-2], current[:-2], steps, 10e-9)
+    with pytest.raises(BenchError):
+        ring.step_currents(time[:2000], current[:2000], steps, 10e-9, slack=30e-12)
+
+
+def test_gamma_known_answer_and_sign():
+    assert ring.gamma(500e6, 500e6 * 1.3 ** 0.7, 20e-6, 26e-6) == pytest.approx(0.7)
+    # the same points in the other direction give the same exponent
+    assert ring.gamma(500e6 * 1.3 ** 0.7, 500e6, 26e-6, 20e-6) == pytest.approx(0.7)
+    # a ring that slows as IREP rises gives a negative exponent, not its magnitude
+    assert ring.gamma(500e6, 500e6 / 1.3 ** 0.7, 20e-6, 26e-6) == pytest.approx(-0.7)
+    # currents of the other sign, as the source's direction may give them
+    assert ring.gamma(500e6, 500e6 * 1.3 ** 0.5, -20e-6, -26e-6) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("args", [
+    (500e6, 600e6, 20e-6, 20e-6 * 1.0009),      # IREP does not move with Vd
+    (500e6, 600e6, 20e-6, 20e-6 * 1.022),       # the DC-only IREP's largest move
+    (500e6, 600e6, 20e-6, 20e-6),
+    (500e6, 600e6, 0.0, 20e-6),                 # no current at one point
+    (500e6, 600e6, -20e-6, 26e-6),              # a sign change
+    (500e6, float("nan"), 20e-6, 26e-6),
+    (0.0, 600e6, 20e-6, 26e-6),
+])
+def test_gamma_refuses_a_still_or_garbled_current(args):
+    with pytest.raises(BenchError):
+        ring.gamma(*args)
+
+
+def gamma_points(exponents, vdd=1.8, i0=20e-6, moves=0.25):
+    """Frequencies and currents keyed (band, vd, vdd) of bands whose f ~ I^gamma with gamma
+    exponents[band] = (below 0 V, above 0 V); IREP moves by moves over 0.4 V."""
+    frequencies, currents = {}, {}
+    for band, (low, high) in exponents.items():
+        f0 = 500e6 * 1.16 ** band
+        for vd, exponent in ((-0.4, low), (0.0, low), (0.4, high)):
+            current = i0 * (1 + moves * vd / 0.4)
+            currents[(band, vd, vdd)] = current
+            frequencies[(band, vd, vdd)] = f0 * (current / i0) ** exponent
+    return frequencies, currents
+
+
+def test_gamma_figures_every_band_and_the_spread_in_both_orders():
+    exponents = {band: (0.8 - 0.02 * band, 0.7 + 0.01 * band) for band in ring.BANDS}
+    exponents[3] = (0.45, 0.9)
+    frequencies, currents = gamma_points(exponents)
+    figures, missing = ring.gamma_figures(frequencies, currents, 1.8)
+    assert not missing
+    for band, (low, high) in exponents.items():
+        assert figures[f"gamma_b{band}_low"] == pytest.approx(low)
+        assert figures[f"gamma_b{band}_high"] == pytest.approx(high)
+    assert (figures["gamma_min"], figures["gamma_max"]) == (pytest.approx(0.45), pytest.approx(0.9))
+    exponents[3] = (0.9, 0.45)
+    exponents[6] = (0.95, 0.4)
+    figures, _ = ring.gamma_figures(*gamma_points(exponents), 1.8)
+    assert (figures["gamma_min"], figures["gamma_max"]) == (pytest.approx(0.4), pytest.approx(0.95))
+
+
+def test_gamma_figures_say_why_one_is_missing_and_give_no_spread():
+    frequencies, currents = gamma_points({band: (0.7, 0.7) for band in ring.BANDS})
+    del frequencies[(6, 0.0, 1.8)]
+    figures, missing = ring.gamma_figures(frequencies, currents, 1.8)
+    assert len(missing) == 2 and all("b6" in line and "0.0 V" in line for line in missing)
+    assert "gamma_b5_low" in figures and "gamma_min" not in figures and "gamma_max" not in figures
+    # a DC-only IREP: no gamma on any band, each saying so
+    frequencies, currents = gamma_points({band: (0.7, 0.7) for band in ring.BANDS})
+    still = {key: 20e-6 for key in currents}
+    figures, missing = ring.gamma_figures(frequencies, still, 1.8)
+    assert figures == {} and len(missing) == 16
+    assert all("does not move with Vd" in line for line in missing)
+
+
+def test_the_corner_deck_gives_every_band_at_three_levels():
+    measured = {(s.band, s.vd) for a in ring.corner_analyses(1.8) + [ring.upper_analysis(1.8)]
+                for s in a.steps if s.measure}
+    assert {(b, v) for b in ring.BANDS for v in ring.VD_LEVELS} <= measured
+    upper = ring.upper_analysis(1.8)
+    assert {(s.band, s.vd) for s in upper.steps if s.measure} == {(b, 0.0) for b in ring.UPPER_BANDS}
+    assert upper.step_max == ring.STEP_MAX_S and upper.settled and upper.fast_fall == float("inf")
+
+
+# ---------------------------------------------------------------- the start case
+
+def test_rtl_parameter_reads_the_sequencer(tmp_path):
+    assert ring.rtl_parameter("BIAS_CYCLES") == 32
+    path = tmp_path / "seq.sv"
+    path.write_text("module m #(\n    parameter int BIAS_CYCLES = 48,\n    parameter int COUNT = 32\n) ();\n")
+    assert ring.rtl_parameter("BIAS_CYCLES", str(path)) == 48
+    with pytest.raises(BenchError):
+        ring.rtl_parameter("SETTLE_CYCLES", str(path))
+    path.write_text("parameter int BIAS_CYCLES = 48;\nparameter int BIAS_CYCLES = 64;\n")
+    with pytest.raises(BenchError):
+        ring.rtl_parameter("BIAS_CYCLES", str(path))
+    with pytest.raises(BenchError):
+        ring.rtl_parameter("BIAS_CYCLES", str(tmp_path / "none.sv"))
+
+
+def test_window_frequency_known_answer():
+    time, diff = differential([(20e-9, 700e6), (20e-9, 800e6)], step_s=2e-12)
+    assert ring.window_frequency(time, diff, 25e-9, 40e-9) == pytest.approx(800e6, rel=1e-3)
+    assert ring.window_frequency(time, diff, 2e-9, 19e-9) == pytest.approx(700e6, rel=1e-3)
+    with pytest.raises(BenchError):
+        ring.window_frequency(time, np.zeros_like(time), 2e-9, 19e-9)
+
+
+def test_settled_error_pct_picks_the_worst_in_both_orders():
+    settled = {0: 500e6, 1: 600e6}
+    assert ring.settled_error_pct({0: 501e6, 1: 597e6}, settled) == pytest.approx(0.5)
+    assert ring.settled_error_pct({0: 497.5e6, 1: 601.2e6}, settled) == pytest.approx(0.5)
+    assert ring.settled_error_pct({0: 500e6, 1: 600e6, 2: 9e9}, settled) == 0.0
+    with pytest.raises(BenchError):
+        ring.settled_error_pct({0: 500e6}, settled)
+    with pytest.raises(BenchError):
+        ring.settled_error_pct({0: 500e6}, {})
+
+
+def test_start_case_figures_take_the_worse_temperature_in_both_orders():
+    figures = ring.start_case_figures({-40.0: (0.3, 0.1), 105.0: (0.2, 0.4)})
+    assert figures == {"start_fall_pct": 0.3, "start_count_pct": 0.4, "start_settled_pct": 0.4}
+    figures = ring.start_case_figures({-40.0: (0.2, 0.6), 105.0: (0.7, 0.1)})
+    assert figures == {"start_fall_pct": 0.7, "start_count_pct": 0.6, "start_settled_pct": 0.7}
+    with pytest.raises(BenchError):
+        ring.start_case_figures({-40.0: (0.2, 0.6)})
+
+
+def test_start_case_times_follow_the_sequencer(tmp_path):
+    reference, start, window = ring.start_case_analyses(1.71, 32, 8, 32)
+    fall = ring.EN_AT_S + 320e-9
+    assert start.fast_fall == pytest.approx(fall) and start.start == pytest.approx(fall)
+    assert window == (pytest.approx(fall + 80e-9), pytest.approx(fall + 400e-9))
+    assert start.end == pytest.approx(fall + 400e-9)
+    for analysis in (reference, start):
+        assert [s.band for s in analysis.steps] == list(ring.BANDS) + [ring.START_TRIAL_BAND]
+        assert all(s.vd == 0.0 and s.vdd == 1.71 for s in analysis.steps)
+        assert [s.length for s in analysis.steps[:-1]] == [ring.START_BAND_S] * 8
+        assert not analysis.steps[-1].measure
+    assert reference.steps[-1].length == ring.START_HOLD_S
+    assert reference.step_max == start.step_max == ring.START_STEP_MAX_S
+    run = dev_run(tmp_path)
+    text, data = ring.deck(run, "sc", [reference, start], -40.0)
+    assert data == ["start_case_reference.dat", "start_case_run.dat"]
+    assert ".temp -40" in text
+    # the reference: EN high and FAST low from the operating point, with a kick
+    assert (start_level(text, "ven"), start_level(text, "vfast")) == (1.71, 0.0)
+    assert max(pwl_levels(text, "vfast")) == 0.0 and max(pwl_levels(text, "ikick")) > 0
+    # the start run: EN and FAST rise at EN_AT_S, FAST falls after the bias wait, no kick
+    waves = ring.stimulus(start)
+    times, levels = pwl_points(waves["vfast"])
+    assert levels[0] == 0.0 and max(levels) == pytest.approx(1.71)
+    assert np.interp(ring.EN_AT_S + 1e-9, times, levels) == pytest.approx(1.71)
+    assert np.interp(fall - 1e-9, times, levels) == pytest.approx(1.71)
+    assert np.interp(fall + 1e-9, times, levels) == 0.0
+    assert pwl_points(waves["ikick"])[1] == [0.0]
+    with pytest.raises(BenchError):
+        ring.start_case_analyses(1.71, 32, 6, 32)
+    # BIAS_CYCLES moves FAST's fall and the count with it
+    _, later, window = ring.start_case_analyses(1.71, 48, 8, 32)
+    assert later.fast_fall == pytest.approx(ring.EN_AT_S + 480e-9)
+    assert window[0] == pytest.approx(ring.EN_AT_S + 560e-9)
+
+
+def band_sweep_wave(analysis, band_hz, hold_hz, before_hz=400e6, step_s=4e-12):
+    """A ring's differential output over one start-case analysis: before_hz until its steps,
+    band_hz[band] over each band step, then hold_hz(t) over the held trial band."""
+    segments = [(analysis.start, before_hz)]
+    for step in analysis.steps[:-1]:
+        segments.append((step.length, band_hz[step.band]))
+    begin = analysis.start + sum(s.length for s in analysis.steps[:-1])
+    slices = 40
+    for k in range(slices):
+        length = analysis.steps[-1].length / slices
+        segments.append((length, hold_hz(begin + (k + 0.5) * length)))
+    time, diff = differential(segments, step_s)
+    return {"time": time, "diff": diff}
+
+
+def test_start_case_result_known_answer():
+    reference, start, window = ring.start_case_analyses(1.71, 32, 8, 32)
+    settled = {band: 400e6 * 1.16 ** band for band in ring.BANDS}
+    moved = dict(settled)
+    moved[2] *= 1.012
+    moved[6] *= 0.994
+    # the trial band reads 0.8 % high until 40 ns into the count window and settled after it
+    held = settled[ring.START_TRIAL_BAND]
+    slow_end = window[0] + 40e-9
+    waves = [band_sweep_wave(reference, settled, lambda t: held),
+             band_sweep_wave(start, moved, lambda t: held * (1.008 if t < slow_end else 1.0))]
+    result = ring.start_case_result(reference, start, window, waves)
+    assert result["fall_pct"] == pytest.approx(1.2, abs=0.03)
+    assert result["count_pct"] == pytest.approx(0.8 * 40 / 320, abs=0.02)
+    waves[1] = band_sweep_wave(start, settled, lambda t: held / 1.005)
+    result = ring.start_case_result(reference, start, window, waves)
+    assert result["fall_pct"] == pytest.approx(0.0, abs=0.03)
+    assert result["count_pct"] == pytest.approx(0.5, abs=0.02)
+    dead = {"time": waves[1]["time"], "diff": np.zeros_like(waves[1]["time"])}
+    with pytest.raises(BenchError):
+        ring.start_case_result(reference, start, window, [waves[0], dead])
+
+
+# ---------------------------------------------------------------- the divider at the top
+
+def test_div_test_hz_known_answer():
+    frequencies = {(7, 0.4, 1.89): 2317e6, (7, -0.4, 1.89): 1500e6, (6, 0.4, 1.89): 2000e6}
+    assert ring.div_test_hz(frequencies, 1.89) == pytest.approx(1.1 * 2317e6 * 4 / 3)
+    with pytest.raises(KeyError):
+        ring.div_test_hz(frequencies, 1.8)
+
+
+def test_step_levels_known_answer():
+    steps = [ring.Step(7, -0.4, 1.89), ring.Step(7, 0.4, 1.89), ring.Step(6, 0.4, 1.89, measure=False)]
+    time = np.linspace(0, 40e-9, 40001)
+    sine = np.sin(2 * np.pi * 2e9 * time)
+    value = np.where(time < 20e-9, 0.9 + 0.1 * sine, 1.2 + 0.3 * sine)
+    low, high = ring.step_levels(time, value, steps, 10e-9, 7, 0.4)
+    assert (low, high) == (pytest.approx(0.9, abs=1e-3), pytest.approx(1.5, abs=1e-3))
+    with pytest.raises(BenchError):
+        ring.step_levels(time, value, steps, 10e-9, 6, 0.4)
+    with pytest.raises(BenchError):
+        ring.step_levels(time, np.full_like(time, 0.9), steps, 10e-9, 7, 0.4)
+    with pytest.raises(BenchError):
+        ring.step_levels(time, np.full_like(time, np.nan), steps, 10e-9, 7, 0.4)
+
+
+def test_top_division_errors_counts_miscounts_and_missing_periods():
+    clock = 3e9
+    steps = [ring.Step(7, 0.4, 1.89, ratio, length=ring.RATIO_STEP_S) for ratio in (8, 6, 7)]
+    time, diff, fb, dck = divided(clock, (8, 6, 7), ring.RATIO_STEP_S)
+    errors, checked = ring.top_division_errors(time, diff, fb, dck, steps, 0.0, 1.8, clock)
+    assert errors == 0 and checked >= 17
+    time, diff, fb, dck = divided(clock, (8, 8, 7), ring.RATIO_STEP_S)
+    errors, _ = ring.top_division_errors(time, diff, fb, dck, steps, 0.0, 1.8, clock)
+    assert errors >= 5
+    # a divider that stops: no miscount, but the periods it owes count
+    dead = np.where(time < ring.RATIO_STEP_S, fb, 0.0)
+    errors, checked = ring.top_division_errors(time, diff, dead, dck, steps, 0.0, 1.8, clock)
+    assert errors >= 10
+    with pytest.raises(BenchError):
+        ring.top_division_errors(time, diff, np.full_like(fb, np.nan), dck, steps, 0.0, 1.8, clock)
+
+
+def test_divider_deck_drives_one_buffer_from_the_ring_levels(tmp_path):
+    run = dev_run(tmp_path, vdd=1.89)
+    analysis = ring.divider_analysis(1.89, 3400e6)
+    assert analysis.step_max <= 1 / (ring.DIV_STEPS_A_CYCLE * 3400e6)
+    assert analysis.step_max > 0.95 / (ring.DIV_STEPS_A_CYCLE * 3400e6)
+    assert [s.ratio for s in analysis.steps] == [8, 6, 7]
+    text, data = ring.divider_deck(run, analysis, [(0.8, 1.4), (0.7, 1.5)], 3400e6)
+    lines = text.splitlines()
+    assert data == "div_top.dat"
+    source = {line.split()[0]: line for line in lines if line.split() and line.split()[0] in ("vs2p", "vs2n")}
+    assert source["vs2p"].split(None, 3)[3] == "sin(1.1 0.3 3.400000e+09 0 0 0)"
+    assert source["vs2n"].split(None, 3)[3] == "sin(1.1 0.4 3.400000e+09 0 0 180)"
+    assert "rs2p S2P_drv S2P 50" in lines and "rs2n S2N_drv S2N 50" in lines
+    assert sum(line.endswith(" phbuf") for line in lines) == 1
+    assert sum(line.endswith(" div") for line in lines) == 1
+    assert not any(line.endswith(" vco") for line in lines)
+    assert (start_level(text, "ven"), start_level(text, "vfast")) == (1.89, 0.0)
+    assert ".temp" not in text

@@ -140,6 +140,22 @@ of the ring bench's checks (71 / 58 / 78 periods, to band 7's top at ÷6, ÷7, �
 band 7 top at slow, 1429 MHz, is short of the 1780 MHz that an extraction factor of 0.45 asks for
 (plan U4): the ring's redesign and the drawn ring's work re-centre the bands.
 
+### Ring: gamma, start from FAST, divider at the top (ring bench)
+
+From development runs of the ring bench (`signoff sim signoff/pll.toml ring`, schematic,
+2026-12-23 15:51 to 16:40), not from run G.
+
+- gamma (f ∝ IREP^γ over −0.4 to 0 V and 0 to +0.4 V, every band, every corner): no value. The
+  present vco's IREP copies a DC unit only and moved 0.0 to 2.9 % with Vd (|ln ratio| under the
+  bench's 0.05 floor) at tt, slow and fast, so the bench refuses each gamma and says why.
+- Start case (slow: ss, 1.71 V, −40 and 105 °C; EN with FAST at 5 ns, FAST low 32 REF cycles later,
+  60 ps steps in both runs): worst band at FAST's fall +0.88 / +1.18 % from its settled frequency,
+  band 4 over the search's first count −0.26 / −0.32 %; `start_settled_pct` 1.18 % against 0.5 %,
+  missed (`docs/failures.md`, ring bench).
+- Divider at the top (fast: ff, 1.89 V, −40 °C): one clock buffer and the divider on their loads,
+  fed at 3355.7 MHz (1.1 × 4/3 × band 7's 2288.0 MHz at +0.4 V) between S2P's 1.320 and 1.884 V
+  from the corner run: 0 errors over 22 FB periods at ÷8, ÷6 and ÷7 (`divider_top`, met).
+
 ### Loop (model bench, model measured on the transistors)
 
 | corner | bw_mhz (bands used at ÷6 / ÷7 / ÷8) | bands 0 and 7 as if used | phase margin | lock_us ÷6 / ÷7 / ÷8 |

@@ -947,6 +947,27 @@ reltol 1e-2) scatters their ±0.4 V cells period to period (slow, −40 °C, 1.8
 1068 to 1107 MHz over one step), `period_spread_pct` up to 2.30 % at slow; ±0.5 % on those cells
 moves `drift_vd_v` by at most 0.003 V (recomputed from run F's tuning tables), no verdict.
 
+**A band is 1.2 % off its settled frequency when FAST falls** (ring bench start case, slow: ss,
+1.71 V, signoff sim of 2026-12-23 15:51 to 16:05, schematic, 60 ps steps in both runs): worst band
+at FAST's fall +0.88 % (band 1, −40 °C) and +1.18 % (band 0, 105 °C), band 4 over the search's first
+count −0.26 % and −0.32 %, against 0.5 % (`ring_start_settled`, 1.18 %). Cause: the bias and the
+ring line are still settling at the end of the 32-cycle wait; band 0 read +4.2, +2.2 and +1.5 %
+at 100 ns, 40 ns and 10 ns before the fall (105 °C), IREP 12.77 → 12.64 µA against 12.70 µA settled,
+and band 4 then sat 0.2 to 0.34 % low for the whole count. Fix, open: the vco's redesign with FAST
+on its filters (review W4), then the bias wait set from this case (48 to 64 cycles if needed).
+
+**gamma from a DC-only IREP read −130 to +186** (ring bench, fast corner run, first run of the gamma
+figures): IREP moved 0.05 to 2.2 % with Vd, mostly against the ring, which moved 30 to 110 %; a
+floor of 1e-3 on |ln I ratio| passed those moves and printed thirteen meaningless gammas. Fix: the
+floor is 0.05 (a unit with Vg = 1.2 V moves by 0.29 or more in ln over 0.4 V); every gamma on the
+present vco is refused, with its ratio, at tt, slow and fast.
+
+**Start case over its CPU budget** (ring bench, slow, load 8 to 15 on 8 cores): 276 and 231 CPU-s
+(−40 and 105 °C) against about 240 s for both; 14.2k time points a temperature at the 60 ps step,
+5.3 Newton iterations a point with the ring running (the start runs, mostly before the ring swings,
+take 2.5). The 320 ns bias wait and the 400 ns to the count's end are the sequencer's and are not
+shortened. Not met.
+
 ## Whole sign-off
 
 **The last whole run ended SIGNOFF FAIL** (`signoff run signoff/pll.toml`, working tree of commit
