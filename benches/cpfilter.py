@@ -12,8 +12,13 @@ from ngbench import (BenchError, Run, print_figures, pulse_points, pwl_text, rea
 EDGE_S = 100e-12
 DRIVE_OHM = 50
 
-# the vco's IREP device: units of nfet W=2 L=1 on NB_VI
-IREP_UNITS = 10
+# The pump's IREP comes from the vco itself (review W1: Icp at Vd = +0.4 V), its control
+# inputs held at VD_VCO_V about the op-amp's output common mode (VCM). IREP does not depend
+# on the band (band 0 here). One ring node is held by a DC source, so the ring does not
+# oscillate and the transients stay as cheap as with a replica; IREP's mirror is not on the
+# ring's nodes. Icp is also read with the vco's inputs at Vd = 0.
+VD_VCO_V = 0.4
+RING_HOLD = "S1P"
 
 # the vco's V-to-I inputs on each op-amp output (estimate: gates of the V-to-I slices)
 VCO_LOAD_F = 200e-15
@@ -30,7 +35,8 @@ BURST_CYCLES = 60
 BURST_JUDGED = 30
 CM_WINDOW = 0.005
 
-# pump current sweep for the headroom: IREP replica scaled, one run each
+# pump current sweep for the headroom, one run each: IREP scaled by a current source beside
+# the vco's, (scale - 1) times the vco's IREP at VD_VCO_V
 SCALES = [1.0, 1.5, 2.0, 2.25, 2.5, 3.0, 3.5, 4.0]
 
 # UP then DN pulse of each width, each followed by 12 time constants of R3 C1 C2/(C1+C2)
@@ -76,8 +82,18 @@ def pin_points(pulses, vdd):
     return points
 
 
+def op_lines(extra, names=("irep_a", "icp_a")):
+    """An operating point, then IREP (the vco's and `extra`, an expression for the source
+    beside it) and Icp printed."""
+    irep, icp = names
+    return ["op", f"let {irep} = @virep[i] + {extra}",
+            f"let {icp} = @m.xcpf.xcp.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]",
+            f"print {irep} {icp}"]
+
+
 def deck(run, stop):
-    """The bench deck: bias cell, IREP replica, pump, op-amp and filter on the vco's load."""
+    """The bench deck: bias cell, the vco's IREP at Vd = VD_VCO_V, pump, op-amp and filter on
+    the vco's load."""
     vdd = run.vdd
     up, dn, _, _ = schedule()
     up_points = pin_points(up, vdd)
@@ -87,7 +103,6 @@ def deck(run, stop):
     lines = ["* cpfilter bench: pump, op-amp and filter"]
     lines += run.includes(["spice/cpfilter.spice"])
     lines += [
-        ".param irep_scale=1",
         f"vdd vdd 0 {vdd}",
         "* bias cell, enabled from the operating point",
         f"ven en_drv 0 {vdd}",
@@ -95,10 +110,17 @@ def deck(run, stop):
         "vfast fast_drv 0 0",
         f"rfast fast_drv fast {DRIVE_OHM}",
         "xbias en fast nb_oa nb_vi nb_buf vcm vdd 0 bias",
-        "* IREP: a replica of the vco's IREP device, 10 NB_VI units (nfet W=2 L=1) without its",
-        "* cascode, scaled for the headroom sweep",
-        f"xirep irep nb_vi 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-        f" nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult={IREP_UNITS} m={{{IREP_UNITS}*irep_scale}}",
+        f"* IREP from the vco: EN = 1, FAST = 0, band 0, Vd = {VD_VCO_V:+.2f} V about VCM",
+        "evcop vco_vcp vdp vcm 0 1",
+        f"vvdp vdp 0 dc {VD_VCO_V / 2:.6g}",
+        "evcon vco_vcn vdn vcm 0 1",
+        f"vvdn vdn 0 dc {-VD_VCO_V / 2:.6g}",
+        "xvco vco_vcp vco_vcn 0 0 0 en fast nb_vi irep_vco s1p s1n s2p s2n s3p s3n s4p s4n vdd 0 vco",
+        f"* the ring held still at {RING_HOLD}, so that the transients stay cheap",
+        f"vhold {RING_HOLD.lower()} 0 dc {vdd / 2:.6g}",
+        "virep irep irep_vco 0",
+        "* the headroom sweep's extra IREP, beside the vco's",
+        "iextra irep 0 dc 0",
         "* UP, DN, their complements and LOOPEN: 50 ohm drivers, 100 ps edges",
         f"vup up_drv 0 {pwl_text(up_points, vdd)}",
         f"vupb upb_drv 0 {pwl_text(up_points, vdd, invert=True)}",
@@ -117,28 +139,30 @@ def deck(run, stop):
         ".control",
         "set num_threads=1",
         "set wr_singlescale=false",
-        "op",
-        "let irep_a = @m.xirep.msky130_fd_pr__nfet_01v8[id]",
-        "let icp_a = @m.xcpf.xcp.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]",
-        "print irep_a icp_a",
+    ]
+    lines += op_lines(0)
+    lines += [
+        "* the vco's IREP, kept for the sweep's extra current",
+        "set irep_vco = \"$&irep_a\"",
         f"save {' '.join(PROBES)}",
         f"tran 0.1n {stop:.6e}",
         f"wrdata pulses.dat {' '.join(PROBES)}",
     ]
     burst_stop = BURST_AT_S + (BURST_CYCLES + 0.5) * BURST_PERIOD_S
     for scale in SCALES:
+        extra = f"{scale - 1:g} * $irep_vco"
+        lines += [f"let extra = {extra}", "alter iextra dc = $&extra"]
+        lines += op_lines(extra)[:-1]
         lines += [
-            f"alterparam irep_scale={scale:g}",
-            "reset",
-            "op",
-            "let irep_a = @m.xirep.msky130_fd_pr__nfet_01v8[id]",
-            "let icp_a = @m.xcpf.xcp.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]",
             f"echo \"scale {scale:g}\"",
             "print irep_a icp_a",
             f"save {' '.join(PROBES)}",
             f"tran 0.1n {burst_stop:.6e}",
             f"wrdata {data[scale]} {' '.join(PROBES)}",
         ]
+    lines += ["* Icp with the vco's inputs at Vd = 0", "alter iextra dc = 0",
+              "alter vvdp dc = 0", "alter vvdn dc = 0"]
+    lines += op_lines(0, ("irep0_a", "icp0_a"))
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", ["pulses.dat"] + list(data.values())
 
@@ -240,17 +264,27 @@ def symmetry(up_steps, dn_steps, widths, from_width=SYMMETRY_FROM_S):
 
 
 def op_currents(log):
-    """IREP and Icp printed after each operating point, in order."""
+    """IREP and Icp printed after each operating point at Vd = VD_VCO_V, in order, and the
+    pair printed once at Vd = 0."""
     values = []
     for line in log.splitlines():
         parts = line.replace("=", " ").split()
-        if len(parts) == 2 and parts[0] in ("irep_a", "icp_a"):
-            values.append((parts[0], float(parts[1])))
+        if len(parts) == 2 and parts[0] in ("irep_a", "icp_a", "irep0_a", "icp0_a"):
+            try:
+                values.append((parts[0], float(parts[1])))
+            except ValueError:
+                raise BenchError(f"the log's {parts[0]} is not a number: {parts[1]}") from None
     irep = [v for name, v in values if name == "irep_a"]
     icp = [v for name, v in values if name == "icp_a"]
     if len(irep) != len(SCALES) + 1 or len(icp) != len(SCALES) + 1:
         raise BenchError("the log lacks an operating-point current")
-    return irep, icp
+    at_zero = []
+    for wanted in ("irep0_a", "icp0_a"):
+        found = [v for name, v in values if name == wanted]
+        if len(found) != 1:
+            raise BenchError(f"the log prints {wanted} (Vd = 0) {len(found)} times, not once")
+        at_zero.append(found[0])
+    return irep, icp, tuple(at_zero)
 
 
 # ---------------------------------------------------------------- bench
@@ -258,7 +292,7 @@ def op_currents(log):
 def measure(run_dir, log, say=print):
     """Every figure from the bench's data files and log in run_dir."""
     _, _, marks, _ = schedule()
-    irep, icp = op_currents(log)
+    irep, icp, (irep_zero, icp_zero) = op_currents(log)
 
     wave = read_wrdata(os.path.join(run_dir, "pulses.dat"), NAMES)
     vd = wave["vcp"] - wave["vcn"]
@@ -290,6 +324,8 @@ def measure(run_dir, log, say=print):
             f" output CM {output_mean * 1e3:+.3f} mV, worst cycle {100 * errors[-1]:.3f} % of VCM")
     ratio = headroom(SCALES, icp[1:], errors)
 
+    say(f"Vd = {VD_VCO_V:+.2f} V: IREP {irep[0] * 1e6:.3f} uA, Icp {icp[0] * 1e6:.3f} uA; "
+        f"Vd = 0: IREP {irep_zero * 1e6:.3f} uA, Icp {icp_zero * 1e6:.3f} uA")
     return {
         "imax_ratio": ratio,
         "min_pulse_ps": shortest * 1e12,
@@ -303,7 +339,16 @@ def measure(run_dir, log, say=print):
         "ground_cm_mv": 1e3 * means[0][0],
         "output_cm_mv": 1e3 * means[0][1],
         "gain_150ps": gain[150e-12],
-    }
+    }, {"icp_ua": icp_zero * 1e6, "irep_ua": irep_zero * 1e6}
+
+
+def print_measured(figures, at_zero, stream=None):
+    """The figures at Vd = VD_VCO_V, then Icp and IREP at Vd = 0, each under its comment."""
+    print(f"# the pump's IREP from the vco at Vd = {VD_VCO_V:+.2f} V; imax_ratio is over this Icp",
+          file=stream, flush=True)
+    print_figures(figures, stream)
+    print("# the vco at Vd = 0", file=stream, flush=True)
+    print_figures(at_zero, stream)
 
 
 def main():
@@ -312,7 +357,7 @@ def main():
     _, _, _, stop = schedule()
     text, outputs = deck(run, stop)
     log = run_ngspice(run, "cpfilter", text, outputs=outputs)
-    print_figures(measure(run.run_dir, log, run.say))
+    print_measured(*measure(run.run_dir, log, run.say))
 
 
 if __name__ == "__main__":

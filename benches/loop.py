@@ -56,6 +56,18 @@ RING_MINUS = (23e-9, 30e-9)
 RING_BACK_AT = 30e-9
 RING_BACK = (38e-9, 45e-9)
 RING_PROBE_V = 0.1
+# the ends of the Vd that ring_drift allows (review W1): each band used is probed a pair
+# END_PROBE_V either side of each end, for the ring's local Kvco/f and IREP there. The pair
+# is narrower than RING_PROBE_V so that its outer point stays inside the op-amp's +-0.5 V.
+# Each level is held END_HOLD_S and read over its last END_WINDOW_S; the level after the jump
+# from one end to the other is held END_JUMP_HOLD_S. With 8 ns and 7 ns the ring at slow was
+# still moving 3 % a cycle after the jump (band 2, 746 to 496 MHz in four cycles) and 1.3 %
+# at -0.45 V, and the window held only three edges at 380 MHz.
+VD_ENDS_V = (0.4, -0.4)
+END_PROBE_V = 0.05
+END_HOLD_S = 22e-9
+END_JUMP_HOLD_S = 37e-9
+END_WINDOW_S = 10e-9
 RING_WANDER = 0.03
 RING_STEPS_PER_CYCLE = 50
 RING_TOP_HZ = 1.6e9
@@ -94,6 +106,8 @@ FILTER_FREQUENCIES_HZ = np.logspace(3, 10, 36)
 NOISE_FREQUENCIES_HZ = (1e3, 1e9)
 NOISE_POINTS = 20
 JITTER_BAND_HZ = (10e3, 50e6)
+# the ring's figure of merit is read at this offset
+FOM_OFFSET_HZ = 1e6
 
 # the vco's shared bias nodes, which every ring stage sees: their noise is FM (the filtered
 # ring line, the V-to-I line, the cascode gates and the CML loads' gate line)
@@ -218,6 +232,45 @@ def ring_gain(wave, back=True):
         result.update({
             "f_zero": f_zero, "irep": window_mean(time, wave["irep"], *RING_BACK),
             "step_tau": step_time_constant(edges, RING_BACK_AT, f_minus, f_zero, RING_BACK[1])})
+    return result
+
+
+def end_levels(ends=VD_ENDS_V, probe=END_PROBE_V):
+    """Vd levels of the ends run, in time order: a pair about each end, the outer one first
+    for the upper end and the inner one first for the lower, so that Vd only falls."""
+    levels = []
+    for end in sorted(ends, reverse=True):
+        levels += [end + probe, end - probe]
+    return levels
+
+
+def end_schedule(levels, probe=END_PROBE_V, hold=END_HOLD_S, jump=END_JUMP_HOLD_S):
+    """(start, stop) of each level: held `hold`, or `jump` after a step wider than a pair."""
+    times, start = [], 0.0
+    for index, level in enumerate(levels):
+        wide = index > 0 and abs(level - levels[index - 1]) > 2 * probe * (1 + 1e-6)
+        stop = start + (jump if wide else hold)
+        times.append((start, stop))
+        start = stop
+    return times
+
+
+def end_gains(wave, ends=VD_ENDS_V, probe=END_PROBE_V, window=END_WINDOW_S):
+    """Kvco, frequency and IREP at each end of Vd, from a band's ends run.
+
+    Each level of end_levels is read over the last `window` of its hold (end_schedule); an
+    end's Kvco is its pair's difference over 2 probe, its frequency and IREP their means."""
+    levels = end_levels(ends, probe)
+    edges = crossings(wave["time"], wave["s1p"] - wave["s1n"], 0.0)
+    read = {}
+    for level, (_, stop) in zip(levels, end_schedule(levels, probe)):
+        read[level] = (steady_frequency(edges, stop - window, stop),
+                       window_mean(wave["time"], wave["irep"], stop - window, stop))
+    result = {}
+    for end in ends:
+        (f_high, irep_high), (f_low, irep_low) = read[end + probe], read[end - probe]
+        result[end] = {"kvco": (f_high - f_low) / (2 * probe), "f": (f_high + f_low) / 2,
+                       "irep": (irep_high + irep_low) / 2}
     return result
 
 
@@ -493,7 +546,9 @@ def ring_body(setup, vd_steps, code=0, fast=True):
         f"vvcp VCP 0 pwl({' '.join(points_p)})",
         f"vvcn VCN 0 pwl({' '.join(points_n)})",
         "xbias EN FAST NB_OA NB_VI NB_BUF VCM VDD 0 bias",
-        "xvco VCP VCN B0 B1 B2 EN FAST NB_VI IREP_RING S1P S1N S2P S2N S3P S3N S4P S4N VDD 0 vco",
+        "* the vco on its own supply, for its power",
+        f"vddv VDDV 0 {vdd}",
+        "xvco VCP VCN B0 B1 B2 EN FAST NB_VI IREP_RING S1P S1N S2P S2N S3P S3N S4P S4N VDDV 0 vco",
         "* IREP into the pump, whose outputs sit at the virtual ground",
         "virep IREP IREP_RING 0",
         "xcp UP UPB DN DNB INP INN IREP LOOPEN VCM VDD 0 cp",
@@ -625,6 +680,28 @@ def ring_gains(setup, codes, band_hz, full=None):
             line += (f", {r['f_zero'] / 1e6:.1f} MHz at Vd = 0, response "
                      f"{r['step_tau'] * 1e9:.2f} ns, IREP {r['irep'] * 1e6:.2f} uA")
         setup.say(line)
+    return results
+
+
+def ring_ends(setup, codes, band_hz, kvco):
+    """Kvco, frequency and IREP at each end of Vd on the bands asked (end_gains), one run a
+    band from its operating point at the first level. Each band's time step is set from its
+    frequency at the top level."""
+    levels = end_levels()
+    schedule = end_schedule(levels)
+    vd_steps = [(start, level) for level, (start, _) in zip(levels, schedule)]
+    stop = schedule[-1][1]
+    setup.say(f"ring: bands {sorted(codes)} at Vd = " + ", ".join(
+        f"{v:+.2f} V for {(b - a) * 1e9:.0f} ns" for v, (a, b) in zip(levels, schedule)))
+    runs = [(code, stop, (band_hz[code] + kvco[code] * levels[0]) * RING_STEP_MARGIN)
+            for code in sorted(codes)]
+    waves = ring_deck(setup, "ends", runs, vd_steps)
+    results = {code: end_gains(wave) for code, wave in waves.items()}
+    for code, ends in results.items():
+        setup.say(f"band {code}: " + "; ".join(
+            f"Vd {end:+.2f} V: {r['f'] / 1e6:.1f} MHz, Kvco {r['kvco'] / 1e6:.1f} MHz/V, "
+            f"Kvco/f {r['kvco'] / r['f']:.3f} /V, IREP {r['irep'] * 1e6:.2f} uA"
+            for end, r in ends.items()))
     return results
 
 
@@ -1064,12 +1141,12 @@ def ring_runs(setup, code, vd):
     body += kick_source(estimate)
     shared = [f"v({node})" for node in nodes]
     kicked = [f"v({node})" for node in RING_NODES] + [KICK_CURRENT]
-    vectors = kicked + [vector for vector in shared if vector not in kicked]
-    names = ["s1p", "s1n"] + [f"node{k}" for k in range(len(nodes))]
+    vectors = kicked + [vector for vector in shared if vector not in kicked] + ["i(vddv)"]
+    names = ["s1p", "s1n", "ivddv"] + [f"node{k}" for k in range(len(nodes))]
     files = [os.path.join(setup.run_dir, f"fm_{k}.dat") for k in range(len(nodes) + 1)]
     kick_data = os.path.join(setup.run_dir, "isf.dat")
     step = 1 / (LOCK_TARGET_HZ * RING_STEP_MARGIN * RING_STEPS_PER_CYCLE)
-    written = " ".join(["v(s1p)", "v(s1n)"] + shared)
+    written = " ".join(["v(s1p)", "v(s1n)", "i(vddv)"] + shared)
 
     def analysis(data, text):
         lines = [f"save {text}"]
@@ -1094,7 +1171,12 @@ def ring_runs(setup, code, vd):
         voltages = {node: window_mean(wave["time"], wave[f"node{k}"], *FM_WINDOW)
                     for k, node in enumerate(nodes)}
         results.append((steady_frequency(edges, *FM_WINDOW), voltages))
-    return results, isf_results(setup, log, kick_data, estimate)
+        if path == files[0]:
+            # the vco's power from its own supply, on the run without injection
+            power = average_power(wave["time"], wave["ivddv"], setup.vdd, *FM_WINDOW)
+    setup.say(f"vco: {power * 1e3:.3f} mW from its own supply over "
+              f"{FM_WINDOW[0] * 1e9:g} to {FM_WINDOW[1] * 1e9:g} ns at {results[0][0] / 1e6:.1f} MHz")
+    return results, isf_results(setup, log, kick_data, estimate), power
 
 
 def fm_noise(setup, code, vd, runs):
@@ -1800,10 +1882,19 @@ def measure(setup):
         raise BenchError("the band frequencies do not rise with the band code")
     kvco = interpolated_gains(band_hz, {code: gains[code]["kvco"] for code in measured})
 
-    currents = pump_run(setup, [bands[code]["irep"] for code in range(BANDS)])
-    icp = [(up + down) / 2 for up, down in currents]
-    for code, (up, down) in enumerate(currents):
+    # the bands used, at the ends of ring_drift's Vd (review W1)
+    ends = ring_ends(setup, set(used.values()), band_hz, kvco)
+    at_ends = [(code, end) for code in sorted(ends) for end in VD_ENDS_V]
+
+    currents = pump_run(setup, [bands[code]["irep"] for code in range(BANDS)]
+                        + [ends[code][end]["irep"] for code, end in at_ends])
+    icp = [(up + down) / 2 for up, down in currents[:BANDS]]
+    for code, (up, down) in enumerate(currents[:BANDS]):
         setup.say(f"band {code}: Icp {up * 1e6:.3f} up, {down * 1e6:.3f} down uA")
+    for (code, end), (up, down) in zip(at_ends, currents[BANDS:]):
+        ends[code][end]["icp"] = (up + down) / 2
+        setup.say(f"band {code} at Vd {end:+.2f} V: Icp {up * 1e6:.3f} up, "
+                  f"{down * 1e6:.3f} down uA")
     r3, c1, c2 = filter_run(setup)
     op_amp_limit = limit_run(setup)
     pfd = pfd_run(setup, gains[lock_band]["irep"])
@@ -1829,7 +1920,7 @@ def measure(setup):
     params.source = sources(setup, lock_band, op_amp_limit, measured)
     extra = {"icp_a": icp, "irep_a": [bands[code]["irep"] for code in range(BANDS)],
              "used": used, "pfd": pfd, "amplifier_delay_s": amplifier,
-             "op_amp_limit_v": op_amp_limit}
+             "op_amp_limit_v": op_amp_limit, "ends": ends}
     return params, extra
 
 
@@ -1910,6 +2001,36 @@ def model_figures(setup, params, extra):
                          f"{native['bw_mhz']:.2f} MHz, PM {native['pm_deg']:.1f} deg")
             setup.say(line)
             figures.append((ratio, band, label, result))
+            if band == used:
+                figures += end_figures(setup, own, band, ratio, result,
+                                       extra.get("ends", {}).get(band, {}))
+    return figures
+
+
+def end_params(params, band, target, end):
+    """The parameters of the loop locked at `target` on `band` at an end of Vd: the ring's
+    Kvco/f there times the target (the band has drifted so that this Vd holds the target),
+    and the pump's current from IREP there."""
+    gains = list(params.kvco_hz_per_v)
+    gains[band] = end["kvco"] / end["f"] * target
+    return dataclasses.replace(params, kvco_hz_per_v=gains, icp_a=end["icp"])
+
+
+def end_figures(setup, params, band, ratio, calibrated, ends):
+    """The loop's figures on the band used at each end of Vd, with K over the calibrated
+    point's K as k_ratio (review W1)."""
+    figures = []
+    for end in sorted(ends):
+        at_end = end_params(params, band, TARGETS_HZ[ratio], ends[end])
+        result = dict(phase_model.figures(at_end, band, ratio))
+        result["k_ratio"] = result["k_per_s"] / calibrated["k_per_s"]
+        result["vd_v"] = end
+        setup.say(f"/{ratio} band {band} at Vd {end:+.2f} V: Kvco "
+                  f"{at_end.kvco_hz_per_v[band] / 1e6:.0f} MHz/V at the target, Icp "
+                  f"{at_end.icp_a * 1e6:.3f} uA, K {result['k_per_s']:.3e} /s "
+                  f"({result['k_ratio']:.3f} of the calibrated point), fc {result['fc_mhz']:.2f} "
+                  f"MHz, bw {result['bw_mhz']:.2f} MHz, PM {result['pm_deg']:.1f} deg")
+        figures.append((ratio, band, f"Vd = {end:+.2f} V", result))
     return figures
 
 
@@ -1936,7 +2057,7 @@ def noise_by_source(setup, params, extra):
     vd = float(np.clip((LOCK_TARGET_HZ - params.band_hz[code]) / kvco, -VD_REACH_V, VD_REACH_V))
     frequency, control, _ = filter_noise(setup)
     pump_grid, pump = pump_noise(setup, extra["irep_a"][code], params.reset_pulse_s * REF_HZ)
-    runs, kicks = ring_runs(setup, code, vd)
+    runs, kicks, vco_power = ring_runs(setup, code, vd)
     fm_grid, fm, _ = fm_noise(setup, code, vd, runs)
     frequency = same_grid(frequency, pump_grid, fm_grid)
     shared = extra["shared_voltages"] = dict(runs[0][1])
@@ -1945,6 +2066,13 @@ def noise_by_source(setup, params, extra):
     points = np.arange(NOISE_POINTS_CYCLE) / NOISE_POINTS_CYCLE
     ring = phase_noise.ring_phase(frequency, periodic_interp(phases, sensitivity, points),
                                   white, flicker, nodes=len(RING_NODES))
+    # the free ring's own figure of merit, before the loop shapes its noise
+    f0 = runs[0][0]
+    ring_l = phase_noise.spot_dbc(frequency, ring["white"] + ring["flicker"], FOM_OFFSET_HZ)
+    fom = phase_noise.ring_fom(ring_l, f0, vco_power, FOM_OFFSET_HZ)
+    setup.say(f"ring: L({FOM_OFFSET_HZ / 1e6:g} MHz) {ring_l:.1f} dBc/Hz free-running at "
+              f"{f0 / 1e6:.1f} MHz (white and flicker of its nodes), vco {vco_power * 1e3:.3f} mW, "
+              f"figure of merit {fom:.1f} dBc/Hz (estimate)")
 
     spectra = {"pump": phase_noise.output_phase(params, code, 8, frequency, pump_a2=pump)["pump"]}
     for name, spectrum in control.items():
@@ -1972,7 +2100,8 @@ def noise_by_source(setup, params, extra):
     setup.say(f"noise: spectra written to {path}")
     return jitter, frequency, total, {"isf_rms": float(np.sqrt(np.mean(sensitivity ** 2))),
                                       "isf_mean": float(np.mean(sensitivity)),
-                                      "isf_coverage": coverage}
+                                      "isf_coverage": coverage, "ring_l_dbc": ring_l,
+                                      "ring_fom_dbc": fom, "vco_w": vco_power}
 
 
 def lock_from_reset(setup, params):
@@ -2017,6 +2146,9 @@ def print_model(setup, params, extra, figures, times, jitter):
     for ratio, band, label, result in figures:
         print(f"# /{ratio} band {band} ({label})", flush=True)
         print_figures({"bw_mhz": result["bw_mhz"], "pm_deg": result["pm_deg"]})
+        if "k_ratio" in result:
+            side = "high" if result["vd_v"] > 0 else "low"
+            print_figures({f"k_ratio_vd_{side}": result["k_ratio"]})
     for ratio in RATIOS:
         if isinstance(times[ratio], str):
             continue
@@ -2037,7 +2169,14 @@ def print_model(setup, params, extra, figures, times, jitter):
         print_figures({"isf_rms_rad_per_pc": jitter[3]["isf_rms"] * 1e-12,
                        "isf_mean_rad_per_pc": jitter[3]["isf_mean"] * 1e-12,
                        "isf_coverage": jitter[3]["isf_coverage"]})
-    at_lock = [result for ratio, band, _, result in figures if ratio == 8 and band == lock_band][0]
+        print("# the free ring's figure of merit, an estimate: L(1 MHz) of its nodes' white "
+              "and flicker noise through the ISF, and the vco's power from its own supply in "
+              "the ring deck", flush=True)
+        print_figures({"ring_fom_dbc": jitter[3]["ring_fom_dbc"],
+                       "ring_l1m_dbc": jitter[3]["ring_l_dbc"],
+                       "vco_mw": jitter[3]["vco_w"] * 1e3})
+    at_lock = [result for ratio, band, label, result in figures
+               if ratio == 8 and band == lock_band and label == "used"][0]
     print_figures({
         "k_per_s": at_lock["k_per_s"], "fc_mhz": at_lock["fc_mhz"], "fz_mhz": at_lock["fz_mhz"],
         "fp_mhz": at_lock["fp_mhz"], "b": at_lock["b"], "delay_ns": at_lock["delay_ns"],

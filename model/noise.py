@@ -109,3 +109,29 @@ def ring_phase(frequency, sensitivity, white_a2, flicker_a2_hz, nodes):
     flicker = np.sum(np.mean(sensitivity[None, :] * np.sqrt(flicker_a2_hz), axis=1) ** 2)
     return {"white": nodes * white / omega ** 2,
             "flicker": nodes * flicker / (omega / (2 * np.pi)) / omega ** 2}
+
+
+def spot_dbc(frequency, spectrum, at_hz):
+    """L(f) = S(f)/2 in dBc/Hz at one offset, from a one-sided phase spectrum (rad^2/Hz),
+    taken as a power of frequency between its points."""
+    frequency = np.asarray(frequency, dtype=float)
+    spectrum = np.asarray(spectrum, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != spectrum.shape or frequency.size < 2:
+        raise ValueError("the spot noise needs one spectrum value a frequency, two or more")
+    if np.any(np.diff(frequency) <= 0) or np.any(spectrum <= 0) or not np.all(np.isfinite(spectrum)):
+        raise ValueError("the spot noise needs rising frequencies and finite, positive values")
+    if not frequency[0] * (1 - 1e-9) <= at_hz <= frequency[-1] * (1 + 1e-9):
+        raise ValueError(f"{at_hz:g} Hz lies outside the spectrum")
+    level = np.interp(math.log(at_hz), np.log(frequency), np.log(spectrum))
+    return 10 * level / math.log(10) - 10 * math.log10(2)
+
+
+def ring_fom(l_dbc, f0_hz, power_w, offset_hz=1e6):
+    """The oscillator's figure of merit, dBc/Hz:
+    FoM = L(offset) - 20 log10(f0 / offset) + 10 log10(P / 1 mW)."""
+    for name, value in (("f0", f0_hz), ("power", power_w), ("offset", offset_hz)):
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"the figure of merit needs a positive {name}, not {value!r}")
+    if not math.isfinite(l_dbc):
+        raise ValueError("the figure of merit needs a finite L(f)")
+    return l_dbc - 20 * math.log10(f0_hz / offset_hz) + 10 * math.log10(power_w / 1e-3)

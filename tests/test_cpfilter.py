@@ -20,10 +20,12 @@ def test_known_case_gives_its_answers():
         log = handle.read()
     with open(os.path.join(folder, "answers.json")) as handle:
         answers = json.load(handle)
-    figures = cpfilter.measure(folder, log, say=lambda text: None)
+    figures, at_zero = cpfilter.measure(folder, log, say=lambda text: None)
     for name, value in answers.items():
         print(f"{name}: {figures[name]:.6g} against {value}")
         assert figures[name] == pytest.approx(value, rel=1e-3), name
+    # the vco at Vd = 0: 7.5 uA of Icp from 12 uA of IREP, apart from +0.4 V's 10 uA
+    assert at_zero == pytest.approx({"icp_ua": 7.5, "irep_ua": 12.0}, rel=1e-6)
 
 
 def test_garbled_data_fails():
@@ -38,6 +40,45 @@ def test_missing_operating_point_current_fails():
     log = "irep_a = 1.6e-05\nicp_a = 1.0e-05\n"
     with pytest.raises(ngbench.BenchError):
         cpfilter.op_currents(log)
+
+
+def sweep_log(zero="irep0_a = 1.2e-05\nicp0_a = 7.5e-06\n"):
+    """The deck's printed currents: +0.4 V at each scale, then the pair at Vd = 0."""
+    lines = [f"irep_a = {16e-6 * k:.6e}\nicp_a = {10e-6 * k:.6e}\n"
+             for k in [1.0] + cpfilter.SCALES]
+    return "".join(lines) + zero
+
+
+def test_op_currents_at_the_end_and_at_zero():
+    irep, icp, (irep_zero, icp_zero) = cpfilter.op_currents(sweep_log())
+    assert icp[0] == pytest.approx(10e-6) and irep[0] == pytest.approx(16e-6)
+    assert icp[-1] == pytest.approx(40e-6)
+    # the pair at Vd = 0 stays apart from the sweep and keeps its order
+    assert (irep_zero, icp_zero) == pytest.approx((12e-6, 7.5e-6))
+    swapped = cpfilter.op_currents(sweep_log("icp0_a = 7.5e-06\nirep0_a = 1.2e-05\n"))[2]
+    assert swapped == pytest.approx((12e-6, 7.5e-6))
+
+
+@pytest.mark.parametrize("zero", [
+    "",                                                     # missing
+    "irep0_a = 1.2e-05\n",                                   # half missing
+    "irep0_a = 1.2e-05\nicp0_a = 7.5e-06\nicp0_a = 7.5e-06\n",  # twice
+    "irep0_a = 1.2e-05\nicp0_a = nan7\n",                    # garbled
+])
+def test_op_currents_refuse_a_bad_pair_at_zero(zero):
+    with pytest.raises(ngbench.BenchError):
+        cpfilter.op_currents(sweep_log(zero))
+
+
+def test_printed_figures_name_each_vd():
+    import io
+    stream = io.StringIO()
+    cpfilter.print_measured({"imax_ratio": 2.25, "icp_ua": 10.0}, {"icp_ua": 7.5}, stream)
+    lines = stream.getvalue().splitlines()
+    assert lines[0].startswith("# ") and "+0.40 V" in lines[0]
+    assert lines[1:3] == ["imax_ratio = 2.25", "icp_ua = 10"]
+    assert lines[3].startswith("# ") and "Vd = 0" in lines[3]
+    assert lines[4:] == ["icp_ua = 7.5"]
 
 
 def test_cycle_means_of_a_square_wave():

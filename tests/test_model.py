@@ -695,3 +695,141 @@ def test_frequency_offset_leads_then_returns():
     assert slow - plain == pytest.approx(-drift / 2, rel=1e-6, abs=1e-16)
     with pytest.raises(ValueError):
         loop.phase_step_response(p, 3, 8, 1e-9, times, offset=float("nan"))
+
+
+# ---------------------------------------------------------------- the ends of Vd (review W1)
+
+def ends_wave(frequency_at, irep_at, step=2e-12):
+    """S1P, S1N and IREP of a ring held at each level of the ends run in turn, its frequency
+    and IREP given as functions of Vd."""
+    levels = bench.end_levels()
+    stops = np.array([stop for _, stop in bench.end_schedule(levels)])
+    time = np.arange(0, stops[-1] + step, step)
+    # each level holds to the end of its hold and the next begins just after, as in the deck
+    index = np.minimum(np.searchsorted(stops, time * (1 - 1e-9)), len(levels) - 1)
+    vd = np.array(levels)[index]
+    frequency = np.array([frequency_at(v) for v in levels])[index]
+    phase = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * step)))
+    swing = 0.3 * np.sin(2 * np.pi * (phase + 0.3))
+    return {"time": time, "s1p": 1.5 + swing, "s1n": 1.5 - swing,
+            "irep": np.array([irep_at(v) for v in vd])}
+
+
+def test_end_levels_fall_in_pairs_about_each_end():
+    assert bench.end_levels((0.4, -0.4), 0.05) == pytest.approx([0.45, 0.35, -0.35, -0.45])
+    assert bench.end_levels((-0.4, 0.4), 0.05) == pytest.approx([0.45, 0.35, -0.35, -0.45])
+
+
+def test_end_schedule_holds_the_jump_longer():
+    times = bench.end_schedule([0.45, 0.35, -0.35, -0.45], 0.05, hold=20e-9, jump=35e-9)
+    assert np.ravel(times) == pytest.approx([0, 20e-9, 20e-9, 40e-9, 40e-9, 75e-9, 75e-9, 95e-9])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_end_gains_of_a_known_ring(sign):
+    # f = 800 MHz (1 + 0.5 Vd + 0.5 Vd^2): the local Kvco is 400 MHz/V (1 + 2 Vd), so the
+    # ends differ by a factor 9/1 and a swap of the ends or of the pair shows
+    def frequency(vd):
+        return 800e6 * (1 + sign * 0.5 * vd + 0.5 * vd ** 2)
+
+    def irep(vd):
+        return 16e-6 * (1 + vd / 1.2)
+
+    result = bench.end_gains(ends_wave(frequency, irep))
+    for end in (0.4, -0.4):
+        kvco = 400e6 * (sign + 2 * end)
+        print(f"Vd {end:+.1f} V: Kvco {result[end]['kvco'] / 1e6:.2f} against {kvco / 1e6:.2f} MHz/V")
+        assert result[end]["kvco"] == pytest.approx(kvco, rel=3e-3)
+        # the pair's mean frequency is f(end) plus the curvature's 800 MHz * 0.5 * 0.05^2
+        assert result[end]["f"] == pytest.approx(frequency(end) + 800e6 * 0.5 * 0.05 ** 2, rel=1e-4)
+        assert result[end]["irep"] == pytest.approx(irep(end), rel=1e-9)
+
+
+def test_end_gains_refuse_a_stopped_ring():
+    wave = ends_wave(lambda vd: 800e6, lambda vd: 16e-6)
+    stopped = dict(wave, s1p=np.full(wave["time"].shape, 1.2), s1n=np.full(wave["time"].shape, 0.6))
+    with pytest.raises(BenchError):
+        bench.end_gains(stopped)
+    with pytest.raises(BenchError):
+        bench.end_gains(dict(wave, time=wave["time"][: wave["time"].size // 2],
+                             s1p=wave["s1p"][: wave["time"].size // 2],
+                             s1n=wave["s1n"][: wave["time"].size // 2],
+                             irep=wave["irep"][: wave["time"].size // 2]))
+
+
+def test_end_params_take_kvco_over_f_at_the_target_and_the_end_icp():
+    p = known()
+    end = {"kvco": 600e6, "f": 1200e6, "icp": 12e-6}
+    at_end = bench.end_params(p, 3, 800e6, end)
+    # Kvco/f = 0.5 /V at the end, times 800 MHz; the other bands keep theirs
+    assert at_end.kvco_hz_per_v[3] == pytest.approx(400e6)
+    assert at_end.kvco_hz_per_v[2] == p.kvco_hz_per_v[2]
+    assert at_end.icp_a == pytest.approx(12e-6)
+    # K = 2 Icp Kvco R3 / N: (12 * 400) / (10 * 500) of the calibrated point's
+    assert loop.loop_gain(at_end, 3, 8) / loop.loop_gain(p, 3, 8) == pytest.approx(0.96)
+
+
+def test_model_figures_judge_the_band_used_at_each_end():
+    bands = [750e6 * 1.16 ** k for k in range(8)]
+    p = known(band_hz=bands, kvco_hz_per_v=[0.8 * f for f in bands])
+
+    class Quiet:
+        def say(self, text):
+            print(text)
+
+    # a DC-only IREP: the same Icp at both ends, Kvco/f 1/(1.2 + Vd) /V
+    ends = {0: {-0.4: {"kvco": 0.5 / 0.8 * 700e6, "f": 700e6, "icp": p.icp_a},
+                0.4: {"kvco": 0.5 / 1.6 * 900e6, "f": 900e6, "icp": 2 * p.icp_a}}}
+    extra = {"used": {6: 0, 7: 7, 8: 7}, "icp_a": [p.icp_a] * 8, "ends": ends}
+    figures = bench.model_figures(Quiet(), p, extra)
+    at_ends = [(ratio, band, label, result) for ratio, band, label, result in figures
+               if "k_ratio" in result]
+    assert [(ratio, band, label) for ratio, band, label, _ in at_ends] == [
+        (6, 0, "Vd = -0.40 V"), (6, 0, "Vd = +0.40 V")]
+    calibrated = [result for ratio, band, label, result in figures
+                  if (ratio, band, label) == (6, 0, "used")][0]
+    low, high = at_ends[0][3], at_ends[1][3]
+    # K at the end against band 0's own Kvco (0.8 /V at 750 MHz) and Icp
+    assert low["k_ratio"] == pytest.approx(0.625 * 600e6 / (0.8 * 750e6), rel=1e-9)
+    assert high["k_ratio"] == pytest.approx(2 * 0.3125 * 600e6 / (0.8 * 750e6), rel=1e-9)
+    assert low["vd_v"] == -0.4 and high["vd_v"] == 0.4
+    assert low["k_per_s"] == pytest.approx(low["k_ratio"] * calibrated["k_per_s"], rel=1e-12)
+    # less gain, less bandwidth
+    assert low["bw_mhz"] < calibrated["bw_mhz"]
+
+
+# ---------------------------------------------------------------- the ring's figure of merit
+
+def test_spot_noise_of_a_known_spectrum():
+    f = np.array([1e5, 1e7])
+    # S = 2e-12 rad^2/Hz at 1 MHz on a 1/f^2 slope: L = S/2 = -120 dBc/Hz
+    assert noise.spot_dbc(f, 2e-12 * (1e6 / f) ** 2, 1e6) == pytest.approx(-120.0, abs=1e-9)
+    # 1/f^3 through the same point
+    assert noise.spot_dbc(f, 2e-12 * (1e6 / f) ** 3, 1e6) == pytest.approx(-120.0, abs=1e-9)
+    assert noise.spot_dbc(f, 2e-12 * (1e6 / f) ** 2, 1e7) == pytest.approx(-140.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("f, spectrum, at", [
+    ([1e5, 1e7], [1e-10, 1e-14], 2e7),          # outside
+    ([1e7, 1e5], [1e-14, 1e-10], 1e6),          # falling frequencies
+    ([1e5, 1e7], [1e-10, 0.0], 1e6),            # no noise
+    ([1e5, 1e7], [1e-10, float("nan")], 1e6),   # garbled
+    ([1e5, 1e6, 1e7], [1e-10, 1e-14], 1e6),     # one value short
+])
+def test_spot_noise_refuses_garbled_input(f, spectrum, at):
+    with pytest.raises(ValueError):
+        noise.spot_dbc(np.array(f), np.array(spectrum), at)
+
+
+def test_figure_of_merit_of_known_values():
+    # -100 dBc/Hz at 1 MHz from 800 MHz on 2 mW: -100 - 58.06 + 3.01
+    fom = noise.ring_fom(-100.0, 800e6, 2e-3)
+    assert fom == pytest.approx(-100 - 20 * math.log10(800) + 10 * math.log10(2), abs=1e-9)
+    assert fom == pytest.approx(-155.05, abs=0.01)
+    # twice the power costs 3 dB, twice the frequency gains 6 dB
+    assert noise.ring_fom(-100.0, 800e6, 4e-3) - fom == pytest.approx(3.0103, abs=1e-4)
+    assert noise.ring_fom(-100.0, 1600e6, 2e-3) - fom == pytest.approx(-6.0206, abs=1e-4)
+    for bad in ((-100.0, 800e6, 0.0), (-100.0, -800e6, 2e-3), (float("nan"), 800e6, 2e-3),
+                (-100.0, 800e6, float("inf"))):
+        with pytest.raises(ValueError):
+            noise.ring_fom(*bad)

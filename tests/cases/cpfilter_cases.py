@@ -17,6 +17,9 @@ HANDOVER_CM_V = 1.0e-3
 GAINS = {50e-12: 0.2, 75e-12: 0.5, 100e-12: 0.85, 125e-12: 0.92}
 DN_ERROR = {500e-12: 0.015, 300e-12: 0.005}
 CURRENTS = [10e-6, 10e-6, 15e-6, 20e-6, 22.5e-6, 25e-6, 30e-6, 35e-6, 40e-6]
+# IREP and Icp with the vco at Vd = 0, unequal to those at +0.4 V
+ZERO_IREP = 12e-6
+ZERO_ICP = 7.5e-6
 CM_ERRORS = [0.001, 0.002, 0.003, 0.004, 0.0045, 0.006, 0.004, 0.003]
 WORST_CYCLE = 0.0055
 
@@ -75,6 +78,7 @@ def log_text():
     lines = []
     for current in CURRENTS:
         lines += [f"irep_a = {current / 0.625:.6e}", f"icp_a = {current:.6e}"]
+    lines += [f"irep0_a = {ZERO_IREP:.6e}", f"icp0_a = {ZERO_ICP:.6e}"]
     return "\n".join(lines) + "\n"
 
 
