@@ -254,6 +254,21 @@ two can keep different bands (none of run F's kept bands was near one: counts 32
 31.65); and its band frequencies come from the ring deck, 0.20 to 0.23 % below the whole
 macro's open-loop frequency.
 
+**The loop leaves its bandwidth row at the ends of `ring_drift`'s Vd** (model bench, signoff sim
+at tt and slow, 2026-12-23; fast not run): the bands used at /6 /7 /8, probed 0.05 V either side
+of -0.4 and +0.4 V, give Kvco/f 1.44 to 1.47 /V at -0.4 V and 0.50 to 0.55 /V at +0.4 V at tt
+(1.28 to 1.36 and 0.42 to 0.45 at slow), against 0.84 at the calibrated point, while the pump's
+current moves 0.1 to 0.5 %, since the present vco's IREP copies a DC unit only. K is 1.60 to 1.71x
+(tt) and 1.73 to 1.83x (slow) of the calibrated point's at -0.4 V and 0.57 to 0.60x at +0.4 V,
+more than the review's 0.75x to 1.5x, because this ring's Kvco/f is not 1/(Vg + Vd): `bw_mhz`
+9.44 to 9.59 MHz at -0.4 V (tt), 2.51 to 2.66 MHz at +0.4 V (slow), PM 49.2 deg at slow, -0.4 V,
+/6. Cause: IREP without the V-to-I share (review W1). Fix: the vco's redesign, whose IREP copies
+the whole unit; until then both rows stand in `signoff/pending`. On the bench: the first probe
+schedule held each level 15 ns and read its last 7 ns; after the jump from +0.35 to -0.35 V the
+ring at slow still moved 3 % a cycle (band 2, 746 to 496 MHz in four cycles) and the bench refused
+the run, and at tt it had read Kvco/f at -0.4 V 10 % high (1.60 against 1.44 /V, K 1.91x against
+1.71x). Levels are now held 22 ns (37 ns after the jump) and read over 10 ns.
+
 ## control logic
 
 Logic bench (tb/run_logic.py), model/corners/tt.json unless named.
