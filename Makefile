@@ -7,7 +7,7 @@ CELLS := bias pfd cp opamp lfrc vco phbuf div
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 DRAWN := vco bias div
 
-.PHONY: all netlists draw bench lock lock-plot noise-plot tuning-plot logic test dev-header clean
+.PHONY: all netlists draw bench lock lock-plot noise-plot tuning-plot noise-check logic test dev-header clean
 
 all: netlists
 
@@ -66,6 +66,16 @@ noise-plot:
 # Tuning curves from the ring bench's run folders at tt, slow and fast
 tuning-plot:
 	$(PYTHON) benches/plot_tuning.py
+
+# The ring's white phase noise at 1 MHz from its impulse sensitivity against a transient run with
+# seeded noise currents at its nodes (outside CI and signoff), e.g. make noise-check CORNER=slow
+NOISE_PROCESS = $(if $(filter slow,$(CORNER)),ss,$(if $(filter fast,$(CORNER)),ff,tt))
+noise-check: netlists
+	@mkdir -p build/dev build/noise_check/$(CORNER)
+	$(PYTHON) benches/dev_header.py $(NOISE_PROCESS) > build/dev/$(NOISE_PROCESS).spice
+	$(PYTHON) benches/ring_noise.py --header build/dev/$(NOISE_PROCESS).spice --corner $(CORNER) \
+	    --dir build/noise_check/$(CORNER) $(if $(SEED),--seed $(SEED)) \
+	    $(if $(BAND),--band $(BAND) --vd $(VD))
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -254,6 +254,19 @@ two can keep different bands (none of run F's kept bands was near one: counts 32
 31.65); and its band frequencies come from the ring deck, 0.20 to 0.23 % below the whole
 macro's open-loop frequency.
 
+**A seeded PWL noise source is too slow for a long run** (a development deck of eight 3.7 µs
+PWL voltage sources of 120 000 corners each into resistors, nothing else): 442 s of analysis, where
+the same deck with `trrandom` sources took 0.4 s for 0.4 µs. The PWL's cost grows with its corners
+at every time point. Fix: `trrandom` held sources, seeded by `setseed N` in the control script.
+Type 1 is uniform (held samples of rms 0.576 for a value of 1); type 2 is the Gaussian (0.996, the
+samples of two sources correlated by 0.006). Two `.option seed` lines draw a warning and the first
+is kept; `setseed` gave the same samples as `.options seed` and holds whatever the header sets.
+
+**The noise check's runs stopped at 1 ns** (`benches/ring_noise.py`, slow, band 4, noisy and quiet
+runs alike): "Timestep too small; time = 1e-09, timestep = 7.8125e-24" in a diode of the bias
+cell. The noise sources' 31.25 ps holds put a breakpoint on 1 ns, where RSTN's PWL has its corner.
+Fix: the holds start 0.37 of a hold late.
+
 ## control logic
 
 Logic bench (tb/run_logic.py), model/corners/tt.json unless named.
