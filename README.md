@@ -156,7 +156,9 @@ lock-time runner):
 Other targets: `make bench BENCH=phases CORNER=slow SAMPLES=12` runs one bench at one corner
 through signoff; `make logic` runs the logic's self-checking bench; `make draw` rewrites the
 schematics drawn by script (`cells/draw/`); `make lock-plot`, `make noise-plot` and `make
-tuning-plot` redraw the plots from the last runs. CI (`.ci/run`) installs what it uses, builds
+tuning-plot` redraw the plots from the last runs; `make noise-check CORNER=slow` cross-checks the
+ring's white phase noise from its impulse sensitivity against a transient run with seeded noise
+currents at its nodes (`benches/ring_noise.py`, about an hour of CPU, outside CI and signoff). CI (`.ci/run`) installs what it uses, builds
 everything, runs `make test` and then `signoff run -j 4` (fewer jobs on a smaller machine) on every
 configuration in `signoff/`.
 

@@ -156,6 +156,20 @@ charge kicks placed from the ISF run's own edges, which covered 0.936 of the cyc
 0.9 is refused); before, they covered about a quarter of it (model bench development runs of
 2026-12-22: ring white 8.8 and flicker 6.6 ps, 48.3 in all; run E 48.2).
 
+The ring nodes' white part of that estimate has one cross-check by a run with noise in it
+(`make noise-check CORNER=slow`, `benches/ring_noise.py`, 2026-12-23, development header ss,
+1.71 V, 105 °C, band 4, Vd = +0.0316 V, FAST = 0, seed 1). Each of the eight ring nodes gets a
+seeded Gaussian current (`trrandom`, held 62.5 ps, maximum step 12.5 ps) sized from the mean over
+the cycle of the white `.noise` current into S1P (2.62e-23 A²/Hz); 1200 cycles beside the same
+deck with the sources at zero give the edges' k-cycle jitter, c = 4.85e-24 s² a cycle (k = 4 to
+20), and L(1 MHz) = f0³·c/f² = −86.0 dBc/Hz. The impulse sensitivity with the same stationary
+noise gives −84.5 dBc/Hz: the transient reads 1.5 dB lower. The run's two halves read +0.9 and
+−1.1 dB from the whole, and fits over k = 1 to 10 and 4 to 40 read −85.7 and −86.6 dBc/Hz, so the
+difference lies about at the run's statistical spread. Both are estimates; the transient leaves out
+flicker, the shared bias nodes' noise (frequency modulation in the model, the largest term) and the
+noise's variation over the cycle (the model bench's own, cycle-varying figure is −85.3 dBc/Hz). One
+seed and one corner were run; 70.4 CPU-minutes in all (the noisy and quiet runs 66.5).
+
 ### Lock from the hand-over, power and phases
 
 The lock bench starts where the sequencer hands over: the bench searches the band as the RTL does

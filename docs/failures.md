@@ -256,8 +256,8 @@ macro's open-loop frequency.
 
 **A seeded PWL noise source is too slow for a long run** (a development deck of eight 3.7 µs
 PWL voltage sources of 120 000 corners each into resistors, nothing else): 442 s of analysis, where
-the same deck with `trrandom` sources took 0.4 s for 0.4 µs. The PWL's cost grows with its corners
-at every time point. Fix: `trrandom` held sources, seeded by `setseed N` in the control script.
+the same deck with `trrandom` sources took 0.4 s for 0.4 µs (about 0.46 against 0.004 ms a time
+point), so the cost lies in the long PWLs. Fix: `trrandom` held sources, seeded by `setseed N` in the control script.
 Type 1 is uniform (held samples of rms 0.576 for a value of 1); type 2 is the Gaussian (0.996, the
 samples of two sources correlated by 0.006). Two `.option seed` lines draw a warning and the first
 is kept; `setseed` gave the same samples as `.options seed` and holds whatever the header sets.
