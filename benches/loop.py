@@ -2140,15 +2140,20 @@ def lock_from_reset(setup, params):
 
 
 def print_model(setup, params, extra, figures, times, jitter):
-    """The model's figures: bw_mhz and pm_deg at each ratio and band, lock_us at each ratio,
+    """The model's figures: bw_mhz and pm_deg at each ratio and band (bw_end_mhz and
+    pm_end_deg at the ends of ring_drift's Vd), lock_us at each ratio,
     rj_ps when the noise was run, then the parameters."""
     lock_band = extra["used"][8]
     for ratio, band, label, result in figures:
         print(f"# /{ratio} band {band} ({label})", flush=True)
-        print_figures({"bw_mhz": result["bw_mhz"], "pm_deg": result["pm_deg"]})
         if "k_ratio" in result:
+            # the ends of ring_drift's Vd go to their own rows, so that the rows of the
+            # calibrated point keep judging it alone
             side = "high" if result["vd_v"] > 0 else "low"
-            print_figures({f"k_ratio_vd_{side}": result["k_ratio"]})
+            print_figures({"bw_end_mhz": result["bw_mhz"], "pm_end_deg": result["pm_deg"],
+                           f"k_ratio_vd_{side}": result["k_ratio"]})
+        else:
+            print_figures({"bw_mhz": result["bw_mhz"], "pm_deg": result["pm_deg"]})
     for ratio in RATIOS:
         if isinstance(times[ratio], str):
             continue

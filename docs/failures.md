@@ -263,7 +263,7 @@ current moves 0.1 to 0.5 %, since the present vco's IREP copies a DC unit only. 
 more than the review's 0.75x to 1.5x, because this ring's Kvco/f is not 1/(Vg + Vd): `bw_mhz`
 9.44 to 9.59 MHz at -0.4 V (tt), 2.51 to 2.66 MHz at +0.4 V (slow), PM 49.2 deg at slow, -0.4 V,
 /6. Cause: IREP without the V-to-I share (review W1). Fix: the vco's redesign, whose IREP copies
-the whole unit; until then both rows stand in `signoff/pending`. On the bench: the first probe
+the whole unit; until then they stand in `signoff/pending` as the project rows `loop_bandwidth_vd_ends` and `phase_margin_vd_ends` (figures `bw_end_mhz`, `pm_end_deg`), so that the specification rows keep judging the calibrated point. On the bench: the first probe
 schedule held each level 15 ns and read its last 7 ns; after the jump from +0.35 to -0.35 V the
 ring at slow still moved 3 % a cycle (band 2, 746 to 496 MHz in four cycles) and the bench refused
 the run, and at tt it had read Kvco/f at -0.4 V 10 % high (1.60 against 1.44 /V, K 1.91x against

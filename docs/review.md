@@ -79,7 +79,7 @@ Until then `random_jitter` and `quadrature` stand in `signoff/pending`.
 
 | id | failing case | severity | fix | test or run | status |
 |---|---|---|---|---|---|
-| W1 | IREP copies a DC unit only, so the loop gain moves with Vd (0.75× to 1.5× over ±0.4 V) and with γ < 1 | bandwidth and phase-margin rows missed on a part calibrated cold and run hot | IREP copies a whole unit, its DC part and its V-to-I share | Ring bench γ for every band at ±0.4 V at every corner; model bandwidth and phase margin at the worst `ring_drift` Vd; `imax_ratio` at Icp for Vd = +0.4 V | Benches built, design open: the model bench judges `bw_mhz` and `pm_deg` on the bands used at ±0.4 V (Kvco/f there times the target, Icp from IREP there) and prints `k_ratio_vd_low`/`_high`; on the present vco (IREP DC only) K moves 1.60–1.71× / 0.59–0.60× at tt and 1.73–1.83× / 0.57–0.60× at slow, `bw_mhz` 9.44–9.59 MHz at −0.4 V (tt) and 2.51–2.66 MHz at +0.4 V (slow), PM 49.2° at slow (signoff sim, 2026-12-23; fast not run); cpfilter takes IREP from the vco at Vd = +0.4 V: `imax_ratio` 2.98 at tt, Icp 10.28 µA at +0.4 V and at 0. γ in the ring bench not built. Waits for the ring redesign |
+| W1 | IREP copies a DC unit only, so the loop gain moves with Vd (0.75× to 1.5× over ±0.4 V) and with γ < 1 | bandwidth and phase-margin rows missed on a part calibrated cold and run hot | IREP copies a whole unit, its DC part and its V-to-I share | Ring bench γ for every band at ±0.4 V at every corner; model bandwidth and phase margin at the worst `ring_drift` Vd; `imax_ratio` at Icp for Vd = +0.4 V | Benches built, design open: the model bench judges the project rows `loop_bandwidth_vd_ends` and `phase_margin_vd_ends` (`bw_end_mhz`, `pm_end_deg`, the same limits) on the bands used at ±0.4 V (Kvco/f there times the target, Icp from IREP there) and prints `k_ratio_vd_low`/`_high`; on the present vco (IREP DC only) K moves 1.60–1.71× / 0.59–0.60× at tt and 1.73–1.83× / 0.57–0.60× at slow, `bw_mhz` 9.44–9.59 MHz at −0.4 V (tt) and 2.51–2.66 MHz at +0.4 V (slow), PM 49.2° at slow (signoff sim, 2026-12-23; fast not run); cpfilter takes IREP from the vco at Vd = +0.4 V: `imax_ratio` 2.98 at tt, Icp 10.28 µA at +0.4 V and at 0. the ring bench prints γ for every band at ±0.4 V from IREP, and refuses it where IREP does not move with Vd (the present vco, at every corner). Waits for the ring redesign |
 | W2 | Raising the unit current by a third neither covers an extraction factor of 0.45 nor keeps the reach | 800 MHz out of reach after extraction | One scale k = (0.6/0.45)^(1/γ) on each unit's DC and V-to-I parts together; bands planned for 0.6 at slow without wire estimates | Band 7's top at ss, 1.71 V, both temperature ends, at the planned and the raised scale; divider at 1.1 × the raised fast top | Open: not built (ring redesign; the present bands are planned for 0.45) |
 | W3 | Kvco/f of about 0.5 /V contradicts the reach rule, and the loop's noise line is already full | lock reach or jitter budget missed | Kvco/f from the kept core's measured drift and pushing by the reach rule; V-to-I its own 2 ps line | Ring bench drift and pushing of the kept core; model `rj_ps` by source at slow | Open: not built (ring redesign) |
 | W4 | FAST cannot reach the vco's filters, so a filtered ring can stay dead or move through the search | ring dead or counts spoiled at start | FAST as a vco port and a pin of `pll_analog` that charges the filters | Start case at ss, 1.71 V, both temperature ends: each band within 0.5 % of settled when FAST falls and at the first count; the RTL's bias wait, the model's cold start and the retry set from it | Open: not built (ring redesign) |
