@@ -30,11 +30,13 @@ the loop rows and the random-jitter estimate.
 Every row of the specification and of the project, with its limit. All figures come from the
 transistor schematics (junction areas, estimated wire loads) or from the model measured on them;
 nothing is extracted yet. Random jitter is a model estimate. A row that is missed or not built
-stands in `signoff/pending` with its reason. The figure column is run G; the column before it is
-run E, the clean-clone run before this round's CPU work, so that each row's move is shown. The runs are named below
-the table.
+stands in `signoff/pending` with its reason. The figure column is run I, the clean-clone run of
+what is submitted; every figure that run G also judged came out the same in run I, except the pump
+rows, whose IREP now comes from the vco itself at Vd = +0.4 V. The column before it is run E, the
+clean-clone run before the CPU work, so that each row's move is shown. The runs are named below the
+table.
 
-| row | limit | figure, run G (tt / slow / fast where judged) | run E, before | source |
+| row | limit | figure, run I (tt / slow / fast where judged) | run E, before | source |
 |---|---|---|---|---|
 | `band_low` | ≤ 600 MHz | 309.8 / 284.5 / 343.0 MHz (band 0 at −0.4 V) | 309.9 / 286.4 / 343.1 | schematic |
 | `band_high` | ≥ 800 MHz | 1793.3 / 1429.3 / 2288.0 MHz (band 7 at +0.4 V) | 1828.2 / 1460.7 / 2316.8 | schematic |
@@ -54,9 +56,23 @@ the table.
 | `power` | ≤ 12 mW at tt | 6.79 mW (analog macro at 800 MHz; 5.76 / 8.74 mW at slow / fast) | 6.77 (5.74 / 8.72) | schematic |
 | `reference_jitter` | ≤ 18 ps at slow | 1.01 ps p-p (schematic; judged again after extraction, `ring_layout`) | 1.30 | schematic |
 | `lock_perr_step`, `lock_perr_settled` (project) | 1, 0 | 1, 0 at every corner | 1, 0 | schematic |
-| `pump_headroom`, `pump_min_pulse`, `pump_symmetry`, `handover_mv` | ≥ 2, ≤ 150 ps, ≤ 2 %, ≤ 10 mV | tt 2.92 / 125 / 0.25 / 0; slow 3.86 / 125 / 0.13 / 0; fast 2.45 / 125 / 0.56 / 0 | the same | schematic |
+| `pump_headroom`, `pump_min_pulse`, `pump_symmetry`, `handover_mv` | ≥ 2, ≤ 150 ps, ≤ 2 %, ≤ 10 mV | tt 2.98 / 125 / 0.46 / 0; slow 3.97 / 125 / 0.22 / 0; fast 2.98 / 125 / 0.45 / 0 (Icp for the vco's IREP at Vd = +0.4 V) | tt 2.92 / 125 / 0.25 / 0; slow 3.86 / 125 / 0.13 / 0; fast 2.45 / 125 / 0.56 / 0 (a replica of IREP) | schematic |
 | `logic_bench`, `logic_reset` | 0, 0 | failures 0, x_outputs 0 (45 cases) | 0, 0 (30 cases) | RTL |
+| `ring_start_settled` (project) | ≤ 0.5 %, slow | 1.18 % (band 0 at FAST's fall, 105 °C; band 4 over the first count 0.32 %): **missed** (pending) | not built | schematic |
+| `divider_top` (project) | 0, fast | 0 errors at 3355.7 MHz (1.1 × 0.6/0.45 × band 7's top) | not built | schematic |
+| `loop_bandwidth_vd_ends` (project) | 3 to 8 MHz | 3.26–9.59 / 2.51–8.05 / 4.21–10.20 MHz at Vd = ±0.4 V: **missed** (pending) | not built | model on the schematic |
+| `phase_margin_vd_ends` (project) | ≥ 50° | 51.6–57.3 / 49.2–57.1 / 55.0–56.8°: **missed** at slow (pending) | not built | model on the schematic |
 | `flow_setup`, `flow_hold`, `flow_routing` | ≥ 0, ≥ 0, 0 | not built (pending) | not built | |
+
+Run **I** is the clean-clone `.ci/run` of commit ed9ac71 (`git clone` into /tmp, an empty HOME;
+`make`, `make test` with 394 passed, then `signoff run -j 4 signoff/pll.toml`), 2026-12-23 17:46 to
+18:49 on 8 cores with nothing else running: **SIGNOFF OPEN**, 24 of 32 items passed, every
+failing item on `signoff/pending`, `.ci/run` exit 0. It took **62.4 minutes wall and 242.2
+CPU-minutes** (240.4 user, 1.9 system), **over the 180 core-minutes** that keep CI inside 120
+minutes on 2 cores (`docs/failures.md`, whole sign-off). Its ngspice CPU per bench: lock 66.4
+(19.6 / 21.9 / 24.9 at tt / slow / fast), model 46.0 (of it the ends of Vd 17.6), ring 70.1 (the start case at slow
+11.3; run G about 37), phases 18.3, the rest (pfdcp, cpfilter, logic, the benches' Python, tests and build) about 41. The benches that run G also ran took 1.2 to 1.4 times
+their run G CPU in this run; the machine was not compared with run G's.
 
 Run **G** is the clean-clone `.ci/run` of commit 7404317 (`git clone` of the repository into
 /tmp, an empty HOME; `make`, `make test` with 335 passed, then `signoff run -j 4

@@ -112,9 +112,9 @@ REF. `rtl/README.md` has the state table, the gap rules and the clock crossings 
 
 ## Figures of the analog macro
 
-From the transistor schematics (no extraction yet), each from run G, the clean-clone `.ci/run` of
-commit 7404317 (2026-12-23 12:58 to 13:38, `signoff run signoff/pll.toml`; README, results),
-unless named. The README's results table gives the rows as that run judged them. The ring, model
+From the transistor schematics (no extraction yet), each from run I, the clean-clone `.ci/run` of
+commit ed9ac71 (2026-12-23 17:46 to 18:49, `signoff run signoff/pll.toml`; README, results),
+unless named; every figure that run G (commit 7404317) also gave came out the same in run I. The README's results table gives the rows as that run judged them. The ring, model
 and phases benches gave the same figures in run F, the clean-clone run of cfd6004.
 
 ### Ring: bands, pushing and drift (ring bench)
@@ -142,8 +142,8 @@ band 7 top at slow, 1429 MHz, is short of the 1780 MHz that an extraction factor
 
 ### Ring: gamma, start from FAST, divider at the top (ring bench)
 
-From development runs of the ring bench (`signoff sim signoff/pll.toml ring`, schematic,
-2026-12-23 15:51 to 16:40), not from run G.
+From run I; development runs of the ring bench before it (`signoff sim signoff/pll.toml ring`,
+schematic, 2026-12-23 15:51 to 16:40) gave the same figures.
 
 - gamma (f ∝ IREP^γ over −0.4 to 0 V and 0 to +0.4 V, every band, every corner): no value. The
   present vco's IREP copies a DC unit only and moved 0.0 to 2.9 % with Vd (|ln ratio| under the
@@ -155,6 +155,24 @@ From development runs of the ring bench (`signoff sim signoff/pll.toml ring`, sc
 - Divider at the top (fast: ff, 1.89 V, −40 °C): one clock buffer and the divider on their loads,
   fed at 3355.7 MHz (1.1 × 4/3 × band 7's 2288.0 MHz at +0.4 V) between S2P's 1.320 and 1.884 V
   from the corner run: 0 errors over 22 FB periods at ÷8, ÷6 and ÷7 (`divider_top`, met).
+
+### Ring: candidate cores for the redesign (development runs, not the product)
+
+The present CML ring sets its frequency through a replica loop that copies small currents onto
+it, and its low swing sets both its noise and its spacing error. Its figure of merit from the
+model bench's ring-node noise at slow is −141.1 dBc/Hz (L(1 MHz) −84.4 dBc/Hz free running at 805.7 MHz, vco 1.41 mW; run I, an estimate), against the −152 dBc/Hz that the jitter
+budget plans for the ring. Two cores whose frequency is set only by filtered, degenerated band
+units were built and measured on short decks and the ring, model and phases benches (schematic,
+2026-12-23; `docs/failures.md`, vco, has every figure and deck):
+
+| core | pushing | fixed-band drift, −40 to 105 °C | `ring_drift` | γ | band 7 at +0.4 V, ss, 1.71 V, no wire, −40 / 105 °C | latched DC state | quadrature | verdict |
+|---|---|---|---|---|---|---|---|---|
+| full-swing current-starved (slow) | 1.81 %/% | 46 % | 0.818 V | 0.45 to 0.78 | 1604 / 1626 MHz (1693 / 1712 at the raised scale, 1778 needed) | yes, ff 1.89 V 105 °C | 4 of 12 samples measured | no-go |
+| symmetric load, first version (tt) | 0.90 %/% | 31.2 % | 0.855 V | 0.72 to 0.83 below Vd = 0 | 1460 / 1594 MHz (raised scale not run) | none seen | −17.4..18.1 ps, 3σ of 12 | not kept yet |
+
+Neither figure of merit was measured: both cores' control paths responded slower than the model
+bench's 8 ns bound. The product keeps the CML ring until a core meets the drift, pushing, jitter
+and quadrature rows.
 
 ### Loop (model bench, model measured on the transistors)
 
@@ -185,6 +203,14 @@ difference lies about at the run's statistical spread. Both are estimates; the t
 flicker, the shared bias nodes' noise (frequency modulation in the model, the largest term) and the
 noise's variation over the cycle (the model bench's own, cycle-varying figure is −85.3 dBc/Hz). One
 seed and one corner were run; 70.4 CPU-minutes in all (the noisy and quiet runs 66.5).
+
+At the ends of `ring_drift`'s Vd (run I, the band used at each ratio, Kvco/f there times the target
+and Icp from IREP there): the loop gain moves to 1.52 to 1.83 times the calibrated point's at
+Vd = −0.4 V and 0.57 to 0.76 times at +0.4 V, because the present vco's IREP copies a DC unit only.
+`bw_end_mhz` is 9.44 to 9.59 / 7.63 to 8.05 / 9.48 to 10.20 MHz at −0.4 V and 3.26 to 3.56 /
+2.51 to 2.66 / 4.21 to 4.36 MHz at +0.4 V (tt / slow / fast), and `pm_end_deg` 49.2° at slow on
+the ÷6 band at −0.4 V, so the project rows `loop_bandwidth_vd_ends` and `phase_margin_vd_ends`
+are missed (pending) until the vco's IREP copies a whole unit.
 
 ### Lock from the hand-over, power and phases
 

@@ -724,6 +724,96 @@ calculation: +2 to +5.7 mW at tt against the 12 mW power row; 3 ps is out of tha
 0.438 / 0.422 %/% at tt / slow / fast, worst at −40 °C. The earlier 0.18 %/% of a development run
 was read while the bias was still starting (ring bench, below). Not met; cells unchanged.
 
+**Two candidate cores for a ring whose frequency is set only by large or filtered quantities:
+neither is kept yet** (development generators and decks, not committed; schematic, with the wire
+estimates unless stated; 2026-12-23). Both keep the port list, with FAST now a vco port, and
+every current that sets frequency comes from source-degenerated units whose gate line is
+RC-filtered and bypassed by FAST. The baseline to beat is the near-rail ring above (pushing
+1.31 %/%, fixed-band drift 20.4 %, `ring_drift` 0.485 V, Kvco/f 0.80 to 0.44 /V, a latched
+common-mode state, 871 MHz at the slow top) and the present CML ring (figure of merit
+-141.1 dBc/Hz at slow from the model bench's ring-node noise, 1.41 mW in the vco, random jitter
+49.65 ps). Candidate A is no-go on its measured figures. Candidate B passes the start, band-top
+and step checks but misses drift, pushing, the control path's speed and quadrature in its first
+version, so the committed design keeps the CML ring until a version of B meets them.
+
+*Candidate A, the differential current-starved ring at full swing.* Four stages, each a head
+(pfet_01v8_lvt, 34 units W=8 L=0.5, 5.2 kohm res_high_po a unit) and a tail (34 units W=4 L=0.5,
+2.6 kohm a unit) shared by two inverters (P 12/0.15, N 6/0.15) and a latch a third of their size.
+The band units (12 to 45, each a DC part on the filtered VNF and a V-to-I part on VBV, both
+degenerated at about 0.25 V) steer into a degenerated PMOS diode VBP that the heads copy; VBN
+copies VBP for the tails. VNF is NB_VI through two degenerated mirrors and a 2 Mohm, 3 pF filter
+(about 25 kHz) that FAST bypasses. Seen:
+- The heads and tails are too wide: the head sits in triode on every band (within 0.1 V of VDD),
+  so the inverters, not the band current, set the frequency. Ring bench, slow: pushing 1.81 %/%,
+  fixed-band drift 46 % (band 0, 1.71 V), `ring_drift` 0.818 V, Kvco/f 0.67 to 0.39 /V over bands
+  0 to 7, gamma 0.45 to 0.78 over -0.4 to +0.4 V.
+- Their gate area (about 5 pF on VBP) makes the control path slow: the model bench's Vd step took
+  more than 8 ns, so no figure of merit and no random jitter came out of it.
+- A latched common-mode state exists: at ff, 1.89 V, 105 C on band 0 the operating point with EN
+  high has S1P = S1N = 1.12 V and S2P = S2N = 0.22 V, and the transient with no kick stays there.
+  From the EN-low preset the ring sat static 30 to 40 ns after the bias came up (`start_ok` 0).
+- Band 7 at +0.4 V at ss, 1.71 V without the wire estimates: 1604 MHz at -40 C and 1626 MHz at
+  105 C (planned 1333); with every unit's current raised by 1.625 (the raised scale for gamma
+  0.6), 1693 and 1712 MHz against 1778 MHz, at the ring's speed limit.
+- Quadrature, phases bench at slow: 4 of 12 samples measured (the others did not swing within the
+  band search or missed 800 MHz by over 2 %), spacing errors -5.9 to +5.4 ps, spacing sigma 2.0 to
+  4.4 ps through the buffers and 0.9 to 2.5 ps at the ring. vco power about 2.2 mW at 800 MHz, tt.
+- A band 7 to band 0 step with Vd from 0 to -0.4 V kept it running at ss -40 C, tt and ff 105 C.
+Decision: not kept. Pushing, drift, gamma and the raised top are all worse than the baseline, and
+the latched state is back.
+
+*Candidate B, a symmetric-load ring on filtered, degenerated units.* Four stages of an
+nfet_01v8_lvt pair (W=16 L=0.15) with symmetric loads (a diode and a VBP-biased pfet_01v8_lvt,
+W=32 L=0.35, each side). A replica half-stage, one tail into a diode pair, sets VBP, the stages'
+low level, from the same band current, so no amplifier loop copies a small current onto the
+frequency. Each stage has its own tail of band units: 9 to 45 units, each a DC part (nfet W=2 L=1
+on NBF, res_high_po at about 0.12 V) and a V-to-I part (nfet W=2 L=0.5 on VBV), steered on the
+drain side into the stage's sum or a dump node that a matching cascode holds at the same voltage,
+then one nfet_01v8_lvt cascode (W=48) to the pair. NBF is NB_VI through 365 kohm with about 7 pF
+of gates and a MOS capacitor (about 60 kHz), shorted by FAST; the bias cell's line diode is
+degenerated as the units are. IREP is two whole units, DC and V-to-I parts. Seen, in order:
+- With the unit arrays on the tails directly, the ring oscillated in common mode (S1P = S1N,
+  625 MHz at tt on band 7): the arrays' capacitance on the tail gives the common mode gain. Fix:
+  the cascode on each tail, after which the ring runs differentially on every band tried.
+- With the off units steered to VDD their drains swung about 1 V at each band change and their
+  charge moved NBF by 28 mV (FAST high, tt). Fix: the dump node held by a cascode at the sum's
+  voltage.
+- A short res_xhigh_po degeneration (1.7 um) let the operating point at tt settle into a state
+  with nodes below ground and 31 mA in the vco. Fix: res_high_po of at least 2 um for every
+  degeneration.
+- Standard pfet loads gave a 1.1 V swing and half the speed; lvt loads give 0.4 to 0.8 V of swing
+  but collapse at low current and high temperature (ff, 1.71 V, 105 C, band 0 at -0.4 V: 460 MHz
+  with 0.11 V of differential swing).
+- The V-to-I ran out of headroom at Vd = +0.4 V (the pair's drain at 0.02 V, VCP = 1.1 V): fix,
+  wider PMOS diodes (W=40) with less degeneration, after which band 3 at tt moves -30 % / +23 %
+  over -0.4 / +0.4 V and IREP -34 % / +21 %.
+- Ring bench at tt (signoff sim): band_low 331.0 MHz, band_high 1835.5 MHz, overlap 65.1 %,
+  `ring_start` 1, Kvco/f 0.74 to 0.64 /V, gamma 0.72 to 0.83 below Vd = 0 and 1.24 to 1.73 above
+  it (IREP rises less than the ring's current at +0.4 V), but **pushing 0.90 %/%, fixed-band
+  drift 31.2 % and `ring_drift` 0.855 V** (band 0 calibrated at 105 C, 1.71 V, held at -40 C).
+  The ring's own temperature coefficient is not cancelled: the bias cell's resistor mix was set
+  for the CML ring. At slow the ring bench stopped because 800 MHz lies on band 5, above the near
+  bands its point runs measure; at fast its corner run had 28.0 steps a cycle at band 7, +0.4 V
+  (2.4 GHz), under its limit.
+- Band 7 at +0.4 V at ss, 1.71 V without the wire estimates: 1460 MHz at -40 C and 1594 MHz at
+  105 C (planned 1333, met); the raised scale was not run, and at -40 C the tail cascode is left
+  with 0.1 V, so it has little room for it.
+- Quadrature, phases bench at tt, 12 samples (attempt 1 on this core): mean +- 3 sigma
+  -17.4..+18.1 ps against +-12 ps; output spacing sigma 2.8 to 4.9 ps, duty 48.8..49.6 %. At the
+  ring's differential crossings the bench read sigma 5.1 to 5.6 ps, more than at the outputs,
+  which is not understood yet. The stages' tail currents are not the cause: in six mismatch
+  samples of an operating-point deck (tt) the four lay within 1 % of one another. In candidate
+  A's run the buffers added about 4 ps on two spacings (4.2 and 4.4 ps through them against 0.9 ps
+  at the ring); which of the buffer's stages gives it was not measured.
+- Model bench at slow: the ring's response to a Vd step is slower than 8 ns (the V-to-I line VBV
+  drives 450 gates), so no random jitter came out. Fix, not yet run: V-to-I units of half the gate
+  area with twice the line current.
+- vco supply current at tt on band 3 at Vd = 0: 3.07 mA (5.5 mW), above its 5 mW budget, since the
+  off units are dumped and not switched off.
+Next for B: the bias cell's temperature coefficient set against this ring's, the pushing traced
+(bias, V-to-I and buffers apart), the faster V-to-I line, the ring bench's near bands and time
+step for this band plan, and the buffer's matching.
+
 ## phbuf and div
 
 **Comparator output stuck high.** The buffer's first output node was pulled up by a mirror against a
@@ -1060,3 +1150,14 @@ CPU-minutes (140.8 user, 1.5 system): lock 47.6, model 20.9, phases 14.9, ring a
 53, cpfilter about 3.5, tests, logic and build about 2. Against run F: the ring, model, phases and
 cpfilter figures equal; the lock and pfdcp changes as above. Run H (bde39a7, tests and the review table
 changed, 13:41 to 14:17): every figure of run G, 35.1 minutes wall, 124.7 CPU-minutes, exit 0.
+
+**The 180 core-minute aim missed again, 242.2 CPU-minutes** (clean-clone run I of commit ed9ac71,
+2026-12-23, 62.4 minutes wall, nothing else running; README, results). Against run H's 124.7: the
+benches added with the ring's new rows cost about 40 (the model bench's ends of Vd 17.6 over three
+corners, the ring bench's start case at slow 11.3, its bands 5 to 7 at Vd = 0 for gamma and the
+divider case), and the benches that run H also ran took 1.2 to 1.4 times their earlier CPU in this
+run (lock 66.4 against 47.6, phases 18.3 against 14.9). On 2 cores that is about 121 minutes, at
+CI's 120. Not fixed in this run. Cutting the ends deck to the band used at /8 would save about 12
+CPU-minutes but would also let `phase_margin_vd_ends` pass (its misses are on the /6 and /7 bands
+at slow), so it was not done. Open: the whole run's CPU, first the lock bench's closed run and the
+ring bench's corner and start runs.

@@ -67,7 +67,7 @@ run C where they were made.
 | V2 | The relock count clears only on RESTART or EN = 0, so three recovered losses days apart end in FAIL | the clock stops until software restarts it | The count clears once LOCK has held 4096 REF cycles (41 µs; datasheet, lock detector) | Logic bench `relock_spread` (three slips, each after more than the clear time locked: each relocks, no FAIL) and `relock_cap` (losses in a row: FAIL with CAUSE = 0) | Built in `rtl/pll_seq.sv`; both cases pass in run G. A holdover (REF lost for 5 pulses or more) drops LOCK and restarts the clear time, so slips far apart with such losses between them still add up (development run; rtl/README and the datasheet say so) |
 | V3 | FB is driven by a small pair and is also the logic's clock, whose load no bench carries; 60 fF more would move the static phase error by up to 31 ps | `static_phase_error` at risk at slow | A clock buffer on FB at the divider, one branch to the PFD (FB) and one to the logic (FBL); every bench loads FBL with a kit flip-flop's clock pin and a 30 fF route estimate | pfdcp bench at tt, slow, fast (12 samples) in run G; development runs with the branch at 0, 30 and 60 fF (`PFDCP_FBL_ROUTE_FF`) | Built in `cells/div.sch`. `static_phase_error` −25.0..18.9 / −34.5..27.1 / −21.5..14.1 ps, met (run G, where two slow samples whose line crossed zero outside the offsets sampled were run again centred; wider than run E by the new devices' mismatch draws). From 0 to 60 fF no sample's `spe_ps` moved by more than 0.76 / 0.52 / 0.64 ps at tt / slow / fast (development runs, docs/failures.md). Open: the logic clocks about 36 flip-flops on FB, more than the branch is benched with; the datasheet asks its synthesis to drive them through a clock buffer or tree from FBL |
 | V4 | The ISF kicks were spaced on a period read from another deck and covered 0.20 to 0.44 of the cycle; band windows read while the ring settled | the jitter estimate and the bands skewed | Kicks placed from the ISF run's own edges, their phase coverage printed and a run under 0.9 refused; bands read after the ring and the buffers' bias have settled | Model bench `isf_coverage`, `rj_ps` and noise by source at slow; `tests/test_model.py` (coverage of known phases, kicks off the ring's period refused); ring bench's settled corner run | Built. Runs F and G at slow: coverage 0.936, `rj_ps` 49.65 ps (estimate; ring white 15.2, ring flicker 3.6, vco bias and V-to-I 45.1, bias line 13.3, R3 2.2, op-amp 1.5, pump 0.8 ps), against the review's rerun of 48.5 (ring white 11.6, flicker 3.1). `band_high` 1.2 to 2.1 % lower read settled. `random_jitter` stays missed (V5) |
-| V5 | The CML ring's frequency is set by a ratio of small currents that a fast loop copies onto it; its low swing sets both its noise and its spacing error | `random_jitter` and `quadrature` missed | A ring whose frequency is set only by large or filtered quantities, redesigned before the ring is drawn | The ring's redesign: two candidate cores compared on numbers, then `rj_ps` and `quadrature` at every corner | Open: the ring's redesign is the next piece of work; `random_jitter` 49.65 ps and `quadrature` −27.4..23.5 ps stay in `signoff/pending` (run F) |
+| V5 | The CML ring's frequency is set by a ratio of small currents that a fast loop copies onto it; its low swing sets both its noise and its spacing error | `random_jitter` and `quadrature` missed | A ring whose frequency is set only by large or filtered quantities, redesigned before the ring is drawn | The ring's redesign: two candidate cores compared on numbers, then `rj_ps` and `quadrature` at every corner | Open: two candidate cores built and measured (docs/failures.md, vco): the full-swing current-starved ring is no-go, the symmetric-load ring's first version misses pushing (0.90 %/%), fixed-band drift (31 %) and quadrature (−17.4..18.1 ps at tt) and gave no jitter figure; the CML ring stays, and `random_jitter` 49.65 ps and `quadrature` −27.4..23.5 ps stay in `signoff/pending` (runs G and I) |
 | V6 | The clean-clone sign-off took 311 CPU-minutes (195 idle): over CI's 120 minutes on 2 cores | nothing lands on a small machine | Point runs only where a row or the search needs them, runs that end once settled, shorter mismatch transients, set-ups shared | The whole clean-clone `.ci/run`, CPU by the shell's `times` | Met: run G took 142.3 CPU-minutes and 40.0 minutes wall on 8 cores with nothing else running (run F 146.9 and 43.4 with one to three other ngspice runs beside it; run E 311); each row's before and after is in the README |
 | V7 | The lock run started from a preset 1 ns step at the right frequency, so the acquisition from the hand-over ran nowhere; `dj_pp_ps` and the residue were read on a tail still settling | lock rows judged on a start the chip never has | The lock run starts at the hand-over: Vd = 0 on the band the bench's own search keeps (as the RTL does it), LOOPEN, then PFDEN a REF cycle later, REF at a fixed phase, no preset; it ends once the last 20 compares lie within ±60 ps and span at most 10 ps; the model takes the same start and `model_err_pct` is over the largest excursion | Lock bench at tt, slow, fast (run G); `tests/test_lock_measure.py` (hand-over times, settle checks, the model error over the largest excursion, PERR's window in phase, a run ended at the first check) | Built. Run G: locked 1 at every corner, `model_err_pct` 4.68 / 5.25 / 6.43 %, `dj_pp_ps` 2.12 / 1.01 / 3.23 ps, `perr_at_step` 1 (PERR held 18 / 30 / 35 cycles, PERR's window read in phase as the window less the reset pulse), `perr_in_lock` 0, run after PFDEN about 0.82 / 1.22 / 0.74 µs. Open: the settling residue (18.6 / 16.4 / 5.0 ps) still falls by 3.0 / 5.1 / 1.6 ps per 100 ns over the 20 compares it is read on; a round to read `dj_pp_ps` against a slower trend was stopped before a clean-clone run and did not land (docs/failures.md) |
 
@@ -80,8 +80,8 @@ Until then `random_jitter` and `quadrature` stand in `signoff/pending`.
 | id | failing case | severity | fix | test or run | status |
 |---|---|---|---|---|---|
 | W1 | IREP copies a DC unit only, so the loop gain moves with Vd (0.75× to 1.5× over ±0.4 V) and with γ < 1 | bandwidth and phase-margin rows missed on a part calibrated cold and run hot | IREP copies a whole unit, its DC part and its V-to-I share | Ring bench γ for every band at ±0.4 V at every corner; model bandwidth and phase margin at the worst `ring_drift` Vd; `imax_ratio` at Icp for Vd = +0.4 V | Benches built, design open: the model bench judges the project rows `loop_bandwidth_vd_ends` and `phase_margin_vd_ends` (`bw_end_mhz`, `pm_end_deg`, the same limits) on the bands used at ±0.4 V (Kvco/f there times the target, Icp from IREP there) and prints `k_ratio_vd_low`/`_high`; on the present vco (IREP DC only) K moves 1.60–1.71× / 0.59–0.60× at tt and 1.73–1.83× / 0.57–0.60× at slow, `bw_mhz` 9.44–9.59 MHz at −0.4 V (tt) and 2.51–2.66 MHz at +0.4 V (slow), PM 49.2° at slow (signoff sim, 2026-12-23; fast not run); cpfilter takes IREP from the vco at Vd = +0.4 V: `imax_ratio` 2.98 at tt, Icp 10.28 µA at +0.4 V and at 0. the ring bench prints γ for every band at ±0.4 V from IREP, and refuses it where IREP does not move with Vd (the present vco, at every corner). Waits for the ring redesign |
-| W2 | Raising the unit current by a third neither covers an extraction factor of 0.45 nor keeps the reach | 800 MHz out of reach after extraction | One scale k = (0.6/0.45)^(1/γ) on each unit's DC and V-to-I parts together; bands planned for 0.6 at slow without wire estimates | Band 7's top at ss, 1.71 V, both temperature ends, at the planned and the raised scale; divider at 1.1 × the raised fast top | Open: not built (ring redesign; the present bands are planned for 0.45) |
-| W3 | Kvco/f of about 0.5 /V contradicts the reach rule, and the loop's noise line is already full | lock reach or jitter budget missed | Kvco/f from the kept core's measured drift and pushing by the reach rule; V-to-I its own 2 ps line | Ring bench drift and pushing of the kept core; model `rj_ps` by source at slow | Open: not built (ring redesign) |
-| W4 | FAST cannot reach the vco's filters, so a filtered ring can stay dead or move through the search | ring dead or counts spoiled at start | FAST as a vco port and a pin of `pll_analog` that charges the filters | Start case at ss, 1.71 V, both temperature ends: each band within 0.5 % of settled when FAST falls and at the first count; the RTL's bias wait, the model's cold start and the retry set from it | Open: not built (ring redesign) |
-| W5 | The candidate comparison leaves out what sank the full-swing ring before | a core kept that fails pushing, drift or start | Go or no-go on numbers against that ring's recorded figures | Both cores at slow on short decks: figure of merit, pushing, drift, γ spread, band 7 at the raised scale, no latched DC solution, a band 7 → 0 step, spacing σ through each core's buffer, power, recorded in docs/failures.md | Open: not run (ring redesign) |
+| W2 | Raising the unit current by a third neither covers an extraction factor of 0.45 nor keeps the reach | 800 MHz out of reach after extraction | One scale k = (0.6/0.45)^(1/γ) on each unit's DC and V-to-I parts together; bands planned for 0.6 at slow without wire estimates | Band 7's top at ss, 1.71 V, both temperature ends, at the planned and the raised scale; divider at 1.1 × the raised fast top | Open: band 7 at +0.4 V at ss, 1.71 V without the wire estimates measured on both candidates (A 1604 / 1626 MHz, 1693 / 1712 at the raised scale against 1778; B 1460 / 1594 MHz, raised scale not run) at −40 / 105 °C; the ring bench's divider case at 1.1 × 0.6/0.45 × the fast top is built (`divider_top`, met on the present vco at 3355.7 MHz); the present bands stay planned for 0.45 |
+| W3 | Kvco/f of about 0.5 /V contradicts the reach rule, and the loop's noise line is already full | lock reach or jitter budget missed | Kvco/f from the kept core's measured drift and pushing by the reach rule; V-to-I its own 2 ps line | Ring bench drift and pushing of the kept core; model `rj_ps` by source at slow | Open: waits for a kept core (candidate B's drift and pushing, docs/failures.md) |
+| W4 | FAST cannot reach the vco's filters, so a filtered ring can stay dead or move through the search | ring dead or counts spoiled at start | FAST as a vco port and a pin of `pll_analog` that charges the filters | Start case at ss, 1.71 V, both temperature ends: each band within 0.5 % of settled when FAST falls and at the first count; the RTL's bias wait, the model's cold start and the retry set from it | Open: FAST is a port of the vco and of every deck that places it (the CML vco leaves it unconnected, having no filter of its own); the ring bench's start case at slow is built (`ring_start_settled`, 1.18 % on the present vco, pending); the bias wait is unchanged until a kept core's start case sets it |
+| W5 | The candidate comparison leaves out what sank the full-swing ring before | a core kept that fails pushing, drift or start | Go or no-go on numbers against that ring's recorded figures | Both cores at slow on short decks: figure of merit, pushing, drift, γ spread, band 7 at the raised scale, no latched DC solution, a band 7 → 0 step, spacing σ through each core's buffer, power, recorded in docs/failures.md | Run on both candidates, recorded in docs/failures.md: A no-go (pushing 1.81 %/%, drift 46 %, latched at ff 105 °C, raised top missed, no figure of merit); B's first version passes start, step and the planned top but misses pushing and drift, and its figure of merit was not measured. Open until a core passes |
 
