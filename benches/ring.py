@@ -1200,8 +1200,7 @@ def main():
         run.say(f"start on band {band}: {'yes' if result['ok'] else 'NO'}, "
                 f"first swing {result['first_s'] * 1e9:.0f} ns after EN")
     for temp, result in sorted(cases.items()):
-        moved = {band: 100 * (result["found"][key] / f - 1) for key, f in result["settled"].items()
-                 for band in key[:1]}
+        moved = {key[0]: 100 * (result["found"][key] / f - 1) for key, f in result["settled"].items()}
         worst = max(moved, key=lambda band: abs(moved[band]))
         run.say(f"start case at {temp:g} C: band {worst} {moved[worst]:+.3f} % at FAST's fall, band "
                 f"{START_TRIAL_BAND} {100 * (result['counted'] / result['trial'] - 1):+.3f} % over the "

@@ -637,13 +637,16 @@ def test_ring_gain_refuses_a_wandering_ring():
         bench.ring_gain(wandering)
 
 
+class Quiet:
+    """A run's reporter for the model's figures, printing what it is told."""
+
+    def say(self, text):
+        print(text)
+
+
 def test_edge_bands_are_taken_as_if_used_at_the_target():
     bands = [750e6 * 1.16 ** k for k in range(8)]
     p = known(band_hz=bands, kvco_hz_per_v=[0.8 * f for f in bands])
-
-    class Quiet:
-        def say(self, text):
-            print(text)
 
     extra = {"used": {6: 0, 7: 0, 8: 0}, "icp_a": [p.icp_a] * 8}
     figures = bench.model_figures(Quiet(), p, extra)
@@ -772,10 +775,6 @@ def test_end_params_take_kvco_over_f_at_the_target_and_the_end_icp():
 def test_model_figures_judge_the_band_used_at_each_end():
     bands = [750e6 * 1.16 ** k for k in range(8)]
     p = known(band_hz=bands, kvco_hz_per_v=[0.8 * f for f in bands])
-
-    class Quiet:
-        def say(self, text):
-            print(text)
 
     # a DC-only IREP: the same Icp at both ends, Kvco/f 1/(1.2 + Vd) /V
     ends = {0: {-0.4: {"kvco": 0.5 / 0.8 * 700e6, "f": 700e6, "icp": p.icp_a},
