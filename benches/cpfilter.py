@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from ngbench import (BenchError, Run, print_figures, pulse_points, pwl_text, read_wrdata,
-                     run_ngspice, window_mean)
+from ngbench import (BenchError, Run, bias_lines, print_figures, pulse_points, pwl_text,
+                     read_wrdata, run_ngspice, window_mean)
 
 # UP and DN drivers: 50 ohm, 100 ps edges (0 to 100 %)
 EDGE_S = 100e-12
@@ -102,14 +102,8 @@ def deck(run, stop):
     data = {scale: f"burst_{scale:g}.dat" for scale in SCALES}
     lines = ["* cpfilter bench: pump, op-amp and filter"]
     lines += run.includes(["spice/cpfilter.spice"])
+    lines += bias_lines(vdd, DRIVE_OHM)
     lines += [
-        f"vdd vdd 0 {vdd}",
-        "* bias cell, enabled from the operating point",
-        f"ven en_drv 0 {vdd}",
-        f"ren en_drv en {DRIVE_OHM}",
-        "vfast fast_drv 0 0",
-        f"rfast fast_drv fast {DRIVE_OHM}",
-        "xbias en fast nb_oa nb_vi nb_buf vcm vdd 0 bias",
         f"* IREP from the vco: EN = 1, FAST = 0, band 0, Vd = {VD_VCO_V:+.2f} V about VCM",
         "evcop vco_vcp vdp vcm 0 1",
         f"vvdp vdp 0 dc {VD_VCO_V / 2:.6g}",

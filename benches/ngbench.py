@@ -108,6 +108,19 @@ def logic_load(node="FBL", supply="VDDL", route_f=FBL_ROUTE_F):
             f"cfblroute {node} 0 {route_f:.4g}"]
 
 
+def bias_lines(vdd, drive_ohm=50):
+    """Deck lines: the supply and the bias cell, enabled from the operating point."""
+    return [
+        f"vdd vdd 0 {vdd}",
+        "* bias cell, enabled from the operating point",
+        f"ven en_drv 0 {vdd}",
+        f"ren en_drv en {drive_ohm}",
+        "vfast fast_drv 0 0",
+        f"rfast fast_drv fast {drive_ohm}",
+        "xbias en fast nb_oa nb_vi nb_buf vcm vdd 0 bias",
+    ]
+
+
 def level_pwl(steps, vdd, edge=100e-12):
     """PWL text for a logic pin given (time, 0 or 1) steps."""
     points = []

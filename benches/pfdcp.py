@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from ngbench import (FBL_ROUTE_F, BenchError, Run, crossings, log_values, logic_load,
-                     print_figures, pwl_text, read_wrdata, run_ngspice, window_mean)
+from ngbench import (FBL_ROUTE_F, BenchError, Run, bias_lines, crossings, log_values,
+                     logic_load, print_figures, pwl_text, read_wrdata, run_ngspice, window_mean)
 
 REF_HZ = 100e6
 RATIO = 8
@@ -103,18 +103,8 @@ def deck(run, ref_rises, stop, pfden_at, data, route_f=FBL_ROUTE_F, solver=SOLVE
     rstn = [(RSTN_AT_S, 0.0), (RSTN_AT_S + EDGE_S, vdd)]
     lines = ["* pfdcp bench: PFD, pump, op-amp and filter, FB from the divider"]
     lines += run.includes(["spice/cpfilter.spice"], load_cells=True)
+    lines += bias_irep_lines(vdd)
     lines += [
-        f"vdd vdd 0 {vdd}",
-        "* bias cell, enabled from the operating point",
-        f"ven en_drv 0 {vdd}",
-        f"ren en_drv en {DRIVE_OHM}",
-        "vfast fast_drv 0 0",
-        f"rfast fast_drv fast {DRIVE_OHM}",
-        "xbias en fast nb_oa nb_vi nb_buf vcm vdd 0 bias",
-        "* IREP: a replica of the vco's IREP device, 10 NB_VI units (nfet W=2 L=1) without its",
-        "* cascode",
-        f"xirep irep nb_vi 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-        f" nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult={IREP_UNITS} m={IREP_UNITS}",
         "* REF: 50 ohm, 100 ps edges",
         f"vref ref_drv 0 {pwl_text(ref_points(ref_rises, vdd), vdd)}",
         f"rref ref_drv ref {DRIVE_OHM}",
@@ -135,25 +125,49 @@ def deck(run, ref_rises, stop, pfden_at, data, route_f=FBL_ROUTE_F, solver=SOLVE
         f"rpfden pfden_drv pfden {DRIVE_OHM}",
         f"vloopen loopen_drv 0 {pwl_text(loopen, vdd)}",
         f"rloopen loopen_drv loopen {DRIVE_OHM}",
+    ]
+    lines += loop_lines()
+    lines += transient_lines(solver, PROBES, TRAN_STEP_S, stop, data)
+    return "\n".join(lines) + "\n"
+
+
+def bias_irep_lines(vdd):
+    """Deck lines: the supply, the bias cell enabled from the operating point and IREP's replica."""
+    return bias_lines(vdd, DRIVE_OHM) + [
+        "* IREP: a replica of the vco's IREP device, 10 NB_VI units (nfet W=2 L=1) without its",
+        "* cascode",
+        f"xirep irep nb_vi 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+        f" nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult={IREP_UNITS} m={IREP_UNITS}",
+    ]
+
+
+def loop_lines():
+    """Deck lines: the PFD into the pump, op-amp and filter, on their loads."""
+    return [
         "xpfd ref fb pfden up upb dn dnb perr vdd 0 pfd",
         "xcpf up upb dn dnb irep loopen vcm nb_oa vcp vcn vdd 0 cpfilter",
         "* loads: the vco's V-to-I inputs (estimate) and PERR's logic gate",
         f"cvcp vcp 0 {VCO_LOAD_F:.3e}",
         f"cvcn vcn 0 {VCO_LOAD_F:.3e}",
         f"cperr perr 0 {PERR_LOAD_F:.3e}",
+    ]
+
+
+def transient_lines(solver, probes, step, stop, data):
+    """Deck lines from the options to the end: one transient, its probes written to data."""
+    return [
         f".options method=trap wnflag=1 {solver}".rstrip(),
         ".control",
         "set num_threads=1",
         "set wr_singlescale=false",
-        f"save {' '.join(PROBES)}",
-        f"tran {TRAN_STEP_S:.3e} {stop:.6e}",
-        f"wrdata {data} {' '.join(PROBES)}",
+        f"save {' '.join(probes)}",
+        f"tran {step:.3e} {stop:.6e}",
+        f"wrdata {data} {' '.join(probes)}",
         "rusage all",
         "quit",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 def find_deck(run, stop, data, route_f=FBL_ROUTE_F, solver=SOLVERS[0]):
@@ -178,18 +192,8 @@ def find_deck(run, stop, data, route_f=FBL_ROUTE_F, solver=SOLVERS[0]):
         "vref ref 0 0",
         "vpfden pfden 0 0",
         "xpfd ref fb pfden up upb dn dnb perr vdd 0 pfd",
-        f".options method=trap wnflag=1 {solver}".rstrip(),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale=false",
-        "save v(fb)",
-        f"tran {FIND_STEP_S:.3e} {stop:.6e}",
-        f"wrdata {data} v(fb)",
-        "rusage all",
-        "quit",
-        ".endc",
-        ".end",
     ]
+    lines += transient_lines(solver, ["v(fb)"], FIND_STEP_S, stop, data)
     return "\n".join(lines) + "\n"
 
 

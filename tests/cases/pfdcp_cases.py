@@ -33,6 +33,20 @@ def edge_wave(time, rises, high_for=PERIOD / 2):
     return value
 
 
+def filter_charges(time, refs, fbs, charges):
+    """Differential voltages of C1 and C2 (in V of C1) after each cycle's charge, put on C1
+    0.3 ns after the later of REF and FB and shared with C2 through R3."""
+    v1 = np.zeros_like(time)
+    v2 = np.zeros_like(time)
+    for charge, ref, fb in zip(charges, refs, fbs):
+        at = max(ref, fb) + 0.3e-9
+        after = time >= at
+        decay = np.exp(-(time[after] - at) / TAU)
+        v1[after] += charge / (1 + RATIO) + charge * RATIO / (1 + RATIO) * decay
+        v2[after] += charge / (1 + RATIO) * (1 - decay)
+    return v1, v2
+
+
 def offsets_case(folder):
     warm = [pfdcp.OFFSETS_S[0]] * (pfdcp.WARM_CYCLES + 1)
     plan = warm + list(pfdcp.OFFSETS_S) + list(pfdcp.LONG_OFFSETS_S)
@@ -43,18 +57,10 @@ def offsets_case(folder):
                             np.maximum(refs, fbs) + 150e-12])
     time = np.unique(np.concatenate((np.linspace(0.0, stop, 1001), marks - EDGE / 2,
                                      marks + EDGE / 2, np.maximum(refs, fbs) + 0.3e-9)))
-    v1 = np.zeros_like(time)
-    v2 = np.zeros_like(time)
-    for offset, ref, fb in zip(plan, refs, fbs):
-        if ref < PFDEN_AT:
-            continue
-        gain = LINEAR_GAIN if offset in pfdcp.LONG_OFFSETS_S else GAIN
-        charge = gain * (offset - SPE)
-        at = max(ref, fb) + 0.3e-9
-        after = time >= at
-        decay = np.exp(-(time[after] - at) / TAU)
-        v1[after] += charge / (1 + RATIO) + charge * RATIO / (1 + RATIO) * decay
-        v2[after] += charge / (1 + RATIO) * (1 - decay)
+    charges = [0.0 if ref < PFDEN_AT else
+               (LINEAR_GAIN if offset in pfdcp.LONG_OFFSETS_S else GAIN) * (offset - SPE)
+               for offset, ref in zip(plan, refs)]
+    v1, v2 = filter_charges(time, refs, fbs, charges)
     vcp = VCM + v1 / 2
     vcn = VCM - v1 / 2
     ground = np.full_like(time, VCM)
