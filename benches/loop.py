@@ -1048,6 +1048,9 @@ def noise_deck(setup, name, body, output, source, frequencies=NOISE_FREQUENCIES_
     return read_raw(raw)
 
 
+# the pump's common-mode hold: its devices are named XMH... in the cp schematic
+HOLD_PREFIX = "xmh"
+
 NOISE_INPUT = ["* the noise analysis's nominal input, on nothing", "vnoisein NOISEIN 0 dc 0 ac 1",
                "rnoisein NOISEIN 0 1k"]
 
@@ -1080,9 +1083,10 @@ def filter_noise(setup):
 def pump_noise(setup, irep, duty):
     """The pump's differential output current noise in lock, one side's equivalent (A^2/Hz).
 
-    Its outputs carry noise only while UP and DN are on together, for the reset pulse of
-    each REF cycle: the white part scales with that duty and the flicker part, which moves
-    slowly, with its square."""
+    Its switched outputs carry noise only while UP and DN are on together, for the reset
+    pulse of each REF cycle: the white part scales with that duty and the flicker part, which
+    moves slowly, with its square. The common-mode hold drives INP and INN at all times, so
+    its devices count in full."""
     vdd = setup.vdd
     half = vdd / 2
     body = supplies(vdd)
@@ -1097,10 +1101,28 @@ def pump_noise(setup, irep, duty):
     setup.say(f"noise: the pump with UP and DN on, duty {duty:.4f}")
     frequency, devices, flicker = noise_parts(noise_deck(setup, "pump_noise", body,
                                                          "v(sensep,sensen)", "vnoisein"))
-    white = sum(devices[path] - flicker.get(path, 0.0) for path in devices if instance(path) != "bench")
-    slow = sum(flicker.get(path, 0.0) for path in devices if instance(path) != "bench")
+    return frequency, pump_spectrum(devices, flicker, duty)
+
+
+def pump_spectrum(devices, flicker, duty):
+    """One side's equivalent of the pump's differential noise in lock, from each device's
+    noise with UP and DN on: the switched devices by duty (white) and its square (flicker),
+    the common-mode hold in full."""
+    pump = [path for path in devices if instance(path) != "bench"]
+    switched = [path for path in pump if not held(path)]
+    if len(switched) == len(pump):
+        raise BenchError("the pump's noise names no device of its common-mode hold")
+    white = sum(devices[path] - flicker.get(path, 0.0) for path in switched)
+    slow = sum(flicker.get(path, 0.0) for path in switched)
+    always = sum(devices[path] for path in pump if held(path))
     # (i_INP - i_INN) / 2 is one side's equivalent of Icp
-    return frequency, (duty * white + duty ** 2 * slow) / 4
+    return (duty * white + duty ** 2 * slow + always) / 4
+
+
+def held(path):
+    """A device of the pump's common-mode hold (m.xcp.xmhp1.msky... is one)."""
+    fields = path.split(".")
+    return len(fields) > 3 and fields[1] == "xcp" and fields[2].startswith(HOLD_PREFIX)
 
 
 def fm_sensitivity(base, runs, nodes):

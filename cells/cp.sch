@@ -4,7 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {cp: fully differential charge pump, Icp = alpha IREP (alpha = 5/8), own CMFB parked while LOOPEN = 0} -400 -400 0 0 0.4 0.4 {}
+T {cp: fully differential charge pump, Icp = alpha IREP (alpha = 5/8), own CMFB parked while LOOPEN = 0, common-mode hold always on} -400 -400 0 0 0.4 0.4 {}
+T {Common-mode hold: the switched CMFB reaches INP and INN only while UP or DN is on, a few % of a REF cycle in lock,
+less than the switching charge each cycle leaves there. The hold senses SENP and SENN against VCM and pushes
+equal currents into both sides at all times; its sources and sinks are matched, so only their mismatch is differential.} -400 2000 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=UP}
 C {devices/ipin.sym} -400 -280 0 0 {name=p2 lab=UPB}
 C {devices/ipin.sym} -400 -260 0 0 {name=p3 lab=DN}
@@ -937,3 +940,265 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1560 1770 0 0 {name=l201 lab=LOOPEN}
 C {devices/lab_pin.sym} 1560 1830 0 0 {name=l202 lab=VSS}
 T {wire} 1590 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MHT1
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2070 0 0 {name=l203 lab=HT1}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=l204 lab=NB}
+C {devices/lab_pin.sym} 20 2130 0 0 {name=l205 lab=VSS}
+C {devices/lab_pin.sym} 20 2100 0 0 {name=l206 lab=VSS}
+T {hold tail, two units in series: about IREP/16} 30 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2100 0 0 {name=MHT2
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 2070 0 0 {name=l207 lab=HT}
+C {devices/lab_pin.sym} 240 2100 0 0 {name=l208 lab=NB}
+C {devices/lab_pin.sym} 280 2130 0 0 {name=l209 lab=HT1}
+C {devices/lab_pin.sym} 280 2100 0 0 {name=l210 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2100 0 0 {name=MHSP
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 2070 0 0 {name=l211 lab=HX}
+C {devices/lab_pin.sym} 500 2100 0 0 {name=l212 lab=SENP}
+C {devices/lab_pin.sym} 540 2130 0 0 {name=l213 lab=HT}
+C {devices/lab_pin.sym} 540 2100 0 0 {name=l214 lab=VSS}
+T {hold sense half, weak inversion} 550 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 2100 0 0 {name=MHSN
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 800 2070 0 0 {name=l215 lab=HX}
+C {devices/lab_pin.sym} 760 2100 0 0 {name=l216 lab=SENN}
+C {devices/lab_pin.sym} 800 2130 0 0 {name=l217 lab=HT}
+C {devices/lab_pin.sym} 800 2100 0 0 {name=l218 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 2100 0 0 {name=MHRP
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 2070 0 0 {name=l219 lab=HR}
+C {devices/lab_pin.sym} 1020 2100 0 0 {name=l220 lab=VCM}
+C {devices/lab_pin.sym} 1060 2130 0 0 {name=l221 lab=HT}
+C {devices/lab_pin.sym} 1060 2100 0 0 {name=l222 lab=VSS}
+T {hold reference half} 1070 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 2100 0 0 {name=MHRN
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 2070 0 0 {name=l223 lab=HR}
+C {devices/lab_pin.sym} 1280 2100 0 0 {name=l224 lab=VCM}
+C {devices/lab_pin.sym} 1320 2130 0 0 {name=l225 lab=HT}
+C {devices/lab_pin.sym} 1320 2100 0 0 {name=l226 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 2100 0 0 {name=MHPX
+L=20
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 2130 0 0 {name=l227 lab=HX}
+C {devices/lab_pin.sym} 1540 2100 0 0 {name=l228 lab=HX}
+C {devices/lab_pin.sym} 1580 2070 0 0 {name=l229 lab=VDD}
+C {devices/lab_pin.sym} 1580 2100 0 0 {name=l230 lab=VDD}
+T {L=20: 0.6 % matching at 0.5 uA} 1590 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 2100 0 0 {name=MHPR
+L=20
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1840 2130 0 0 {name=l231 lab=HR}
+C {devices/lab_pin.sym} 1800 2100 0 0 {name=l232 lab=HR}
+C {devices/lab_pin.sym} 1840 2070 0 0 {name=l233 lab=VDD}
+C {devices/lab_pin.sym} 1840 2100 0 0 {name=l234 lab=VDD}
+T {matches XMHPX} 1850 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2400 0 0 {name=MHP1
+L=20
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=l235 lab=INP}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l236 lab=HR}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=l237 lab=VDD}
+C {devices/lab_pin.sym} 20 2400 0 0 {name=l238 lab=VDD}
+T {source into INP, always on} 30 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 2400 0 0 {name=MHP2
+L=20
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 2430 0 0 {name=l239 lab=INN}
+C {devices/lab_pin.sym} 240 2400 0 0 {name=l240 lab=HR}
+C {devices/lab_pin.sym} 280 2370 0 0 {name=l241 lab=VDD}
+C {devices/lab_pin.sym} 280 2400 0 0 {name=l242 lab=VDD}
+T {matches XMHP1} 290 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 2400 0 0 {name=MHPM
+L=20
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 2430 0 0 {name=l243 lab=HM}
+C {devices/lab_pin.sym} 500 2400 0 0 {name=l244 lab=HX}
+C {devices/lab_pin.sym} 540 2370 0 0 {name=l245 lab=VDD}
+C {devices/lab_pin.sym} 540 2400 0 0 {name=l246 lab=VDD}
+T {sense half turned} 550 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2400 0 0 {name=MHNM
+L=20
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 800 2370 0 0 {name=l247 lab=HM}
+C {devices/lab_pin.sym} 760 2400 0 0 {name=l248 lab=HM}
+C {devices/lab_pin.sym} 800 2430 0 0 {name=l249 lab=VSS}
+C {devices/lab_pin.sym} 800 2400 0 0 {name=l250 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2400 0 0 {name=MHN1
+L=20
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 2370 0 0 {name=l251 lab=INP}
+C {devices/lab_pin.sym} 1020 2400 0 0 {name=l252 lab=HM}
+C {devices/lab_pin.sym} 1060 2430 0 0 {name=l253 lab=VSS}
+C {devices/lab_pin.sym} 1060 2400 0 0 {name=l254 lab=VSS}
+T {sink from INP, always on} 1070 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2400 0 0 {name=MHN2
+L=20
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 2370 0 0 {name=l255 lab=INN}
+C {devices/lab_pin.sym} 1280 2400 0 0 {name=l256 lab=HM}
+C {devices/lab_pin.sym} 1320 2430 0 0 {name=l257 lab=VSS}
+C {devices/lab_pin.sym} 1320 2400 0 0 {name=l258 lab=VSS}
+T {matches XMHN1} 1330 2340 0 0 0.2 0.2 {}

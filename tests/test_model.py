@@ -577,6 +577,24 @@ def test_noise_parts_by_device_and_group():
     assert bench.instance("r.rdcp") == "bench"
 
 
+def test_pump_spectrum_counts_the_hold_in_full():
+    switched = "m.xcp.xmp1.msky130_fd_pr__pfet_01v8_lvt"
+    hold = "m.xcp.xmhp1.msky130_fd_pr__pfet_01v8_lvt"
+    devices = {switched: np.array([5e-20, 4e-20]), hold: np.array([3e-21, 2e-21]),
+               "r.rbench": np.array([1.0, 1.0])}
+    flicker = {switched: np.array([1e-20, 0.0]), hold: np.array([1e-21, 0.0])}
+    spectrum = bench.pump_spectrum(devices, flicker, 0.02)
+    print(f"pump, one side: {spectrum}")
+    assert spectrum == pytest.approx([(0.02 * 4e-20 + 0.02 ** 2 * 1e-20 + 3e-21) / 4,
+                                      (0.02 * 4e-20 + 2e-21) / 4], rel=1e-12)
+    assert bench.held(hold) and not bench.held(switched)
+    assert not bench.held("m.xvco.xmh1.msky130_fd_pr__nfet_01v8")
+    # without the hold's devices the spectrum is refused
+    del devices[hold]
+    with pytest.raises(BenchError):
+        bench.pump_spectrum(devices, flicker, 0.02)
+
+
 def test_noise_parts_refuse_what_does_not_add_up():
     vectors = noise_vectors()
     vectors["onoise_spectrum"] = np.sqrt([1e-15, 1e-15])
