@@ -9,7 +9,6 @@ from pfdcp import (QUIET_S, SOLVERS, bias_irep_lines, capacitor_ratio, charge_st
                    loop_lines, ref_points, simulate, transient_lines)
 
 REF_HZ = 100e6
-EDGE_S = 100e-12
 DRIVE_OHM = 50
 
 # REF and FB each leave a kit clock buffer; the loop starts closed and in phase
@@ -28,7 +27,8 @@ END_MARGIN_S = 1e-9
 LEVEL_STEP_V = 0.05
 LEVEL_RANGE_V = (-0.6, 0.3)
 
-# the pump's pulses are 200 ps; the common mode moves slowly
+# largest time step: at -0.3 V at fast, 20 ps read the drift 1.5 times as fast as 10 ps and
+# 50 ps four times; 5 ps read as 10 ps
 TRAN_STEP_S = 10e-12
 
 PROBES = ["v(ref)", "v(fb)", "v(vcp)", "v(vcn)", "v(xcpf.inp)", "v(xcpf.inn)",

@@ -7,7 +7,7 @@ E {}
 T {cp: fully differential charge pump, Icp = alpha IREP (alpha = 5/8), own CMFB parked while LOOPEN = 0, common-mode hold always on} -400 -400 0 0 0.4 0.4 {}
 T {Common-mode hold: the switched CMFB reaches INP and INN only while UP or DN is on, a few % of a REF cycle in lock,
 less than the switching charge each cycle leaves there. The hold senses SENP and SENN against VCM and pushes
-equal currents into both sides at all times; its sources and sinks are matched, so only their mismatch is differential.} -400 2000 0 0 0.25 0.25 {}
+equal currents into both sides at all times; its sources and sinks are matched, so only their mismatch is differential.} -400 1900 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=UP}
 C {devices/ipin.sym} -400 -280 0 0 {name=p2 lab=UPB}
 C {devices/ipin.sym} -400 -260 0 0 {name=p3 lab=DN}

@@ -5,7 +5,8 @@ PHY. A 100 MHz reference is multiplied by 6, 7 or 8 to give 600, 700 or 800 MHz 
 spaced by a quarter cycle (CLK0, CLK90, CLK180, CLK270), from −40 to 105 °C and 1.71 to 1.89 V.
 Its loop filter is active and fully differential: a differential charge pump drives a two-stage
 Miller op-amp whose virtual ground holds both pump outputs at one voltage, with R3, C2 and C1 in
-each feedback path. The pump current is mirrored from one unit of the ring's band current, and the
+each feedback path; the pump's own common-mode loop and an always-on common-mode hold keep that
+virtual ground at VCM, also between the pulses in lock. The pump current is mirrored from one unit of the ring's band current, and the
 V-to-I gain grows with the units switched on, so the loop gain K = 2·α·fref·R3/Rdeg does not depend
 on the band, the ratio or the process. Control logic in SystemVerilog starts it from reset: bias,
 binary band search against REF, hand-over, lock detect, loss-of-lock, REF watchdog and an APB3
@@ -15,7 +16,8 @@ the loop rows and the random-jitter estimate.
 ```
  REF 100 MHz ──► PFD ──UP/UPB, DN/DNB──► CP ──INP/INN──► OPAMP + LFRC ──VCP/VCN──► VCO
                  ▲  matched receivers,   fully diff.,    R3 + C2, C1 each side    │ V-to-I, 3-bit band units,
-                 │  reset delay, PERR    own CM loop     (virtual ground)         │ 4-stage diff. ring
+                 │  reset delay, PERR    own CM loop,    (virtual ground)         │ 4-stage diff. ring
+                 │                       CM hold                                  │
                  │                        ▲ IREP (Icp = α·Iunit) ◄────────────────┤
                  └──── FB ◄── DIV /6/7/8 (TSPC), FB buffer ◄── PHBUF (stage 2) ◄──┤ 8 phases
                               FBL (logic branch) ──► CTRL                         │
@@ -30,39 +32,51 @@ the loop rows and the random-jitter estimate.
 Every row of the specification and of the project, with its limit. All figures come from the
 transistor schematics (junction areas, estimated wire loads) or from the model measured on them;
 nothing is extracted yet. Random jitter is a model estimate. A row that is missed or not built
-stands in `signoff/pending` with its reason. The figure column is run I, the clean-clone run of
-what is submitted; every figure that run G also judged came out the same in run I, except the pump
-rows, whose IREP now comes from the vco itself at Vd = +0.4 V. The column before it is run E, the
-clean-clone run before the CPU work, so that each row's move is shown. The runs are named below the
-table.
+stands in `signoff/pending` with its reason. The figure column is run J, the clean-clone run of
+what is submitted. The column before it is run I, the clean-clone run before the pump's
+common-mode hold, so that each row's move is shown ("the same" where run J gave run I's figure).
+The runs are named below the table.
 
-| row | limit | figure, run I (tt / slow / fast where judged) | run E, before | source |
+| row | limit | figure, run J (tt / slow / fast where judged) | run I, before | source |
 |---|---|---|---|---|
-| `band_low` | ≤ 600 MHz | 309.8 / 284.5 / 343.0 MHz (band 0 at −0.4 V) | 309.9 / 286.4 / 343.1 | schematic |
-| `band_high` | ≥ 800 MHz | 1793.3 / 1429.3 / 2288.0 MHz (band 7 at +0.4 V) | 1828.2 / 1460.7 / 2316.8 | schematic |
-| `band_overlap` | ≥ 10 % | 78.93 / 77.47 / 80.49 % | 79.0 / 78.2 / 80.5 | schematic |
-| `ring_drift` (project) | ≤ 0.4 V | 0.055 / 0.163 / 0.178 V | 0.055 / 0.155 / 0.177 | schematic |
-| `ring_start` (project) | 1 | 1 / 1 / 1 (every band, from EN, no `.ic`) | 1 / 1 / 1 | schematic |
-| `loop_bandwidth` | 3 to 8 MHz | 4.71–6.14 / 3.97–5.15 / 5.54–6.61 MHz (each ratio on its band, bands 0 and 7) | 4.72–6.18 / 3.97–5.16 / 5.55–6.62 | model on the schematic |
-| `phase_margin` | ≥ 50° | 56.8–57.9 / 55.9–57.4 / 57.8–57.8° | 56.8–57.9 / 55.8–57.4 / 57.7–57.8 | model on the schematic |
-| `lock_time` | ≤ 5 µs | 2.43–2.68 / 2.49–2.84 / 2.65–2.71 µs (÷6, ÷7, ÷8, the logic's own sequence) | 2.43–2.65 / 2.47–2.71 / 2.62–2.75 | model and RTL |
-| `random_jitter` (estimate) | ≤ 8 ps rms, slow | 49.65 ps: **missed** (pending) | 48.2 | model on the schematic |
-| `static_phase_error` | ±40 ps, 3σ of 12 | −25.0..18.9 / −34.5..27.1 / −21.5..14.1 ps | −18.9..18.1 / −29.7..21.5 / −12.8..14.2 | schematic |
-| `quadrature` | ±12 ps, 3σ of 12 | −21.1..23.5 / −16.1..20.6 / −27.4..23.2 ps: **missed** (pending) | −21.1..23.4 / −16.3..20.1 / −27.9..21.0 | schematic |
-| `duty_cycle` | 47 to 53 %, 3σ of 12 | 48.4..50.8 / 50.4..51.7 / 47.8..49.0 % | 48.4..50.8 / 50.4..51.7 / 47.8..49.0 | schematic |
-| `lock_typical` | 1 at tt | 1 (from the hand-over) | 1 (from a preset) | schematic |
-| `lock_every_corner` | 1 | 1 / 1 / 1 (from the hand-over) | 1 / 1 / 1 (from a preset) | schematic |
-| `model_agreement` | ≤ 20 % | 4.68 / 5.25 / 6.43 % of the largest excursion | 4.74 / 6.59 / 4.81 % of a 1 ns step | schematic and model |
-| `power` | ≤ 12 mW at tt | 6.79 mW (analog macro at 800 MHz; 5.76 / 8.74 mW at slow / fast) | 6.77 (5.74 / 8.72) | schematic |
-| `reference_jitter` | ≤ 18 ps at slow | 1.01 ps p-p (schematic; judged again after extraction, `ring_layout`) | 1.30 | schematic |
-| `lock_perr_step`, `lock_perr_settled` (project) | 1, 0 | 1, 0 at every corner | 1, 0 | schematic |
-| `pump_headroom`, `pump_min_pulse`, `pump_symmetry`, `handover_mv` | ≥ 2, ≤ 150 ps, ≤ 2 %, ≤ 10 mV | tt 2.98 / 125 / 0.46 / 0; slow 3.97 / 125 / 0.22 / 0; fast 2.98 / 125 / 0.45 / 0 (Icp for the vco's IREP at Vd = +0.4 V) | tt 2.92 / 125 / 0.25 / 0; slow 3.86 / 125 / 0.13 / 0; fast 2.45 / 125 / 0.56 / 0 (a replica of IREP) | schematic |
-| `logic_bench`, `logic_reset` | 0, 0 | failures 0, x_outputs 0 (45 cases) | 0, 0 (30 cases) | RTL |
-| `ring_start_settled` (project) | ≤ 0.5 %, slow | 1.18 % (band 0 at FAST's fall, 105 °C; band 4 over the first count 0.32 %): **missed** (pending) | not built | schematic |
-| `divider_top` (project) | 0, fast | 0 errors at 3355.7 MHz (1.1 × 0.6/0.45 × band 7's top) | not built | schematic |
-| `loop_bandwidth_vd_ends` (project) | 3 to 8 MHz | 3.26–9.59 / 2.51–8.05 / 4.21–10.20 MHz at Vd = ±0.4 V: **missed** (pending) | not built | model on the schematic |
-| `phase_margin_vd_ends` (project) | ≥ 50° | 51.6–57.3 / 49.2–57.1 / 55.0–56.8°: **missed** at slow (pending) | not built | model on the schematic |
+| `band_low` | ≤ 600 MHz | 309.8 / 284.5 / 343.0 MHz (band 0 at −0.4 V) | the same | schematic |
+| `band_high` | ≥ 800 MHz | 1793.3 / 1429.3 / 2288.0 MHz (band 7 at +0.4 V) | the same | schematic |
+| `band_overlap` | ≥ 10 % | 78.93 / 77.47 / 80.49 % | the same | schematic |
+| `ring_drift` (project) | ≤ 0.4 V | 0.055 / 0.163 / 0.178 V | the same | schematic |
+| `ring_start` (project) | 1 | 1 / 1 / 1 (every band, from EN, no `.ic`) | the same | schematic |
+| `loop_bandwidth` | 3 to 8 MHz | 4.71–6.14 / 3.97–5.15 / 5.54–6.61 MHz (each ratio on its band, bands 0 and 7) | the same | model on the schematic |
+| `phase_margin` | ≥ 50° | 56.8–57.9 / 55.9–57.4 / 57.8–57.8° | the same | model on the schematic |
+| `lock_time` | ≤ 5 µs | 2.43–2.68 / 2.49–2.84 / 2.65–2.71 µs (÷6, ÷7, ÷8, the logic's own sequence) | the same | model and RTL |
+| `random_jitter` (estimate) | ≤ 8 ps rms, slow | 49.65 ps: **missed** (pending) | the same | model on the schematic |
+| `static_phase_error` | ±40 ps, 3σ of 12 | −20.2..16.3 / −29.5..24.4 / −16.5..10.8 ps | −25.0..18.9 / −34.5..27.1 / −21.5..14.1 | schematic |
+| `quadrature` | ±12 ps, 3σ of 12 | −21.1..23.5 / −16.1..20.6 / −27.4..23.2 ps: **missed** (pending) | the same | schematic |
+| `duty_cycle` | 47 to 53 %, 3σ of 12 | 48.4..50.8 / 50.4..51.7 / 47.8..49.0 % | the same | schematic |
+| `lock_typical` | 1 at tt | 1 (from the hand-over) | the same | schematic |
+| `lock_every_corner` | 1 | 1 / 1 / 1 (from the hand-over) | the same | schematic |
+| `model_agreement` | ≤ 20 % | 4.70 / 5.32 / 6.47 % of the largest excursion | 4.68 / 5.25 / 6.43 | schematic and model |
+| `power` | ≤ 12 mW at tt | 6.79 mW (analog macro at 800 MHz; 5.76 / 8.75 mW at slow / fast) | 6.79 (5.76 / 8.74) | schematic |
+| `reference_jitter` | ≤ 18 ps at slow | 1.01 ps p-p (schematic; judged again after extraction, `ring_layout`) | the same | schematic |
+| `lock_perr_step`, `lock_perr_settled` (project) | 1, 0 | 1, 0 at every corner | the same | schematic |
+| `pump_headroom`, `pump_min_pulse`, `pump_symmetry`, `handover_mv` | ≥ 2, ≤ 150 ps, ≤ 2 %, ≤ 10 mV | tt 2.98 / 125 / 0.30 / 0; slow 3.97 / 125 / 0.11 / 0; fast 3.48 / 125 / 0.64 / 0 (Icp for the vco's IREP at Vd = +0.4 V) | tt 2.98 / 125 / 0.46 / 0; slow 3.97 / 125 / 0.22 / 0; fast 2.98 / 125 / 0.45 / 0 | schematic |
+| `ground_cm_rest` (project) | ±50 mV | −12.4 / −12.8 / −13.2 mV (virtual grounds' common mode at rest in lock, from VCM) | not built | schematic |
+| `ground_cm_gain` (project) | 0.9 to 1.1 | 0.996 / 0.994 / 0.996 (gain against phase error there, over the gain at VCM) | not built | schematic |
+| `logic_bench`, `logic_reset` | 0, 0 | failures 0, x_outputs 0 (45 cases) | the same | RTL |
+| `ring_start_settled` (project) | ≤ 0.5 %, slow | 1.18 % (band 0 at FAST's fall, 105 °C; band 4 over the first count 0.32 %): **missed** (pending) | the same | schematic |
+| `divider_top` (project) | 0, fast | 0 errors at 3355.7 MHz (1.1 × 0.6/0.45 × band 7's top) | the same | schematic |
+| `loop_bandwidth_vd_ends` (project) | 3 to 8 MHz | 3.26–9.59 / 2.51–8.05 / 4.21–10.20 MHz at Vd = ±0.4 V: **missed** (pending) | the same | model on the schematic |
+| `phase_margin_vd_ends` (project) | ≥ 50° | 51.6–57.3 / 49.2–57.1 / 55.0–56.8°: **missed** at slow (pending) | the same | model on the schematic |
 | `flow_setup`, `flow_hold`, `flow_routing` | ≥ 0, ≥ 0, 0 | not built (pending) | not built | |
+
+Run **J** is the clean-clone `.ci/run` of commit c900ce5 (`git clone` into /tmp, an empty HOME;
+`make`, `make test` with 404 passed, then `signoff run -j 4 signoff/pll.toml`), 2026-12-24 06:50
+to 07:37 on 8 cores with nothing else running: **SIGNOFF OPEN**, 26 of 34 items passed, every
+failing item on `signoff/pending`, `.ci/run` exit 0. It took **46.1 minutes wall and 185.4
+CPU-minutes** (183.6 user, 1.9 system), **over the 180 core-minutes** that keep CI inside 120
+minutes on 2 cores, by 5.4. The vground bench, new in this run, took 9.9 of them (its ngspice
+runs, two preset levels a corner) and pfdcp 17.5. Run I ran the same benches less vground in
+242.2 CPU-minutes; the machines of the two runs were not compared, and the total moved by about a
+quarter between them, so the aim is not met with any margin (`docs/failures.md`, whole
+sign-off).
 
 Run **I** is the clean-clone `.ci/run` of commit ed9ac71 (`git clone` into /tmp, an empty HOME;
 `make`, `make test` with 394 passed, then `signoff run -j 4 signoff/pll.toml`), 2026-12-23 17:46 to
@@ -106,48 +120,33 @@ SIGNOFF OPEN, 77.3 minutes wall, 311 CPU-minutes, 242 tests passed.
 The benches are deterministic (fixed netlists and seeds): repeated runs of the same code gave the
 same figures (the lock bench's development runs of commit 81568a7 and run F, the ring and phases
 `signoff sim` runs before run E and run E, the ring, model, phases and cpfilter benches in runs F
-and G), so a row's run-to-run spread on the same code is nil. The lock bench halts its run to
+and G, the vground, pfdcp, cpfilter, lock and slow model benches' `signoff sim` runs of 2026-12-24
+and run J), so a row's run-to-run spread on the same code is nil. The lock bench halts its run to
 check the settling, and a halt restarts the integration: with its first check two REF cycles
 later (run G against run F, the same end) `dj_pp_ps` moved 2.07 → 2.12 / 1.011 → 1.011 / 3.18 →
 3.23 ps and the residue at fast 6.0 → 5.0 ps, `model_agreement` by under 0.001 points; that is
-its spread under a change of its time steps. Between E and G the code changed, and these rows
-moved by more than that, each for a change of this round (docs/review.md, V1 to V7;
-docs/failures.md):
+its spread under a change of its time steps. Between I and J the pump gained its common-mode
+hold (review X1; `docs/failures.md`, cp and lfrc), and these rows moved:
 
-- `band_high` 1.2 to 2.1 % lower: the ring bench read bands 5 to 7 while the phase buffers' bias
-  was still settling; it now reads them settled (a measurement correction, review V4). At slow
-  the near bands also read 0.2 to 0.8 % high before, so `band_low` at slow moved −0.7 %,
-  `ring_drift` at slow +0.008 V and `band_overlap` at slow −0.7 points. `lock_time`'s range ends
-  moved by up to +0.13 µs: the logic runs on the plant with the model's corner files, which the
-  model bench wrote again from settled bands (run E's figure for each ratio was not kept, so the
-  move of each ratio is not known).
-- `random_jitter` 48.2 → 49.65 ps: the model bench's impulse-sensitivity kicks now cover 0.94 of
-  the ring's cycle (a quarter before, review V4).
-- `static_phase_error`: FB now leaves the divider through a clock buffer with a branch to the
-  logic (review V3); its devices draw their own mismatch, which widened the 3σ ranges by up to 8.7
-  ps (met). The logic branch's load itself moves no sample by more than 0.76 ps from 0 to 60 fF.
-  In run G two samples at slow whose line crossed zero outside the offsets they sampled were run
-  again centred (−18.82 → −16.87 and +16.77 → +18.29 ps), so slow's range is −34.5..27.1 ps
-  (−34.6..26.7 in run F).
-- `model_agreement`, `reference_jitter`, `power`, and the lock rows: the lock run now starts from
-  the hand-over (Vd = 0 on the band the search keeps, no preset; review V7) and ends once the phase
-  error has settled, and `model_agreement` is taken over the run's largest excursion.
-- `quadrature` and `duty_cycle`: the 3σ ends moved by up to 2.2 ps (quadrature at fast) and less
-  than 0.1 points. The FB buffer's new devices shifted the mismatch draws of the devices after
-  them; the phases bench's new start (flops held by switches, three measured cycles) moved each
-  sample of the same draws by at most 0.22 ps and 0.011 % (docs/failures.md, phbuf and div).
+- `static_phase_error`: the 3σ ranges narrowed by 2.6 to 5.0 ps at each end. The hold's devices
+  draw their own mismatch and hold the virtual grounds' common mode between the pulses; the
+  narrowing was not traced to one cause.
+- `pump_symmetry` 0.46 / 0.22 / 0.45 → 0.30 / 0.11 / 0.64 % and `pump_headroom` at fast 2.98 →
+  3.48 (met).
+- The lock rows: `dj_pp_ps` 2.12 → 2.42 ps at tt and 3.23 → 2.27 ps at fast (1.01 at slow, the
+  row's corner, unchanged), `model_agreement` by 0.02 to 0.07 points, power at fast 8.74 → 8.75 mW.
+- `random_jitter` is unchanged at 49.65 ps; the pump's share at slow went from 0.8 to 1.08 ps, the
+  hold's noise counted in full because it drives the virtual grounds at all times.
 
-The lock transient at tt with the model's response over it (lock bench at tt, run F; run G's
-phase-error trace at tt is the same to 0.26 ps):
+The lock transient at tt with the model's response over it (lock bench at tt, run J):
 
 ![Lock at tt](docs/img/lock_tt.png)
 
-The tuning curves at tt, slow and fast (ring bench, run F; run G's figures are equal):
+The tuning curves at tt, slow and fast (ring bench, run F; runs G, I and J gave equal figures):
 
 ![Tuning curves](docs/img/tuning.png)
 
-Phase noise by source at slow, an estimate of the model (model bench at slow, run F; run G's
-figures are equal):
+Phase noise by source at slow, an estimate of the model (model bench at slow, run J):
 
 ![Phase noise by source at slow](docs/img/phase_noise_slow.png)
 
@@ -184,7 +183,7 @@ configuration in `signoff/`.
 |---|---|
 | `cells/` | leaf cells, xschem: bias, pfd, cp, opamp, lfrc, vco, phbuf, div; `cells/draw/` holds the scripts that write vco, bias and div |
 | `spice/` | levels above: `cpfilter`, `pll_analog`, `pll` |
-| `benches/` | the block benches (`ring.py`, `cpfilter.py`, `pfdcp.py`, `phases.py`), the one loop script `loop.py` (modes `model` and `lock`), the shared module `ngbench.py`, plot scripts, block development decks `dev_*.spice` |
+| `benches/` | the block benches (`ring.py`, `cpfilter.py`, `pfdcp.py`, `vground.py`, `phases.py`), the one loop script `loop.py` (modes `model` and `lock`), the shared module `ngbench.py`, plot scripts, block development decks `dev_*.spice` |
 | `model/` | the phase-domain model: `loop.py` (Z(s), K, H(s)), `noise.py`, `plant.py` (event-driven loop for the logic bench), `params.py`, `corners/*.json` (written by the model bench) |
 | `rtl/` | control logic, SystemVerilog, one module a file; `rtl/README.md` has ports, registers, states, sequence |
 | `tb/` | the logic's self-checking bench (cocotb on Icarus, closed around `model/plant.py`) and the lock-time runner |

@@ -112,9 +112,12 @@ REF. `rtl/README.md` has the state table, the gap rules and the clock crossings 
 
 ## Figures of the analog macro
 
-From the transistor schematics (no extraction yet), each from run I, the clean-clone `.ci/run` of
-commit ed9ac71 (2026-12-23 17:46 to 18:49, `signoff run signoff/pll.toml`; README, results),
-unless named; every figure that run G (commit 7404317) also gave came out the same in run I. The README's results table gives the rows as that run judged them. The ring, model
+From the transistor schematics (no extraction yet), each from run J, the clean-clone `.ci/run` of
+commit c900ce5 (2026-12-24 06:50 to 07:37, `signoff run signoff/pll.toml`; README, results),
+unless named. Every figure that run I (commit ed9ac71) also gave came out the same in run J except
+the static phase error, the pump's rows, the lock run's figures and the pump's share of the
+random jitter, which the pump's common-mode hold moved. The README's results table gives the rows
+as run J judged them. The ring, model
 and phases benches gave the same figures in run F, the clean-clone run of cfd6004.
 
 ### Ring: bands, pushing and drift (ring bench)
@@ -142,7 +145,7 @@ band 7 top at slow, 1429 MHz, is short of the 1780 MHz that an extraction factor
 
 ### Ring: gamma, start from FAST, divider at the top (ring bench)
 
-From run I; development runs of the ring bench before it (`signoff sim signoff/pll.toml ring`,
+From run J (run I gave the same); development runs of the ring bench before run I (`signoff sim signoff/pll.toml ring`,
 schematic, 2026-12-23 15:51 to 16:40) gave the same figures.
 
 - gamma (f ∝ IREP^γ over −0.4 to 0 V and 0 to +0.4 V, every band, every corner): no value. The
@@ -160,7 +163,7 @@ schematic, 2026-12-23 15:51 to 16:40) gave the same figures.
 
 The present CML ring sets its frequency through a replica loop that copies small currents onto
 it, and its low swing sets both its noise and its spacing error. Its figure of merit from the
-model bench's ring-node noise at slow is −141.1 dBc/Hz (L(1 MHz) −84.4 dBc/Hz free running at 805.7 MHz, vco 1.41 mW; run I, an estimate), against the −152 dBc/Hz that the jitter
+model bench's ring-node noise at slow is −141.1 dBc/Hz (L(1 MHz) −84.4 dBc/Hz free running at 805.7 MHz, vco 1.41 mW; run J, an estimate), against the −152 dBc/Hz that the jitter
 budget plans for the ring. Two cores whose frequency is set only by filtered, degenerated band
 units were built and measured on short decks and the ring, model and phases benches (schematic,
 2026-12-23; `docs/failures.md`, vco, has every figure and deck):
@@ -174,6 +177,28 @@ Neither figure of merit was measured: both cores' control paths responded slower
 bench's 8 ns bound. The product keeps the CML ring until a core meets the drift, pushing, jitter
 and quadrature rows.
 
+### Pump and filter in lock (vground bench)
+
+In lock the pump's pulses last about the PFD's reset delay, 2 % of each REF cycle, and its
+switched common-mode loop reaches INP and INN only then. Between the pulses a common-mode hold
+in `cp` keeps the virtual grounds at VCM: a pair compares SENP and SENN with VCM and drives a
+matched P source and N sink on each of INP and INN (0.5 µA each at balance, a range of about
+±IREP/16). Its sources' and sinks' mismatch is its only differential part, and the pfdcp
+bench's static phase error includes it (README, results). The bench runs the PFD, pump, op-amp and filter with REF and FB in phase
+(each through a kit clock buffer, IREP from a replica that draws 1.18 times the vco's own),
+presets the virtual grounds' common mode at levels 50 mV apart, starting at VCM, and finds where
+its drift stops; the gain is the filter's charge per ps of FB − REF, with FB 40 ps early and
+40 ps late, at that level over the same at VCM.
+
+| corner | drift at VCM | rest level from VCM (row ±50 mV) | gain at rest / at VCM (row 0.9 to 1.1) | gain at VCM |
+|---|---|---|---|---|
+| tt | −6.41 mV/µs | −12.4 mV | 0.996 | 33.1 µV of C1 a ps |
+| slow | −4.50 mV/µs | −12.8 mV | 0.994 | 24.4 µV of C1 a ps |
+| fast | −8.94 mV/µs | −13.2 mV | 0.996 | 45.1 µV of C1 a ps |
+
+At the crossings (`signoff sim ... vground --at`, 2026-12-24, development runs) the rest level
+is −6.0 mV at ss, 1.71 V, −40 °C and −8.5 mV at ff, 1.71 V, 105 °C.
+
 ### Loop (model bench, model measured on the transistors)
 
 | corner | bw_mhz (bands used at ÷6 / ÷7 / ÷8) | bands 0 and 7 as if used | phase margin | lock_us ÷6 / ÷7 / ÷8 |
@@ -185,7 +210,8 @@ and quadrature rows.
 `lock_us` is from RSTN release to LOCK, the control logic in Icarus closed around the model's
 event-driven plant. Random jitter at slow, 10 kHz to 50 MHz at 800 MHz, is an estimate: 49.65 ps
 rms, over the 8 ps row; by source: vco bias and V-to-I 45.1, ring white 15.2, bias line 13.3, ring
-flicker 3.6, R3 2.2, op-amp 1.5, pump 0.8 ps. The ring's impulse sensitivity is measured with
+flicker 3.6, R3 2.2, op-amp 1.5, pump 1.1 ps (its common-mode hold counted at all times, the
+switched pump for its duty). The ring's impulse sensitivity is measured with
 charge kicks placed from the ISF run's own edges, which covered 0.936 of the cycle (a run under
 0.9 is refused); before, they covered about a quarter of it (model bench development runs of
 2026-12-22: ring white 8.8 and flicker 6.6 ps, 48.3 in all; run E 48.2).
@@ -204,7 +230,7 @@ flicker, the shared bias nodes' noise (frequency modulation in the model, the la
 noise's variation over the cycle (the model bench's own, cycle-varying figure is −85.3 dBc/Hz). One
 seed and one corner were run; 70.4 CPU-minutes in all (the noisy and quiet runs 66.5).
 
-At the ends of `ring_drift`'s Vd (run I, the band used at each ratio, Kvco/f there times the target
+At the ends of `ring_drift`'s Vd (run J, the band used at each ratio, Kvco/f there times the target
 and Icp from IREP there): the loop gain moves to 1.52 to 1.83 times the calibrated point's at
 Vd = −0.4 V and 0.57 to 0.76 times at +0.4 V, because the present vco's IREP copies a DC unit only.
 `bw_end_mhz` is 9.44 to 9.59 / 7.63 to 8.05 / 9.48 to 10.20 MHz at −0.4 V and 3.26 to 3.56 /
@@ -227,9 +253,9 @@ transistors over the run, as a share of the run's largest excursion.
 
 | corner | band kept | offset at hand-over | first phase error | PERR held | within ±60 ps after PFDEN | run after PFDEN | model error | `dj_pp_ps` | residue | power |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | +1.10 % | −5.57 ns | 18 cycles | 480 ns | 820 ns | 4.68 % | 2.12 ps | 18.6 ps | 6.79 mW |
-| slow | 4 | −2.34 % | −2.02 ns | 30 cycles | 710 ns | 1220 ns | 5.25 % | 1.01 ps | 16.4 ps | 5.76 mW |
-| fast | 2 | −0.92 % | −7.23 ns | 35 cycles | 430 ns | 740 ns | 6.43 % | 3.23 ps | 5.0 ps | 8.74 mW |
+| tt | 3 | +1.10 % | −5.57 ns | 18 cycles | 480 ns | 820 ns | 4.70 % | 2.42 ps | 18.8 ps | 6.79 mW |
+| slow | 4 | −2.34 % | −2.02 ns | 30 cycles | 710 ns | 1220 ns | 5.32 % | 1.01 ps | 16.2 ps | 5.76 mW |
+| fast | 2 | −0.93 % | −7.23 ns | 35 cycles | 430 ns | 720 ns | 6.47 % | 2.27 ps | 5.7 ps | 8.75 mW |
 
 Locked at every corner (800 MHz within 0.1 % and the phase error inside ±60 ps), PERR 1 during
 the acquisition and 0 in lock. In the logic, PERR during the acquisition only restarts the 32

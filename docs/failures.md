@@ -596,6 +596,29 @@ circuit symmetric, so Vd stays 0 by construction (0 to 2e-10 mV). In a developme
 mismatch instances at tt the step is at most 0.026 mV, with the op-amp's output CM spread σ 6.2 mV
 (worst −13.2 mV). The row stands as the plan defines it; the mismatch case is a development run.
 
+**The virtual grounds' common mode ran down in lock** (vground bench, project rows
+`ground_cm_rest` and `ground_cm_gain`, signoff sim, 2026-12-24). With REF and FB in phase, the
+pump's common-mode loop steered only its N sinks, which reach INP and INN while UP or DN is on,
+about 2 % of each REF cycle. Between pulses the virtual grounds float on C1 and C2, and each
+cycle left them short of charge: at fast the N sink took its 2.3 fC from INP in the reset pulse
+while the P source's switch moved almost nothing (0.05 fC out of INP over the cycle), because its
+mirror drain, pulled below the virtual ground by the switch's gate edge, takes back what the pulse
+gave (development deck, 10 ps steps). The common mode fell 9.2 / 6.2 / 14.9 mV/µs at VCM and came to rest at
+−137.7 / −82.2 / −405.5 mV at tt / slow / fast, where at fast the gain against phase error was
+0.763 of its value at VCM. No bench had seen it: each read its figures within about 1.6 µs of
+LOOPEN, and `ground_cm_mv` is read with the pump parked or over a short burst. Fix (attempt 1,
+kept): an always-on common-mode hold in `cp`. A weak-inversion lvt pair compares SENP and SENN
+with VCM on a tail of about IREP/16 and drives a P source and an N sink on each of INP and INN,
+0.5 µA each at balance, L = 20 µm for current matching (σ about 0.6 % a device at 400 nA in a
+40-instance development run). Rest −12.4 / −12.8 / −13.2 mV, gain ratio 0.996 / 0.994 / 0.996;
+at the crossings ss, 1.71 V, −40 °C −6.0 mV and ff, 1.71 V, 105 °C −8.5 mV. The static phase
+error narrowed to −20.2..16.3 / −29.5..24.4 / −16.5..10.8 ps (12 samples), and the hold's noise,
+counted in full by the model bench, moved the pump's share of `rj_ps` at slow from 0.8 to 1.08
+ps. The bench's own steps: 50 ps read the drift at −0.3 V at fast about four times too fast and
+20 ps 1.5 times, while 10 and 5 ps agree, so it steps at 10 ps. Its IREP is pfdcp's replica,
+1.18 times the vco's own IREP (19.3 / 14.9 / 24.3 against 16.4 / 12.8 / 20.4 µA), the harsher
+case for the hold.
+
 ## vco
 
 **Ring at L = 0.3 too slow.** With 15 fF a node it topped out near 590 MHz. Fix: ring inverters
@@ -1161,3 +1184,12 @@ CI's 120. Not fixed in this run. Cutting the ends deck to the band used at /8 wo
 CPU-minutes but would also let `phase_margin_vd_ends` pass (its misses are on the /6 and /7 bands
 at slow), so it was not done. Open: the whole run's CPU, first the lock bench's closed run and the
 ring bench's corner and start runs.
+
+**The 180 core-minute aim missed by 5.4, 185.4 CPU-minutes** (clean-clone run J of commit c900ce5,
+2026-12-24, 46.1 minutes wall, nothing else running; README, results). The vground bench, new in
+this run, took 9.9 CPU-minutes (two preset levels a corner, 10 ps steps) and pfdcp 17.5; the rest
+ran the benches of run I, which took 242.2 for them alone, so the total moves by about a quarter
+with the machine. Shortening the vground runs (fewer settle and drift cycles) would save about 2
+and was not done: the cycles after the preset still carry its transient, and the drift is read on
+them. Not fixed in this run; open as in run I, first the lock bench's closed run and the ring
+bench's corner and start runs.

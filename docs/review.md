@@ -85,3 +85,9 @@ Until then `random_jitter` and `quadrature` stand in `signoff/pending`.
 | W4 | FAST cannot reach the vco's filters, so a filtered ring can stay dead or move through the search | ring dead or counts spoiled at start | FAST as a vco port and a pin of `pll_analog` that charges the filters | Start case at ss, 1.71 V, both temperature ends: each band within 0.5 % of settled when FAST falls and at the first count; the RTL's bias wait, the model's cold start and the retry set from it | Open: FAST is a port of the vco and of every deck that places it (the CML vco leaves it unconnected, having no filter of its own); the ring bench's start case at slow is built (`ring_start_settled`, 1.18 % on the present vco, pending); the bias wait is unchanged until a kept core's start case sets it |
 | W5 | The candidate comparison leaves out what sank the full-swing ring before | a core kept that fails pushing, drift or start | Go or no-go on numbers against that ring's recorded figures | Both cores at slow on short decks: figure of merit, pushing, drift, γ spread, band 7 at the raised scale, no latched DC solution, a band 7 → 0 step, spacing σ through each core's buffer, power, recorded in docs/failures.md | Run on both candidates, recorded in docs/failures.md: A no-go (pushing 1.81 %/%, drift 46 %, latched at ff 105 °C, raised top missed, no figure of merit); B's first version passes start, step and the planned top but misses pushing and drift, and its figure of merit was not measured. Open until a core passes |
 
+
+## Found in lock
+
+| id | failing case | severity | fix | test or run | status |
+|---|---|---|---|---|---|
+| X1 | In lock the virtual grounds' common mode ran down, to −0.41 V at fast | loop loses lock | Always-on common-mode hold in `cp` | vground bench, rows `ground_cm_rest`, `ground_cm_gain` | Met at every corner (run J) |
