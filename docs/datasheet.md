@@ -179,16 +179,16 @@ and quadrature rows.
 
 ### Pump and filter in lock (vground bench)
 
-In lock the pump's pulses last about the PFD's reset delay, 2 % of each REF cycle, and its
-switched common-mode loop reaches INP and INN only then. Between the pulses a common-mode hold
-in `cp` keeps the virtual grounds at VCM: a pair compares SENP and SENN with VCM and drives a
-matched P source and N sink on each of INP and INN (0.5 µA each at balance, a range of about
-±IREP/16). Its sources' and sinks' mismatch is its only differential part, and the pfdcp
-bench's static phase error includes it (README, results). The bench runs the PFD, pump, op-amp and filter with REF and FB in phase
-(each through a kit clock buffer, IREP from a replica that draws 1.18 times the vco's own),
-presets the virtual grounds' common mode at levels 50 mV apart, starting at VCM, and finds where
-its drift stops; the gain is the filter's charge per ps of FB − REF, with FB 40 ps early and
-40 ps late, at that level over the same at VCM.
+In lock the pump's pulses last about the PFD's reset delay, 2 % of each REF cycle, and its switched
+common-mode loop reaches INP and INN only then. Between the pulses a common-mode hold in `cp` keeps
+the virtual grounds' common mode near VCM: a pair compares SENP and SENN with VCM and drives a matched P source
+and N sink on each of INP and INN (about 0.5 µA each at balance, a range of about ±IREP/16). Its
+sources' and sinks' mismatch is its only differential part, and the pfdcp bench's static phase
+error includes it (README, results). The bench runs the PFD, pump, op-amp and filter with REF and
+FB in phase (each through a kit clock buffer, IREP from a replica that draws 1.16 to 1.19 times the
+vco's own), presets the virtual grounds' common mode at levels 50 mV apart, starting at VCM, and
+finds where its drift stops; the gain is the filter's charge per ps of FB − REF, with FB 40 ps
+early and 40 ps late, at that level over the same at VCM.
 
 | corner | drift at VCM | rest level from VCM (row ±50 mV) | gain at rest / at VCM (row 0.9 to 1.1) | gain at VCM |
 |---|---|---|---|---|

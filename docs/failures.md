@@ -609,14 +609,14 @@ gave (development deck, 10 ps steps). The common mode fell 9.2 / 6.2 / 14.9 mV/�
 LOOPEN, and `ground_cm_mv` is read with the pump parked or over a short burst. Fix (attempt 1,
 kept): an always-on common-mode hold in `cp`. A weak-inversion lvt pair compares SENP and SENN
 with VCM on a tail of about IREP/16 and drives a P source and an N sink on each of INP and INN,
-0.5 µA each at balance, L = 20 µm for current matching (σ about 0.6 % a device at 400 nA in a
+about 0.5 µA each at balance, L = 20 µm for current matching (σ about 0.6 % a device at 400 nA in a
 40-instance development run). Rest −12.4 / −12.8 / −13.2 mV, gain ratio 0.996 / 0.994 / 0.996;
 at the crossings ss, 1.71 V, −40 °C −6.0 mV and ff, 1.71 V, 105 °C −8.5 mV. The static phase
 error narrowed to −20.2..16.3 / −29.5..24.4 / −16.5..10.8 ps (12 samples), and the hold's noise,
 counted in full by the model bench, moved the pump's share of `rj_ps` at slow from 0.8 to 1.08
 ps. The bench's own steps: 50 ps read the drift at −0.3 V at fast about four times too fast and
 20 ps 1.5 times, while 10 and 5 ps agree, so it steps at 10 ps. Its IREP is pfdcp's replica,
-1.18 times the vco's own IREP (19.3 / 14.9 / 24.3 against 16.4 / 12.8 / 20.4 µA), the harsher
+1.16 to 1.19 times the vco's own IREP (19.3 / 14.9 / 24.3 against 16.4 / 12.8 / 20.4 µA), the harsher
 case for the hold.
 
 ## vco
