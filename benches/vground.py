@@ -5,11 +5,8 @@ import sys
 import numpy as np
 
 from ngbench import (BenchError, Run, crossings, print_figures, pwl_text, window_mean)
-from pfdcp import (QUIET_S, SOLVERS, bias_irep_lines, capacitor_ratio, charge_state,
-                   loop_lines, ref_points, simulate, transient_lines)
-
-REF_HZ = 100e6
-DRIVE_OHM = 50
+from pfdcp import (DRIVE_OHM, QUIET_S, REF_HZ, SOLVERS, bias_irep_lines, capacitor_ratio,
+                   charge_state, loop_lines, ref_points, simulate, transient_lines)
 
 # REF and FB each leave a kit clock buffer; the loop starts closed and in phase
 FIRST_REF_S = 5e-9
