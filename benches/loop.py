@@ -95,6 +95,13 @@ PFD_CYCLE_S = 5e-9
 PFD_HIGH_S = 2e-9
 PFD_SAMPLE_S = 3.5e-9
 PFD_STEP_S = 10e-12
+# then the pump's gain near lock: FB - REF at these offsets, after one aligned cycle that
+# lets the pump settle from the PERR sweep's long pulses. The charge of each cycle is read
+# from PFD_CHARGE_WINDOW_S before its first edge to the next cycle's start; the slope of
+# charge against offset is the model's pump gain (the static phase error bench reads its
+# gain_ratio on the same offsets)
+PFD_GAIN_OFFSETS_S = (-40e-12, -15e-12, 15e-12, 40e-12)
+PFD_CHARGE_WINDOW_S = 1e-9
 
 # closed filter's transimpedance: the delay is read at the loop's crossover
 RESPONSE_FREQUENCIES_HZ = (1e4, 1e9)
@@ -834,7 +841,9 @@ def clock_source(name, node, edges, vdd, stop):
 
 
 def pfd_schedule():
-    """REF and FB edges of the pfd run: aligned, then REF leading, then FB leading."""
+    """REF and FB edges of the pfd run: aligned, then REF leading, then FB leading by the
+    PERR sweep's offsets, then one aligned cycle and the near-lock offsets (side "gain", the
+    offset FB - REF)."""
     ref, fb, cases = [], [], []
     cycle = 0
     # the first cycle lets the flip-flops leave the operating point's mid-level state
@@ -852,7 +861,46 @@ def pfd_schedule():
             fb.append(late if side == "up" else early)
             cases.append((side, t, offset))
             cycle += 1
+    for side, offset in [("settle", 0.0)] + [("gain", offset) for offset in PFD_GAIN_OFFSETS_S]:
+        t = PFD_FIRST_EDGE_S + cycle * PFD_CYCLE_S
+        ref.append(t + max(0.0, -offset))
+        fb.append(t + max(0.0, offset))
+        cases.append((side, t, offset))
+        cycle += 1
     return ref, fb, cases, PFD_FIRST_EDGE_S + cycle * PFD_CYCLE_S
+
+
+def near_lock_gain(wave, cases, vdd):
+    """The pump's charge per second of FB - REF near lock, each side (amperes), and the largest
+    residual of the straight line in seconds of offset.
+
+    wave holds REF and FB at the PFD's pins and `pump`, the current each side, (I(INP) -
+    I(INN)) / 2. Each gain cycle's charge is the integral of `pump` over its window; its
+    offset is read at the pins."""
+    level = vdd / 2
+    time = wave["time"]
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (wave["pump"][1:] + wave["pump"][:-1]) / 2)])
+    ref_edges = crossings(time, wave["ref"], level)
+    fb_edges = crossings(time, wave["fb"], level)
+    offsets, charges = [], []
+    for side, t, _ in cases:
+        if side != "gain":
+            continue
+        start, end = t - PFD_CHARGE_WINDOW_S, t - PFD_CHARGE_WINDOW_S + PFD_CYCLE_S
+        ref = ref_edges[(ref_edges >= start) & (ref_edges < end)]
+        fb = fb_edges[(fb_edges >= start) & (fb_edges < end)]
+        if ref.size != 1 or fb.size != 1 or end > time[-1]:
+            raise BenchError(f"no single REF and FB edge in the gain cycle at {t * 1e9:.1f} ns")
+        offsets.append(fb[0] - ref[0])
+        charges.append(np.interp(end, time, charge) - np.interp(start, time, charge))
+    offsets, charges = np.array(offsets), np.array(charges)
+    if offsets.size < 3 or np.ptp(offsets) <= 0:
+        raise BenchError("the pump's gain near lock needs three offsets or more")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if not np.isfinite(slope) or slope <= 0:
+        raise BenchError(f"the pump's charge falls as FB lags more (slope {slope:.3g} A)")
+    residual = float(np.max(np.abs(charges - (slope * offsets + intercept)))) / slope
+    return float(slope), residual
 
 
 def pfd_figures(wave, cases, vdd):
@@ -865,7 +913,7 @@ def pfd_figures(wave, cases, vdd):
     for side, t, offset in cases:
         window = PFD_CYCLE_S / 2
         start = t - REF_EDGE_S
-        if side == "settle":
+        if side in ("settle", "gain"):
             continue
         if side == "aligned":
             reset += [pulse_after(up, start, window), pulse_after(down, start, window)]
@@ -881,12 +929,16 @@ def pfd_figures(wave, cases, vdd):
         widths[side].append(width)
         flags[side].append(flag)
     windows = {side: perr_window(widths[side], flags[side]) for side in ("up", "down")}
-    return {"reset_pulse_s": float(np.mean(reset)), "pfd_delay_s": float(np.mean(delay)),
-            "perr_window_up_s": windows["up"], "perr_window_down_s": windows["down"]}
+    result = {"reset_pulse_s": float(np.mean(reset)), "pfd_delay_s": float(np.mean(delay)),
+              "perr_window_up_s": windows["up"], "perr_window_down_s": windows["down"]}
+    if "pump" in wave:
+        result["icp_lock_a"], result["gain_residual_s"] = near_lock_gain(wave, cases, vdd)
+    return result
 
 
 def pfd_run(setup, irep):
-    """The PFD on the pump's switches: reset pulse, its delay and the PERR window."""
+    """The PFD on the pump's switches: reset pulse, its delay, the PERR window and the pump's
+    gain near lock, its outputs held at VDD/2 as in the pump deck."""
     vdd = setup.vdd
     half = vdd / 2
     ref, fb, cases, stop = pfd_schedule()
@@ -899,7 +951,7 @@ def pfd_run(setup, irep):
              "xcp UP UPB DN DNB INP INN IREP LOOPEN VCM VDD 0 cp",
              f"vinp INP_HOLD 0 {half}", f"vinn INN_HOLD 0 {half}",
              "rinp INP INP_HOLD 10", "rinn INN INN_HOLD 10"]
-    vectors = ["v(ref)", "v(up)", "v(dn)", "v(perr)"]
+    vectors = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(perr)", "i(vinp)", "i(vinn)"]
 
     def analysis(data, names):
         return [f"save {names}", f"tran {PFD_STEP_S:.3e} {stop:.4e} 0 {PFD_STEP_S:.3e}",
@@ -908,11 +960,16 @@ def pfd_run(setup, irep):
     text, data = deck(setup, "pfd", body, analysis, vectors)
     setup.say(f"pfd: {len(cases)} cycles, {stop * 1e9:.0f} ns")
     run_deck(setup, "pfd", text, outputs=[os.path.basename(data)])
-    result = pfd_figures(read_wrdata(data, ["ref", "up", "dn", "perr"]), cases, vdd)
+    wave = read_wrdata(data, ["ref", "fb", "up", "dn", "perr", "iinp", "iinn"])
+    wave["pump"] = (wave.pop("iinp") - wave.pop("iinn")) / 2
+    result = pfd_figures(wave, cases, vdd)
     setup.say(f"pfd: reset pulse {result['reset_pulse_s'] * 1e12:.0f} ps, REF to UP "
               f"{result['pfd_delay_s'] * 1e12:.0f} ps, PERR window "
               f"{result['perr_window_up_s'] * 1e12:.0f} ps (UP), "
-              f"{result['perr_window_down_s'] * 1e12:.0f} ps (DN)")
+              f"{result['perr_window_down_s'] * 1e12:.0f} ps (DN); the pump's gain near lock "
+              f"{result['icp_lock_a'] * 1e6:.3f} uA (FB - REF of "
+              + ", ".join(f"{offset * 1e12:+.0f}" for offset in PFD_GAIN_OFFSETS_S)
+              + f" ps, the line within {result['gain_residual_s'] * 1e12:.2f} ps)")
     return result
 
 
@@ -1910,16 +1967,23 @@ def measure(setup):
 
     currents = pump_run(setup, [bands[code]["irep"] for code in range(BANDS)]
                         + [ends[code][end]["irep"] for code, end in at_ends])
-    icp = [(up + down) / 2 for up, down in currents[:BANDS]]
+    icp_dc = [(up + down) / 2 for up, down in currents[:BANDS]]
     for code, (up, down) in enumerate(currents[:BANDS]):
         setup.say(f"band {code}: Icp {up * 1e6:.3f} up, {down * 1e6:.3f} down uA")
-    for (code, end), (up, down) in zip(at_ends, currents[BANDS:]):
-        ends[code][end]["icp"] = (up + down) / 2
-        setup.say(f"band {code} at Vd {end:+.2f} V: Icp {up * 1e6:.3f} up, "
-                  f"{down * 1e6:.3f} down uA")
     r3, c1, c2 = filter_run(setup)
     op_amp_limit = limit_run(setup)
     pfd = pfd_run(setup, gains[lock_band]["irep"])
+
+    # the model's pump gain is the one near lock, from the pfd deck at the IREP of the band used
+    # at /8; the other bands and the ends of Vd take their DC current times the same ratio
+    lock_ratio = pfd["icp_lock_a"] / icp_dc[lock_band]
+    setup.say(f"pump near lock: {pfd['icp_lock_a'] * 1e6:.3f} uA, {lock_ratio:.3f} times its DC "
+              f"current on band {lock_band}")
+    icp = [current * lock_ratio for current in icp_dc]
+    for (code, end), (up, down) in zip(at_ends, currents[BANDS:]):
+        ends[code][end]["icp"] = (up + down) / 2 * lock_ratio
+        setup.say(f"band {code} at Vd {end:+.2f} V: Icp {up * 1e6:.3f} up, "
+                  f"{down * 1e6:.3f} down uA at DC")
     frequency, transimpedance = response_run(setup, r3, c1, c2)
 
     params = LoopParams(
@@ -1940,7 +2004,8 @@ def measure(setup):
               f"at {crossover / 1e6:.2f} MHz, gain {gain:.4f} of it")
     params = dataclasses.replace(params, loop_delay_s=pfd["pfd_delay_s"] + amplifier)
     params.source = sources(setup, lock_band, op_amp_limit, measured)
-    extra = {"icp_a": icp, "irep_a": [bands[code]["irep"] for code in range(BANDS)],
+    extra = {"icp_a": icp, "icp_dc_a": icp_dc, "icp_lock_ratio": lock_ratio,
+             "irep_a": [bands[code]["irep"] for code in range(BANDS)],
              "used": used, "pfd": pfd, "amplifier_delay_s": amplifier,
              "op_amp_limit_v": op_amp_limit, "ends": ends}
     return params, extra
@@ -1971,8 +2036,9 @@ def sources(setup, lock_band, op_amp_limit, measured):
                    f"of S1P - S1N over {BAND_WINDOWS[-1][0] * 1e9:g} to "
                    f"{BAND_WINDOWS[-1][1] * 1e9:g} ns, settled within {BAND_SETTLED:.1%} of the "
                    "window before",
-        "icp_a": f"{run}: pump deck at the IREP of band {lock_band} (used at /8), "
-                 "outputs at the virtual ground",
+        "icp_a": f"{run}: pfd deck at the IREP of band {lock_band} (used at /8), outputs held at "
+                 "VDD/2: the pump's charge per second of FB - REF near lock, each side (the "
+                 "other bands: their DC current from the pump deck times the same ratio)",
         "r3_ohm": f"{run}: lfrc's transfer admittance, fitted",
         "c1_f": f"{run}: lfrc's transfer admittance, fitted",
         "c2_f": f"{run}: lfrc's transfer admittance, fitted",
@@ -2209,7 +2275,9 @@ def print_model(setup, params, extra, figures, times, jitter):
         "fp_mhz": at_lock["fp_mhz"], "b": at_lock["b"], "delay_ns": at_lock["delay_ns"],
         "peaking_db": at_lock["peaking_db"],
         "band_at_800": lock_band, "band_at_700": extra["used"][7], "band_at_600": extra["used"][6],
-        "icp_ua": params.icp_a * 1e6, "kvco_mhz_per_v": params.kvco_hz_per_v[lock_band] / 1e6,
+        "icp_ua": params.icp_a * 1e6, "icp_dc_ua": extra["icp_dc_a"][lock_band] * 1e6,
+        "icp_lock_ratio": extra["icp_lock_ratio"],
+        "kvco_mhz_per_v": params.kvco_hz_per_v[lock_band] / 1e6,
         "r3_kohm": params.r3_ohm / 1e3, "c1_pf": params.c1_f * 1e12, "c2_pf": params.c2_f * 1e12,
         "vco_pole_mhz": params.vco_pole_hz / 1e6, "reset_pulse_ps": params.reset_pulse_s * 1e12,
         "perr_window_ps": params.perr_window_s * 1e12,

@@ -224,25 +224,37 @@ def test_perr_window_in_any_order():
             bench.perr_window(widths, np.array(bad))
 
 
-def pfd_wave(reset, delay, window, step=2e-12):
-    """REF, UP, DN and PERR of an ideal PFD for the pfd run's schedule."""
+def pfd_wave(reset, delay, window, step=2e-12, icp=10e-6, expand=0.0):
+    """REF, FB, UP, DN, PERR and the pump's current each side of an ideal PFD and pump for the
+    pfd run's schedule. With `expand`, each pulse also delivers expand * Icp * (its width's
+    excess over the reset pulse), cut off 200 ps past the reset pulse: a gain near lock of
+    (1 + expand) Icp."""
     ref, fb, cases, stop = bench.pfd_schedule()
     time = np.arange(0, stop, step)
     up = np.zeros(time.shape)
     down = np.zeros(time.shape)
     ref_wave = np.zeros(time.shape)
+    fb_wave = np.zeros(time.shape)
     perr = np.zeros(time.shape)
+    pump = np.zeros(time.shape)
     level = 0.0
     for r, f in zip(ref, fb):
         ref_wave[(time >= r) & (time < r + 2e-9)] = 1.8
+        fb_wave[(time >= f) & (time < f + 2e-9)] = 1.8
         end = max(r, f) + delay + reset
         up[(time >= r + delay) & (time < end)] = 1.8
         down[(time >= f + delay) & (time < end)] = 1.8
+        pump += icp * (((time >= r + delay) & (time < end)).astype(float)
+                       - ((time >= f + delay) & (time < end)).astype(float))
+        extra = expand * np.clip(f - r, -200e-12, 200e-12) * icp
+        after = (time >= end) & (time < end + 100e-12)
+        pump[after] += extra / 100e-12
         longest = end - (min(r, f) + delay)
         level = 1.8 if longest > window else 0.0
         perr[time >= end + 100e-12] = level
     # REF crosses half its swing half a time step after each edge
-    return {"time": time, "ref": ref_wave, "up": up, "dn": down, "perr": perr}, cases
+    return {"time": time, "ref": ref_wave, "fb": fb_wave, "up": up, "dn": down, "perr": perr,
+            "pump": pump}, cases
 
 
 def test_pfd_figures_of_an_ideal_detector():
@@ -256,6 +268,26 @@ def test_pfd_figures_of_an_ideal_detector():
     expected = (widths[widths <= 0.5e-9].max() + widths[widths > 0.5e-9].min()) / 2
     assert result["perr_window_up_s"] == pytest.approx(expected, abs=3e-12)
     assert result["perr_window_down_s"] == pytest.approx(expected, abs=3e-12)
+    # a linear pump: its gain near lock is its current
+    assert result["icp_lock_a"] == pytest.approx(10e-6, rel=0.01)
+    assert result["gain_residual_s"] < 1e-12
+
+
+def test_near_lock_gain_of_a_pump_that_gains_near_lock():
+    wave, cases = pfd_wave(reset=180e-12, delay=300e-12, window=0.5e-9, expand=0.5)
+    result = bench.pfd_figures(wave, cases, 1.8)
+    assert result["icp_lock_a"] == pytest.approx(15e-6, rel=0.01)
+
+
+def test_near_lock_gain_refuses_a_missing_edge_and_a_falling_charge():
+    wave, cases = pfd_wave(reset=180e-12, delay=300e-12, window=0.5e-9)
+    _, last, _ = cases[-1]
+    falling = dict(wave, pump=-wave["pump"])
+    with pytest.raises(BenchError):
+        bench.near_lock_gain(falling, cases, 1.8)
+    missing = dict(wave, fb=np.where(wave["time"] > last - 1e-9, 0.0, wave["fb"]))
+    with pytest.raises(BenchError):
+        bench.near_lock_gain(missing, cases, 1.8)
 
 
 def test_pfd_figures_refuse_a_missing_pulse():
