@@ -1861,10 +1861,14 @@ def lock_params(setup):
     # only the kept band enters the comparison; the others are placeholders that rise, with
     # its Kvco/f
     band_hz = [kept_hz * RING_PLACEHOLDER_STEP ** (c - code) for c in range(BANDS)]
+    # the pump's gain is read near lock, where the loop runs (the pump deck's DC current is
+    # printed beside it)
+    setup.say(f"pump: {(up + down) / 2 * 1e6:.3f} uA at DC, {pfd['icp_lock_a'] * 1e6:.3f} uA "
+              "near lock")
     params = LoopParams(
         corner=setup.corner, band_hz=band_hz,
         kvco_hz_per_v=[gain["kvco"] * f / kept_hz for f in band_hz],
-        icp_a=(up + down) / 2, r3_ohm=r3, c1_f=c1, c2_f=c2, loop_delay_s=pfd["pfd_delay_s"],
+        icp_a=pfd["icp_lock_a"], r3_ohm=r3, c1_f=c1, c2_f=c2, loop_delay_s=pfd["pfd_delay_s"],
         vco_pole_hz=1 / (2 * math.pi * gain["step_tau"]), reset_pulse_s=pfd["reset_pulse_s"],
         perr_window_s=(pfd["perr_window_up_s"] + pfd["perr_window_down_s"]) / 2,
         vd_limit_v=VD_REACH_V, fref_hz=REF_HZ)

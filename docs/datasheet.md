@@ -207,6 +207,8 @@ is −6.0 mV at ss, 1.71 V, −40 °C and −8.5 mV at ff, 1.71 V, 105 °C.
 | slow | 4.78 / 4.45 / 4.23 (bands 2, 3, 4) | 5.15 / 3.97 | 55.9 to 57.4° | 2.49 / 2.84 / 2.83 |
 | fast | 5.72 / 6.28 / 6.61 (bands 0, 1, 2) | 6.44 / 5.54 | 57.8 to 57.8° | 2.70 / 2.71 / 2.65 |
 
+`bw_mhz` is the closed-loop −3 dB bandwidth of H(s) (review R6), not the open loop's crossover.
+
 `lock_us` is from RSTN release to LOCK, the control logic in Icarus closed around the model's
 event-driven plant. Random jitter at slow, 10 kHz to 50 MHz at 800 MHz, is an estimate: 49.65 ps
 rms, over the 8 ps row; by source: vco bias and V-to-I 45.1, ring white 15.2, bias line 13.3, ring
@@ -287,7 +289,9 @@ bench from transistor measurements at that corner (`benches/loop.py model --writ
 each file's `source` field names the run). It holds Z(s) of the active filter with b and τ2, the
 loop gain K = 2·Icp·Kvco·R3/N, the third-order closed-loop H(s) with the PFD's sampling delay and the
 V-to-I pole, the noise by source, and an event-driven plant (`model/plant.py`) that the logic bench
-closes its loop around.
+closes its loop around. Its Icp (`icp_a`) is the PFD and pump's gain near lock: the charge each
+side per second of FB − REF at −40 to +40 ps (the model bench's pfd deck, outputs held at VDD/2),
+1.10 to 1.12 times the pump's DC current (project row `pump_gain_lock`).
 
 In Python, from the project's root (the parameter file of a corner, a band and a ratio):
 
@@ -296,9 +300,9 @@ In Python, from the project's root (the parameter file of a corner, a band and a
     p = LoopParams.from_json(open("model/corners/tt.json").read())
     print(figures(p, band=1, ratio=8))    # K, b, fz, fp, crossover, delay, bw_mhz, pm_deg, peaking
 
-With `model/corners/tt.json` as committed (written by the model bench at tt on the CML ring, the
-run its `source` field names; the model benches of runs F and G measured the same values) this
-prints bw 6.01 / 5.11 / 4.45 MHz and PM 57.0 / 57.7 / 57.9° on band 1 at ÷6 / ÷7 / ÷8 (each ratio taken on band 1 here to show the call; the bench takes each
+With `model/corners/tt.json` as committed (written by the model bench at tt, the run its `source`
+field names) this
+prints bw 6.65 / 5.67 / 4.93 MHz and PM 56.4 / 57.4 / 57.9° on band 1 at ÷6 / ÷7 / ÷8 (each ratio taken on band 1 here to show the call; the bench takes each
 ratio on the band that the search would keep). `phase_step_response` gives the loop's answer to a
 phase step at REF edges, `model/noise.py` the phase noise by source, and
 `python3 tb/locktime.py model/corners/tt.json FOLDER 6 7 8` runs the control logic in Icarus around

@@ -500,6 +500,31 @@ shift (the same deck, so the same draws), and a zero still outside them is refus
 and +18.29 ps against −18.82 and +16.77), slow's 3σ range −34.5..27.1 ps (−34.6..26.7 in run F),
 no other sample re-run, met.
 
+**The PFD and pump moved 1.4 to 1.7 times the DC current's charge near lock** (model bench, pfd
+deck with the near-lock cycles, signoff sim, 2026-12-24: 1.68 at tt, 1.64 at fast; the static
+phase error bench's `gain_ratio` 1.38 to 1.80 over its samples in run J), so the loop ran at 8.0 to
+11.0 MHz in lock while the model, on the DC current, gave 4.7 to 6.6. Cause, from development
+decks of the PFD on the pump with its outputs held at VDD/2 (tt): the reset reached the flop that
+set later while its QB node was still falling (the set stack was three NMOS of W=1.26, and the
+reset NOR's series PMOS, gated by QB and QDB, kicked the later QB as RST rose), so that flop's
+latency was up to 32 ps shorter; the later pulse ended sooner than the earlier one and shortened
+by up to 48 ps as the offset grew. The pump adds a little: ideal pulses with the same timing read
+1.02 with 30 ps edges and 1.07 with 80 ps edges. Attempts on copies of the netlist (ratio of the
+charge's slope at ±40 ps to its slope at 1 to 2 ns, tt): set stack W=3 and W=5, 1.33 and 1.26; W=5
+with two inverters before RSTB, 1.09 but a 324 ps reset pulse (plan: 150 to 250 ps); reset
+devices on the output paths as well, 1.11 with UP/UPB skew 17 ps; RST from a NAND of Q and QD (a
+driven node) with the set stack at W=3, 1.04 but skew −22 ps; the pump's P switches at W=2 to 4,
+L=0.15, 1.08 to 1.10 (not kept). Fix: set stack W=3; RST = NAND(NAND(Q, QD), EN) in place of the
+NOR of QB and QDB; RSTB also pulls the UP inverter's input high and RST pulls Q low, so the outputs
+answer the reset a short, equal time after it; the Q inverter's P at W=7 to match the TG (skews
+within 4.2 ps, dev_pfd at tt, ss, ff); the first NAND at 1.5/0.75 so that the reset pulse stays
+195 / 243 / 154 ps at tt / ss / ff. The ratio is now 1.105 / 1.118 / 1.102 (model bench, signoff
+sim), and the model takes the gain near lock. The PERR window moved from 555 / 740 / 421 to
+493 / 665 / 351 ps (mean of UP and DN; UP's 49 ps below DN's at tt and fast), since Q now resets
+after the outputs; lock pulses stay under half of it. The lock bench's model takes the same gain;
+its `model_agreement` over the hand-over's excursion moved from 4.70 / 5.32 / 6.47 to 7.19 / 13.65
+/ 7.80 % (signoff sim), since the acquisition's long pulses see the DC current.
+
 ## opamp
 
 **Output CM 17 mV high.** The W=16 input pair left its L=1 tail 0.17 V, inside the mirror's knee.
