@@ -97,9 +97,9 @@ PFD_SAMPLE_S = 3.5e-9
 PFD_STEP_S = 10e-12
 # then the pump's gain near lock: FB - REF at these offsets, after one aligned cycle that
 # lets the pump settle from the PERR sweep's long pulses. The charge of each cycle is read
-# from PFD_CHARGE_WINDOW_S before its first edge to the next cycle's start; the slope of
-# charge against offset is the model's pump gain (the static phase error bench reads its
-# gain_ratio on the same offsets)
+# over one cycle from PFD_CHARGE_WINDOW_S before its first edge; the slope of charge against
+# offset is the model's pump gain (the static phase error bench reads its gain_ratio on the
+# same offsets)
 PFD_GAIN_OFFSETS_S = (-40e-12, -15e-12, 15e-12, 40e-12)
 PFD_CHARGE_WINDOW_S = 1e-9
 

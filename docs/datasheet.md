@@ -112,12 +112,12 @@ REF. `rtl/README.md` has the state table, the gap rules and the clock crossings 
 
 ## Figures of the analog macro
 
-From the transistor schematics (no extraction yet), each from run J, the clean-clone `.ci/run` of
-commit c900ce5 (2026-12-24 06:50 to 07:37, `signoff run signoff/pll.toml`; README, results),
-unless named. Every figure that run I (commit ed9ac71) also gave came out the same in run J except
-the static phase error, the pump's rows, the lock run's figures and the pump's share of the
-random jitter, which the pump's common-mode hold moved. The README's results table gives the rows
-as run J judged them. The ring, model
+From the transistor schematics (no extraction yet), each from run K, the clean-clone `.ci/run` of
+commit b59f3aa (2026-12-24 16:42 to 17:51, `signoff run signoff/pll.toml`; README, results),
+unless named. Between run J (commit c900ce5) and run K the PFD's reset changed and the model took
+the pump's gain near lock (review X2): the loop, lock, static phase error, vground and jitter
+figures moved; the ring, phases and cpfilter benches, which hold no PFD, gave run J's figures. The
+README's results table gives the rows as run K judged them, with run J's beside them. The ring
 and phases benches gave the same figures in run F, the clean-clone run of cfd6004.
 
 ### Ring: bands, pushing and drift (ring bench)
@@ -145,7 +145,7 @@ band 7 top at slow, 1429 MHz, is short of the 1780 MHz that an extraction factor
 
 ### Ring: gamma, start from FAST, divider at the top (ring bench)
 
-From run J (run I gave the same); development runs of the ring bench before run I (`signoff sim signoff/pll.toml ring`,
+From run J (runs I and K gave the same); development runs of the ring bench before run I (`signoff sim signoff/pll.toml ring`,
 schematic, 2026-12-23 15:51 to 16:40) gave the same figures.
 
 - gamma (f ∝ IREP^γ over −0.4 to 0 V and 0 to +0.4 V, every band, every corner): no value. The
@@ -163,7 +163,7 @@ schematic, 2026-12-23 15:51 to 16:40) gave the same figures.
 
 The present CML ring sets its frequency through a replica loop that copies small currents onto
 it, and its low swing sets both its noise and its spacing error. Its figure of merit from the
-model bench's ring-node noise at slow is −141.1 dBc/Hz (L(1 MHz) −84.4 dBc/Hz free running at 805.7 MHz, vco 1.41 mW; run J, an estimate), against the −152 dBc/Hz that the jitter
+model bench's ring-node noise at slow is −141.1 dBc/Hz (L(1 MHz) −84.4 dBc/Hz free running at 805.7 MHz, vco 1.41 mW; runs J and K, an estimate), against the −152 dBc/Hz that the jitter
 budget plans for the ring. Two cores whose frequency is set only by filtered, degenerated band
 units were built and measured on short decks and the ring, model and phases benches (schematic,
 2026-12-23; `docs/failures.md`, vco, has every figure and deck):
@@ -192,27 +192,32 @@ early and 40 ps late, at that level over the same at VCM.
 
 | corner | drift at VCM | rest level from VCM (row ±50 mV) | gain at rest / at VCM (row 0.9 to 1.1) | gain at VCM |
 |---|---|---|---|---|
-| tt | −6.41 mV/µs | −12.4 mV | 0.996 | 33.1 µV of C1 a ps |
-| slow | −4.50 mV/µs | −12.8 mV | 0.994 | 24.4 µV of C1 a ps |
-| fast | −8.94 mV/µs | −13.2 mV | 0.996 | 45.1 µV of C1 a ps |
+| tt | −0.93 mV/µs | −2.1 mV | 0.999 | 21.4 µV of C1 a ps |
+| slow | −0.24 mV/µs | −1.7 mV | 1.000 | 14.9 µV of C1 a ps |
+| fast | −2.30 mV/µs | −3.0 mV | 0.998 | 30.0 µV of C1 a ps |
 
-At the crossings (`signoff sim ... vground --at`, 2026-12-24, development runs) the rest level
-is −6.0 mV at ss, 1.71 V, −40 °C and −8.5 mV at ff, 1.71 V, 105 °C.
+At the crossings (`signoff sim ... vground --at`, 2026-12-24, development runs on the PFD of run J)
+the rest level was −6.0 mV at ss, 1.71 V, −40 °C and −8.5 mV at ff, 1.71 V, 105 °C; not run again
+on run K's PFD. Run J's PFD gave 33.1 / 24.4 / 45.1 µV of C1 a ps at VCM, its excess near lock
+(`docs/failures.md`, pfd).
 
 ### Loop (model bench, model measured on the transistors)
 
 | corner | bw_mhz (bands used at ÷6 / ÷7 / ÷8) | bands 0 and 7 as if used | phase margin | lock_us ÷6 / ÷7 / ÷8 |
 |---|---|---|---|---|
-| tt | 6.01 / 5.82 / 5.53 (bands 1, 2, 3) | 6.14 / 4.71 | 56.8 to 57.9° | 2.68 / 2.43 / 2.57 |
-| slow | 4.78 / 4.45 / 4.23 (bands 2, 3, 4) | 5.15 / 3.97 | 55.9 to 57.4° | 2.49 / 2.84 / 2.83 |
-| fast | 5.72 / 6.28 / 6.61 (bands 0, 1, 2) | 6.44 / 5.54 | 57.8 to 57.8° | 2.70 / 2.71 / 2.65 |
+| tt | 6.65 / 6.44 / 6.13 (bands 1, 2, 3) | 6.80 / 5.22 | 56.2 to 57.7° | 2.68 / 2.42 / 2.57 |
+| slow | 5.34 / 4.98 / 4.74 (bands 2, 3, 4) | 5.75 / 4.46 | 54.9 to 57.0° | 2.48 / 2.85 / 2.84 |
+| fast | 6.31 / 6.94 / 7.30 (bands 0, 1, 2) | 7.12 / 6.10 | 57.5 to 57.9° | 2.72 / 2.73 / 2.66 |
 
 `bw_mhz` is the closed-loop −3 dB bandwidth of H(s) (review R6), not the open loop's crossover.
+The model's Icp is the PFD and pump's gain near lock, 11.47 / 9.04 / 14.23 µA at tt / slow /
+fast, 1.105 / 1.118 / 1.102 times the pump's DC current (project row `pump_gain_lock`, 0.8 to
+1.2; run J's circuit read 1.68 at tt and 1.64 at fast, `docs/failures.md`, pfd).
 
 `lock_us` is from RSTN release to LOCK, the control logic in Icarus closed around the model's
-event-driven plant. Random jitter at slow, 10 kHz to 50 MHz at 800 MHz, is an estimate: 49.65 ps
-rms, over the 8 ps row; by source: vco bias and V-to-I 45.1, ring white 15.2, bias line 13.3, ring
-flicker 3.6, R3 2.2, op-amp 1.5, pump 1.1 ps (its common-mode hold counted at all times, the
+event-driven plant. Random jitter at slow, 10 kHz to 50 MHz at 800 MHz, is an estimate: 46.75 ps
+rms, over the 8 ps row; by source: vco bias and V-to-I 42.6, ring white 14.6, bias line 11.9, ring
+flicker 3.3, R3 2.1, op-amp 1.4, pump 1.0 ps (its common-mode hold counted at all times, the
 switched pump for its duty). The ring's impulse sensitivity is measured with
 charge kicks placed from the ISF run's own edges, which covered 0.936 of the cycle (a run under
 0.9 is refused); before, they covered about a quarter of it (model bench development runs of
@@ -232,13 +237,14 @@ flicker, the shared bias nodes' noise (frequency modulation in the model, the la
 noise's variation over the cycle (the model bench's own, cycle-varying figure is −85.3 dBc/Hz). One
 seed and one corner were run; 70.4 CPU-minutes in all (the noisy and quiet runs 66.5).
 
-At the ends of `ring_drift`'s Vd (run J, the band used at each ratio, Kvco/f there times the target
+At the ends of `ring_drift`'s Vd (run K, the band used at each ratio, Kvco/f there times the target
 and Icp from IREP there): the loop gain moves to 1.52 to 1.83 times the calibrated point's at
 Vd = −0.4 V and 0.57 to 0.76 times at +0.4 V, because the present vco's IREP copies a DC unit only.
-`bw_end_mhz` is 9.44 to 9.59 / 7.63 to 8.05 / 9.48 to 10.20 MHz at −0.4 V and 3.26 to 3.56 /
-2.51 to 2.66 / 4.21 to 4.36 MHz at +0.4 V (tt / slow / fast), and `pm_end_deg` 49.2° at slow on
-the ÷6 band at −0.4 V, so the project rows `loop_bandwidth_vd_ends` and `phase_margin_vd_ends`
-are missed (pending) until the vco's IREP copies a whole unit.
+`bw_end_mhz` is 10.29 to 10.44 / 8.37 to 8.80 / 10.43 to 11.19 MHz at −0.4 V and 3.58 to 3.92 /
+2.79 to 2.97 / 4.61 to 4.78 MHz at +0.4 V (tt / slow / fast), and `pm_end_deg` 47.3° at slow on
+the ÷6 band at −0.4 V (50.0° at tt, 53.9° at fast, met there), so the project rows
+`loop_bandwidth_vd_ends` and `phase_margin_vd_ends` are missed (pending) until the vco's IREP
+copies a whole unit.
 
 ### Lock from the hand-over, power and phases
 
@@ -255,18 +261,23 @@ transistors over the run, as a share of the run's largest excursion.
 
 | corner | band kept | offset at hand-over | first phase error | PERR held | within ±60 ps after PFDEN | run after PFDEN | model error | `dj_pp_ps` | residue | power |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | +1.10 % | −5.57 ns | 18 cycles | 480 ns | 820 ns | 4.70 % | 2.42 ps | 18.8 ps | 6.79 mW |
-| slow | 4 | −2.34 % | −2.02 ns | 30 cycles | 710 ns | 1220 ns | 5.32 % | 1.01 ps | 16.2 ps | 5.76 mW |
-| fast | 2 | −0.93 % | −7.23 ns | 35 cycles | 430 ns | 720 ns | 6.47 % | 2.27 ps | 5.7 ps | 8.75 mW |
+| tt | 3 | +1.10 % | −5.57 ns | 27 cycles | 560 ns | 840 ns | 7.19 % | 0.91 ps | 20.0 ps | 6.83 mW |
+| slow | 4 | −2.34 % | −2.02 ns | 41 cycles | 780 ns | 1160 ns | 13.65 % | 0.31 ps | 11.9 ps | 5.80 mW |
+| fast | 2 | −0.93 % | −7.23 ns | 40 cycles | 490 ns | 760 ns | 7.80 % | 1.99 ps | 1.2 ps | 8.79 mW |
+
+The model takes the pump's gain near lock, which the acquisition's long pulses do not see (they
+see the DC current, 10 to 12 % lower), so `model_agreement` over the hand-over's excursion reads
+more than in run J (4.70 / 5.32 / 6.47 %, the model then on the DC current and the earlier PFD).
 
 Locked at every corner (800 MHz within 0.1 % and the phase error inside ±60 ps), PERR 1 during
 the acquisition and 0 in lock. In the logic, PERR during the acquisition only restarts the 32
 clean cycles that LOCK waits for (the 64-edge PERR rule applies once LOCK is set), and the
 sequencer fails an acquisition without LOCK within 256 REF cycles of LOOPEN. The lock bench runs
-no logic, so this is read from its PERR trace, not run: PERR was last high 29 / 38 / 35 REF cycles
-after PFDEN at tt / slow / fast (run G's waveforms), well inside 256 less the 32 clean cycles and
-the synchroniser's 2. Reference-induced jitter is `dj_pp_ps` at slow, 1.01 ps peak to peak (row
-≤ 18 ps). The residue is the mean phase error over the last 20 cycles; over them it still falls
+no logic, so this is read from its PERR trace, not run: PERR was last high 38 / 49 / 40 REF cycles
+after PFDEN at tt / slow / fast (run K's waveforms, counted at REF edges; run G's read 29 / 38 /
+35 before the PERR window moved, `docs/failures.md`, pfd), well
+inside 256 less the 32 clean cycles and the synchroniser's 2. Reference-induced jitter is
+`dj_pp_ps` at slow, 0.31 ps peak to peak (row ≤ 18 ps). The residue is the mean phase error over the last 20 cycles; over them it still falls
 by 3.0 / 5.1 / 1.6 ps per 100 ns at tt / slow / fast (a straight line through run G's traces), so
 it is an upper figure of the settled error. The bench halts its run to check the settling, and
 a halt restarts the integration: run F, with one check more, read `dj_pp_ps` 2.07 / 1.01 / 3.18
@@ -301,7 +312,7 @@ In Python, from the project's root (the parameter file of a corner, a band and a
     print(figures(p, band=1, ratio=8))    # K, b, fz, fp, crossover, delay, bw_mhz, pm_deg, peaking
 
 With `model/corners/tt.json` as committed (written by the model bench at tt, the run its `source`
-field names) this
+field names; the model benches of run K measured the same values at all three corners) this
 prints bw 6.65 / 5.67 / 4.93 MHz and PM 56.4 / 57.4 / 57.9° on band 1 at ÷6 / ÷7 / ÷8 (each ratio taken on band 1 here to show the call; the bench takes each
 ratio on the band that the search would keep). `phase_step_response` gives the loop's answer to a
 phase step at REF edges, `model/noise.py` the phase noise by source, and

@@ -505,10 +505,10 @@ deck with the near-lock cycles, signoff sim, 2026-12-24: 1.68 at tt, 1.64 at fas
 phase error bench's `gain_ratio` 1.38 to 1.80 over its samples in run J), so the loop ran at 8.0 to
 11.0 MHz in lock while the model, on the DC current, gave 4.7 to 6.6. Cause, from development
 decks of the PFD on the pump with its outputs held at VDD/2 (tt): the reset reached the flop that
-set later while its QB node was still falling (the set stack was three NMOS of W=1.26, and the
-reset NOR's series PMOS, gated by QB and QDB, kicked the later QB as RST rose), so that flop's
-latency was up to 32 ps shorter; the later pulse ended sooner than the earlier one and shortened
-by up to 48 ps as the offset grew. The pump adds a little: ideal pulses with the same timing read
+set later while its QB node was still falling (set stack of three NMOS at W=1.26, QB loaded by the
+reset NOR's W=3.9 series PMOS: the later QB at 0.33 V when RSTB fell, the earlier at 0 V, with FB
+200 ps late), so that flop's latency was up to 32 ps shorter; the later pulse ended sooner than
+the earlier one and shortened by up to 48 ps as the offset grew. The pump adds a little: ideal pulses with the same timing read
 1.02 with 30 ps edges and 1.07 with 80 ps edges. Attempts on copies of the netlist (ratio of the
 charge's slope at ±40 ps to its slope at 1 to 2 ns, tt): set stack W=3 and W=5, 1.33 and 1.26; W=5
 with two inverters before RSTB, 1.09 but a 324 ps reset pulse (plan: 150 to 250 ps); reset
@@ -520,8 +520,8 @@ answer the reset a short, equal time after it; the Q inverter's P at W=7 to matc
 within 4.2 ps, dev_pfd at tt, ss, ff); the first NAND at 1.5/0.75 so that the reset pulse stays
 195 / 243 / 154 ps at tt / ss / ff. The ratio is now 1.105 / 1.118 / 1.102 (model bench, signoff
 sim), and the model takes the gain near lock. The PERR window moved from 555 / 740 / 421 to
-493 / 665 / 351 ps (mean of UP and DN; UP's 49 ps below DN's at tt and fast), since Q now resets
-after the outputs; lock pulses stay under half of it. The lock bench's model takes the same gain;
+493 / 665 / 351 ps (mean of UP and DN; UP's 49 ps below DN's at tt and fast): PERR's gate reads QB
+and QDB, whose timing against UP and DN changed. Lock pulses stay under half of it. The lock bench's model takes the same gain;
 its `model_agreement` over the hand-over's excursion moved from 4.70 / 5.32 / 6.47 to 7.19 / 13.65
 / 7.80 % (signoff sim), since the acquisition's long pulses see the DC current.
 
@@ -1218,3 +1218,15 @@ with the machine. Shortening the vground runs (fewer settle and drift cycles) wo
 and was not done: the cycles after the preset still carry its transient, and the drift is read on
 them. Not fixed in this run; open as in run I, first the lock bench's closed run and the ring
 bench's corner and start runs.
+
+**The 180 core-minute aim missed by 90.1, 270.1 CPU-minutes** (clean-clone run K of commit
+b59f3aa, 2026-12-24, 69.1 minutes wall, nothing else running beside it but short scripts; README,
+results). The commit added five short cycles to the pfd deck (31 to 39 CPU-s a corner with them)
+and moved the lock bench's closed runs (840 / 1160 / 760 ns after PFDEN against 820 / 1220 / 720);
+the lock bench's ngspice took 78.2 CPU-minutes. Benches whose decks it left alone or nearly so ran
+slower than in run J (vground about 12 against 9.9, pfdcp about 20 against 17.5), and the same model
+and lock decks at tt ran 4 to 10 % faster in `signoff sim` beside other runs the same afternoon
+(model 787 against 823 CPU-s, lock 1297 against 1423), so most of the rise is not in the decks;
+the cause was not found. On 2 cores this is about 135 minutes, over CI's 120. Not fixed in this
+run; open as in runs I and J, first the lock bench's closed run and the ring bench's corner and
+start runs.
