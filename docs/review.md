@@ -90,5 +90,5 @@ Until then `random_jitter` and `quadrature` stand in `signoff/pending`.
 
 | id | failing case | severity | fix | test or run | status |
 |---|---|---|---|---|---|
-| X1 | In lock the virtual grounds' common mode ran down, to −0.41 V at fast | loop loses lock | Always-on common-mode hold in `cp` | vground bench, rows `ground_cm_rest`, `ground_cm_gain` | Met at every corner (run J) |
+| X1 | In lock the virtual grounds' common mode ran down, to −0.41 V at fast | loop loses lock | Always-on common-mode hold in `cp` | vground bench, rows `ground_cm_rest`, `ground_cm_gain` | Met at every corner (runs J and K) |
 | X2 | Near lock the PFD and pump gave 1.6 to 1.7 times the model's DC Icp: 8 to 11 MHz | bandwidth row missed | PFD reset from Q; model takes near-lock gain | model bench, row `pump_gain_lock` | Met (run K) |
