@@ -18,6 +18,7 @@ from ngbench import (BUFFERS, CELLS, FAILURE_MARKS, LEVELS, LOAD_CELLS, NUMBER, 
                      BenchError, Run, buffer_start, crossings, level_pwl, log_values, logic_load,
                      mean_frequency, netlist_lines, pin_sources, print_figures, read_raw,
                      read_wrdata, run_ngspice, subcircuit_nodes, window_mean)
+from pfdcp import zero_charge_offset  # noqa: E402
 from model import loop as phase_model  # noqa: E402
 from model import noise as phase_noise  # noqa: E402
 from model.params import BANDS, RATIOS, LoopParams, ParamError  # noqa: E402
@@ -875,11 +876,11 @@ def near_lock_gain(wave, cases, vdd):
     residual of the straight line in seconds of offset.
 
     wave holds REF and FB at the PFD's pins and `pump`, the current each side, (I(INP) -
-    I(INN)) / 2. Each gain cycle's charge is the integral of `pump` over its window; its
-    offset is read at the pins."""
+    I(INN)) / 2. Each gain cycle's charge is `pump` integrated over its window; its offset is
+    read at the pins; the line is the static phase error bench's fit, which refuses fewer than
+    three offsets and a charge that does not rise with FB - REF."""
     level = vdd / 2
     time = wave["time"]
-    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (wave["pump"][1:] + wave["pump"][:-1]) / 2)])
     ref_edges = crossings(time, wave["ref"], level)
     fb_edges = crossings(time, wave["fb"], level)
     offsets, charges = [], []
@@ -889,22 +890,17 @@ def near_lock_gain(wave, cases, vdd):
         start, end = t - PFD_CHARGE_WINDOW_S, t - PFD_CHARGE_WINDOW_S + PFD_CYCLE_S
         ref = ref_edges[(ref_edges >= start) & (ref_edges < end)]
         fb = fb_edges[(fb_edges >= start) & (fb_edges < end)]
-        if ref.size != 1 or fb.size != 1 or end > time[-1]:
+        if ref.size != 1 or fb.size != 1:
             raise BenchError(f"no single REF and FB edge in the gain cycle at {t * 1e9:.1f} ns")
         offsets.append(fb[0] - ref[0])
-        charges.append(np.interp(end, time, charge) - np.interp(start, time, charge))
-    offsets, charges = np.array(offsets), np.array(charges)
-    if offsets.size < 3 or np.ptp(offsets) <= 0:
-        raise BenchError("the pump's gain near lock needs three offsets or more")
-    slope, intercept = np.polyfit(offsets, charges, 1)
-    if not np.isfinite(slope) or slope <= 0:
-        raise BenchError(f"the pump's charge falls as FB lags more (slope {slope:.3g} A)")
-    residual = float(np.max(np.abs(charges - (slope * offsets + intercept)))) / slope
-    return float(slope), residual
+        charges.append(window_mean(time, wave["pump"], start, end) * (end - start))
+    _, slope, residual = zero_charge_offset(offsets, charges)
+    return float(slope), float(residual / slope)
 
 
 def pfd_figures(wave, cases, vdd):
-    """Reset pulse, edge-to-UP delay and PERR window from the pfd run."""
+    """Reset pulse, edge-to-UP delay, PERR window and the pump's gain near lock from the pfd
+    run."""
     level = vdd / 2
     up = pulse_widths(wave["time"], wave["up"], level)
     down = pulse_widths(wave["time"], wave["dn"], level)
@@ -929,11 +925,10 @@ def pfd_figures(wave, cases, vdd):
         widths[side].append(width)
         flags[side].append(flag)
     windows = {side: perr_window(widths[side], flags[side]) for side in ("up", "down")}
-    result = {"reset_pulse_s": float(np.mean(reset)), "pfd_delay_s": float(np.mean(delay)),
-              "perr_window_up_s": windows["up"], "perr_window_down_s": windows["down"]}
-    if "pump" in wave:
-        result["icp_lock_a"], result["gain_residual_s"] = near_lock_gain(wave, cases, vdd)
-    return result
+    gain, residual = near_lock_gain(wave, cases, vdd)
+    return {"reset_pulse_s": float(np.mean(reset)), "pfd_delay_s": float(np.mean(delay)),
+            "perr_window_up_s": windows["up"], "perr_window_down_s": windows["down"],
+            "icp_lock_a": gain, "gain_residual_s": residual}
 
 
 def pfd_run(setup, irep):
